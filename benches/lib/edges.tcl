@@ -1,0 +1,165 @@
+# ------------------------------------------------------------------------------
+# edges.tcl    edge times, phase error and power from waveforms
+# ------------------------------------------------------------------------------
+
+namespace eval edges {
+    namespace export read_table rising phase_errors lock_figures mean_power
+}
+
+# ==============================================================================
+# Waveform table
+# ==============================================================================
+# Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames: one
+# header line of vector names, then rows of numbers. Returns a dict from
+# vector name to its list of values. Any row that is short or not numeric is an
+# error, so that a cut or garbled file never yields a figure.
+
+proc edges::read_table {path} {
+    if {![file readable $path]} {
+        error "waveform file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] < 3} {
+        error "waveform file $path holds fewer than two rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    if {$width < 2} {
+        error "waveform file $path has no vector names"
+    }
+    foreach name $names {
+        set columns($name) {}
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $width} {
+            error "waveform file $path, line $row: [llength $values] fields, expected $width"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                error "waveform file $path, line $row: '$value' is not a number"
+            }
+            lappend columns($name) $value
+        }
+    }
+
+    set table [dict create]
+    foreach name $names {
+        dict set table $name $columns($name)
+    }
+    return $table
+}
+
+# ==============================================================================
+# Rising crossings
+# ==============================================================================
+# Times at which values cross threshold going up, by linear interpolation.
+
+proc edges::rising {times values threshold} {
+    if {[llength $times] != [llength $values]} {
+        error "time and value lists differ in length"
+    }
+    set crossings {}
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$previous_value < $threshold && $value >= $threshold} {
+            set fraction [expr {($threshold - $previous_value) / ($value - $previous_value)}]
+            lappend crossings [expr {$previous_time + $fraction * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $crossings
+}
+
+# ==============================================================================
+# Phase error per reference cycle
+# ==============================================================================
+# For each reference edge, the feedback edge nearest to it gives the error
+# (feedback minus reference), so a late feedback edge reads positive.
+# Reference edges before the first feedback edge or after the last one are
+# skipped, since they have no neighbour on one side.
+
+proc edges::phase_errors {reference feedback} {
+    if {[llength $feedback] < 2} {
+        error "fewer than two feedback edges"
+    }
+    set errors {}
+    set index 0
+    set last [expr {[llength $feedback] - 1}]
+    foreach edge $reference {
+        if {$edge < [lindex $feedback 0] || $edge > [lindex $feedback end]} {
+            continue
+        }
+        while {$index < $last && [lindex $feedback [expr {$index + 1}]] <= $edge} {
+            incr index
+        }
+        set before [expr {[lindex $feedback $index] - $edge}]
+        set after [expr {[lindex $feedback [expr {min($index + 1, $last)}]] - $edge}]
+        lappend errors [expr {abs($after) < abs($before) ? $after : $before}]
+    }
+    return $errors
+}
+
+# ==============================================================================
+# Lock figures
+# ==============================================================================
+# Magnitude of the mean error over the last 20 cycles, and magnitude of the
+# difference between the mean of the last 10 and of the 10 before.
+
+proc edges::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc edges::lock_figures {errors} {
+    if {[llength $errors] < 20} {
+        error "[llength $errors] cycles of phase error, at least 20 needed"
+    }
+    set last20 [lrange $errors end-19 end]
+    set error [expr {abs([mean $last20])}]
+    set drift [expr {abs([mean [lrange $last20 10 end]] - [mean [lrange $last20 0 9]])}]
+    return [list $error $drift]
+}
+
+# ==============================================================================
+# Mean power
+# ==============================================================================
+# Trapezoidal mean of supply * current between start and stop, where current
+# is the current drawn from the supply (positive into the circuit).
+
+proc edges::mean_power {times currents supply start stop} {
+    if {$stop <= $start} {
+        error "empty power window"
+    }
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "power window lies outside the waveform"
+    }
+    set area 0.0
+    set previous_time {}
+    foreach time $times current $currents {
+        if {$previous_time ne {}} {
+            set low [expr {max($previous_time, $start)}]
+            set high [expr {min($time, $stop)}]
+            if {$high > $low} {
+                set slope [expr {($current - $previous_current) / ($time - $previous_time)}]
+                set at_low [expr {$previous_current + $slope * ($low - $previous_time)}]
+                set at_high [expr {$previous_current + $slope * ($high - $previous_time)}]
+                set area [expr {$area + 0.5 * ($at_low + $at_high) * ($high - $low)}]
+            }
+        }
+        set previous_time $time
+        set previous_current $current
+    }
+    return [expr {$supply * $area / ($stop - $start)}]
+}

@@ -1,0 +1,94 @@
+# ------------------------------------------------------------------------------
+# spice.tcl    deck writing and ngspice runs for command benches
+# ------------------------------------------------------------------------------
+
+namespace eval spice {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# ==============================================================================
+# Sign-off environment
+# ==============================================================================
+# A command bench is started by sign-off with its corner in the environment.
+# Every value is needed, so a missing one stops the bench.
+
+proc spice::environment {} {
+    set settings [dict create]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR
+                        vdd SIGNOFF_VDD corner SIGNOFF_CORNER temp SIGNOFF_TEMP} {
+        if {![info exists ::env($name)] || $::env($name) eq {}} {
+            error "$name is not set; run this bench through signoff"
+        }
+        dict set settings $key $::env($name)
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $settings $key]]} {
+            error "[dict get $settings $key] is missing"
+        }
+    }
+    return $settings
+}
+
+# ==============================================================================
+# Deck preamble
+# ==============================================================================
+# Models and corner first, then any stand-ins (ngspice keeps the first
+# definition of a subcircuit, so a stand-in included here replaces the cell),
+# then the cells and the top level.
+
+proc spice::preamble {settings title {standins {}}} {
+    variable root
+    set lines [list "* $title" ".include \"[dict get $settings header]\""]
+    foreach block $standins {
+        lappend lines ".include \"[file join $root behavioural $block.spice]\""
+    }
+    lappend lines ".include \"[dict get $settings netlist]\"" \
+                  ".include \"[file join $root blocks pll.spice]\"" \
+                  ".options method=trap"
+    return [join $lines "\n"]
+}
+
+# ==============================================================================
+# Run
+# ==============================================================================
+# Runs one deck in the bench's folder. The deck must echo its own name followed
+# by _done as its last act, so that a run cut short is never read as a result.
+
+proc spice::run {settings name text} {
+    set folder [dict get $settings dir]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
+    cd $here
+    if {![file readable $log]} {
+        error "ngspice wrote no log for $name: $message"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+
+    foreach pattern {{(?m)^\s*Error\M} {(?m)^\s*ERROR\M} {Timestep too small} {simulation\(s\) aborted}
+                     {(?m)^\s*Fatal} {Unable to open input file} {(?m)^Undefined parameter}} {
+        if {[regexp -- $pattern $output match]} {
+            set line [lindex [regexp -inline -- "(?n)^.*[string map {(?m) {}} $pattern].*\$" $output] 0]
+            error "ngspice run $name failed: [string trim $line]; see $log"
+        }
+    }
+    if {[string first "${name}_done" $output] < 0} {
+        error "ngspice run $name did not finish (status $status); see $log"
+    }
+    return $output
+}
+
+proc spice::value {output name} {
+    if {![regexp -- "(?m)^\\s*$name\\s*=\\s*(\\S+)" $output match value] || ![string is double -strict $value]} {
+        error "no value of $name in the ngspice output"
+    }
+    return $value
+}

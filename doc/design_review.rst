@@ -1,0 +1,154 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    findings of the plan review and their cover
+.. ------------------------------------------------------------------------------
+
+meiro-quad design review
+========================
+
+1 Findings of the first review
+------------------------------
+
+The plan was reviewed before any design work against the specification and
+the locked limits, by reviewers who had no part in it. Each finding below
+came with a concrete failing case, and each is tracked until a test or a run
+covers it. A finding whose part is not built yet stays on the pending list
+(signoff/pending) under its own key.
+
+The findings, their fixes and their cover are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Varactor gates tied to the tank (0.6 to 0.77 V) put the P branch at
+       0.13 to 0.65 of its peak slope, so fc falls to 0.35 to 1.1 MHz or the
+       phase margin to 35 to 49 degrees.
+     - serious
+     - Each branch's gates are AC-coupled through cap_mim_m3_1 and biased
+       from v_var, which tracks the varactor's midpoint, so the P branch sits
+       at its steepest slope at vp = vcm.
+     - vco bench figures midpoint_v and kp_mhz_v at every corner; model rows
+       loop_bandwidth and phase_margin.
+     - STATUS_R1
+   * - R2
+     - The search ends up to one step plus one count above target (62 to
+       76 MHz), beyond a Z branch that reaches only 53 to 59 MHz, so vz rails
+       at ss near 4.10 GHz.
+     - serious
+     - A check window moves one band toward the target; the Z branch is sized
+       from its measured span for at least 150 MHz, with Cz scaled to hold fz.
+     - vco bench figure z_span_mhz at every corner; logic bench band-edge
+       case and model lock at 121.9 and 128.1 MHz (not built yet).
+     - STATUS_R2
+   * - R3
+     - CML clock pairs fed at the tank common mode run their tails in triode,
+       so divider current and least swing follow the oscillator's tail code.
+     - serious
+     - Both dividers' clock inputs are AC-coupled and biased at v_clk from the
+       bias block; the coupling capacitors are counted in the tank.
+     - The loop bench, whose dividers are driven by the transistor tank, and
+       the vco bench, which carries both dividers on the tank.
+     - STATUS_R3
+   * - R4
+     - Retiming the ripple divide-by-16 with the 2 GHz clock puts the edge in
+       the flop's window at some corner, so fb jumps by 0.5 ns.
+     - moderate
+     - No retiming; the ripple delay is a fixed offset inside the loop.
+     - fb delay of the feedback divider and the static phase error rows.
+     - STATUS_R4
+   * - R5
+     - A frequency count cannot see a loop that slips 10 MHz off lock.
+     - serious
+     - A phase lock detector in the pfd (late) and a vz window comparator in
+       the loop filter feed the lock logic.
+     - pfd_late bench; logic bench case with vz railed (not built yet).
+     - STATUS_R5
+   * - R6
+     - A calibration that cannot succeed restarts for ever or waits for ever.
+     - serious
+     - Lock timeout, loss of lock armed only after lock, one retry, then
+       cal_fail latched.
+     - Logic bench cases with an out-of-range reference and a dead pump.
+     - STATUS_R6
+   * - R7
+     - Loss of the reference freezes the logic with lock high and cp_en high.
+     - moderate
+     - A watchdog clocked by tap clears lock and cp_en.
+     - Logic bench case with the reference stopped.
+     - STATUS_R7
+   * - R8
+     - The peak detector still holds the search's swing, so the trim stops at
+       code 1 without a real check.
+     - moderate
+     - A reset switch on the detector's hold node, pulsed at each tail
+       change, with the dwell counted from its release.
+     - Detector reset-to-valid time from the vco block at ss; logic bench
+       check of the pulse (not built yet).
+     - STATUS_R8
+   * - R9
+     - A 450 to 600 transistor loop over 1.5 us at 5 ps steps takes 35 to 47
+       minutes a corner.
+     - serious
+     - The loop bench is kept lean, prints its transistor and time-step
+       counts, and its CPU time is recorded before CI is sized.
+     - loop bench figures transistors and time_steps, with the minutes in the
+       README.
+     - STATUS_R9
+
+2 Cases of the second review
+----------------------------
+
+A second reading of the plan raised four more cases. Each was checked by the
+shortest run that shows it, or put on the pending list where its part is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 22 8
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - With fb leading by 3 ns the NAND clears both pump pulses a few hundred
+       ps after the reference edge, so a flop sampling 1 ns after the
+       reference edge never flags it, and lock stays high.
+     - A second kit flip-flop samples UP or DN about 1 ns after each fb edge,
+       and late is the OR of both flops.
+     - pfd_late bench rows late_flags_fb_leading and late_flags_fb_lagging
+       (both signs on the transistor PFD).
+     - STATUS_S1
+   * - S2
+     - Band coverage measured on a bare tank misses the 100 fF a side of both
+       dividers, about 80 MHz at the top of the range.
+     - The vco bench and the loop bench's preset search both simulate the
+       clock core, which holds the oscillator, coil, both dividers, their
+       coupling capacitors and the tank wires.
+     - vco bench rows coverage_low, coverage_high and band_overlap.
+     - STATUS_S2
+   * - S3
+     - A tail trimmed at 125 C loses swing when the chip cools to -40 C,
+       because a PTAT tail falls to 0.59 of its value.
+     - The bias block feeds the tail a current flat over temperature (PTAT
+       plus CTAT), so the trimmed code keeps its current.
+     - i_tail over temperature from the bias block; the trim-hot, run-cold
+       case needs the trim logic and stays on the pending list.
+     - STATUS_S3
+   * - S4
+     - Noise on v_var tunes the oscillator through both branches at about
+       390 MHz/V and is missing from the jitter estimate.
+     - v_var is filtered inside the oscillator before its gate-bias
+       resistors; the noise budget must carry v_var and gate-resistor noise
+       from .noise on the bias block with its real load, times the measured
+       gain from v_var.
+     - Noise budget term (not built yet, on the pending list).
+     - STATUS_S4

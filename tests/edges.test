@@ -1,0 +1,126 @@
+# ------------------------------------------------------------------------------
+# edges.test    tests of edge, phase error and power figures
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib edges.tcl]
+set cases [file join $root tests cases]
+
+proc near {actual expected tolerance} {
+    expr {abs($actual - $expected) <= $tolerance}
+}
+
+# ==============================================================================
+# Waveform table
+# ==============================================================================
+
+test read_table-good {columns by name} -body {
+    set table [edges::read_table [file join $cases wave_good.txt]]
+    list [dict get $table time] [dict get $table v(fb)]
+} -result {{0 1e-09 2e-09} {0.1 1.7 0.2}}
+
+test read_table-missing {missing file fails} -body {
+    edges::read_table [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*missing*}
+
+test read_table-short {short row fails} -body {
+    edges::read_table [file join $cases wave_short_row.txt]
+} -returnCodes error -match glob -result {*line 3: 2 fields, expected 3*}
+
+test read_table-garbled {text in a number field fails} -body {
+    edges::read_table [file join $cases wave_garbled.txt]
+} -returnCodes error -match glob -result {*is not a number*}
+
+# ==============================================================================
+# Rising crossings
+# ==============================================================================
+
+test rising-only-up {falling crossings are not edges} -body {
+    edges::rising {0 1 2 3 4} {0 1 0 1 0} 0.5
+} -result {0.5 2.5}
+
+test rising-interpolates {threshold at a quarter of the step} -body {
+    edges::rising {0 4} {0 2} 0.5
+} -result {1.0}
+
+test rising-length {unequal lists fail} -body {
+    edges::rising {0 1 2} {0 1} 0.5
+} -returnCodes error -result {time and value lists differ in length}
+
+# ==============================================================================
+# Phase error
+# ==============================================================================
+# An edge train with a 30 ps offset that grows by 0.5 ps a cycle: the last 20
+# cycles (80 to 99) have a mean of 74.75 ps, and their two halves differ by 5 ps.
+
+proc edge_train {offset growth count} {
+    set reference {}
+    set feedback {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        lappend reference [expr {$cycle * 8e-9}]
+        lappend feedback [expr {$cycle * 8e-9 + $offset + $growth * $cycle}]
+    }
+    list $reference $feedback
+}
+
+test phase-late-positive {late feedback reads positive} -body {
+    lassign [edge_train 300e-12 0 10] reference feedback
+    set errors [edges::phase_errors $reference $feedback]
+    expr {[llength $errors] == 9 && [near [lindex $errors 0] 300e-12 1e-15]}
+} -result 1
+
+test phase-early-negative {early feedback reads negative} -body {
+    lassign [edge_train -200e-12 0 10] reference feedback
+    set errors [edges::phase_errors $reference $feedback]
+    near [lindex $errors end] -200e-12 1e-15
+} -result 1
+
+test phase-figures {offset and drift of a known train} -body {
+    lassign [edge_train 30e-12 0.5e-12 100] reference feedback
+    lassign [edges::lock_figures [edges::phase_errors $reference $feedback]] error drift
+    list [near $error 74.75e-12 1e-15] [near $drift 5e-12 1e-15]
+} -result {1 1}
+
+test phase-figures-falling {a shrinking error gives the same drift magnitude} -body {
+    lassign [edge_train 100e-12 -0.5e-12 100] reference feedback
+    lassign [edges::lock_figures [edges::phase_errors $reference $feedback]] error drift
+    list [near $error 55.25e-12 1e-15] [near $drift 5e-12 1e-15]
+} -result {1 1}
+
+test phase-figures-order {halves in either order} -body {
+    set rising [concat [lrepeat 10 10e-12] [lrepeat 10 16e-12]]
+    set falling [concat [lrepeat 10 16e-12] [lrepeat 10 10e-12]]
+    set figures [concat [edges::lock_figures $rising] [edges::lock_figures $falling]]
+    lmap value $figures expected {13e-12 6e-12 13e-12 6e-12} {near $value $expected 1e-16}
+} -result {1 1 1 1}
+
+test phase-figures-negative {error is a magnitude} -body {
+    near [lindex [edges::lock_figures [lrepeat 20 -13e-12]] 0] 13e-12 1e-16
+} -result 1
+
+test phase-figures-short {fewer than 20 cycles fail} -body {
+    edges::lock_figures [lrepeat 19 1e-12]
+} -returnCodes error -match glob -result {*at least 20*}
+
+test phase-no-feedback {no feedback edges fail} -body {
+    edges::phase_errors {0 8e-9} {}
+} -returnCodes error -result {fewer than two feedback edges}
+
+# ==============================================================================
+# Mean power
+# ==============================================================================
+
+test power-constant {10 mA at 1.8 V} -body {
+    near [edges::mean_power {0 1e-6 2e-6} {10e-3 10e-3 10e-3} 1.8 0 2e-6] 18e-3 1e-12
+} -result 1
+
+test power-ramp-window {later half of a 0 to 20 mA ramp} -body {
+    near [edges::mean_power {0 1e-6} {0 20e-3} 1.8 0.5e-6 1e-6] 27e-3 1e-12
+} -result 1
+
+test power-outside {window past the waveform fails} -body {
+    edges::mean_power {0 1e-6} {0 20e-3} 1.8 0.5e-6 2e-6
+} -returnCodes error -result {power window lies outside the waveform}
