@@ -2,9 +2,12 @@
 * vco.spice    quadrature-integrator oscillator driving the tank
 * ------------------------------------------------------------------------------
 
+* Band, Kz and Kp are the oscillator bench's figures at typical with both
+* dividers on the tank.
+
 .subckt vco vz vp band0 band1 band2 band3 tail0 tail1 tail2 tail3 det_reset
 + i_tail i_cmp v_swing v_var tank_p tank_n coil_ct swing_ok vdd vss
-+ f_top=4.35g f_step=47meg kz=350meg kp=40meg v_cm=0.7 v_peak=0.5
++ f_top=4.35g f_step=50meg kz=459meg kp=34.7meg v_cm=0.7 v_peak=0.5
 + a_rate=1g c_int=1p v_soft=0.1
 
 * bias current loads

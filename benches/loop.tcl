@@ -28,35 +28,16 @@ set target   [expr {$ratio * $fref}]
 set tail_code     $oscillator::tail_code
 set rp_code       2
 set trim_code     4
-set start_error   300e-12
-set settle_cycles [expr {[info exists cycles] ? $cycles : 110}]
+set start_error   250e-12
+set settle_cycles [expr {[info exists cycles] ? $cycles : 100}]
 set step          $oscillator::step
 set tank_cm       $oscillator::tank_cm
 
 # ==============================================================================
 # Deck pieces
 # ==============================================================================
-# Static controls share one kit driver for each level: a DC level through one
-# driver or through nineteen is the same level, and nineteen would add a
-# quarter to the deck's run time.
 
-proc code_nets {code width} {
-    set nets {}
-    for {set bit 0} {$bit < $width} {incr bit} {
-        lappend nets [expr {($code >> $bit) & 1 ? "ctl_hi" : "ctl_lo"}]
-    }
-    return [join $nets " "]
-}
-
-proc supplies {} {
-    return {
-vsup     vdd     0  {vdd}
-vdrv     vdrv    0  {vdd}
-vhi      hi_src  0  {vdd}
-vlo      lo_src  0  0
-xdrv_hi  hi_src  0 0 vdrv vdrv ctl_hi sky130_fd_sc_hd__buf_2
-xdrv_lo  lo_src  0 0 vdrv vdrv ctl_lo sky130_fd_sc_hd__buf_2}
-}
+namespace import oscillator::supplies oscillator::code_nets
 
 proc control_block {name stop lines} {
     global step
@@ -70,6 +51,8 @@ proc control_block {name stop lines} {
 # A binary search at vz = vcm keeps a bit while the oscillator is above the
 # target, then the nearer neighbour is taken, as the calibration does. vz comes
 # from two points on the chosen band's curve, with the dividers on the tank.
+
+oscillator::settle_gates $settings [list 8 $vcm $vcm] $standins
 
 proc frequency_at {band vz} {
     global settings standins vcm
@@ -111,6 +94,9 @@ if {$vz_preset < 0.40 || $vz_preset > 1.30} {
     error "band $band needs vz = [format %.3f $vz_preset] V, outside the 0.40 to 1.30 V window"
 }
 
+# gate start at the loop's own band and vz
+oscillator::settle_gates $settings [list $band $vz_preset $vcm] $standins
+
 # ==============================================================================
 # Whole loop
 # ==============================================================================
@@ -138,6 +124,7 @@ cl_vz_low   vz_low   0 5f
 cl_vz_high  vz_high  0 5f
 
 .ic v(xpll.vz)=$vz v(xpll.vp)=$vcm v(xpll.tank_p)=[expr {$tank_cm + 0.05}] v(xpll.tank_n)=[expr {$tank_cm - 0.05}]
++   [oscillator::initial_conditions xpll.xcore.xvco.]
 .save v(xpll.ref_buf) v(xpll.fb) v(xpll.vz) v(xpll.vp) i(vsup)" \
         [control_block $name $stop [list "let supply = -i(vsup)" \
             "wrdata $name.txt v(xpll.ref_buf) v(xpll.fb) v(xpll.vz) v(xpll.vp) supply"]]] "\n"]

@@ -35,6 +35,7 @@ for {set index -2} {$index <= 2} {incr index} {
 set vp_points [lmap vp $vp_values {list $gain_band $vcm $vp}]
 set kp_points [list [list $gain_band $vcm [expr {$vcm - 0.05}]] [list $gain_band $vcm [expr {$vcm + 0.05}]]]
 
+oscillator::settle_gates $settings [list $gain_band $vcm $vcm]
 set frequencies [oscillator::frequencies $settings vco [concat $points $kz_points $kp_points $vp_points]]
 
 # ==============================================================================
@@ -76,5 +77,6 @@ puts [format "z_span_mhz = %.1f" [expr {$span / 1e6}]]
 puts [format "kz_mhz_v = %.1f" [expr {$kz / 1e6}]]
 puts [format "kp_mhz_v = %.2f" [expr {$kp / 1e6}]]
 puts [format "midpoint_v = %.3f" $midpoint]
+puts [format "gate_offset_mv = %.1f" [expr {$oscillator::gate_offset * 1e3}]]
 puts [format "band0_high_ghz = %.4f" [expr {[lindex $band_pairs 0 1] / 1e9}]]
 puts [format "band15_low_ghz = %.4f" [expr {[lindex $band_pairs 15 0] / 1e9}]]

@@ -36,7 +36,7 @@ The findings, their fixes and their cover are listed in the following table.
        at its steepest slope at vp = vcm.
      - vco bench figures midpoint_v and kp_mhz_v at every corner; model rows
        loop_bandwidth and phase_margin.
-     - STATUS_R1
+     - met at typical (midpoint_v 0.908 V with vcm 0.900 V); corners in CI
    * - R2
      - The search ends up to one step plus one count above target (62 to
        76 MHz), beyond a Z branch that reaches only 53 to 59 MHz, so vz rails
@@ -46,7 +46,7 @@ The findings, their fixes and their cover are listed in the following table.
        from its measured span for at least 150 MHz, with Cz scaled to hold fz.
      - vco bench figure z_span_mhz at every corner; logic bench band-edge
        case and model lock at 121.9 and 128.1 MHz (not built yet).
-     - STATUS_R2
+     - z_span met at typical (254 MHz); logic and model cases pending
    * - R3
      - CML clock pairs fed at the tank common mode run their tails in triode,
        so divider current and least swing follow the oscillator's tail code.
@@ -55,34 +55,34 @@ The findings, their fixes and their cover are listed in the following table.
        bias block; the coupling capacitors are counted in the tank.
      - The loop bench, whose dividers are driven by the transistor tank, and
        the vco bench, which carries both dividers on the tank.
-     - STATUS_R3
+     - fixed in both dividers
    * - R4
      - Retiming the ripple divide-by-16 with the 2 GHz clock puts the edge in
        the flop's window at some corner, so fb jumps by 0.5 ns.
      - moderate
      - No retiming; the ripple delay is a fixed offset inside the loop.
      - fb delay of the feedback divider and the static phase error rows.
-     - STATUS_R4
+     - fixed; rows pending
    * - R5
      - A frequency count cannot see a loop that slips 10 MHz off lock.
      - serious
      - A phase lock detector in the pfd (late) and a vz window comparator in
        the loop filter feed the lock logic.
      - pfd_late bench; logic bench case with vz railed (not built yet).
-     - STATUS_R5
+     - detector built; logic case pending
    * - R6
      - A calibration that cannot succeed restarts for ever or waits for ever.
      - serious
      - Lock timeout, loss of lock armed only after lock, one retry, then
        cal_fail latched.
      - Logic bench cases with an out-of-range reference and a dead pump.
-     - STATUS_R6
+     - pending
    * - R7
      - Loss of the reference freezes the logic with lock high and cp_en high.
      - moderate
      - A watchdog clocked by tap clears lock and cp_en.
      - Logic bench case with the reference stopped.
-     - STATUS_R7
+     - pending
    * - R8
      - The peak detector still holds the search's swing, so the trim stops at
        code 1 without a real check.
@@ -91,7 +91,7 @@ The findings, their fixes and their cover are listed in the following table.
        change, with the dwell counted from its release.
      - Detector reset-to-valid time from the vco block at ss; logic bench
        check of the pulse (not built yet).
-     - STATUS_R8
+     - switch built; logic check pending
    * - R9
      - A 450 to 600 transistor loop over 1.5 us at 5 ps steps takes 35 to 47
        minutes a corner.
@@ -100,7 +100,7 @@ The findings, their fixes and their cover are listed in the following table.
        counts, and its CPU time is recorded before CI is sized.
      - loop bench figures transistors and time_steps, with the minutes in the
        README.
-     - STATUS_R9
+     - counts printed
 
 2 Cases of the second review
 ----------------------------
@@ -126,7 +126,7 @@ built yet.
        and late is the OR of both flops.
      - pfd_late bench rows late_flags_fb_leading and late_flags_fb_lagging
        (both signs on the transistor PFD).
-     - STATUS_S1
+     - fixed
    * - S2
      - Band coverage measured on a bare tank misses the 100 fF a side of both
        dividers, about 80 MHz at the top of the range.
@@ -134,7 +134,7 @@ built yet.
        clock core, which holds the oscillator, coil, both dividers, their
        coupling capacitors and the tank wires.
      - vco bench rows coverage_low, coverage_high and band_overlap.
-     - STATUS_S2
+     - fixed
    * - S3
      - A tail trimmed at 125 C loses swing when the chip cools to -40 C,
        because a PTAT tail falls to 0.59 of its value.
@@ -142,7 +142,7 @@ built yet.
        plus CTAT), so the trimmed code keeps its current.
      - i_tail over temperature from the bias block; the trim-hot, run-cold
        case needs the trim logic and stays on the pending list.
-     - STATUS_S3
+     - tail fixed; case pending
    * - S4
      - Noise on v_var tunes the oscillator through both branches at about
        390 MHz/V and is missing from the jitter estimate.
@@ -151,4 +151,4 @@ built yet.
        from .noise on the bias block with its real load, times the measured
        gain from v_var.
      - Noise budget term (not built yet, on the pending list).
-     - STATUS_S4
+     - filter built; budget pending

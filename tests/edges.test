@@ -123,4 +123,12 @@ test power-ramp-window {later half of a 0 to 20 mA ramp} -body {
 
 test power-outside {window past the waveform fails} -body {
     edges::mean_power {0 1e-6} {0 20e-3} 1.8 0.5e-6 2e-6
-} -returnCodes error -result {power window lies outside the waveform}
+} -returnCodes error -result {averaging window lies outside the waveform}
+
+test mean-uneven-steps {steps weigh by their length} -body {
+    near [edges::time_mean {0 1e-9 1.1e-9 1.2e-9 4e-9} {1 1 3 1 1} 0 4e-9] 1.05 1e-12
+} -result 1
+
+test mean-empty {an empty window fails} -body {
+    edges::time_mean {0 1e-9} {0 1} 1e-9 1e-9
+} -returnCodes error -result {empty averaging window}

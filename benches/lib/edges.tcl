@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval edges {
-    namespace export read_table rising phase_errors lock_figures mean_power
+    namespace export read_table rising phase_errors lock_figures time_mean mean_power
 }
 
 # ==============================================================================
@@ -133,33 +133,39 @@ proc edges::lock_figures {errors} {
 }
 
 # ==============================================================================
-# Mean power
+# Time averages
 # ==============================================================================
-# Trapezoidal mean of supply * current between start and stop, where current
-# is the current drawn from the supply (positive into the circuit).
+# Trapezoidal time average of a waveform between start and stop, so that the
+# uneven steps of a transient weigh by their length.
 
-proc edges::mean_power {times currents supply start stop} {
+proc edges::time_mean {times values start stop} {
     if {$stop <= $start} {
-        error "empty power window"
+        error "empty averaging window"
     }
     if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
-        error "power window lies outside the waveform"
+        error "averaging window lies outside the waveform"
     }
     set area 0.0
     set previous_time {}
-    foreach time $times current $currents {
+    foreach time $times value $values {
         if {$previous_time ne {}} {
             set low [expr {max($previous_time, $start)}]
             set high [expr {min($time, $stop)}]
             if {$high > $low} {
-                set slope [expr {($current - $previous_current) / ($time - $previous_time)}]
-                set at_low [expr {$previous_current + $slope * ($low - $previous_time)}]
-                set at_high [expr {$previous_current + $slope * ($high - $previous_time)}]
+                set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+                set at_low [expr {$previous_value + $slope * ($low - $previous_time)}]
+                set at_high [expr {$previous_value + $slope * ($high - $previous_time)}]
                 set area [expr {$area + 0.5 * ($at_low + $at_high) * ($high - $low)}]
             }
         }
         set previous_time $time
-        set previous_current $current
+        set previous_value $value
     }
-    return [expr {$supply * $area / ($stop - $start)}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Mean of supply * current, where current is the current drawn from the
+# supply (positive into the circuit).
+proc edges::mean_power {times currents supply start stop} {
+    return [expr {$supply * [time_mean $times $currents $start $stop]}]
 }

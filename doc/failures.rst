@@ -1,0 +1,203 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst    design failures met on the way, with cause and fix
+.. ------------------------------------------------------------------------------
+
+meiro-quad design failures
+==========================
+
+Each note below records a failure met while the first-cut blocks and the loop
+were brought up, its cause and its fix. Figures are schematic simulations at
+typical unless a corner is named.
+
+1 Oscillator and coil
+---------------------
+
+Band decoder contention
+   The first band sweep gave a tuning curve that was not monotonic (band 4
+   ran faster than band 3) and 0.28 mA of extra supply current for each of
+   band0 and band1. The AOI21 gates of the thermometer decoder used one name
+   for the inner node of the PMOS and of the NMOS stack, which shorted the
+   two stacks. The nodes were named apart, after which the sixteen bands fall
+   monotonically and the decoder draws no static current.
+
+Tank far above its frequency
+   The first cut oscillated at 6.6 to 7.5 GHz. Its bank, varactors and pair
+   held only about 1 pF a side, against the 2.2 to 3.2 pF a side that the
+   1.2 nH coil needs between 4.6 and 3.5 GHz. A fixed MIM capacitor across
+   the tank was added and later shrunk to 0.36 pF as the pair and the Z
+   branch grew.
+
+Weak start at ss, tail code 0
+   At ss in band 15 at tail code 0 the oscillator settled at only 0.11 to
+   0.14 V single-ended peak. The pair runs near weak inversion at 125 C, so
+   widening it from 100 to 320 um raised gm only from 15.6 to 17.4 mS. The
+   pair was set to 240 um as a compromise with its capacitance. The start
+   margin there is still thin and is set by the tail current and the tank
+   loss. Tail code 8 gives 0.35 V at the same point.
+
+Z span short at ss
+   With 18 varactors a side the Z span at ss in band 15 was 115 MHz, below
+   the 150 MHz needed. The branch was raised to 24 varactors a side, with
+   its coupling capacitors grown to 5.2 pF to keep the five-times rule. The
+   span at ss is now 187 MHz (development bench, 100 fF stand-in for the
+   dividers), and Kz at typical rose to about 460 MHz/V. Cz was scaled with
+   it (section 4).
+
+Slow peak detector
+   With a 1 uA bleed on a 200 fF hold node the detector settled with a time
+   constant of about 10 ns, so swing_ok at ss was still low 8 ns after
+   det_reset was released. The bleed was raised to 5 uA and the hold
+   capacitor cut to 105 fF. At ss a swing 38 mV above the threshold now
+   gives a valid swing_ok 16 ns after release.
+
+Frequency lost at the low bands
+   The development bench measured ten periods from 6 ns and stopped at 9 ns.
+   Below about 3.6 GHz the eleventh crossing fell after the end of the run,
+   so the measure failed. The runs were lengthened, and every frequency in
+   the benches now comes from counted crossings, with too few crossings an
+   error.
+
+2 Dividers
+----------
+
+Kit transistor fingers below about 1 um failed the model check
+   ngspice stopped with "u0 at current temperature is not positive" for an
+   nfet_01v8 of w=6 nf=6. The kit bins by total width while each finger is
+   1 um wide, so the bin was wrong. Single-finger devices repeated with m=
+   on the kit device replaced them.
+
+Narrow mirror diode set a wrong tail current
+   A 1 um diode needed 0.88 V at 20 uA and the 10 um tail fingers sat in
+   triode. The diode and the tails are now drawn from the same 2 um finger at
+   l = 0.3.
+
+CML divider rested in its balanced state
+   From the DC point ip = im and qp = qm for the whole run, and every buffer
+   idled at mid-rail, because a fully symmetric netlist has a balanced
+   equilibrium that a noiseless simulator never leaves. One master load is
+   5 % longer than its twin. The buffers are AC-coupled, so the offset does
+   not reach the outputs (quadrature moved by less than 0.5 degrees).
+
+CML latches had no regeneration with standard devices
+   With the clock common mode at v_clk = 1.05 V the clock pair needed 0.97 V
+   of Vgs, the tail node fell to 0.1 V (triode) and body effect put the data
+   pairs at Vth = 0.8 V, so gm times R was about 0.8. The clock, data and
+   latch pairs are nfet_01v8_lvt with 10 um data and latch pairs.
+
+Buffer duty cycle sensitive to the output PMOS
+   The duty cycle was 47.9 % with a 6 by 2 um PMOS and 52.6 % with 8 by 2 um
+   against a 6 by 1 um NMOS, with 100 ps edges into the spine. The final
+   chain (8 by 1 um NMOS, 9 by 2.1 um PMOS) gives 49.8 % at typical and
+   52.0 % at ss, which leaves little room for mismatch.
+
+A weaker latch pair lowered sensitivity
+   With 6 um latch pairs against 10 um track pairs the divider failed at
+   0.13 V (typical) and 0.25 V (ss), where the chosen design passes. The
+   held state decayed before the next phase. Equal 10 um pairs were kept.
+
+3 Reference buffer, PFD, pumps and filter
+-----------------------------------------
+
+Down current twice its target
+   The sink reference came from a PMOS leg of 0.42 um fingers mirrored from
+   an 8.4 um diode, so the narrow fingers carried more current per micron
+   and the sinks gave 104 uA in place of 50 uA. The leg now uses the sources'
+   own 2.625/0.5 um finger.
+
+Down current 11 % low at ss
+   At ss the 0.42 um NMOS trim switches passed a node near 0.8 V with little
+   overdrive and held the code-4 trim device in triode, so DN was 46.3 uA
+   against 51.8 uA up. The switches were widened to 2 um.
+
+Down current falls at the bottom of the vz window
+   With 0.5 um sinks the DN current dropped 5 % from vz = 0.9 to 0.4 V,
+   which moved the zero-charge offset to -44 ps. The cause was channel-length
+   modulation, so the sinks and their diode now use 1 um channels.
+
+Rp steps 1 kOhm high
+   The first Rp shorting switches measured about 1 kOhm each at mid-rail,
+   where both devices see only 0.9 V of gate drive. They were widened to
+   24 um (about 0.3 kOhm) and the base segment shortened to match.
+
+vcm 10 mV high
+   Divider segments sized from an isolated res_high_po gave vcm = 0.910 V,
+   because the resistance depends on the segment's voltage against its body.
+   The four lengths were corrected once from the simulated drops.
+
+Dead-zone delay longer than 250 ps at ss
+   The five-inverter reset chain measures 204 ps at typical, 158 ps at ff and
+   276 ps at ss. An inverter chain cannot hold 150 to 250 ps at every corner,
+   because its spread (118 ps) is wider than the range. It stays at 204 ps for
+   the first cut, and the ss figure is on the pending list until a
+   supply-tracking delay is chosen.
+
+4 Bias
+------
+
+Kit multiplier that did not multiply
+   The K = 8 device of the beta-multiplier was written as one instance with
+   mult=8, and the core settled at 0.3 uA. The kit's transistor subcircuits
+   use mult only to scale mismatch and never pass it to the device (m= on
+   the instance does multiply). The K device and every multi-unit mirror are
+   now fingers of the unit.
+
+CTAT converter out of headroom
+   The Vgs-over-R converter used a pfet_01v8 diode above its follower. At
+   -40 C the diode needed 1.25 V, so the follower sat in triode and the CTAT
+   current was wrong at every temperature. The diode and its mirrors are now
+   pfet_01v8_lvt, and the sense device is W/L 160.
+
+Start-up that did not start from a supply ramp
+   A PMOS diode from the core's PMOS gate to its NMOS gate saw only about
+   1.0 V during a 1 us ramp, so the core stayed at 1 nA. A low-Vt diode
+   started it but leaked 0.6 uA at 125 C. The starter now senses current (a
+   weak PMOS pulls a node up while the core is off, a mirror of the core
+   pulls it down once it runs) and leaves under 1 nA.
+
+Varactor midpoint moves against the PMOS threshold
+   The varactor's steepest point sits at Vgw = 0.13, 0.25 and 0.41 V at -40,
+   27 and 125 C while |Vtp| falls, so an offset that rises with |Vtp| would
+   move v_var the wrong way. v_var subtracts half a replica Vsg and adds a
+   mixed PTAT and CTAT current through its divider.
+
+Peak-detector threshold at the wrong tap
+   The first bias put v_swing at mid-rail (0.9 V), while the detector's hold
+   node sits one follower Vgs below the tank peak and needs about 0.2 V for a
+   0.35 V threshold. The tap was moved to 0.225 V. A fixed tap does not
+   track the tank common mode, so a replica threshold is on the pending list.
+
+5 Loop bring-up
+---------------
+
+Behavioural loop stand-ins
+   The first behavioural netlist gave adc_bridge a scalar port and ngspice
+   stopped (bridge ports are vectors). The integrator nodes of the
+   behavioural oscillator had no conductance in the first Newton iteration,
+   so a 1 GOhm leak was added. Both were fixed in the stand-ins.
+
+Loop started in the wrong PFD pairing
+   The first behavioural loop run started with the feedback divider's first
+   edge at 0.15 ns and the reference's first edge 7.7 ns later, placed to
+   lead the next fb edge by 300 ps. The PFD pairs edges in the order they
+   arrive, so every cycle read as fb leading by 7.7 ns, DN ran for most of
+   each period, vp fell to -7 V and the loop slipped cycles. The bench now
+   places each reference edge a fixed time after an fb edge, with the first
+   reference edge after the first fb edge, so the start error is -250 ps
+   (fb ahead) and the PFD pairs the intended edges.
+
+Waveforms written outside the run folder
+   The first bench wrote its wrdata files into the project's root, because
+   ngspice ran from there and wrdata takes a relative path. Every run now
+   starts in the bench's own folder.
+
+Loop filter sized from plan gains
+   The plan's filter (Cz 15 pF, Rp 26 kOhm) assumed Kz = 350 and
+   Kp = 40 MHz/V. The oscillator bench with both dividers on the tank
+   measured Kz = 459 and Kp = 34.7 MHz/V at typical, so Rp was moved to
+   30.4 kOhm (fc = 2.1 MHz), Cz to 20.6 pF (fz = fc/5) and Cp to 0.45 pF
+   (fp = 5 fc).
+
+Oscillator bench over its time budget
+   The first oscillator bench ran 43 points of 10 ns each and took 15.7
+   minutes at typical, against a budget of 4. Each point now runs 7.5 ns and
+   the vp sweep uses five points, 41 points in all.
