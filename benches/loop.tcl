@@ -29,7 +29,7 @@ set tail_code     $oscillator::tail_code
 set rp_code       2
 set trim_code     4
 set start_error   250e-12
-set settle_cycles [expr {[info exists cycles] ? $cycles : 100}]
+set settle_cycles [expr {[info exists cycles] ? $cycles : 140}]
 set step          $oscillator::step
 set tank_cm       $oscillator::tank_cm
 
