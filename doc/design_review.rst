@@ -36,7 +36,7 @@ The findings, their fixes and their cover are listed in the following table.
        at its steepest slope at vp = vcm.
      - vco bench figures midpoint_v and kp_mhz_v at every corner; model rows
        loop_bandwidth and phase_margin.
-     - met at typical (midpoint_v 0.908 V with vcm 0.900 V); corners in CI
+     - open: midpoint_v is 85 mV above vcm at tt, 74 mV at ss and 300 mV at ff
    * - R2
      - The search ends up to one step plus one count above target (62 to
        76 MHz), beyond a Z branch that reaches only 53 to 59 MHz, so vz rails
@@ -46,7 +46,7 @@ The findings, their fixes and their cover are listed in the following table.
        from its measured span for at least 150 MHz, with Cz scaled to hold fz.
      - vco bench figure z_span_mhz at every corner; logic bench band-edge
        case and model lock at 121.9 and 128.1 MHz (not built yet).
-     - z_span met at typical (254 MHz); logic and model cases pending
+     - z_span 237 to 257 MHz over the corners; logic and model cases pending
    * - R3
      - CML clock pairs fed at the tank common mode run their tails in triode,
        so divider current and least swing follow the oscillator's tail code.

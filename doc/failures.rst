@@ -197,6 +197,32 @@ Loop filter sized from plan gains
    30.4 kOhm (fc = 2.1 MHz), Cz to 20.6 pF (fz = fc/5) and Cp to 0.45 pF
    (fp = 5 fc).
 
+Oscillator frequency drifting for microseconds after its start
+   The first whole transistor loop (bring-up step 6, 100 cycles) corrected
+   its start error within 60 ns and then slipped to +834 ps, with vp held
+   0.48 V above vcm, before vz caught up. A 600 ns run of the oscillator
+   alone showed why: its frequency fell from 3.994 GHz in the first 7 ns to
+   3.961 GHz at 550 ns and was still falling. When the oscillation starts
+   the tank's common mode drops by about 0.17 V, the coupling capacitors
+   carry that step onto the varactor gates, and the gates then drift back to
+   v_var through their 50 kOhm resistors and the v_var filter (160 kOhm,
+   9.8 pF), with time constants of 0.26 and about 3 us. Every frequency
+   measured in the first nanoseconds was therefore about 80 MHz too high, and
+   the loop chased a drifting oscillator. The benches now start each gate at
+   v_var less the step, found by two short runs, with the filter node held at
+   v_var while the operating point is found. The same 300 ns run then drifted
+   by 7.5 MHz in place of 34 MHz, and the oscillator bench prints the largest
+   distance of a gate's mean from v_var (gate_offset_mv). The slow bias
+   network itself stays on the pending list, because it is also longer than
+   the 1 us allowed for bias settling in the lock-time budget.
+
+Loop not settled in 100 cycles
+   With the filter at fz = fc/5 the phase error of a 250 ps start overshoots
+   to about +95 ps and decays with a time constant of about 250 ns (bring-up
+   step 5 with the behavioural oscillator at the measured gains). After 100
+   cycles the drift between the last two groups of ten cycles was still 7 ps.
+   The loop bench now runs 140 reference cycles after the pumps are enabled.
+
 Oscillator bench over its time budget
    The first oscillator bench ran 43 points of 10 ns each and took 15.7
    minutes at typical, against a budget of 4. Each point now runs 7.5 ns and

@@ -40,7 +40,28 @@ RESULTS_TABLE
 
 ## 3 Loop design
 
-LOOP_DESIGN
+The loop is sized from the oscillator's measured gains, never from hand
+estimates. With Kp and Kz in Hz/V at the midpoints of the two branches,
+
+    fc = B Icp Rp Kp / (2 pi N)      fz = Kz / (2 pi B Kp Rp Cz)      fp = 1 / (2 pi Rp Cp)
+
+with B = 8, Icp = 50 uA and N = 32. The first oscillator bench run at tt
+measured Kp = 34.7 MHz/V and Kz = 459 MHz/V (vco bench, typical, schematic,
+before the gate-start correction of section 5), from which the filter was
+sized as in the following table.
+
+| Quantity | Value | Reason |
+|---|---|---|
+| Rp (rp_sel 2) | 30.2 kOhm, steps 23.1, 26.6, 30.2, 33.7, 38.5 kOhm | fc = 2.1 MHz |
+| Cz | 20.6 pF (11 units of cap_mim_m3_1) | fz = fc/5 |
+| Cp | 0.45 pF plus the P branch's well | fp = 5 fc |
+| Z branch | 24 pfet_01v8 of 10/0.5 um a side, behind 5.2 pF, 50 kOhm gate bias | at least 150 MHz of span over 0.40 to 1.30 V at ss |
+| P branch | 2 pfet_01v8 of 9/0.5 um a side, behind 0.46 pF, 50 kOhm gate bias | Kp near 35 MHz/V |
+
+With the gate-start correction the CI run's oscillator bench reads
+Kp = 32.4 MHz/V and Kz = 424 MHz/V at tt, which puts fc at 1.96 MHz and fz at
+0.42 MHz by the equations above (hand figures from the schematic gains; the
+model rows for bandwidth and phase margin are not built yet).
 
 ## 4 Sign-off
 
@@ -67,7 +88,32 @@ typical runs of the two benches).
 
 ## 5 Benches
 
-BENCHES
+Every bench is a command bench in Tcl that sign-off runs once per corner
+(tt, ss and ff of the locked limits). Each writes its own decks into its run
+folder, includes the corner's models (`$SIGNOFF_HEADER`), the cells
+(`$SIGNOFF_NETLIST`) and `blocks/pll.spice`, and fails when a simulation
+fails or a figure can't be formed. The shared procedures are in
+`benches/lib`, and their tests in `tests/` (`make unit`).
+
+| Bench | Holds | Run | Figures |
+|---|---|---|---|
+| vco | bias and the clock core: oscillator, coil, both dividers with their coupling capacitors, tank wires, lane spines | 16 bands at vz = 0.40 and 1.30 V, vz and vp at vcm +-0.1 V, a vp sweep, 7.5 ns each at 5 ps steps | cover_low_ghz, cover_high_ghz, overlap_min_mhz, z_span_mhz, kz_mhz_v, kp_mhz_v, midpoint_v, gate_offset_mv |
+| loop | every block on transistors | preset band and vz from short clock-core runs at the bench's own corner, a 30 ns open-loop run for the feedback phase, then the whole loop from a 250 ps phase error for 140 reference cycles at 5 ps steps | lock_error_ps, lock_drift_ps, power_mw, transistors, time_steps, start_error_ps |
+| pfd_late | pfd with kit drivers on ref_buf and fb | aligned, fb 3 ns early, fb 3 ns late | late_locked, late_fb_leads, late_fb_lags |
+
+The reference enters the loop through a kit buffer (sky130_fd_sc_hd__buf_2)
+from a source with 100 ps edges. The static controls (band, tail code 8,
+rp_sel 2, cp_trim 4, cz_preset and det_reset low) are DC levels through kit
+buffers, one for each level, and cp_en steps high through its own kit buffer
+half a reference period before the first corrected edge. Each quadrature
+phase drives its lumped lane spine. The loop starts with fb 250 ps ahead of
+ref_buf, so the PFD pairs the intended edges from the first cycle.
+
+The oscillator's varactor gates are AC-coupled and biased through slow
+networks, so the benches start each gate at v_var less the step that the
+tank's common mode puts on it when the oscillation starts (section 5 of the
+failure notes). Without this the frequency measured in the first
+nanoseconds is about 2 % high.
 
 ## 6 Documents
 
