@@ -42,7 +42,7 @@ namespace import oscillator::supplies oscillator::code_nets
 proc control_block {name stop lines} {
     global step
     return [join [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-                      "tran $step $stop 0 $step" {*}$lines "rusage accept trantime" "echo ${name}_done" ".endc" ".end"] "\n"]
+                      "tran $step $stop 0 $step" {*}$lines "rusage accept" "echo ${name}_done" ".endc" ".end"] "\n"]
 }
 
 # ==============================================================================
@@ -205,7 +205,6 @@ set power [edges::mean_power $times [dict get $table supply] $vdd \
 set output [read [set channel [open [file join [dict get $settings dir] loop.log] r]]]
 close $channel
 set steps [spice::value $output {Accepted timepoints}]
-set cpu_seconds [spice::value $output {Transient analysis time}]
 
 set text {}
 set counted [list [dict get $settings netlist] [file join $spice::root blocks pll.spice]]
@@ -250,4 +249,3 @@ puts [format "transistors = %d" $deck_transistors]
 puts [format "pll_transistors = %d" $pll_transistors]
 puts [format "time_steps = %d" [expr {int($steps)}]]
 puts [format "cycles = %d" [llength $errors]]
-puts [format "cpu_minutes = %.1f" [expr {$cpu_seconds / 60.0}]]
