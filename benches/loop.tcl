@@ -30,7 +30,7 @@ set rp_code       2
 set trim_code     4
 set start_error   250e-12
 set settle_cycles [expr {[info exists cycles] ? $cycles : 140}]
-set step          8e-12
+set step          10e-12
 set tank_cm       $oscillator::tank_cm
 
 # ==============================================================================
@@ -39,11 +39,11 @@ set tank_cm       $oscillator::tank_cm
 
 namespace import oscillator::supplies oscillator::code_nets
 
-# The whole loop runs at 8 ps steps, 31 a cycle of the oscillator, against
+# The whole loop runs at 10 ps steps, 25 a cycle of the oscillator, against
 # 5 ps for the frequency runs. The trapezoidal rule then slows the oscillator
-# by about 0.3 %, which the open-loop runs of this same deck measure and trim
-# out through vz, and the loop holds whatever is left. At 5 ps the deck took
-# over 100 CPU minutes at typical, too long for CI.
+# by about 0.5 %, which the open-loop runs of this same deck measure and trim
+# out through vz, and the loop holds whatever is left. At 5 ps the deck ran
+# over 100 minutes at typical, too long for CI.
 proc control_block {name stop lines} {
     global step
     return [join [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \

@@ -28,7 +28,8 @@ proc gnuplot {script} {
 
 set style {set terminal pngcairo size 720,440 font "Sans,10"
 set grid
-set key outside right}
+set key outside right
+set termoption noenhanced}
 
 # ==============================================================================
 # Tuning curves

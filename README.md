@@ -36,7 +36,56 @@ as the start of the model.
 
 ## 2 Results
 
-RESULTS_TABLE
+All figures below are schematic simulations (transistor-level SPICE of the
+blocks with the kit's models and estimated wire loads); nothing is drawn or
+extracted yet. The oscillator and lock-detector figures come from a whole
+`.ci/run` on a clean clone of commit b8e57d8 on 2026-12-20 (the CI rehearsal
+run), whose vco and pfd_late benches ran at all three corners. That run's
+loop bench, at 5 ps steps, was stopped before its end because it would have
+passed its time-out (section 5), so the loop figures come from the runs named
+in their table.
+
+The oscillator bench (vco) gave the following figures, with both dividers and
+their wires on the tank and tail code 8.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| cover_low_ghz | 3.457 | 3.308 | 3.603 | at most 3.90 (met) |
+| cover_high_ghz | 4.484 | 4.419 | 4.539 | at least 4.10 (met) |
+| overlap_min_mhz | 217.8 | 203.3 | 225.5 | at least 0 (met) |
+| z_span_mhz | 250.0 | 237.2 | 257.4 | at least 150 (design review) |
+| kz_mhz_v | 423.6 | 446.4 | 405.1 | about 350 planned |
+| kp_mhz_v | 32.40 | 34.36 | 31.10 | about 40 planned |
+| midpoint_v (vcm) | 0.985 (0.900) | 0.929 (0.855) | 1.245 (0.945) | vcm +-50 mV (open) |
+| gate_offset_mv | 38.7 | 39.0 | 32.9 | residual gate offset of the start correction |
+
+The phase lock detector (pfd_late bench) gave late = 0 with ref_buf and fb
+aligned and late = 1 with fb 3 ns early and 3 ns late, at tt, ss and ff, so
+the rows late_quiet_in_lock, late_flags_fb_leading and late_flags_fb_lagging
+are met. The fault pfd_late_one_side (the fb-side flop clocked from the
+reference delay) was caught by late_flags_fb_leading in the same run.
+
+LOOP_TT_TABLE
+
+The loop was brought up on behavioural blocks first and then swapped to
+transistors a group at a time (`make bringup`), with the following results
+at typical. Steps 0 to 3 ran with a 300 ps start and 110 cycles, steps 4 to
+6 with a 250 ps start and 100 cycles, all at 5 ps steps.
+
+| Step | Blocks on transistors | lock_error_ps | lock_drift_ps | Result |
+|---|---|---|---|---|
+| 0 | none | 7.40 | 2.60 | locked |
+| 1 | bias | 7.40 | 2.60 | locked |
+| 2 | and feedback_divider | 14.60 | 4.54 | locked |
+| 3 | and phase_generator | 14.75 | 4.46 | locked |
+| 4 | and pfd, ref_buffer | 11.25 | 4.88 | locked |
+| 5 | and charge_pump, loop_filter (behavioural oscillator at the measured gains) | 18.89 | 7.09 | settling, not done in 100 cycles |
+| 6 | and vco, coil, before the gate-start correction | 223.5 | 205.5 | slipped to +834 ps, then recovering |
+
+Step 5 showed that the filter's slow zero needs more than 100 cycles, and
+step 6 that the oscillator drifted after its start (meiro-quad design
+failures, section 5). Both were mended in the bench before the runs of the
+table above.
 
 ## 3 Loop design
 
