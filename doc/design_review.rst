@@ -100,7 +100,8 @@ The findings, their fixes and their cover are listed in the following table.
        counts, and its CPU time is recorded before CI is sized.
      - loop bench figures transistors and time_steps, with the minutes in the
        README.
-     - counts printed
+     - open: 567 transistors (543 in the pll); the whole loop runs over 60
+       minutes a corner, so the every-corner rows need the two-run form
 
 2 Cases of the second review
 ----------------------------

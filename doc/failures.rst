@@ -223,6 +223,15 @@ Loop not settled in 100 cycles
    cycles the drift between the last two groups of ten cycles was still 7 ps.
    The loop bench now runs 140 reference cycles after the pumps are enabled.
 
+Whole loop over its time-out at 5 ps steps
+   The first CI rehearsal ran the loop bench at 5 ps steps for 140 cycles at
+   the three corners side by side. After 90 minutes none had finished, which
+   left no room in the 120 minutes of a CI run, and the runs were stopped.
+   The whole loop deck now runs at 10 ps steps. The open-loop runs use the
+   same deck and step, so the trapezoidal rule's slowing of the oscillator
+   (about 0.5 % at 25 steps a cycle) is trimmed out through vz before the
+   loop is closed. The frequency runs of the oscillator bench keep 5 ps.
+
 Oscillator bench over its time budget
    The first oscillator bench ran 43 points of 10 ns each and took 15.7
    minutes at typical, against a budget of 4. Each point now runs 7.5 ns and

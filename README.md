@@ -42,7 +42,7 @@ extracted yet. The oscillator and lock-detector figures come from a whole
 `.ci/run` on a clean clone of commit b8e57d8 on 2026-12-20 (the CI rehearsal
 run), whose vco and pfd_late benches ran at all three corners. That run's
 loop bench, at 5 ps steps, was stopped before its end because it would have
-passed its time-out (section 5), so the loop figures come from the runs named
+passed its time-out (meiro-quad design failures, section 5), so the loop figures come from the runs named
 in their table.
 
 The oscillator bench (vco) gave the following figures, with both dividers and
@@ -65,7 +65,32 @@ the rows late_quiet_in_lock, late_flags_fb_leading and late_flags_fb_lagging
 are met. The fault pfd_late_one_side (the fb-side flop clocked from the
 reference delay) was caught by late_flags_fb_leading in the same run.
 
-LOOP_TT_TABLE
+The whole loop with every block on transistors has not yet completed its
+140-cycle run at the committed 10 ps steps inside this work: those runs at
+tt, ss and ff were still running when the figures below were taken. A
+40-cycle run of the same bench at typical (`benches/bringup.tcl` with no
+stand-ins, 10 ps steps, schematic) gave the following figures.
+
+| Figure | Value | Note |
+|---|---|---|
+| start_error_ps | -231.3 | fb ahead of ref_buf, at least 200 ps as the bench requires |
+| peak of the phase error | +97 ps at 0.28 us | overshoot of the slow zero |
+| lock_error_ps, lock_drift_ps after 40 cycles | 94.8, 5.8 | still settling; the limits (60 and 5 ps) apply after 140 cycles |
+| power_mw | 22.6 | limit 36 mW at typical |
+| transistors | 567 (543 in the pll, 24 in the bench's kit drivers) | |
+| time_steps | 35 263 for 40 cycles | about 115 000 for 140 cycles |
+| CPU minutes | 13 for the 40-cycle deck, one thread | about 42 for 140 cycles, plus 8 for the preset runs |
+
+The trajectory matches the bring-up run with the behavioural oscillator at
+the measured gains (step 5 below), which peaked at +95 ps at 0.28 us and
+fell to 10.6 ps at 0.82 us with a time constant of about 250 ns, so the
+140-cycle run is expected to end near 3 ps of drift. One corner's whole loop
+takes about 50 minutes, over the 30 minutes a corner that the specification
+allows before the two-run form, which is listed on the pending list.
+
+![Lock transient at typical, 40-cycle bring-up run at 10 ps, schematic](doc/img/lock_tt.png)
+
+![Tuning curves at typical, vco bench of the CI rehearsal run, schematic](doc/img/tuning_tt.png)
 
 The loop was brought up on behavioural blocks first and then swapped to
 transistors a group at a time (`make bringup`), with the following results
@@ -96,7 +121,7 @@ estimates. With Kp and Kz in Hz/V at the midpoints of the two branches,
 
 with B = 8, Icp = 50 uA and N = 32. The first oscillator bench run at tt
 measured Kp = 34.7 MHz/V and Kz = 459 MHz/V (vco bench, typical, schematic,
-before the gate-start correction of section 5), from which the filter was
+before the gate-start correction described in meiro-quad design failures, section 5), from which the filter was
 sized as in the following table.
 
 | Quantity | Value | Reason |
@@ -147,7 +172,7 @@ fails or a figure can't be formed. The shared procedures are in
 | Bench | Holds | Run | Figures |
 |---|---|---|---|
 | vco | bias and the clock core: oscillator, coil, both dividers with their coupling capacitors, tank wires, lane spines | 16 bands at vz = 0.40 and 1.30 V, vz and vp at vcm +-0.1 V, a vp sweep, 7.5 ns each at 5 ps steps | cover_low_ghz, cover_high_ghz, overlap_min_mhz, z_span_mhz, kz_mhz_v, kp_mhz_v, midpoint_v, gate_offset_mv |
-| loop | every block on transistors | preset band and vz from short clock-core runs at the bench's own corner, a 30 ns open-loop run for the feedback phase, then the whole loop from a 250 ps phase error for 140 reference cycles at 5 ps steps | lock_error_ps, lock_drift_ps, power_mw, transistors, time_steps, start_error_ps |
+| loop | every block on transistors | preset band and vz from short clock-core runs at the bench's own corner, a 30 ns open-loop run for the feedback phase, then the whole loop from a 250 ps phase error for 140 reference cycles at 10 ps steps | lock_error_ps, lock_drift_ps, power_mw, transistors, time_steps, start_error_ps |
 | pfd_late | pfd with kit drivers on ref_buf and fb | aligned, fb 3 ns early, fb 3 ns late | late_locked, late_fb_leads, late_fb_lags |
 
 The reference enters the loop through a kit buffer (sky130_fd_sc_hd__buf_2)
@@ -160,12 +185,13 @@ ref_buf, so the PFD pairs the intended edges from the first cycle.
 
 The oscillator's varactor gates are AC-coupled and biased through slow
 networks, so the benches start each gate at v_var less the step that the
-tank's common mode puts on it when the oscillation starts (section 5 of the
-failure notes). Without this the frequency measured in the first
+tank's common mode puts on it when the oscillation starts (meiro-quad design
+failures, section 5). Without this the frequency measured in the first
 nanoseconds is about 2 % high.
 
 ## 6 Documents
 
-`doc/design_review.rst` tracks the plan review's findings and their cover,
-and `doc/failures.rst` keeps every design failure met on the way with its
+Two documents sit under `doc/`: meiro-quad design review, which tracks the
+plan review's findings and the test or run that covers each, and meiro-quad
+design failures, which keeps every design failure met on the way with its
 cause and fix.
