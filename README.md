@@ -65,9 +65,12 @@ the rows late_quiet_in_lock, late_flags_fb_leading and late_flags_fb_lagging
 are met. The fault pfd_late_one_side (the fb-side flop clocked from the
 reference delay) was caught by late_flags_fb_leading in the same run.
 
-The whole loop with every block on transistors has not yet completed its
-140-cycle run at the committed 10 ps steps inside this work: those runs at
-tt, ss and ff were still running when the figures below were taken. A
+The whole loop with every block on transistors, run by the loop bench at
+the committed 10 ps steps for 141 cycles (bring-up folder with no stand-ins,
+schematic), gave lock_error_ps = 17.50, lock_drift_ps = 3.04 and
+power_mw = 22.58 at typical (limits 60 ps, 5 ps and 36 mW, met), in 116 463
+time steps. The same bench at ss gave 120.1 ps of error with 0 ps of drift
+(a static offset, on the pending list). A
 40-cycle run of the same bench at typical (`benches/bringup.tcl` with no
 stand-ins, 10 ps steps, schematic) gave the following figures.
 
