@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 BUILD    := build
 
-.PHONY: all loop vco test unit signoff bringup plots clean
+.PHONY: all loop vco model pfd-cp logic test unit signoff bringup loop-full plots clean
 
 # the whole transistor loop at typical, ending in its figures
 all: loop
@@ -17,6 +17,15 @@ loop:
 
 vco:
 	$(SIGNOFF) sim signoff/meiro_quad.toml vco --corner $(CORNER)
+
+model:
+	$(SIGNOFF) sim signoff/meiro_quad.toml model --corner $(CORNER)
+
+pfd-cp:
+	$(SIGNOFF) sim signoff/meiro_quad.toml pfd_cp --corner $(CORNER)
+
+logic:
+	$(SIGNOFF) sim signoff/meiro_quad.toml logic --corner tt
 
 # ==============================================================================
 # Tests
@@ -39,9 +48,18 @@ signoff:
 # ==============================================================================
 # bringup closes the loop at typical on behavioural blocks, then swaps the
 # blocks for their transistors one at a time, in runs of its own folders.
+# loop-full runs the whole transistor loop for 140 reference cycles at tt and
+# ss side by side, about 50 CPU-minutes a corner, outside sign-off.
 
 bringup:
 	tclsh benches/swaps.tcl $(BUILD)/bringup
+
+loop-full:
+	mkdir -p $(BUILD)
+	tclsh benches/bringup.tcl $(BUILD)/loop_full/tt "" benches/loop_full.tcl 140 tt > $(BUILD)/loop_full_tt.txt 2>&1 & tt=$$!; \
+	tclsh benches/bringup.tcl $(BUILD)/loop_full/ss "" benches/loop_full.tcl 140 ss > $(BUILD)/loop_full_ss.txt 2>&1 & ss=$$!; \
+	status=0; wait $$tt || status=1; wait $$ss || status=1; \
+	tail -n 12 $(BUILD)/loop_full_tt.txt $(BUILD)/loop_full_ss.txt; exit $$status
 
 plots:
 	tclsh doc/plots.tcl $(BUILD) doc/img

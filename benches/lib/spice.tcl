@@ -32,15 +32,18 @@ proc spice::environment {} {
 # ==============================================================================
 # Deck preamble
 # ==============================================================================
-# Models and corner first, then any stand-ins (ngspice keeps the first
-# definition of a subcircuit, so a stand-in included here replaces the cell),
-# then the cells and the top level.
+# Models and corner first, then any stand-ins and other files of the project
+# (ngspice keeps the first definition of a subcircuit, so a stand-in included
+# here replaces the cell), then the cells and the top level.
 
-proc spice::preamble {settings title {standins {}}} {
+proc spice::preamble {settings title {standins {}} {files {}}} {
     variable root
     set lines [list "* $title" ".include \"[dict get $settings header]\""]
     foreach block $standins {
         lappend lines ".include \"[file join $root behavioural $block.spice]\""
+    }
+    foreach file $files {
+        lappend lines ".include \"[file join $root $file]\""
     }
     lappend lines ".include \"[dict get $settings netlist]\"" \
                   ".include \"[file join $root blocks pll.spice]\"" \
@@ -91,4 +94,24 @@ proc spice::value {output name} {
         error "no value of $name in the ngspice output"
     }
     return $value
+}
+
+# ==============================================================================
+# CPU time
+# ==============================================================================
+# CPU minutes of this process and of every child it has waited for (the
+# ngspice runs), from the kernel's own accounting.
+
+proc spice::cpu_minutes {} {
+    set path /proc/[pid]/stat
+    if {![file readable $path]} {
+        error "$path is missing, so the bench's CPU time can't be read"
+    }
+    set channel [open $path r]
+    set line [read $channel]
+    close $channel
+    set fields [regexp -all -inline {\S+} [string range $line [string last ")" $line]+1 end]]
+    lassign [lrange $fields 11 14] user system child_user child_system
+    set ticks [exec getconf CLK_TCK]
+    return [expr {($user + $system + $child_user + $child_system) / double($ticks) / 60.0}]
 }
