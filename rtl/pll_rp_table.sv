@@ -1,0 +1,22 @@
+// ------------------------------------------------------------------------------
+// pll_rp_table.sv    Rp step for each band code
+// ------------------------------------------------------------------------------
+// Kp rises roughly as f^3 across the bands, and band code 0 is the highest
+// frequency, so the low codes take the small Rp steps. Retune from measured Kp.
+
+module pll_rp_table (
+  input  logic [3:0] band,
+  output logic [2:0] rp_step
+);
+
+  always_comb begin
+    case (band)
+      4'd0,  4'd1,  4'd2:         rp_step = 3'd0;
+      4'd3,  4'd4,  4'd5:         rp_step = 3'd1;
+      4'd6,  4'd7,  4'd8,  4'd9:  rp_step = 3'd2;
+      4'd10, 4'd11, 4'd12:        rp_step = 3'd3;
+      default:                    rp_step = 3'd4;
+    endcase
+  end
+
+endmodule
