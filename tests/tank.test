@@ -57,11 +57,11 @@ test nearest-high {a target just above band 8 picks band 8} -body {
 
 test lock-vz {vz_lock puts the band on the target} -body {
     set target [expr {[tank::frequency $fit 8 0.9] + 20e6}]
-    near [tank::frequency $fit 8 [tank::lock_vz $fit 8 $target]] $target 1e3
+    near [tank::frequency $fit 8 [tank::lock_vz $fit 8 $target 0.4 1.3]] $target 1e3
 } -result 1
 
 test lock-vz-out-of-reach {a target out of the band's reach fails} -body {
-    tank::lock_vz $fit 0 3.0e9
+    tank::lock_vz $fit 0 3.0e9 0.4 1.3
 } -returnCodes error -match glob -result {*does not reach*}
 
 test missing-key {a fit without xp fails} -body {

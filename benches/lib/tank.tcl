@@ -61,7 +61,8 @@ proc tank::gain_p {fit band vz} {
 # Calibration result
 # ==============================================================================
 # The search and its check window leave the band whose frequency at vz = vcm
-# lies nearest the target. vz_lock then puts that band on the target.
+# lies nearest the target. lock_vz then puts that band on the target, with the
+# root nearest vcm inside the vz window from low to high.
 
 proc tank::nearest_band {fit target} {
     set best 0
@@ -77,21 +78,45 @@ proc tank::nearest_band {fit target} {
     return $best
 }
 
-proc tank::lock_vz {fit band target {low 0.2} {high 1.6}} {
-    set f_low [expr {[frequency $fit $band $low] - $target}]
-    set f_high [expr {[frequency $fit $band $high] - $target}]
-    if {$f_low * $f_high > 0} {
-        error "band $band does not reach [format %.4f [expr {$target / 1e9}]] GHz between vz = $low and $high V"
+proc tank::lock_vz {fit band target low high} {
+    set vz_step 1e-3
+    set vcm [dict get $fit vcm]
+    set offset_at [list apply {{fit band target vz} {
+        expr {[tank::frequency $fit $band $vz] - $target}
+    }} $fit $band $target]
+    if {[{*}$offset_at $vcm] == 0} {
+        return $vcm
     }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        set f_middle [expr {[frequency $fit $band $middle] - $target}]
-        if {$f_middle * $f_low > 0} {
-            set low $middle
-            set f_low $f_middle
-        } else {
-            set high $middle
+    set reach [expr {max($vcm - $low, $high - $vcm)}]
+    set bracket {}
+    for {set step 1} {$bracket eq {} && ($step - 1) * $vz_step < $reach} {incr step} {
+        foreach side {-1 1} {
+            set inner [expr {$vcm + $side * ($step - 1) * $vz_step}]
+            set outer [expr {$vcm + $side * $step * $vz_step}]
+            set outer [expr {min(max($outer, $low), $high)}]
+            if {$inner < $low || $inner > $high || $outer == $inner} {
+                continue
+            }
+            if {[{*}$offset_at $inner] * [{*}$offset_at $outer] <= 0} {
+                set bracket [list $inner $outer]
+                break
+            }
         }
     }
-    return [expr {($low + $high) / 2.0}]
+    if {$bracket eq {}} {
+        error "band $band does not reach [format %.4f [expr {$target / 1e9}]] GHz with vz inside $low to $high V"
+    }
+    lassign $bracket inner outer
+    set at_inner [{*}$offset_at $inner]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($inner + $outer) / 2.0}]
+        set at_middle [{*}$offset_at $middle]
+        if {$at_middle * $at_inner > 0} {
+            set inner $middle
+            set at_inner $at_middle
+        } else {
+            set outer $middle
+        }
+    }
+    return [expr {($inner + $outer) / 2.0}]
 }

@@ -1,0 +1,361 @@
+# ------------------------------------------------------------------------------
+# blocks.tcl    pump, filter and bias figures for the loop model
+# ------------------------------------------------------------------------------
+
+namespace eval blocks {
+    namespace export loop_figures crossing interpolate parallel_resistance capacitance
+    namespace export pole_frequency pump_currents
+    variable pump_points  {0.40 0.625 0.85 1.075 1.30}
+    variable trim_code    4
+    variable rp_codes     {0 1 2 3 4}
+    variable sweep_margin 0.15
+    variable sweep_step   2e-3
+    variable ac_start     1e3
+    variable ac_stop      1e9
+    variable cz_frequency 1e6
+    variable feed         1e6
+}
+
+# ==============================================================================
+# Traces
+# ==============================================================================
+
+proc blocks::check_trace {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "trace has [llength $xs] points against [llength $ys] values"
+    }
+    if {[llength $xs] < 2} {
+        error "trace has fewer than two points"
+    }
+    foreach value [concat $xs $ys] {
+        if {![string is double -strict $value]} {
+            error "trace value '$value' is not a number"
+        }
+    }
+}
+
+# The one x at which ys passes level, by linear interpolation. A trace that
+# never passes, or passes more than once, has no threshold.
+proc blocks::crossing {xs ys level} {
+    check_trace $xs $ys
+    set found {}
+    foreach x [lrange $xs 0 end-1] y [lrange $ys 0 end-1] next_x [lrange $xs 1 end] next_y [lrange $ys 1 end] {
+        if {($y - $level) * ($next_y - $level) < 0 || ($next_y == $level && $y != $level)} {
+            lappend found [expr {$x + ($level - $y) * ($next_x - $x) / ($next_y - $y)}]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "trace never passes [format %.4g $level]"
+    }
+    if {[llength $found] > 1} {
+        error "trace passes [format %.4g $level] [llength $found] times"
+    }
+    return [lindex $found 0]
+}
+
+# Linear interpolation inside the trace, whose xs rise. Outside it is an error.
+proc blocks::interpolate {xs ys x} {
+    check_trace $xs $ys
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        if {$right <= $left} {
+            error "trace points are not in rising order"
+        }
+    }
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "[format %.4g $x] lies outside the trace ([lindex $xs 0] to [lindex $xs end])"
+    }
+    for {set index 1} {$index < [llength $xs] - 1 && [lindex $xs $index] < $x} {incr index} {}
+    set left_x [lindex $xs [expr {$index - 1}]]
+    set left_y [lindex $ys [expr {$index - 1}]]
+    set fraction [expr {($x - $left_x) / ([lindex $xs $index] - $left_x)}]
+    return [expr {$left_y + $fraction * ([lindex $ys $index] - $left_y)}]
+}
+
+# ==============================================================================
+# Impedances
+# ==============================================================================
+# An impedance is a pair {re im} in ohms. The resistance is that of the
+# parallel form, so a shunt capacitance does not bias it.
+
+proc blocks::admittance {impedance} {
+    lassign $impedance re im
+    set square [expr {$re * $re + $im * $im}]
+    if {$square == 0} {
+        error "impedance is zero"
+    }
+    return [list [expr {$re / $square}] [expr {-$im / $square}]]
+}
+
+proc blocks::parallel_resistance {impedance} {
+    set conductance [lindex [admittance $impedance] 0]
+    if {$conductance <= 0} {
+        error "impedance {$impedance} has no positive resistance"
+    }
+    return [expr {1.0 / $conductance}]
+}
+
+proc blocks::capacitance {frequency impedance} {
+    set susceptance [lindex [admittance $impedance] 1]
+    if {$susceptance <= 0} {
+        error "impedance {$impedance} is not capacitive at [format %.4g $frequency] Hz"
+    }
+    return [expr {$susceptance / (2 * acos(-1) * $frequency)}]
+}
+
+# Frequency at which the phase of an RC impedance first falls through -45
+# degrees, interpolated on a log scale.
+proc blocks::pole_frequency {frequencies impedances} {
+    if {[llength $frequencies] != [llength $impedances]} {
+        error "[llength $frequencies] frequencies against [llength $impedances] impedances"
+    }
+    set logs [lmap frequency $frequencies {
+        if {![string is double -strict $frequency] || $frequency <= 0} {
+            error "frequency '$frequency' is not positive"
+        }
+        expr {log10($frequency)}
+    }]
+    set phases [lmap impedance $impedances {
+        lassign $impedance re im
+        expr {atan2($im, $re) * 180 / acos(-1)}
+    }]
+    foreach log $logs next_log [lrange $logs 1 end] phase $phases next_phase [lrange $phases 1 end] {
+        if {$next_log eq {}} {
+            break
+        }
+        if {$phase > -45 && $next_phase <= -45} {
+            return [expr {10 ** ($log + (-45 - $phase) * ($next_log - $log) / ($next_phase - $phase))}]
+        }
+    }
+    error "phase never falls through -45 degrees between [lindex $frequencies 0] and [lindex $frequencies end] Hz"
+}
+
+# ==============================================================================
+# Pump currents
+# ==============================================================================
+# A holding source reads positive while the pump drives current into its
+# node. An up current must flow in and a down current out, so a swapped switch
+# fails here instead of giving a figure. Returns the flat list
+# {vz current ...} with the currents positive.
+
+proc blocks::pump_currents {points currents direction} {
+    if {[llength $points] != [llength $currents]} {
+        error "[llength $points] pump points against [llength $currents] currents"
+    }
+    set sign [dict get {up 1.0 down -1.0} $direction]
+    set pairs {}
+    foreach vz $points current $currents {
+        set current [expr {$sign * $current}]
+        if {$current <= 0} {
+            error "$direction current at vz = $vz V is [format %.3g $current] A, wrong sign or zero"
+        }
+        lappend pairs $vz $current
+    }
+    return $pairs
+}
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+# The pump deck holds the bias, the pump and the filter as they sit in the
+# loop, with vz held by a source and vp tied to vcm through a sense source.
+# The filter deck holds the bias and a filter of its own for the window sweep
+# and the small-signal runs. The window sweep is kept out of the pump deck
+# because each of its 750 points would re-solve the pump as well, which made
+# one shared deck nine times slower at tt. Each holding source reaches its
+# node through a large inductor, which is a short at DC and leaves the node
+# free in the AC runs.
+
+proc blocks::code_nets {code width} {
+    set nets {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend nets [expr {($code >> $bit) & 1 ? "ctl_hi" : "ctl_lo"}]
+    }
+    return [join $nets " "]
+}
+
+# Source levels of the four switch nets: idle, up or down.
+proc blocks::switch_levels {state vdd} {
+    set levels [dict get {idle {0 1 0 1} up {1 0 0 1} down {0 1 1 0}} $state]
+    return [lmap level $levels {expr {$level * $vdd}}]
+}
+
+# Supplies, static levels, kit drivers for the given nets, and the bias with
+# a load on each output that feeds a block outside the deck.
+proc blocks::common {settings title driven loaded} {
+    set lines [list [spice::preamble $settings $title] "
+vsup     vdd     0  {vdd}
+vdrv     vdrv    0  {vdd}
+vhi      hi_src  0  {vdd}
+vlo      lo_src  0  0
+xdrv_hi  hi_src  0 0 vdrv vdrv ctl_hi sky130_fd_sc_hd__buf_2
+xdrv_lo  lo_src  0 0 vdrv vdrv ctl_lo sky130_fd_sc_hd__buf_2"]
+    foreach net $driven {
+        lappend lines [format "%-9s %-9s 0  0" v$net ${net}_src] \
+                      [format "%-9s %-9s 0 0 vdrv vdrv %-6s sky130_fd_sc_hd__buf_2" xdrv_$net ${net}_src $net]
+    }
+    lappend lines "xbias    i_cp i_tail i_cml_q i_cml_fb i_cmp_lf i_cmp_vco v_swing v_var v_clk vdd 0 bias"
+
+    # the tail output sinks, the others source
+    foreach net $loaded {
+        set device [expr {$net eq "i_tail" ? "vdd vdd sky130_fd_pr__pfet_01v8" : "0   0   sky130_fd_pr__nfet_01v8"}]
+        lappend lines [format "%-14s%-10s%-10s%s w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" xld_$net $net $net $device]
+    }
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    return $lines
+}
+
+proc blocks::closing {name} {
+    return [list "echo ${name}_done" ".endc" ".end"]
+}
+
+proc blocks::alter_switches {state vdd} {
+    lassign [switch_levels $state $vdd] up upb dn dnb
+    return [list "alter vup dc = $up" "alter vupb dc = $upb" "alter vdn dc = $dn" "alter vdnb dc = $dnb"]
+}
+
+proc blocks::pump_deck {settings name} {
+    variable pump_points
+    variable trim_code
+    variable feed
+    set vdd [dict get $settings vdd]
+    set lines [common $settings "pump currents and mid-rail" {up upb dn dnb} {i_tail i_cml_q i_cml_fb i_cmp_vco}]
+    set control [lsearch -exact $lines .control]
+    set lines [linsert $lines $control "
+xpump    up upb dn dnb i_cp ctl_hi [code_nets $trim_code 3] vz vp vcm vdd 0 charge_pump
+xfilter  vz vp vcm [code_nets 2 3] ctl_lo i_cmp_lf vz_low vz_high vdd 0 loop_filter
+lvz      vz      vz_feed  $feed
+vvz      vz_feed 0        [expr {$vdd / 2.0}]
+lvp      vp      vp_feed  $feed
+vip      vp_feed vcm      0
+"]
+
+    # mid-rail with the pumps idle
+    lappend lines {*}[alter_switches idle $vdd] "op" "let vcm_dc = v(vcm)" "print vcm_dc" "destroy all"
+
+    # one switch pair on at a time over the vz window
+    set first [lindex $pump_points 0]
+    set last [lindex $pump_points end]
+    set spacing [expr {($last - $first) / ([llength $pump_points] - 1)}]
+    foreach state {up down} {
+        lappend lines {*}[alter_switches $state $vdd] "dc vvz $first $last $spacing" \
+                      "wrdata ${name}_$state.txt i(vvz) i(vip)" "destroy all"
+    }
+    return [join [concat $lines [closing $name]] "\n"]
+}
+
+proc blocks::filter_deck {settings name} {
+    variable rp_codes
+    variable sweep_margin
+    variable sweep_step
+    variable ac_start
+    variable ac_stop
+    variable feed
+    set vdd [dict get $settings vdd]
+    set lines [common $settings "filter window and impedances" {rps0 rps1 rps2} \
+                   {i_cp i_tail i_cml_q i_cml_fb i_cmp_vco}]
+    set control [lsearch -exact $lines .control]
+    set lines [linsert $lines $control "
+xfilter  vz vp vcm rps0 rps1 rps2 ctl_lo i_cmp_lf vz_low vz_high vdd 0 loop_filter
+lvz      vz      vz_feed  $feed
+vvz      vz_feed 0        [expr {$vdd / 2.0}]
+ip_inj   vcm     vp       dc 0 ac 0
+iz_inj   0       vz       dc 0 ac 0
+"]
+
+    # window thresholds
+    lappend lines "dc vvz $sweep_margin [format %.3f [expr {$vdd - $sweep_margin}]] $sweep_step" \
+                  "wrdata ${name}_window.txt v(vz_low) v(vz_high)" "destroy all"
+
+    # impedance of vp to vcm at each Rp code, then of vz
+    lappend lines "alter ip_inj acmag = 1"
+    foreach code $rp_codes {
+        for {set bit 0} {$bit < 3} {incr bit} {
+            lappend lines "alter vrps$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        }
+        lappend lines "ac dec 10 $ac_start $ac_stop" \
+                      "let z_re = real(v(vp) - v(vcm))" "let z_im = imag(v(vp) - v(vcm))" \
+                      "wrdata ${name}_rp$code.txt z_re z_im" "destroy all"
+    }
+    lappend lines "alter ip_inj acmag = 0" "alter iz_inj acmag = 1" \
+                  "ac dec 10 $ac_start $ac_stop" \
+                  "let z_re = real(v(vz))" "let z_im = imag(v(vz))" \
+                  "wrdata ${name}_cz.txt z_re z_im" "destroy all"
+    return [join [concat $lines [closing $name]] "\n"]
+}
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+proc blocks::impedance_trace {path} {
+    set table [edges::read_table $path]
+    set impedances [lmap re [dict get $table z_re] im [dict get $table z_im] {list $re $im}]
+    return [list [dict get $table frequency] $impedances]
+}
+
+# The frequency point nearest the given one, with its impedance.
+proc blocks::nearest_point {frequencies impedances target} {
+    set best 0
+    for {set index 1} {$index < [llength $frequencies]} {incr index} {
+        if {abs(log([lindex $frequencies $index] / $target))
+                < abs(log([lindex $frequencies $best] / $target))} {
+            set best $index
+        }
+    }
+    return [list [lindex $frequencies $best] [lindex $impedances $best]]
+}
+
+proc blocks::loop_figures {settings {name blocks}} {
+    variable pump_points
+    variable rp_codes
+    variable cz_frequency
+    set pump ${name}_pump
+    set filter ${name}_filter
+    set output [spice::run $settings $pump [pump_deck $settings $pump]]
+    spice::run $settings $filter [filter_deck $settings $filter]
+    set folder [dict get $settings dir]
+    set vdd [dict get $settings vdd]
+    set figures [dict create vcm [spice::value $output vcm_dc]]
+
+    # window thresholds
+    set table [edges::read_table [file join $folder ${filter}_window.txt]]
+    set vz [dict get $table v-sweep]
+    dict set figures vz_th_low [crossing $vz [dict get $table v(vz_low)] [expr {$vdd / 2.0}]]
+    dict set figures vz_th_high [crossing $vz [dict get $table v(vz_high)] [expr {$vdd / 2.0}]]
+
+    # Rp and Cp at every code, Cz
+    # The string's parasitics move the pole a few percent from code to code,
+    # so the largest Cp, which gives the least phase margin, is kept.
+    set resistances {}
+    set capacitances {}
+    foreach code $rp_codes {
+        lassign [impedance_trace [file join $folder ${filter}_rp$code.txt]] frequencies impedances
+        set resistance [parallel_resistance [lindex $impedances 0]]
+        lappend resistances $resistance
+        set pole [pole_frequency $frequencies $impedances]
+        lappend capacitances [expr {1.0 / (2 * acos(-1) * $resistance * $pole)}]
+    }
+    dict set figures rp $resistances
+    lassign [impedance_trace [file join $folder ${filter}_cz.txt]] frequencies impedances
+    dict set figures cz [capacitance {*}[nearest_point $frequencies $impedances $cz_frequency]]
+    dict set figures cp [tcl::mathfunc::max {*}$capacitances]
+
+    # pump currents
+    set middle [dict get $figures vcm]
+    foreach state {up down} key {i_up i_dn} proportional {ip_up ip_dn} {
+        set table [edges::read_table [file join $folder ${pump}_$state.txt]]
+        set swept [dict get $table v-sweep]
+        if {[llength $swept] != [llength $pump_points]} {
+            error "pump sweep holds [llength $swept] points, expected [llength $pump_points]"
+        }
+        foreach point $pump_points value $swept {
+            if {abs($point - $value) > 1e-6} {
+                error "pump sweep point $value V, expected $point V"
+            }
+        }
+        dict set figures $key [pump_currents $pump_points [dict get $table i(vvz)] $state]
+        set currents [dict values [pump_currents $pump_points [dict get $table i(vip)] $state]]
+        dict set figures $proportional [interpolate $pump_points $currents $middle]
+    }
+    return $figures
+}
