@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------------
+# model.tcl    behavioural loop from reset, lock times and loop figures
+# ------------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+foreach library {spice edges oscillator blocks loop_gain model} {
+    source [file join $here lib $library.tcl]
+}
+
+set settings [spice::environment]
+set references {121.9e6 125.0e6 128.1e6}
+set frequency_limit 10e-6
+
+# ==============================================================================
+# Block figures at this corner
+# ==============================================================================
+
+set params [model::bench_params $settings]
+set fit [dict filter $params key x0 xu z1 z2 z3 xp vcm]
+set rp_table [loop::rp_table [file join $model::rtl pll_rp_table.sv]]
+
+# ==============================================================================
+# Oscillator model
+# ==============================================================================
+# The phase-domain oscillator must hold its frequency over a whole reset run,
+# also in the bands furthest from its carrier.
+
+set failures {}
+set worst 0.0
+foreach error [model::frequency_errors $params] {
+    set worst [expr {max($worst, abs($error))}]
+}
+puts [format "oscillator_error_ppm = %.3f" [expr {$worst * 1e6}]]
+if {$worst > $frequency_limit} {
+    lappend failures "the oscillator model is off its fit by [format %.2g $worst]"
+}
+
+# ==============================================================================
+# Reset to lock at each reference
+# ==============================================================================
+
+foreach fref $references {
+    set result [model::from_reset $params $fref]
+    set tag [format %.0f [expr {$fref / 1e5}]]
+    model::write_trace $result [file join [dict get $settings dir] model_trace_$tag.txt]
+    if {![dict get $result locked]} {
+        lappend failures "no lock within [expr {$model::reset_limit * 1e6}] us at [expr {$fref / 1e6}] MHz"
+        continue
+    }
+    puts [format "lock_time_us = %.3f" [expr {[dict get $result lock_time] * 1e6}]]
+    puts "band_code = [dict get $result band]"
+    puts "rp_sel = [dict get $result rp_sel]"
+}
+
+# ==============================================================================
+# Loop figures of the bands in use
+# ==============================================================================
+
+foreach figures [loop::figures $fit $params $rp_table [list [lindex $references 0] [lindex $references end]]] {
+    set bandwidth [model::worst_bandwidth [dict get $figures bw_min] [dict get $figures bw_max]]
+    puts [format "loop_bw_mhz = %.3f" [expr {$bandwidth / 1e6}]]
+    puts [format "phase_margin_deg = %.2f" [dict get $figures pm_min]]
+}
+
+puts [format "cpu_minutes = %.2f" [spice::cpu_minutes]]
+foreach failure $failures {
+    puts stderr "model: $failure"
+}
+exit [expr {[llength $failures] > 0}]
