@@ -3,10 +3,11 @@
 * ------------------------------------------------------------------------------
 
 * Band, Kz and Kp are the oscillator bench's figures at typical with both
-* dividers on the tank.
+* dividers on the tank. The stand-in has no varactor gates to settle, so
+* var_settle is left unconnected.
 
 .subckt vco vz vp band0 band1 band2 band3 tail0 tail1 tail2 tail3 det_reset
-+ i_tail i_cmp v_swing v_var tank_p tank_n coil_ct swing_ok vdd vss
++ var_settle i_tail i_cmp v_swing v_var tank_p tank_n coil_ct swing_ok vdd vss
 + f_top=4.35g f_step=50meg kz=459meg kp=34.7meg v_cm=0.7 v_peak=0.5
 + a_rate=1g c_int=1p v_soft=0.1
 

@@ -28,12 +28,13 @@ clanes  s3   vss   40f
 * measured with both dividers and their wires on the tank.
 
 .subckt clock_core vz vp band0 band1 band2 band3 tail0 tail1 tail2 tail3
-+ det_reset i_tail i_cmp v_swing v_var i_cml_q i_cml_fb v_clk
++ det_reset var_settle i_tail i_cmp v_swing v_var i_cml_q i_cml_fb v_clk
 + tank_p tank_n swing_ok fb tap clk0 clk90 clk180 clk270 vdd vss
 
 xcoil  tank_p tank_n coil_ct vss coil coil_q={coil_q}
 xvco   vz vp band0 band1 band2 band3 tail0 tail1 tail2 tail3 det_reset
-+      i_tail i_cmp v_swing v_var tank_p tank_n coil_ct swing_ok vdd vss vco
++      var_settle i_tail i_cmp v_swing v_var tank_p tank_n coil_ct swing_ok
++      vdd vss vco
 xquad  tank_q_p tank_q_n i_cml_q v_clk clk0 clk90 clk180 clk270 vdd vss
 +      phase_generator
 xfbdiv tank_f_p tank_f_n i_cml_fb v_clk fb tap vdd vss feedback_divider
@@ -78,7 +79,7 @@ xcp    up upb dn dnb i_cp cp_en cp_trim0 cp_trim1 cp_trim2 vz vp vcm vdd vss
 xlf    vz vp vcm rp_sel0 rp_sel1 rp_sel2 cz_preset i_cmp_lf vz_low vz_high
 +      vdd vss loop_filter
 xcore  vz vp band0 band1 band2 band3 tail0 tail1 tail2 tail3 det_reset
-+      i_tail i_cmp_vco v_swing v_var i_cml_q i_cml_fb v_clk
++      cz_preset i_tail i_cmp_vco v_swing v_var i_cml_q i_cml_fb v_clk
 +      tank_p tank_n swing_ok fb tap clk0 clk90 clk180 clk270 vdd vss clock_core
 
 * feedback and reference to the PFD, 200 um and 50 um
@@ -106,4 +107,7 @@ cw_i_cmp_v i_cmp_vco vss 35f
 cw_v_swing v_swing  vss  35f
 cw_v_var   v_var    vss  35f
 cw_v_clk   v_clk    vss  35f
+
+* preset to the oscillator's settle switches, 150 um
+cw_cz_pre  cz_preset vss 20f
 .ends pll

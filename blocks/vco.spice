@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt vco vz vp band0 band1 band2 band3 tail0 tail1 tail2 tail3 det_reset
-+ i_tail i_cmp v_swing v_var tank_p tank_n coil_ct swing_ok vdd vss
++ var_settle i_tail i_cmp v_swing v_var tank_p tank_n coil_ct swing_ok vdd vss
 
 * ==============================================================================
 * Core
@@ -285,13 +285,48 @@ xr_bank_n15     plate_n15  tn15       vss                sky130_fd_pr__res_high_
 cw_t15          t15        vss                           8f  $ 50 um gate line
 
 * ==============================================================================
-* Varactor bias filter
+* Varactor bias
 * ==============================================================================
-* v_var moves both branches at about 500 MHz/V, so its noise is cut above
-* 100 kHz before it reaches the gate resistors.
+* v_var comes from about 100 kohm in the bias block, far too weak to recharge
+* the gates after the tank's common mode steps, so a follower copies it onto
+* var_buf. The follower stays on, so that var_buf does not move when
+* var_settle falls. The filter cuts v_var's and the follower's noise above
+* 100 kHz.
 
-xr_var_filter   v_var      var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=171          $ 160 kohm
+xm_fol_tail     fol_src    i_cmp      vss        vss     sky130_fd_pr__nfet_01v8  w=2     l=1     m=100  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 uA, 20 times the comparator's diode
+xm_fol_in_a     fol_mir    v_var      fol_src    vss     sky130_fd_pr__nfet_01v8  w=20    l=0.5   m=4    ad=5.8 as=5.8 pd=40.58 ps=40.58  $ near weak inversion for a stiff var_buf
+xm_fol_in_b     var_buf    var_buf    fol_src    vss     sky130_fd_pr__nfet_01v8  w=20    l=0.5   m=4    ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_fol_mir_a    fol_mir    fol_mir    vdd        vdd     sky130_fd_pr__pfet_01v8  w=20    l=0.5   m=4    ad=5.8 as=5.8 pd=40.58 ps=40.58  $ low Vsg puts fol_mir near var_buf
+xm_fol_mir_b    var_buf    fol_mir    vdd        vdd     sky130_fd_pr__pfet_01v8  w=20    l=0.5   m=4    ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc_fol_out      var_buf    vss                           sky130_fd_pr__cap_mim_m3_1   w=16    l=16           $ 0.5 pF against the gates' ripple at 2f
+
+xr_var_filter   var_buf    var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=171          $ 160 kohm
 xc_var_filter   var_filt   vss                           sky130_fd_pr__cap_mim_m3_1   w=70    l=70           $ 9.8 pF, 100 kHz corner
+
+* ==============================================================================
+* Fast settle
+* ==============================================================================
+* While var_settle is high the filter resistor is shorted and every gate is
+* tied to var_buf through its own resistor and switch. The switches' wells sit
+* at var_buf, so they conduct without body effect, and each is a small part of
+* its resistor, so the gate's swing barely reaches it and it rectifies little.
+* A switch node shared by both sides of a branch would load the tank even with
+* the switch open.
+
+xm_settle_inv_p settle_b   var_settle vdd        vdd     sky130_fd_pr__pfet_01v8  w=0.84  l=0.15         ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm_settle_inv_n settle_b   var_settle vss        vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xm_sw_filt      var_filt   settle_b   var_buf    var_buf sky130_fd_pr__pfet_01v8  w=8     l=0.15         ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 9.8 pF in about 10 ns
+
+xm_sw_z_p       zs_p       settle_b   var_buf    var_buf sky130_fd_pr__pfet_01v8  w=16    l=0.15         ad=4.64 as=4.64 pd=32.58 ps=32.58  $ a tenth of its resistor
+xr_sw_z_p       zg_p       zs_p       vss                sky130_fd_pr__res_high_po    w=0.35  l=3.2          $ 4.1 kohm, about 25 ns with the gate
+xm_sw_z_n       zs_n       settle_b   var_buf    var_buf sky130_fd_pr__pfet_01v8  w=16    l=0.15         ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr_sw_z_n       zg_n       zs_n       vss                sky130_fd_pr__res_high_po    w=0.35  l=3.2
+
+xm_sw_p_p       ps_p       settle_b   var_buf    var_buf sky130_fd_pr__pfet_01v8  w=2     l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a fifth of its resistor
+xr_sw_p_p       pg_p       ps_p       vss                sky130_fd_pr__res_high_po    w=0.35  l=10.7         $ 11.6 kohm, about 6 ns with the gate
+xm_sw_p_n       ps_n       settle_b   var_buf    var_buf sky130_fd_pr__pfet_01v8  w=2     l=0.15         ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr_sw_p_n       pg_n       ps_n       vss                sky130_fd_pr__res_high_po    w=0.35  l=10.7
 
 * ==============================================================================
 * Z varactor branch
