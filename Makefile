@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 BUILD    := build
 
-.PHONY: all loop vco model pfd-cp logic test unit signoff bringup loop-full plots clean
+.PHONY: all loop vco model pfd-cp logic test unit signoff bringup loop-full settle plots clean
 
 # the whole transistor loop at typical, ending in its figures
 all: loop
@@ -53,6 +53,13 @@ signoff:
 
 bringup:
 	tclsh benches/swaps.tcl $(BUILD)/bringup
+
+# settle runs the oscillator's gate fast-settle and release at tt and ss, about
+# 4 CPU-minutes a corner, outside sign-off.
+
+settle:
+	tclsh benches/bringup.tcl $(BUILD)/settle/tt "" benches/settle.tcl "" tt
+	tclsh benches/bringup.tcl $(BUILD)/settle/ss "" benches/settle.tcl "" ss
 
 loop-full:
 	mkdir -p $(BUILD)

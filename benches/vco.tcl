@@ -38,9 +38,6 @@ set kp_points [list [list $gain_band $vcm [expr {$vcm - 0.05}]] [list $gain_band
 oscillator::settle_gates $settings [list $gain_band $vcm $vcm]
 set frequencies [oscillator::frequencies $settings vco [concat $points $kz_points $kp_points $vp_points]]
 
-# fast settle from the oscillator's start, then release
-set settle [oscillator::settle_run $settings settle [list $gain_band $vcm $vcm]]
-
 # ==============================================================================
 # Figures
 # ==============================================================================
@@ -80,12 +77,6 @@ puts [format "z_span_mhz = %.1f" [expr {$span / 1e6}]]
 puts [format "kz_mhz_v = %.1f" [expr {$kz / 1e6}]]
 puts [format "kp_mhz_v = %.2f" [expr {$kp / 1e6}]]
 puts [format "midpoint_v = %.3f" $midpoint]
-puts [format "gate_offset_mv = %.2f" [expr {[dict get $settle gate_offset] * 1e3}]]
-puts [format "start_offset_mv = %.1f" [expr {$oscillator::gate_offset * 1e3}]]
-puts [format "settle_ns = %.0f" [expr {[dict get $settle settle_time] * 1e9}]]
-puts [format "release_step_mhz = %.2f" [expr {[dict get $settle step] / 1e6}]]
-puts [format "release_drift_mhz = %.2f" [expr {[dict get $settle drift] / 1e6}]]
-puts [format "swing_on_v = %.3f" [dict get $settle amplitude_on]]
-puts [format "swing_off_v = %.3f" [dict get $settle amplitude_off]]
+puts [format "gate_offset_mv = %.1f" [expr {$oscillator::gate_offset * 1e3}]]
 puts [format "band0_high_ghz = %.4f" [expr {[lindex $band_pairs 0 1] / 1e9}]]
 puts [format "band15_low_ghz = %.4f" [expr {[lindex $band_pairs 15 0] / 1e9}]]
