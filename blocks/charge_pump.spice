@@ -6,13 +6,17 @@
 * Unit cell
 * ------------------------------------------------------------------------------
 
+* The switches steer a long-channel source and sink between out and dump. In
+* the integral unit their gates swing to the cascode levels only, so each
+* switch works as a cascode and the source and sink nodes stay put whether
+* the current goes to vz or to the dump.
 .subckt cp_unit up_on up_off dn_on dn_off bias_p bias_n out dump vdd vss
-xsource           source       bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=2.625  l=0.5  nf=1  m=8 ad=0.7612  as=0.7612  pd=5.83    ps=5.83   $ 50 uA, twice the diode
-xup_out           out          up_on        source       vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ low drop at 50 uA
-xup_dump          dump         up_off       source       vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58
-xdn_out           out          dn_on        sink         vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58   $ low drop at 50 uA
-xdn_dump          dump         dn_off       sink         vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xsink             sink         bias_n       vss          vss  sky130_fd_pr__nfet_01v8     w=5      l=1    nf=1  m=2 ad=1.45    as=1.45    pd=10.58   ps=10.58  $ long channel holds 50 uA down to 0.4 V
+xsource           source       bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.5  nf=1  m=8 ad=2.32    as=2.32    pd=16.58   ps=16.58  $ 50 uA, wide for a small Vov at the top of the vz window
+xup_out           out          up_on        source       vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.25 nf=1  m=3 ad=2.32    as=2.32    pd=16.58   ps=16.58  $ a cascode while on, 0.25 um long for its gain
+xup_dump          dump         up_off       source       vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.25 nf=1  m=3 ad=2.32    as=2.32    pd=16.58   ps=16.58
+xdn_out           out          dn_on        sink         vss  sky130_fd_pr__nfet_01v8     w=3      l=0.25 nf=1  m=3 ad=0.87    as=0.87    pd=6.58    ps=6.58   $ a cascode while on, 0.25 um long for its gain
+xdn_dump          dump         dn_off       sink         vss  sky130_fd_pr__nfet_01v8     w=3      l=0.25 nf=1  m=3 ad=0.87    as=0.87    pd=6.58    ps=6.58
+xsink             sink         bias_n       vss          vss  sky130_fd_pr__nfet_01v8     w=10     l=1    nf=1  m=4 ad=2.9     as=2.9     pd=20.58   ps=20.58  $ 50 uA, wide for a small Vov at the bottom of the vz window
 cw_source         source       vss          1f                                                                                                                 $ 6 um between source and switches
 cw_sink           sink         vss          1f                                                                                                                 $ 6 um between sink and switches
 .ends cp_unit
@@ -20,72 +24,112 @@ cw_sink           sink         vss          1f                                  
 .subckt charge_pump up upb dn dnb i_cp cp_en cp_trim0 cp_trim1 cp_trim2 vz vp vcm vdd vss
 
 * ------------------------------------------------------------------------------
-* Bias
+* Enable
 * ------------------------------------------------------------------------------
 
-* input diode and source reference
+* The enable stops the currents at their references rather than gating the
+* switches, so no gate sits in the path of one switch and not of another.
+xenable_p         enable_n     cp_en        vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+xenable_n         enable_n     cp_en        vss          vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1      ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+xstop_input       i_cp         enable_n     vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58   $ shorts the input diode
+xstop_source      bias_p       cp_en        vdd          vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
+xstop_sink        bias_n       enable_n     vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* ------------------------------------------------------------------------------
+* Source reference
+* ------------------------------------------------------------------------------
+
 xinput            i_cp         i_cp         vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ 20 uA input
-xref_sink         bias_p       i_cp         vss          vss  sky130_fd_pr__nfet_01v8     w=2.64   l=0.5  nf=1      ad=0.7656  as=0.7656  pd=5.86    ps=5.86   $ 26 uA into the source diode
-xref_diode        bias_p       bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=2.625  l=0.5  nf=1  m=4 ad=0.7612  as=0.7612  pd=5.83    ps=5.83   $ four source fingers
+xref_sink         bias_p       i_cp         vss          vss  sky130_fd_pr__nfet_01v8     w=2.5    l=0.5  nf=1      ad=0.725   as=0.725   pd=5.58    ps=5.58   $ 25 uA into the source reference
+xref_source       ref_p_mid    bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.5  nf=1  m=4 ad=2.32    as=2.32    pd=16.58   ps=16.58  $ half a unit source
+xref_cascode_p    bias_p       vcasp        ref_p_mid    vdd  sky130_fd_pr__pfet_01v8     w=6      l=0.25 nf=1  m=2 ad=1.74    as=1.74    pd=12.58   ps=12.58  $ half a switch, so the reference sees the unit's Vsd
 cw_bias_p         bias_p       vss          8f                                                                                                                 $ 50 um to the nine sources
 
-* sink reference with down-current trim
-xtrim_base        bias_n       bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=2.625  l=0.5  nf=1  m=4 ad=0.7612  as=0.7612  pd=5.83    ps=5.83   $ shares the source finger geometry
-xtrim0_src        trim0        bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.5  nf=1      ad=0.1218  as=0.1218  pd=1.42    ps=1.42   $ about 4 % of the sinks a step
-xtrim1_src        trim1        bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.5  nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-xtrim2_src        trim2        bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68   l=0.5  nf=1      ad=0.4872  as=0.4872  pd=3.94    ps=3.94
+* ------------------------------------------------------------------------------
+* Sink reference with down-current trim
+* ------------------------------------------------------------------------------
+
+* Each leg has its own cascode, so every leg sees the unit source's Vsd.
+xtrim_base        base_mid     bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.5  nf=1  m=4 ad=2.32    as=2.32    pd=16.58   ps=16.58  $ 25 uA, the source finger geometry
+xtrim0_src        trim0_mid    bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.28   l=0.5  nf=1      ad=0.3712  as=0.3712  pd=3.14    ps=3.14   $ about 4 % of the sinks a step
+xtrim1_src        trim1_mid    bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=2.56   l=0.5  nf=1      ad=0.7424  as=0.7424  pd=5.7     ps=5.7
+xtrim2_src        trim2_mid    bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=5.12   l=0.5  nf=1      ad=1.4848  as=1.4848  pd=10.82   ps=10.82
+xbase_cascode     bias_n       vcasp        base_mid     vdd  sky130_fd_pr__pfet_01v8     w=6      l=0.25 nf=1  m=2 ad=1.74    as=1.74    pd=12.58   ps=12.58
+xtrim0_cascode    trim0        vcasp        trim0_mid    vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15 nf=1      ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+xtrim1_cascode    trim1        vcasp        trim1_mid    vdd  sky130_fd_pr__pfet_01v8     w=0.64   l=0.15 nf=1      ad=0.1856  as=0.1856  pd=1.86    ps=1.86
+xtrim2_cascode    trim2        vcasp        trim2_mid    vdd  sky130_fd_pr__pfet_01v8     w=1.28   l=0.15 nf=1      ad=0.3712  as=0.3712  pd=3.14    ps=3.14
 xtrim0_sw         bias_n       cp_trim0     trim0        vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ wide, or it limits the leg at ss
 xtrim1_sw         bias_n       cp_trim1     trim1        vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58
 xtrim2_sw         bias_n       cp_trim2     trim2        vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58
-xsink_diode       bias_n       bias_n       vss          vss  sky130_fd_pr__nfet_01v8     w=5.85   l=1    nf=1      ad=1.6965  as=1.6965  pd=12.28   ps=12.28  $ 29 uA at code 4 sets 50 uA sinks
+xref_cascode_n    bias_n       vcasn        ref_n_mid    vss  sky130_fd_pr__nfet_01v8     w=5.2    l=0.25 nf=1      ad=1.508   as=1.508   pd=10.98   ps=10.98  $ switch density at 29 uA
+xref_sink_n       ref_n_mid    bias_n       vss          vss  sky130_fd_pr__nfet_01v8     w=11.6   l=1    nf=1  m=2 ad=3.364   as=3.364   pd=23.78   ps=23.78  $ 29 uA at code 4 sets 50 uA sinks
 cw_bias_n         bias_n       vss          8f                                                                                                                 $ 50 um to the nine sinks
 
 * ------------------------------------------------------------------------------
-* Switch drivers with enable
+* Cascode levels
 * ------------------------------------------------------------------------------
 
-* the outputs are gated with one two-input gate each, so on and off edges stay aligned
-xenable_p         enable_n     cp_en        vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-xenable_n         enable_n     cp_en        vss          vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1      ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+* Each level is a switch-density diode above an IR drop of res_high_po. The
+* drop follows the reference current, so it sets 0.17 V (ff) to 0.27 V (ss)
+* across the source, and 0.20 V to 0.30 V across the sink.
+xcasp_sink        vcasp        i_cp         vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  m=2 ad=0.58    as=0.58    pd=4.58    ps=4.58   $ 40 uA, well above the gate charge it takes a cycle
+xcasp_diode       vcasp        vcasp        casp_top     vdd  sky130_fd_pr__pfet_01v8     w=6.4    l=0.25 nf=1  m=3 ad=1.856   as=1.856   pd=13.38   ps=13.38  $ the unit switch's density
+xcasp_drop        vdd          casp_top     vss                      sky130_fd_pr__res_high_po   w=0.7    l=10.7                                               $ about 5.8 kOhm
+xcasp_hold        vcasp        vdd                                   sky130_fd_pr__cap_mim_m3_1  w=31.6   l=31.6                                               $ 2 pF takes the gate charge of each edge
 
-* up switch into the output, low active
-xup_on_p1         up_on        up           vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58
-xup_on_p2         up_on        cp_en        vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58
-xup_on_n1         up_on        up           up_on_mid    vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58
-xup_on_n2         up_on_mid    cp_en        vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58
+xcasn_source      vcasn        bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.5  nf=1  m=3 ad=2.32    as=2.32    pd=16.58   ps=16.58  $ 19 uA
+xcasn_diode       vcasn        vcasn        casn_bottom  vss  sky130_fd_pr__nfet_01v8     w=3.4    l=0.25 nf=1      ad=0.986   as=0.986   pd=7.38    ps=7.38   $ the unit switch's density
+xcasn_drop        casn_bottom  vss          vss                      sky130_fd_pr__res_high_po   w=0.35   l=10.7                                               $ about 11 kOhm
+xcasn_hold        vcasn        vss                                   sky130_fd_pr__cap_mim_m3_1  w=31.6   l=31.6                                               $ 2 pF takes the gate charge of each edge
 
-* up switch into the dump, low active
-xup_off_p1        up_off_mid   enable_n     vdd          vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
-xup_off_p2        up_off       upb          up_off_mid   vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
-xup_off_n1        up_off       upb          vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xup_off_n2        up_off       enable_n     vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
+* ------------------------------------------------------------------------------
+* Integral switch drivers
+* ------------------------------------------------------------------------------
 
-* down switch from the output, high active
-xdn_on_p1         dn_on_mid    enable_n     vdd          vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
-xdn_on_p2         dn_on        dnb          dn_on_mid    vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
-xdn_on_n1         dn_on        dnb          vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xdn_on_n2         dn_on        enable_n     vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
+* Four alike inverters, one a gate. The up gates swing from vdd to vcasp and
+* the down gates from vss to vcasn. Each inverter turns its switch on faster
+* than it turns it off, so the out and dump switches overlap at every edge
+* and the source and sink nodes never float.
+xup_on_p          up_on        up           vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ slow release
+xup_on_n          up_on        up           vcasp        vss  sky130_fd_pr__nfet_01v8_lvt w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  $ low Vt, its source sits near 0.6 V
+xup_off_p         up_off       upb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
+xup_off_n         up_off       upb          vcasp        vss  sky130_fd_pr__nfet_01v8_lvt w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xdn_on_p          dn_on        dnb          vcasn        vcasn sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  $ low Vt in its own well, its source sits near 1.05 V
+xdn_on_n          dn_on        dnb          vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58   $ slow release
+xdn_off_p         dn_off       dn           vcasn        vcasn sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xdn_off_n         dn_off       dn           vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58 
+cw_up_on          up_on        vss          2f                                                                                                                 $ 12 um to the integral unit
+cw_up_off         up_off       vss          2f
+cw_dn_on          dn_on        vss          2f
+cw_dn_off         dn_off       vss          2f
 
-* down switch from the dump, high active
-xdn_off_p1        dn_off       dn           vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58
-xdn_off_p2        dn_off       cp_en        vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58
-xdn_off_n1        dn_off       dn           dn_off_mid   vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58
-xdn_off_n2        dn_off_mid   cp_en        vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58
+* ------------------------------------------------------------------------------
+* Proportional switch drivers
+* ------------------------------------------------------------------------------
 
-cw_up_on          up_on        vss          12f                                                                                                                $ 80 um along the nine units
-cw_up_off         up_off       vss          12f                                                                                                                $ 80 um along the nine units
-cw_dn_on          dn_on        vss          12f                                                                                                                $ 80 um along the nine units
-cw_dn_off         dn_off       vss          12f                                                                                                                $ 80 um along the nine units
+xprop_up_on_p     prop_up_on   up           vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  $ eight switch gates and 80 um
+xprop_up_on_n     prop_up_on   up           vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
+xprop_up_off_p    prop_up_off  upb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_up_off_n    prop_up_off  upb          vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
+xprop_dn_on_p     prop_dn_on   dnb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_dn_on_n     prop_dn_on   dnb          vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
+xprop_dn_off_p    prop_dn_off  dn           vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_dn_off_n    prop_dn_off  dn           vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
+cw_prop_up_on     prop_up_on   vss          12f                                                                                                                $ 80 um along the eight units
+cw_prop_up_off    prop_up_off  vss          12f
+cw_prop_dn_on     prop_dn_on   vss          12f
+cw_prop_dn_off    prop_dn_off  vss          12f
 
 * ------------------------------------------------------------------------------
 * Integral pump dump follower
 * ------------------------------------------------------------------------------
 
-* The vz unit dumps into a native follower of vz, which stays within 0.1 V of vz over
-* its window. A dump at vcm would swing the switch nodes by up to 0.5 V on every edge
-* and shift the static phase error by tens of picoseconds.
-xfollow           vdd          vz           dump_z       vss  sky130_fd_pr__nfet_03v3_nvt w=2      l=0.5  nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ near-zero Vgs over 0.4 to 1.3 V
-xfollow_bias      dump_z       i_cp         vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ 20 uA, sinks the source mismatch
+* The cascoded switches make the integral charge independent of dump_z, which
+* only has to stay within their compliance. The sink takes five times the
+* input, so a unit's full source current into the dump still leaves the
+* follower on.
+xfollow           vdd          vz           dump_z       vss  sky130_fd_pr__nfet_03v3_nvt w=10     l=0.5  nf=1      ad=2.9     as=2.9     pd=20.58   ps=20.58  $ binned native, near-zero Vgs over the window
+xfollow_bias      dump_z       i_cp         vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  m=5 ad=0.58    as=0.58    pd=4.58    ps=4.58   $ 100 uA
 xdump_z_cap       dump_z       vss                                   sky130_fd_pr__cap_mim_m3_1  w=10     l=10                                                 $ 0.2 pF holds the dump during pulses
 
 * ------------------------------------------------------------------------------
@@ -98,13 +142,13 @@ xintegral         up_on        up_off       dn_on        dn_off       bias_p    
 * Proportional pump
 * ------------------------------------------------------------------------------
 
-xproportional0    up_on        up_off       dn_on        dn_off       bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional1    up_on        up_off       dn_on        dn_off       bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional2    up_on        up_off       dn_on        dn_off       bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional3    up_on        up_off       dn_on        dn_off       bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional4    up_on        up_off       dn_on        dn_off       bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional5    up_on        up_off       dn_on        dn_off       bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional6    up_on        up_off       dn_on        dn_off       bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional7    up_on        up_off       dn_on        dn_off       bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
+xproportional0    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
+xproportional1    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
+xproportional2    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
+xproportional3    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
+xproportional4    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
+xproportional5    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
+xproportional6    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
+xproportional7    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
 
 .ends charge_pump

@@ -126,22 +126,36 @@ xmn4d  d4     d3     z4     vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 m=1   ad
 xmn4e  z4     b4     vss    vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 m=1   ad=0.189 as=0.189 pd=1.88  ps=1.88
 
 * d4 to d5, tap stage
+* The tap stage is clocked through its own buffer. Its load on d4 changes with
+* its state, which toggles every fb cycle, and on d4 directly it would move
+* every other fb edge.
+xmnb1  d4_n   d4     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small load on d4
+xmpb1  d4_n   d4     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 m=1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnb2  d4_tap d4_n   vss    vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 m=1   ad=0.189  as=0.189  pd=1.88 ps=1.88
+xmpb2  d4_tap d4_n   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.3  l=0.15 m=1   ad=0.377  as=0.377  pd=3.18 ps=3.18
 xmp5a  x5     d5     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmp5b  a5     d4     x5     vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmp5b  a5     d4_tap x5     vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmn5a  a5     d5     vss    vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 m=1   ad=0.189 as=0.189 pd=1.88  ps=1.88
-xmp5c  b5     d4     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmp5c  b5     d4_tap vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmn5b  b5     a5     y5     vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 m=1   ad=0.189 as=0.189 pd=1.88  ps=1.88
-xmn5c  y5     d4     vss    vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 m=1   ad=0.189 as=0.189 pd=1.88  ps=1.88
+xmn5c  y5     d4_tap vss    vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 m=1   ad=0.189 as=0.189 pd=1.88  ps=1.88
 xmp5d  d5     b5     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmn5d  d5     d4     z5     vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 m=1   ad=0.189 as=0.189 pd=1.88  ps=1.88
+xmn5d  d5     d4_tap z5     vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 m=1   ad=0.189 as=0.189 pd=1.88  ps=1.88
 xmn5e  z5     b5     vss    vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 m=1   ad=0.189 as=0.189 pd=1.88  ps=1.88
 
 * ==============================================================================
 * Output drivers
 * ==============================================================================
 
-xmnf   fb    d4    vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 30 fF PFD input and wire
-xmpf   fb    d4    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 m=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
+* fb leaves through three stages of rising size. Its edge into the PFD wire
+* then matches the reference receiver's, since the PFD fires later on a
+* slower edge, and d4 sees one small gate.
+xmnf1  fb_a   d4     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 m=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small load on d4
+xmpf1  fb_a   d4     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 m=1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnf2  fb_b   fb_a   vss    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 m=1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpf2  fb_b   fb_a   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 m=1   ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmnf3  fb     fb_b   vss    vss  sky130_fd_pr__nfet_01v8  w=2.5  l=0.15 m=1   ad=0.725  as=0.725  pd=5.58 ps=5.58   $ 30 fF of wire and the PFD inputs, about buf_4
+xmpf3  fb     fb_b   vdd    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 m=1   ad=1.16   as=1.16   pd=8.58 ps=8.58
 xmnt   tap   d5    vss  vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 m=1   ad=0.189 as=0.189 pd=1.88  ps=1.88   $ 10 fF logic input
 xmpt   tap   d5    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 

@@ -5,27 +5,43 @@
 .subckt pfd ref_buf fb up upb dn dnb late vdd vss
 
 * ------------------------------------------------------------------------------
+* Input buffers
+* ------------------------------------------------------------------------------
+
+* Each input is squared up by two inverters that trip near mid-rail, so both
+* flip-flops get a fast clock edge whatever edge arrives. A slower input edge
+* still fires its flip-flop about a fifth of its extra rise time later.
+xref_in_p         ref_n        ref_buf      vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ trips near mid-rail
+xref_in_n         ref_n        ref_buf      vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58 
+xref_clk_p        ref_clk      ref_n        vdd          vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   $ drives the flip-flop clock
+xref_clk_n        ref_clk      ref_n        vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
+xfb_in_p          fb_n         fb           vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ the same as the reference side
+xfb_in_n          fb_n         fb           vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58 
+xfb_clk_p         fb_clk       fb_n         vdd          vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58 
+xfb_clk_n         fb_clk       fb_n         vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
+
+* ------------------------------------------------------------------------------
 * Reference flip-flop
 * ------------------------------------------------------------------------------
 
-xup_arm_p1        up_arm_mid   reset        vdd          vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58   $ arms while the clock is low
-xup_arm_p2        up_arm       ref_buf      up_arm_mid   vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xup_arm_n         up_arm       reset        vss          vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26   $ disarm, also releases hold
-xup_hold_p        up_hold      up_arm       vdd          vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xup_hold_n1       up_hold      up_arm       up_hold_mid  vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xup_hold_n2       up_hold_mid  ref_buf      vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58   $ clock edge fires the output
+xup_arm_p1        up_arm_mid   reset        vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ arms while the clock is low
+xup_arm_p2        up_arm       ref_clk      up_arm_mid   vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
+xup_arm_n         up_arm       reset        vss          vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58   $ disarm, also releases hold
+xup_hold_p        up_hold      up_arm       vdd          vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   $ fast release shortens the reset
+xup_hold_n1       up_hold      up_arm       up_hold_mid  vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58 
+xup_hold_n2       up_hold_mid  ref_clk      vss          vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58   $ clock edge fires the output
 cw_up_hold        up_hold      vss          1f                                                                                                                 $ 8 um to the output drivers
 
 * ------------------------------------------------------------------------------
 * Feedback flip-flop
 * ------------------------------------------------------------------------------
 
-xdn_arm_p1        dn_arm_mid   reset        vdd          vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58   $ arms while the clock is low
-xdn_arm_p2        dn_arm       fb           dn_arm_mid   vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xdn_arm_n         dn_arm       reset        vss          vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26   $ disarm, also releases hold
-xdn_hold_p        dn_hold      dn_arm       vdd          vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xdn_hold_n1       dn_hold      dn_arm       dn_hold_mid  vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xdn_hold_n2       dn_hold_mid  fb           vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58   $ clock edge fires the output
+xdn_arm_p1        dn_arm_mid   reset        vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ arms while the clock is low
+xdn_arm_p2        dn_arm       fb_clk       dn_arm_mid   vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
+xdn_arm_n         dn_arm       reset        vss          vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58   $ disarm, also releases hold
+xdn_hold_p        dn_hold      dn_arm       vdd          vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   $ fast release shortens the reset
+xdn_hold_n1       dn_hold      dn_arm       dn_hold_mid  vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58 
+xdn_hold_n2       dn_hold_mid  fb_clk       vss          vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58   $ clock edge fires the output
 cw_dn_hold        dn_hold      vss          1f                                                                                                                 $ 8 um to the output drivers
 
 * ------------------------------------------------------------------------------
@@ -33,49 +49,41 @@ cw_dn_hold        dn_hold      vss          1f                                  
 * ------------------------------------------------------------------------------
 
 * up and upb leave through two stages each, so their edges cross near mid-rail
-xup_inner_p       up_inner     up_hold      vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68   l=0.15 nf=1      ad=0.4872  as=0.4872  pd=3.94    ps=3.94
-xup_inner_n       up_inner     up_hold      vss          vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-xupb_p            upb          up_inner     vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ complement, drives the pump gates
-xupb_n            upb          up_inner     vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xup_pass_n        up_pass      vdd          up_hold      vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26   $ matches one inverter delay
-xup_pass_p        up_pass      vss          up_hold      vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-xup_p             up           up_pass      vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ true output, drives the pump gates
-xup_n             up           up_pass      vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
+xup_inner_p       up_inner     up_hold      vdd          vdd  sky130_fd_pr__pfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58 
+xup_inner_n       up_inner     up_hold      vss          vss  sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 nf=1      ad=0.435   as=0.435   pd=3.58    ps=3.58 
+xupb_p            upb          up_inner     vdd          vdd  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  $ complement, drives both pumps' switch drivers
+xupb_n            upb          up_inner     vss          vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58
+xup_pass_n        up_pass      vdd          up_hold      vss  sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 nf=1      ad=0.435   as=0.435   pd=3.58    ps=3.58   $ matches one inverter delay
+xup_pass_p        up_pass      vss          up_hold      vdd  sky130_fd_pr__pfet_01v8     w=1.5    l=0.15 nf=1      ad=0.435   as=0.435   pd=3.58    ps=3.58 
+xup_p             up           up_pass      vdd          vdd  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  $ true output, drives both pumps' switch drivers
+xup_n             up           up_pass      vss          vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58
 
-xdn_inner_p       dn_inner     dn_hold      vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68   l=0.15 nf=1      ad=0.4872  as=0.4872  pd=3.94    ps=3.94
-xdn_inner_n       dn_inner     dn_hold      vss          vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-xdnb_p            dnb          dn_inner     vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ complement, drives the pump gates
-xdnb_n            dnb          dn_inner     vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xdn_pass_n        dn_pass      vdd          dn_hold      vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26   $ matches one inverter delay
-xdn_pass_p        dn_pass      vss          dn_hold      vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-xdn_p             dn           dn_pass      vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ true output, drives the pump gates
-xdn_n             dn           dn_pass      vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
+xdn_inner_p       dn_inner     dn_hold      vdd          vdd  sky130_fd_pr__pfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58 
+xdn_inner_n       dn_inner     dn_hold      vss          vss  sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 nf=1      ad=0.435   as=0.435   pd=3.58    ps=3.58 
+xdnb_p            dnb          dn_inner     vdd          vdd  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  $ complement, drives both pumps' switch drivers
+xdnb_n            dnb          dn_inner     vss          vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58
+xdn_pass_n        dn_pass      vdd          dn_hold      vss  sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 nf=1      ad=0.435   as=0.435   pd=3.58    ps=3.58   $ matches one inverter delay
+xdn_pass_p        dn_pass      vss          dn_hold      vdd  sky130_fd_pr__pfet_01v8     w=1.5    l=0.15 nf=1      ad=0.435   as=0.435   pd=3.58    ps=3.58 
+xdn_p             dn           dn_pass      vdd          vdd  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  $ true output, drives both pumps' switch drivers
+xdn_n             dn           dn_pass      vss          vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58
 
 * ------------------------------------------------------------------------------
-* Reset with dead-zone delay
+* Reset
 * ------------------------------------------------------------------------------
+
+* No delay chain is placed. The gate, the driver and the flip-flops' own
+* release hold both pumps on for about 250 ps at ss and 170 ps at ff, which is
+* long enough for both integral switch gates to reach their on levels.
 
 * reset gate
-xreset_gate_p1    reset_n      up_inner     vdd          vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xreset_gate_p2    reset_n      dn_inner     vdd          vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xreset_gate_n1    reset_n      up_inner     reset_mid    vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xreset_gate_n2    reset_mid    dn_inner     vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
+xreset_gate_p1    reset_n      up_inner     vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
+xreset_gate_p2    reset_n      dn_inner     vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
+xreset_gate_n1    reset_n      up_inner     reset_mid    vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58 
+xreset_gate_n2    reset_mid    dn_inner     vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58 
 
-* delay chain
-xdelay1_p         delay1       reset_n      vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26   $ sets the minimum pulse width
-xdelay1_n         delay1       reset_n      vss          vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1      ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-cw_delay1         delay1       vss          1f                                                                                                                 $ 20 um of chain routing
-xdelay2_p         delay2       delay1       vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-xdelay2_n         delay2       delay1       vss          vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1      ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-cw_delay2         delay2       vss          1f                                                                                                                 $ 20 um of chain routing
-xdelay3_p         delay3       delay2       vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-xdelay3_n         delay3       delay2       vss          vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1      ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-cw_delay3         delay3       vss          1f                                                                                                                 $ 20 um of chain routing
-xdelay4_p         delay4       delay3       vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-xdelay4_n         delay4       delay3       vss          vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1      ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-cw_delay4         delay4       vss          1f                                                                                                                 $ 20 um of chain routing
-xdelay5_p         reset        delay4       vdd          vdd  sky130_fd_pr__pfet_01v8     w=1.68   l=0.15 nf=1      ad=0.4872  as=0.4872  pd=3.94    ps=3.94   $ drives both flip-flops
-xdelay5_n         reset        delay4       vss          vss  sky130_fd_pr__nfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
+* reset driver
+xreset_p          reset        reset_n      vdd          vdd  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  $ drives both flip-flops
+xreset_n          reset        reset_n      vss          vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58 
 cw_reset          reset        vss          3f                                                                                                                 $ 20 um to both flip-flops
 
 * ------------------------------------------------------------------------------

@@ -1,0 +1,238 @@
+# ------------------------------------------------------------------------------
+# pump.tcl    charge, lock offset and switch overlap of the pumps
+# ------------------------------------------------------------------------------
+
+namespace eval pump {
+    namespace export charge edge_in zero_offset overlap gate_travel alternation excursion
+}
+
+source [file join [file dirname [file normalize [info script]]] edges.tcl]
+
+proc pump::numbers {what values} {
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$what holds '$value', which is not a number"
+        }
+    }
+}
+
+# ==============================================================================
+# Charge over a window
+# ==============================================================================
+
+proc pump::charge {times currents start stop} {
+    numbers times $times
+    numbers currents $currents
+    if {[llength $times] != [llength $currents]} {
+        error "time and current lists differ in length"
+    }
+    return [expr {[edges::time_mean $times $currents $start $stop] * ($stop - $start)}]
+}
+
+# ==============================================================================
+# Single edge in a window
+# ==============================================================================
+# A cycle must hold exactly one rising edge of each clock, or its offset is
+# meaningless.
+
+proc pump::edge_in {times values threshold start stop} {
+    numbers times $times
+    numbers values $values
+    set found {}
+    foreach edge [edges::rising $times $values $threshold] {
+        if {$edge >= $start && $edge < $stop} {
+            lappend found $edge
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] rising edges between $start and $stop, expected one"
+    }
+    return [lindex $found 0]
+}
+
+# ==============================================================================
+# Offset of zero net charge
+# ==============================================================================
+# Net charge rises with fb lag, because the up pulse grows. The zero is
+# interpolated between the two points that bracket it, or extrapolated from
+# the two points nearest to it when none do. A slope that is not positive
+# means a swapped pump or a failed point, so it is an error.
+
+proc pump::zero_offset {offsets charges} {
+    numbers offsets $offsets
+    numbers charges $charges
+    if {[llength $offsets] != [llength $charges]} {
+        error "offset and charge lists differ in length"
+    }
+    if {[llength $offsets] < 2} {
+        error "at least two offsets are needed"
+    }
+    set points [lsort -real -index 0 [lmap offset $offsets charge $charges {list $offset $charge}]]
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] low_offset low_charge
+        lassign [lindex $points $index] high_offset high_charge
+        if {$high_offset == $low_offset} {
+            error "offset $low_offset appears twice"
+        }
+        if {$high_charge <= $low_charge} {
+            error "net charge does not rise with fb lag between $low_offset and $high_offset"
+        }
+    }
+
+    set pair {}
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        set low [lindex $points [expr {$index - 1}]]
+        set high [lindex $points $index]
+        if {[lindex $low 1] <= 0 && [lindex $high 1] >= 0} {
+            set pair [list $low $high]
+            break
+        }
+    }
+    if {$pair eq {}} {
+        set pair [expr {[lindex $points 0 1] > 0 ? [lrange $points 0 1] : [lrange $points end-1 end]}]
+    }
+    lassign $pair low high
+    lassign $low low_offset low_charge
+    lassign $high high_offset high_charge
+    return [expr {$low_offset - $low_charge * ($high_offset - $low_offset) / ($high_charge - $low_charge)}]
+}
+
+# ==============================================================================
+# Switch overlap
+# ==============================================================================
+# The up switch is a PMOS, on while its gate is below its threshold, and the
+# down switch an NMOS, on while its gate is above its own. Returns the time
+# within the window during which both conduct.
+
+proc pump::intervals {times values threshold start stop on_low} {
+    set intervals {}
+    set opened {}
+    set previous_time {}
+    foreach time $times value $values {
+        set on [expr {$on_low ? $value < $threshold : $value > $threshold}]
+        if {$previous_time ne {}} {
+            if {$on != $previous_on} {
+                set crossing [expr {$previous_time + ($threshold - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+                if {$on} {
+                    set opened $crossing
+                } else {
+                    lappend intervals [list $opened $crossing]
+                    set opened {}
+                }
+            }
+        } elseif {$on} {
+            set opened $time
+        }
+        set previous_time $time
+        set previous_value $value
+        set previous_on $on
+    }
+    if {$opened ne {}} {
+        lappend intervals [list $opened $previous_time]
+    }
+
+    set clipped {}
+    foreach interval $intervals {
+        lassign $interval low high
+        set low [expr {max($low, $start)}]
+        set high [expr {min($high, $stop)}]
+        if {$high > $low} {
+            lappend clipped [list $low $high]
+        }
+    }
+    return $clipped
+}
+
+proc pump::overlap {times up_gate dn_gate up_threshold dn_threshold start stop} {
+    numbers times $times
+    numbers {up gate} $up_gate
+    numbers {down gate} $dn_gate
+    if {[llength $times] != [llength $up_gate] || [llength $times] != [llength $dn_gate]} {
+        error "time and gate lists differ in length"
+    }
+    if {$stop <= $start || [lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "overlap window lies outside the waveform"
+    }
+    set total 0.0
+    numbers thresholds [list $up_threshold $dn_threshold]
+    foreach up [intervals $times $up_gate $up_threshold $start $stop 1] {
+        foreach dn [intervals $times $dn_gate $dn_threshold $start $stop 0] {
+            set low [expr {max([lindex $up 0], [lindex $dn 0])}]
+            set high [expr {min([lindex $up 1], [lindex $dn 1])}]
+            if {$high > $low} {
+                set total [expr {$total + $high - $low}]
+            }
+        }
+    }
+    return $total
+}
+
+# ==============================================================================
+# Gate travel
+# ==============================================================================
+# Percentage of the way from the off rail to the on level that a switch gate
+# reaches within the window. 100 or more means the switch turned fully on.
+
+proc pump::gate_travel {times values rest level start stop} {
+    numbers levels [list $rest $level]
+    if {$level == $rest} {
+        error "on level equals the off rail"
+    }
+    lassign [excursion $times $values $rest $start $stop] rise fall
+    set reach [expr {$level > $rest ? $rise : $fall}]
+    return [expr {100.0 * $reach / abs($level - $rest)}]
+}
+
+# ==============================================================================
+# Period alternation
+# ==============================================================================
+# Mean of the even periods less the mean of the odd ones, as a magnitude. A
+# load that toggles at half the clock rate shows here and nowhere else.
+
+proc pump::alternation {edges} {
+    numbers edges $edges
+    if {[llength $edges] < 5} {
+        error "[llength $edges] edges, at least five needed"
+    }
+    set sums {0.0 0.0}
+    set counts {0 0}
+    for {set index 1} {$index < [llength $edges]} {incr index} {
+        set period [expr {[lindex $edges $index] - [lindex $edges [expr {$index - 1}]]}]
+        if {$period <= 0} {
+            error "edges are not in rising order"
+        }
+        set parity [expr {$index % 2}]
+        lset sums $parity [expr {[lindex $sums $parity] + $period}]
+        lset counts $parity [expr {[lindex $counts $parity] + 1}]
+    }
+    return [expr {abs([lindex $sums 0] / [lindex $counts 0] - [lindex $sums 1] / [lindex $counts 1])}]
+}
+
+# ==============================================================================
+# Excursion from a reference level
+# ==============================================================================
+# Largest rise above and largest fall below the reference within the window,
+# both as positive numbers.
+
+proc pump::excursion {times values reference start stop} {
+    numbers times $times
+    numbers values $values
+    if {[llength $times] != [llength $values]} {
+        error "time and value lists differ in length"
+    }
+    set rise 0.0
+    set fall 0.0
+    set seen 0
+    foreach time $times value $values {
+        if {$time < $start || $time > $stop} {
+            continue
+        }
+        incr seen
+        set rise [expr {max($rise, $value - $reference)}]
+        set fall [expr {max($fall, $reference - $value)}]
+    }
+    if {$seen == 0} {
+        error "no samples between $start and $stop"
+    }
+    return [list $rise $fall]
+}

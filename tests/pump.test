@@ -1,0 +1,233 @@
+# ------------------------------------------------------------------------------
+# pump.test    tests of pump charge, lock offset and overlap figures
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib pump.tcl]
+
+proc near {actual expected tolerance} {
+    expr {abs($actual - $expected) <= $tolerance}
+}
+
+# ==============================================================================
+# Charge
+# ==============================================================================
+# A 50 uA pulse of 200 ps with 20 ps ramps holds 50 uA * 220 ps = 11 fC.
+
+set pulse_times   {0 1e-9 1.01e-9 1.03e-9 1.21e-9 1.23e-9 3e-9}
+set pulse_current {0 0    0       50e-6   50e-6   0       0}
+
+test charge-pulse {known pulse charge} -body {
+    near [pump::charge $pulse_times $pulse_current 0 3e-9] 10e-15 1e-20
+} -result 1
+
+test charge-window {only the part inside the window counts} -body {
+    near [pump::charge $pulse_times $pulse_current 1.13e-9 3e-9] 4.5e-15 1e-20
+} -result 1
+
+test charge-sign {a sink current gives a negative charge} -body {
+    near [pump::charge $pulse_times [lmap value $pulse_current {expr {-$value}}] 0 3e-9] -10e-15 1e-20
+} -result 1
+
+test charge-outside {a window past the waveform fails} -body {
+    pump::charge $pulse_times $pulse_current 0 4e-9
+} -returnCodes error -result {averaging window lies outside the waveform}
+
+test charge-garbled {a non-numeric current fails} -body {
+    pump::charge {0 1e-9 2e-9} {0 nan? 0} 0 2e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test charge-length {unequal lists fail} -body {
+    pump::charge {0 1e-9 2e-9} {0 1} 0 2e-9
+} -returnCodes error -result {time and current lists differ in length}
+
+# ==============================================================================
+# Single edge
+# ==============================================================================
+
+test edge-one {the edge inside the window} -body {
+    near [pump::edge_in {0 1 2 3 4 5} {0 0 1 1 0 0} 0.25 0.5 2.5] 1.25 1e-12
+} -result 1
+
+test edge-none {a window without an edge fails} -body {
+    pump::edge_in {0 1 2 3} {0 0 0 0} 0.5 0 3
+} -returnCodes error -match glob -result {0 rising edges*}
+
+test edge-two {a window with two edges fails} -body {
+    pump::edge_in {0 1 2 3 4} {0 1 0 1 0} 0.5 0 4
+} -returnCodes error -match glob -result {2 rising edges*}
+
+# ==============================================================================
+# Offset of zero net charge
+# ==============================================================================
+# Charge rises 60 fC a ns: -2 fC at -50 ps, 1 fC at 0 and 4 fC at 50 ps cross
+# zero at -16.67 ps.
+
+test zero-bracketed {interpolated between the bracketing points} -body {
+    near [pump::zero_offset {-50e-12 0 50e-12} {-2e-15 1e-15 4e-15}] -16.667e-12 1e-15
+} -result 1
+
+test zero-order {points in any order give the same zero} -body {
+    set forward [pump::zero_offset {-50e-12 0 50e-12} {-2e-15 1e-15 4e-15}]
+    set backward [pump::zero_offset {50e-12 -50e-12 0} {4e-15 -2e-15 1e-15}]
+    near $forward $backward 1e-18
+} -result 1
+
+test zero-late {a zero past the last point is extrapolated} -body {
+    near [pump::zero_offset {-50e-12 0 50e-12} {-9e-15 -6e-15 -3e-15}] 100e-12 1e-15
+} -result 1
+
+test zero-early {a zero before the first point is extrapolated} -body {
+    near [pump::zero_offset {0 -50e-12 50e-12} {5e-15 2e-15 8e-15}] -83.333e-12 1e-15
+} -result 1
+
+test zero-bend {a kink uses the pair that brackets zero} -body {
+    near [pump::zero_offset {-50e-12 0 50e-12} {-1e-15 1e-15 7e-15}] -25e-12 1e-15
+} -result 1
+
+test zero-swapped {charge falling with fb lag fails} -body {
+    pump::zero_offset {-50e-12 0 50e-12} {4e-15 1e-15 -2e-15}
+} -returnCodes error -match glob -result {*does not rise*}
+
+test zero-duplicate {a repeated offset fails} -body {
+    pump::zero_offset {0 0 50e-12} {1e-15 2e-15 4e-15}
+} -returnCodes error -match glob -result {*appears twice*}
+
+test zero-single {one point fails} -body {
+    pump::zero_offset {0} {1e-15}
+} -returnCodes error -result {at least two offsets are needed}
+
+test zero-garbled {a garbled charge fails} -body {
+    pump::zero_offset {0 50e-12} {1e-15 4fC}
+} -returnCodes error -match glob -result {*not a number*}
+
+# ==============================================================================
+# Switch overlap
+# ==============================================================================
+# The up gate falls through 1.2 V at 1.25 ns and rises through it at 3.25 ns;
+# the down gate rises through 0.5 V at 2.1 ns and falls through it at 4.1 ns.
+
+set gate_times {0 1e-9 1.5e-9 3e-9 3.5e-9 5e-9}
+set up_gate    {1.8 1.8 0.6 0.6 1.8 1.8}
+set dn_times   {0 2e-9 2.2e-9 4e-9 4.2e-9 5e-9}
+set dn_gate    {0 0 1 1 0 0}
+
+proc resample {times values grid} {
+    set result {}
+    foreach time $grid {
+        set index [lsearch -sorted -real -bisect $times $time]
+        if {$index >= [llength $times] - 1} {
+            lappend result [lindex $values end]
+            continue
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        lappend result [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}
+set grid {}
+for {set step 0} {$step <= 500} {incr step} {
+    lappend grid [expr {$step * 1e-11}]
+}
+set up_wave [resample $gate_times $up_gate $grid]
+set dn_wave [resample $dn_times $dn_gate $grid]
+
+test overlap-known {both on from 2.1 ns to 3.25 ns} -body {
+    near [pump::overlap $grid $up_wave $dn_wave 1.2 0.5 0 5e-9] 1.15e-9 1e-13
+} -result 1
+
+test overlap-order {the down gate leading gives its own answer} -body {
+    set dn_early [resample {0 0.5e-9 0.7e-9 2.5e-9 2.7e-9 5e-9} {0 0 1 1 0 0} $grid]
+    near [pump::overlap $grid $up_wave $dn_early 1.2 0.5 0 5e-9] 1.35e-9 1e-13
+} -result 1
+
+test overlap-up-off {an up gate held high gives no overlap} -body {
+    near [pump::overlap $grid [lrepeat [llength $grid] 1.8] $dn_wave 1.2 0.5 0 5e-9] 0 1e-13
+} -result 1
+
+test overlap-window {a window cuts the overlap} -body {
+    near [pump::overlap $grid $up_wave $dn_wave 1.2 0.5 0 3e-9] 0.9e-9 1e-13
+} -result 1
+
+test overlap-outside {a window past the waveform fails} -body {
+    pump::overlap $grid $up_wave $dn_wave 1.2 0.5 0 6e-9
+} -returnCodes error -result {overlap window lies outside the waveform}
+
+test overlap-garbled {a garbled gate sample fails} -body {
+    pump::overlap {0 1 2} {1.8 x 1.8} {0 1 0} 1.2 0.5 0 2
+} -returnCodes error -match glob -result {*not a number*}
+
+# ==============================================================================
+# Gate travel
+# ==============================================================================
+
+test travel-up {up gate from 1.8 V to 0.8 V of a 0.6 V level} -body {
+    near [pump::gate_travel $grid [resample {0 1e-9 2e-9 5e-9} {1.8 1.8 0.8 1.8} $grid] 1.8 0.6 0 5e-9] 83.333 1e-3
+} -result 1
+
+test travel-dn {down gate to 1.1 V of a 1.0 V level} -body {
+    near [pump::gate_travel $grid [resample {0 1e-9 2e-9 5e-9} {0 0 1.1 0} $grid] 0.0 1.0 0 5e-9] 110.0 1e-3
+} -result 1
+
+test travel-flat {an on level equal to the rail fails} -body {
+    pump::gate_travel {0 1} {0 0} 0.0 0.0 0 1
+} -returnCodes error -result {on level equals the off rail}
+
+# ==============================================================================
+# Period alternation
+# ==============================================================================
+
+proc alternating {first second count} {
+    set edges {0.0}
+    for {set index 1} {$index < $count} {incr index} {
+        set period [expr {$index % 2 ? $first : $second}]
+        lappend edges [expr {[lindex $edges end] + $period}]
+    }
+    return $edges
+}
+
+test alternation-known {8.003 and 7.997 ns alternate by 6 ps} -body {
+    near [pump::alternation [alternating 8.003e-9 7.997e-9 9]] 6e-12 1e-18
+} -result 1
+
+test alternation-order {the short period first gives the same magnitude} -body {
+    near [pump::alternation [alternating 7.997e-9 8.003e-9 9]] 6e-12 1e-18
+} -result 1
+
+test alternation-none {an even train gives zero} -body {
+    near [pump::alternation [alternating 8e-9 8e-9 9]] 0 1e-18
+} -result 1
+
+test alternation-short {fewer than five edges fail} -body {
+    pump::alternation {0 8e-9 16e-9 24e-9}
+} -returnCodes error -match glob -result {4 edges*}
+
+test alternation-order-edges {edges out of order fail} -body {
+    pump::alternation {0 8e-9 24e-9 16e-9 32e-9}
+} -returnCodes error -result {edges are not in rising order}
+
+# ==============================================================================
+# Excursion
+# ==============================================================================
+
+test excursion-both {rise and fall about a level} -body {
+    lassign [pump::excursion {0 1 2 3 4} {0.85 0.90 0.85 0.80 0.85} 0.85 0 4] rise fall
+    list [near $rise 0.05 1e-12] [near $fall 0.05 1e-12]
+} -result {1 1}
+
+test excursion-unequal {unequal rise and fall keep their order} -body {
+    lassign [pump::excursion {0 1 2 3 4} {0.85 1.00 0.85 0.82 0.85} 0.85 0 4] rise fall
+    list [near $rise 0.15 1e-12] [near $fall 0.03 1e-12]
+} -result {1 1}
+
+test excursion-empty {a window without samples fails} -body {
+    pump::excursion {0 1 2} {0 1 0} 0 5 6
+} -returnCodes error -match glob -result {no samples*}
+
+cleanupTests
