@@ -1,116 +1,73 @@
 # ------------------------------------------------------------------------------
-# loop.tcl    whole transistor loop locked from a phase step
+# loop.tcl    closed loop at one corner, settling run and lock run
 # ------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib edges.tcl]
-source [file join $here lib netlist.tcl]
-source [file join $here lib spice.tcl]
-source [file join $here lib oscillator.tcl]
+foreach library {edges netlist spice oscillator tank lockrun blocks loop_gain model} {
+    source [file join $here lib $library.tcl]
+}
 
 # ==============================================================================
 # Settings
 # ==============================================================================
-# The bring-up script sets standins to close the loop with behavioural blocks
-# in place of some cells. Sign-off never does.
 
-if {![info exists standins]} {
-    set standins {}
-}
 set settings [spice::environment]
 set vdd      [dict get $settings vdd]
-set vcm      [expr {$vdd / 2.0}]
+set folder   [dict get $settings dir]
 set fref     125e6
 set period   [expr {1.0 / $fref}]
 set ratio    32
 set target   [expr {$ratio * $fref}]
+set trim_code 4
+set threshold [expr {$vdd / 2.0}]
 
-set tail_code     $oscillator::tail_code
-set rp_code       2
-set trim_code     4
+# The settling run starts at least 200 ps off lock and runs until settled. The
+# lock run then steps the reference by lock_step and runs long enough to hold
+# the overshoot of the step response (about 35 cycles at 2 MHz of bandwidth).
 set start_error   250e-12
-set settle_cycles [expr {[info exists cycles] ? $cycles : 140}]
-set step          10e-12
-set tank_cm       $oscillator::tank_cm
+set settle_cycles 160
+set lock_step     80e-12
+set lock_cycles   36
+set lock_time_step 10e-12
 
 # ==============================================================================
-# Deck pieces
+# Block figures at this corner
 # ==============================================================================
+
+set fit       [oscillator::tank_fit $settings]
+set figures   [blocks::loop_figures $settings]
+set tail_min  [oscillator::tail_threshold $settings 8]
+set rp_table  [loop::rp_table [file join $spice::root rtl pll_rp_table.sv]]
+set vcm       [dict get $figures vcm]
+
+if {$tail_min > 15} {
+    error "no tail code gives swing_ok at this corner"
+}
+set tail_code [expr {min($tail_min + 1, 15)}]
+
+# band and vz as the calibration leaves them at this reference
+set band [tank::nearest_band $fit $target]
+set vz_preset [tank::lock_vz $fit $band $target [dict get $figures vz_th_low] [dict get $figures vz_th_high]]
+set rp_code [lindex $rp_table $band]
+if {$vz_preset < [dict get $figures vz_th_low] || $vz_preset > [dict get $figures vz_th_high]} {
+    error "band $band needs vz = [format %.3f $vz_preset] V, outside the vz window"
+}
 
 namespace import oscillator::supplies oscillator::code_nets
 
-# The whole loop runs at 10 ps steps, 25 a cycle of the oscillator, against
-# 5 ps for the frequency runs. The trapezoidal rule then slows the oscillator
-# by about 0.5 %, which the open-loop runs of this same deck measure and trim
-# out through vz, and the loop holds whatever is left. At 5 ps the deck ran
-# over 100 minutes at typical, too long for CI.
-proc control_block {name stop lines} {
-    global step
-    return [join [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-                      "tran $step $stop 0 $step" {*}$lines "rusage accept" "echo ${name}_done" ".endc" ".end"] "\n"]
-}
-
 # ==============================================================================
-# Preset band and vz
+# Whole-loop deck
 # ==============================================================================
-# A binary search at vz = vcm keeps a bit while the oscillator is above the
-# target, then the nearer neighbour is taken, as the calibration does. vz comes
-# from two points on the chosen band's curve, with the dividers on the tank.
+# One deck serves both runs. The settling run includes the behavioural clock
+# core ahead of the cells, so that its oscillator and dividers replace the
+# transistor ones and the rest of the loop stays on transistors.
 
-oscillator::settle_gates $settings [list 8 $vcm $vcm] $standins
-
-proc frequency_at {band vz} {
-    global settings standins vcm
-    set name osc_b${band}_[string map {. p} [format %.3f $vz]]
-    return [lindex [oscillator::frequencies $settings $name [list [list $band $vz $vcm]] $standins] 0]
-}
-
-set band 0
-for {set bit 3} {$bit >= 0} {incr bit -1} {
-    set trial [expr {$band | (1 << $bit)}]
-    set frequency($trial) [frequency_at $trial $vcm]
-    if {$frequency($trial) > $target} {
-        set band $trial
-    }
-}
-if {![info exists frequency($band)]} {
-    set frequency($band) [frequency_at $band $vcm]
-}
-if {$band < 15} {
-    set next [expr {$band + 1}]
-    if {![info exists frequency($next)]} {
-        set frequency($next) [frequency_at $next $vcm]
-    }
-    if {abs($frequency($next) - $target) < abs($frequency($band) - $target)} {
-        set band $next
-    }
-}
-
-set vz_low  [expr {$vcm - 0.15}]
-set vz_high [expr {$vcm + 0.15}]
-lassign [oscillator::frequencies $settings vz_points \
-             [list [list $band $vz_low $vcm] [list $band $vz_high $vcm]] $standins] f_low f_high
-set kz      [expr {($f_high - $f_low) / ($vz_high - $vz_low)}]
-if {$kz <= 0} {
-    error "oscillator gain from vz is not positive at band $band ([format %.3g $kz] Hz/V)"
-}
-set vz_preset [expr {$vz_low + ($target - $f_low) / $kz}]
-if {$vz_preset < 0.40 || $vz_preset > 1.30} {
-    error "band $band needs vz = [format %.3f $vz_preset] V, outside the 0.40 to 1.30 V window"
-}
-
-# gate start at the loop's own band and vz
-oscillator::settle_gates $settings [list $band $vz_preset $vcm] $standins
-
-# ==============================================================================
-# Whole loop
-# ==============================================================================
-
-proc loop_deck {name vz delay enable stop} {
-    global settings vcm period tail_code rp_code trim_code band tank_cm standins
+proc loop_deck {name files ic delay enable stop step lines {max_step {}}} {
+    global settings period band tail_code rp_code trim_code
     set enable_source [expr {$enable eq {} ? "dc 0" :
                              "pwl(0 0 $enable 0 [expr {$enable + 100e-12}] {vdd})"}]
-    return [join [list [spice::preamble $settings "whole loop" $standins] [supplies] "
+    set ic_line [join [lmap {node value} $ic {string cat "v($node)=" [format %.5f $value]}] " "]
+    return [join [list [spice::preamble $settings "whole loop" {} $files] [supplies] "
 vref     ref_src 0  pulse(0 {vdd} $delay 100p 100p [expr {$period / 2 - 100e-12}] $period)
 xdrv_ref ref_src 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2
 vcpen    en_src  0  $enable_source
@@ -128,95 +85,227 @@ cl_swing_ok swing_ok 0 5f
 cl_vz_low   vz_low   0 5f
 cl_vz_high  vz_high  0 5f
 
-.ic v(xpll.vz)=$vz v(xpll.vp)=$vcm v(xpll.tank_p)=[expr {$tank_cm + 0.05}] v(xpll.tank_n)=[expr {$tank_cm - 0.05}]
-+   [oscillator::initial_conditions xpll.xcore.xvco.]
-.save v(xpll.ref_buf) v(xpll.fb) v(xpll.vz) v(xpll.vp) i(vsup)" \
-        [control_block $name $stop [list "let supply = -i(vsup)" \
-            "wrdata $name.txt v(xpll.ref_buf) v(xpll.fb) v(xpll.vz) v(xpll.vp) supply"]]] "\n"]
+.ic $ic_line
+" {*}$lines \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran $step $stop 0 [expr {$max_step eq {} ? $step : $max_step}]" \
+        "let supply = -i(vsup)" \
+        "wrdata $name.txt v(xpll.ref_buf) v(xpll.fb) v(xpll.vz) v(xpll.vp) supply [expr {[string match lock* $name] ? {v(xpll.tank_p) v(xpll.tank_n)} : {}}]" \
+        "rusage accept" "echo ${name}_done" ".endc" ".end"] "\n"]
 }
 
 proc loop_table {name} {
-    global settings
-    return [edges::read_table [file join [dict get $settings dir] $name.txt]]
+    global folder
+    return [edges::read_table [file join $folder $name.txt]]
 }
 
-# Open loop first (pumps off, vz held on Cz) to read the free-running phase
-# of fb, trimming vz where the held oscillator is off its target.
-set reference_delay 2e-9
-set open_stop 30e-9
-for {set attempt 1} {1} {incr attempt} {
-    set name open$attempt
-    spice::run $settings $name [loop_deck $name $vz_preset $reference_delay {} $open_stop]
+# Feedback edges of an open-loop run (pumps off, vz held on Cz) after 10 ns,
+# and the reference buffer's delay from its source.
+proc open_loop {name files ic delay stop step lines {max_step {}}} {
+    global settings threshold
+    spice::run $settings $name [loop_deck $name $files $ic $delay {} $stop $step $lines $max_step]
     set table [loop_table $name]
-    set threshold [expr {$vdd / 2.0}]
-    set fb_edges [lmap time [edges::rising [dict get $table time] [dict get $table v(xpll.fb)] $threshold] {
+    set times [dict get $table time]
+    set fb_edges [lmap time [edges::rising $times [dict get $table v(xpll.fb)] $threshold] {
         expr {$time >= 10e-9 ? $time : [continue]}
     }]
     if {[llength $fb_edges] < 2} {
-        error "feedback divider gave [llength $fb_edges] edges after 10 ns with the loop open"
+        error "$name: the feedback divider gave [llength $fb_edges] edges after 10 ns with the loop open"
     }
+    set ref_edges [edges::rising $times [dict get $table v(xpll.ref_buf)] $threshold]
+    set path_delay [expr {[lindex $ref_edges 0] - ($delay + 50e-12)}]
+    set first_fb [lindex [edges::rising $times [dict get $table v(xpll.fb)] $threshold] 0]
+    set vdd [expr {2.0 * $threshold}]
+    set fb_rise [edges::rise_time $times [dict get $table v(xpll.fb)] [expr {0.1 * $vdd}] [expr {0.9 * $vdd}]]
+    return [list $fb_edges $path_delay $first_fb $fb_rise]
+}
+
+proc feedback_frequency {fb_edges} {
+    global ratio
     set fb_period [expr {([lindex $fb_edges end] - [lindex $fb_edges 0]) / ([llength $fb_edges] - 1)}]
-    set offset [expr {$ratio / $fb_period - $target}]
-    if {abs($offset) < 5e-4 * $target} {
+    return [expr {$ratio / $fb_period}]
+}
+
+# Reference source delay that puts each reference edge offset after an fb
+# edge, with the first reference edge after the first fb edge so that the PFD
+# pairs the intended edges.
+proc reference_delay {fb_edge offset path_delay first_fb} {
+    global period
+    set wanted [expr {$fb_edge - $offset}]
+    set delay [expr {fmod($wanted - $path_delay - 50e-12, $period)}]
+    if {$delay < 0} {
+        set delay [expr {$delay + $period}]
+    }
+    while {$delay + 50e-12 + $path_delay < $first_fb + abs($offset) / 2} {
+        set delay [expr {$delay + $period}]
+    }
+    return [list $delay $wanted]
+}
+
+# Phase errors (fb minus ref_buf) and vz, vp at each reference edge from start.
+proc cycle_errors {table start} {
+    global threshold
+    set times [dict get $table time]
+    set ref_edges [lmap edge [edges::rising $times [dict get $table v(xpll.ref_buf)] $threshold] {
+        expr {$edge >= $start ? $edge : [continue]}
+    }]
+    set fb_edges [edges::rising $times [dict get $table v(xpll.fb)] $threshold]
+    set errors [edges::phase_errors $ref_edges $fb_edges]
+    set vz {}
+    set vp {}
+    set index 0
+    foreach edge [lrange $ref_edges 0 [llength $errors]-1] {
+        while {[lindex $times $index+1] < $edge} {
+            incr index
+        }
+        lappend vz [lindex [dict get $table v(xpll.vz)] $index]
+        lappend vp [lindex [dict get $table v(xpll.vp)] $index]
+    }
+    return [list $errors $vz $vp [lrange $ref_edges 0 [llength $errors]-1]]
+}
+
+# ==============================================================================
+# Transistor probe at the preset point
+# ==============================================================================
+# One open-loop run of the whole transistor loop at the preset band and vz
+# gives the feedback edge and the oscillator's frequency at the lock run's own
+# time step and tail code. The behavioural oscillator takes that edge, and its
+# x0 is moved so that it meets the transistor oscillator at this band, so the
+# settling run leaves vz where the lock run needs it. The varactor gates start
+# at the level that the same step and tail code leave them at once the
+# oscillation runs, or they drift for microseconds.
+
+set oscillator::tail_code $tail_code
+set gates [oscillator::settle_gates $settings [list $band $vz_preset $vcm] {} \
+               [dict create step $lock_time_step]]
+set ic [concat [list xpll.vz $vz_preset xpll.vp $vcm] [oscillator::lock_conditions xpll.xcore.xvco. $gates]]
+lassign [open_loop probe {} $ic 2e-9 30e-9 $lock_time_step {}] fb_edges path_delay first_fb fb_rise
+set measured [feedback_frequency $fb_edges]
+set fit_offset [expr {[tank::frequency $fit $band $vz_preset $vcm] - $measured}]
+dict set fit x0 [expr {[dict get $fit x0] + pow(2.0 * $tank::pi * $measured, -2)
+                       - [tank::capacitance $fit $band $vz_preset $vcm]}]
+set vz_preset [tank::lock_vz $fit $band $target [dict get $figures vz_th_low] [dict get $figures vz_th_high]]
+
+# ==============================================================================
+# Settling run
+# ==============================================================================
+# Transistor reference buffer, PFD, pumps, filter and bias; the oscillator and
+# both dividers behavioural and fitted to this corner's clock-core runs.
+
+set core_files [model::clock_core_files $settings $fit $tail_min [dict create t_edge $fb_rise]]
+set core_lines [model::clock_core_lines $settings $fit $tail_min]
+# The behavioural oscillator bounds the step at its own edges, so the settling
+# run needs no fixed fine step.
+set settle_step 20e-12
+set settle_max_step 100e-12
+
+set ic [list xpll.vz $vz_preset xpll.vp $vcm]
+lassign [open_loop settle_open $core_files $ic 2e-9 30e-9 $settle_step $core_lines $settle_max_step] fb_edges path_delay first_fb
+lassign [reference_delay [lindex $fb_edges end] [expr {-$start_error}] $path_delay $first_fb] delay wanted
+set enable [expr {$wanted - $period / 2}]
+set stop [expr {$wanted + $settle_cycles * $period + $period / 2}]
+spice::run $settings settle [loop_deck settle $core_files $ic $delay $enable $stop $settle_step $core_lines $settle_max_step]
+
+lassign [cycle_errors [loop_table settle] [expr {$wanted - $period / 4}]] settle_errors settle_vz settle_vp settle_edges
+set start [edges::mean [lrange $settle_errors 0 2]]
+if {abs($start) < 200e-12} {
+    error "the settling run started from [format %.0f [expr {$start * 1e12}]] ps of phase error, not the 200 ps or more it must"
+}
+lassign [edges::lock_figures $settle_errors] lock_error lock_drift
+set settled_error [edges::mean [lrange $settle_errors end-19 end]]
+set settled_vz [lindex $settle_vz end]
+set settled_vp [lindex $settle_vp end]
+
+set trace [open [file join $folder settle_trace.txt] w]
+puts $trace "time_us error_ps vz_v vp_v"
+foreach edge $settle_edges error $settle_errors vz $settle_vz vp $settle_vp {
+    puts $trace [format "%.5f %.2f %.4f %.4f" [expr {$edge * 1e6}] [expr {$error * 1e12}] $vz $vp]
+}
+close $trace
+
+# ==============================================================================
+# Lock run
+# ==============================================================================
+# Every block on transistors, started from the settled vz and vp. Open-loop
+# runs of the same deck trim vz until the transistor oscillator sits on the
+# target, because the fit leaves a few MHz. The reference is then placed so
+# that its first edge meets fb at the settled error plus the step.
+
+set vz_lock $settled_vz
+set kz [tank::gain_z $fit $band $vz_lock]
+for {set attempt 1} {1} {incr attempt} {
+    set ic [concat [list xpll.vz $vz_lock xpll.vp $settled_vp] [oscillator::lock_conditions xpll.xcore.xvco. $gates]]
+    lassign [open_loop lock_open$attempt {} $ic 2e-9 30e-9 $lock_time_step {}] fb_edges path_delay first_fb
+    set offset [expr {[feedback_frequency $fb_edges] - $target}]
+    if {abs($offset) < 2e-4 * $target} {
         break
     }
     if {$attempt == 3} {
-        error "open loop stays [format %.1f [expr {$offset / 1e6}]] MHz off target after three vz trims"
+        error "the transistor oscillator stays [format %.1f [expr {$offset / 1e6}]] MHz off target after three vz trims"
     }
-    set vz_preset [expr {$vz_preset - $offset / $kz}]
+    set vz_lock [expr {$vz_lock - $offset / $kz}]
 }
 
-set ref_edges [edges::rising [dict get $table time] [dict get $table v(xpll.ref_buf)] $threshold]
-set path_delay [expr {[lindex $ref_edges 0] - ($reference_delay + 50e-12)}]
-
-# The reference is moved so that each of its edges follows an fb edge by
-# start_error. The PFD pairs edges in the order they come, so the reference's
-# first edge must follow fb's first edge, or every later cycle is read as an
-# error of a whole period less. The pumps are enabled half a period before a
-# reference edge, while the PFD is idle.
-set fb_edge [lindex $fb_edges end]
-set wanted [expr {$fb_edge + $start_error}]
-set delay [expr {fmod($wanted - $path_delay - 50e-12, $period)}]
-if {$delay < 0} {
-    set delay [expr {$delay + $period}]
-}
-set first_fb [lindex [edges::rising [dict get $table time] [dict get $table v(xpll.fb)] $threshold] 0]
-while {$delay + 50e-12 + $path_delay < $first_fb + $start_error / 2} {
-    set delay [expr {$delay + $period}]
-}
+lassign [reference_delay [lindex $fb_edges end] [expr {$settled_error + $lock_step}] $path_delay $first_fb] delay wanted
 set enable [expr {$wanted - $period / 2}]
-set stop [expr {$wanted + $settle_cycles * $period + $period / 2}]
+set stop [expr {$wanted + $lock_cycles * $period + $period / 2}]
+spice::run $settings lock [loop_deck lock {} $ic $delay $enable $stop $lock_time_step {}]
 
-spice::run $settings loop [loop_deck loop $vz_preset $delay $enable $stop]
-
-# ==============================================================================
-# Figures
-# ==============================================================================
-
-set table [loop_table loop]
+set table [loop_table lock]
 set times [dict get $table time]
-set ref_edges [edges::rising $times [dict get $table v(xpll.ref_buf)] $threshold]
-set fb_edges [edges::rising $times [dict get $table v(xpll.fb)] $threshold]
-set ref_edges [lmap edge $ref_edges {expr {$edge >= $wanted - $period / 4 ? $edge : [continue]}}]
-set errors [edges::phase_errors $ref_edges $fb_edges]
-lassign [edges::lock_figures $errors] lock_error lock_drift
-set start [edges::mean [lrange $errors 0 2]]
-if {abs($start) < 200e-12} {
-    error "the loop started from [format %.0f [expr {$start * 1e12}]] ps of phase error, not the 200 ps or more it must"
-}
+lassign [cycle_errors $table [expr {$wanted - $period / 4}]] lock_errors lock_vz_trace lock_vp_trace lock_edges
+set tank_edges [edges::rising $times [lmap p [dict get $table v(xpll.tank_p)] n [dict get $table v(xpll.tank_n)] {expr {$p - $n}}] 0.0]
+set fb_edges [lmap edge [edges::rising $times [dict get $table v(xpll.fb)] $threshold] {
+    expr {$edge >= $wanted - $period / 4 ? $edge : [continue]}
+}]
+set count_error [lockrun::count_error $tank_edges $fb_edges $ratio]
+set correction [lockrun::correction_sign $lock_errors $settled_error $lock_vp_trace $settled_vp]
 set power [edges::mean_power $times [dict get $table supply] $vdd \
-               [expr {[lindex $times end] - 20 * $period}] [lindex $times end]]
+               [expr {[lindex $times end] - 10 * $period}] [lindex $times end]]
+set alternation [lockrun::alternation [lrange $lock_errors end-19 end]]
 
-set output [read [set channel [open [file join [dict get $settings dir] loop.log] r]]]
+set trace [open [file join $folder lock_trace.txt] w]
+puts $trace "time_us error_ps vz_v vp_v"
+foreach edge $lock_edges error $lock_errors vz $lock_vz_trace vp $lock_vp_trace {
+    puts $trace [format "%.5f %.2f %.4f %.4f" [expr {$edge * 1e6}] [expr {$error * 1e12}] $vz $vp]
+}
+close $trace
+
+# ==============================================================================
+# Model against transistors
+# ==============================================================================
+# The model starts from the lock run's state and takes the same step; both
+# responses are taken less their own error before the step.
+
+set params [model::parameters $fit $figures $tail_min]
+set state [dict create band $band rp_sel $rp_code vz $vz_lock vp $settled_vp]
+lassign [model::step $params $state $lock_step $lock_cycles] model_errors model_before
+set transistor_response [lockrun::responses $lock_errors $settled_error]
+set model_response [lockrun::responses $model_errors $model_before]
+set step_error [lockrun::step_error $transistor_response $model_response $lock_step]
+
+set trace [open [file join $folder step_compare.txt] w]
+puts $trace "cycle transistor_ps model_ps"
+set cycle 0
+foreach measured $transistor_response modelled $model_response {
+    if {$measured eq {} || $modelled eq {}} {
+        break
+    }
+    puts $trace [format "%d %.2f %.2f" $cycle [expr {$measured * 1e12}] [expr {$modelled * 1e12}]]
+    incr cycle
+}
+close $trace
+
+# ==============================================================================
+# Counts
+# ==============================================================================
+
+set output [read [set channel [open [file join $folder lock.log] r]]]
 close $channel
 set steps [spice::value $output {Accepted timepoints}]
 
 set text {}
-set counted [list [dict get $settings netlist] [file join $spice::root blocks pll.spice]]
-foreach block $standins {
-    lappend counted [file join $spice::root behavioural $block.spice]
-}
-foreach file $counted {
+foreach file [list [dict get $settings netlist] [file join $spice::root blocks pll.spice]] {
     append text [read [set channel [open $file r]]] "\n"
     close $channel
 }
@@ -228,29 +317,28 @@ set definitions [netlist::subcircuits $text]
 set pll_transistors [netlist::transistors $definitions pll]
 set deck_transistors [expr {$pll_transistors + 4 * [netlist::transistors $definitions sky130_fd_sc_hd__buf_2]}]
 
-# per-cycle trace for the lock transient plot
-set trace [open [file join [dict get $settings dir] lock_trace.txt] w]
-puts $trace "time_us error_ps vz_v vp_v"
-set vz_values [dict get $table v(xpll.vz)]
-set vp_values [dict get $table v(xpll.vp)]
-set index 0
-foreach edge [lrange $ref_edges 0 [expr {[llength $errors] - 1}]] error $errors {
-    while {[lindex $times $index] < $edge} {
-        incr index
-    }
-    puts $trace [format "%.5f %.2f %.4f %.4f" [expr {$edge * 1e6}] [expr {$error * 1e12}] \
-                     [lindex $vz_values $index] [lindex $vp_values $index]]
-}
-close $trace
+# ==============================================================================
+# Figures
+# ==============================================================================
 
 puts [format "band_code = %d" $band]
+puts [format "tail_code = %d" $tail_code]
+puts [format "rp_sel = %d" $rp_code]
 puts [format "vz_preset_v = %.4f" $vz_preset]
-puts [format "kz_mhz_v = %.1f" [expr {$kz / 1e6}]]
+puts [format "fit_offset_mhz = %.2f" [expr {$fit_offset / 1e6}]]
+puts [format "fb_rise_ps = %.1f" [expr {$fb_rise * 1e12}]]
 puts [format "start_error_ps = %.1f" [expr {$start * 1e12}]]
 puts [format "lock_error_ps = %.2f" [expr {$lock_error * 1e12}]]
 puts [format "lock_drift_ps = %.2f" [expr {$lock_drift * 1e12}]]
+puts [format "settled_error_ps = %.2f" [expr {$settled_error * 1e12}]]
+puts [format "lock_vz_v = %.4f" $vz_lock]
+puts [format "count_error = %d" $count_error]
+puts [format "correction_sign = %d" $correction]
+puts [format "alternation_ps = %.2f" [expr {$alternation * 1e12}]]
+puts [format "step_error_pct = %.1f" $step_error]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
 puts [format "transistors = %d" $deck_transistors]
 puts [format "pll_transistors = %d" $pll_transistors]
 puts [format "time_steps = %d" [expr {int($steps)}]]
-puts [format "cycles = %d" [llength $errors]]
+puts [format "lock_cycles = %d" [llength $lock_errors]]
+puts [format "cpu_minutes = %.1f" [spice::cpu_minutes]]

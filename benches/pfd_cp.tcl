@@ -119,12 +119,12 @@ cw_ref_buf   ref_buf  0        8f
 cw_fb        fb       0        30f
 
 * detector, pumps and filter with the top level's wire loads
-xpfd         ref_buf fb up upb dn dnb late vdd 0 pfd
+xpfd         ref_buf fb vdd up upb dn dnb late vdd 0 pfd
 cw_up        up       0        5f
 cw_upb       upb      0        5f
 cw_dn        dn       0        5f
 cw_dnb       dnb      0        5f
-xcp          up upb dn dnb i_cp vdd 0 0 vdd vz vp vcm vdd 0 charge_pump
+xcp          up upb dn dnb i_cp 0 0 vdd vz vp vcm vdd 0 charge_pump
 xlf          vz vp vcm 0 0 0 0 i_cmp_lf vz_low vz_high vdd 0 loop_filter
 vvz          vz       0        @VZ@
 vvp          vp       vcm      0
@@ -134,9 +134,9 @@ vvp          vp       vcm      0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref_buf) v(fb) i(vvz) v(xcp.up_on) v(xcp.dn_on) v(xcp.dump_z) v(xcp.vcasp) v(xcp.vcasn) @UPDEV@[id] @DNDEV@[id]
+save v(ref_buf) v(fb) i(vvz) i(vvp) v(xcp.up_on) v(xcp.dn_on) v(xcp.dump_z) v(xcp.vcasp) v(xcp.vcasn) @UPDEV@[id] @DNDEV@[id]
 tran 10p @STOP@ 0 10p
-wrdata pfd_cp.txt v(ref_buf) v(fb) i(vvz) v(xcp.up_on) v(xcp.dn_on) v(xcp.dump_z) v(xcp.vcasp) v(xcp.vcasn) @UPDEV@[id] @DNDEV@[id]
+wrdata pfd_cp.txt v(ref_buf) v(fb) i(vvz) i(vvp) v(xcp.up_on) v(xcp.dn_on) v(xcp.dump_z) v(xcp.vcasp) v(xcp.vcasn) @UPDEV@[id] @DNDEV@[id]
 echo pfd_cp_done
 .endc
 .end
@@ -149,7 +149,7 @@ spice::run $settings pfd_cp $deck
 # ==============================================================================
 
 set table [edges::read_table [file join [dict get $settings dir] pfd_cp.txt]]
-foreach {name vector} [list time time ref_buf v(ref_buf) fb v(fb) current i(vvz) \
+foreach {name vector} [list time time ref_buf v(ref_buf) fb v(fb) current i(vvz) proportional i(vvp) \
                             up_gate v(xcp.up_on) dn_gate v(xcp.dn_on) dump v(xcp.dump_z) \
                             up_level v(xcp.vcasp) dn_level v(xcp.vcasn) \
                             up_switch $up_device\[id\] dn_switch $dn_device\[id\]] {
@@ -169,6 +169,7 @@ foreach entry $plan {
     set feedback [pump::edge_in $wave(time) $wave(fb) $half $start $stop]
     set measured($cycle) [expr {$feedback - $reference}]
     set charge($cycle) [pump::charge $wave(time) $wave(current) $start $stop]
+    set proportional_charge($cycle) [pump::charge $wave(time) $wave(proportional) $start $stop]
     incr cycle
 }
 
@@ -182,6 +183,7 @@ foreach entry $plan {
         lassign [window $cycle] start stop
         lappend offsets($vz) $measured($cycle)
         lappend charges($vz) $charge($cycle)
+        lappend proportional_charges($vz) $proportional_charge($cycle)
         lappend up_charges($vz) [expr {abs([pump::charge $wave(time) $wave(up_switch) $start $stop])}]
         lappend dn_charges($vz) [expr {abs([pump::charge $wave(time) $wave(dn_switch) $start $stop])}]
         if {$offset == 0} {
@@ -197,6 +199,11 @@ foreach vz $vz_points {
     puts [format "phase_error_signed_ps = %.2f" [expr {$zero * 1e12}]]
     puts [format "charge_up_fc = %.3f" [expr {[edges::mean $up_charges($vz)] * 1e15}]]
     puts [format "charge_dn_fc = %.3f" [expr {[edges::mean $dn_charges($vz)] * 1e15}]]
+
+    # The proportional pump's own balance point, against the integral one's.
+    # Apart, they leave vp off vcm in lock and a slow settling tail.
+    set proportional_zero [pump::zero_offset $offsets($vz) $proportional_charges($vz)]
+    puts [format "p_offset_ps = %.2f" [expr {($proportional_zero - $zero) * 1e12}]]
 }
 
 # overlap at the integral switch gates, aligned edges at mid window

@@ -20,7 +20,7 @@ xfb_drive    fb_src   0 0 vdd vdd fb       sky130_fd_sc_hd__buf_2
 * Detector and pump gate loads
 * ------------------------------------------------------------------------------
 
-xdut         ref_buf fb up upb dn dnb late vdd 0 pfd
+xdut         ref_buf fb vdd up upb dn dnb late vdd 0 pfd
 
 * one enable-gate input of the pump and 100 um of wire on each output
 cload_up     up       0        20f

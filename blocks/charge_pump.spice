@@ -21,19 +21,10 @@ cw_source         source       vss          1f                                  
 cw_sink           sink         vss          1f                                                                                                                 $ 6 um between sink and switches
 .ends cp_unit
 
-.subckt charge_pump up upb dn dnb i_cp cp_en cp_trim0 cp_trim1 cp_trim2 vz vp vcm vdd vss
+.subckt charge_pump up upb dn dnb i_cp cp_trim0 cp_trim1 cp_trim2 vz vp vcm vdd vss
 
-* ------------------------------------------------------------------------------
-* Enable
-* ------------------------------------------------------------------------------
-
-* The enable stops the currents at their references rather than gating the
-* switches, so no gate sits in the path of one switch and not of another.
-xenable_p         enable_n     cp_en        vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
-xenable_n         enable_n     cp_en        vss          vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1      ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-xstop_input       i_cp         enable_n     vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58   $ shorts the input diode
-xstop_source      bias_p       cp_en        vdd          vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
-xstop_sink        bias_n       enable_n     vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58
+* The pump has no enable of its own. The pfd holds up and dn low while the
+* loop is open, so every switch dumps and the references stay biased.
 
 * ------------------------------------------------------------------------------
 * Source reference
@@ -107,14 +98,28 @@ cw_dn_off         dn_off       vss          2f
 * Proportional switch drivers
 * ------------------------------------------------------------------------------
 
-xprop_up_on_p     prop_up_on   up           vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  $ eight switch gates and 80 um
-xprop_up_on_n     prop_up_on   up           vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
-xprop_up_off_p    prop_up_off  upb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
-xprop_up_off_n    prop_up_off  upb          vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
-xprop_dn_on_p     prop_dn_on   dnb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
-xprop_dn_on_n     prop_dn_on   dnb          vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
-xprop_dn_off_p    prop_dn_off  dn           vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
-xprop_dn_off_n    prop_dn_off  dn           vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
+* Each path has a small first inverter from the complementary PFD output, so
+* that up, upb, dn and dnb carry alike loads, and a second one sized for its
+* switches. The switch gates swing rail to rail here, and a slow edge shortens
+* a PMOS switch's on time and lengthens an NMOS one's, so the up drivers are
+* made stronger until the proportional pump balances where the integral one
+* does (pfd_cp figure p_offset_ps).
+xprop_up_on_pre_p prop_up_on_pre upb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58     $ the old driver's size, equal on all four
+xprop_up_on_pre_n prop_up_on_pre upb          vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
+xprop_up_on_p     prop_up_on   prop_up_on_pre vdd          vdd  sky130_fd_pr__pfet_01v8     w=14     l=0.15 nf=1      ad=4.06    as=4.06    pd=28.58   ps=28.58     $ eight 24 um PMOS switch gates and 80 um
+xprop_up_on_n     prop_up_on   prop_up_on_pre vss          vss  sky130_fd_pr__nfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  
+xprop_up_off_pre_p prop_up_off_pre up           vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  
+xprop_up_off_pre_n prop_up_off_pre up           vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
+xprop_up_off_p    prop_up_off  prop_up_off_pre vdd          vdd  sky130_fd_pr__pfet_01v8     w=14     l=0.15 nf=1      ad=4.06    as=4.06    pd=28.58   ps=28.58  
+xprop_up_off_n    prop_up_off  prop_up_off_pre vss          vss  sky130_fd_pr__nfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  
+xprop_dn_on_pre_p prop_dn_on_pre dn           vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  
+xprop_dn_on_pre_n prop_dn_on_pre dn           vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
+xprop_dn_on_p     prop_dn_on   prop_dn_on_pre vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58     $ eight 9 um NMOS switch gates and 80 um
+xprop_dn_on_n     prop_dn_on   prop_dn_on_pre vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
+xprop_dn_off_pre_p prop_dn_off_pre dnb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  
+xprop_dn_off_pre_n prop_dn_off_pre dnb          vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
+xprop_dn_off_p    prop_dn_off  prop_dn_off_pre vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  
+xprop_dn_off_n    prop_dn_off  prop_dn_off_pre vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
 cw_prop_up_on     prop_up_on   vss          12f                                                                                                                $ 80 um along the eight units
 cw_prop_up_off    prop_up_off  vss          12f
 cw_prop_dn_on     prop_dn_on   vss          12f

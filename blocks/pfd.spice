@@ -2,7 +2,7 @@
 * pfd.spice    tri-state phase-frequency detector with lock flag
 * ------------------------------------------------------------------------------
 
-.subckt pfd ref_buf fb up upb dn dnb late vdd vss
+.subckt pfd ref_buf fb enable up upb dn dnb late vdd vss
 
 * ------------------------------------------------------------------------------
 * Input buffers
@@ -81,9 +81,13 @@ xreset_gate_p2    reset_n      dn_inner     vdd          vdd  sky130_fd_pr__pfet
 xreset_gate_n1    reset_n      up_inner     reset_mid    vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58 
 xreset_gate_n2    reset_mid    dn_inner     vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58 
 
-* reset driver
+* Reset driver, a NAND with the enable. While enable is low both flip-flops
+* are held reset, so up and dn stay low and every pump switch dumps, and the
+* pump's references keep running for an enable without a start-up transient.
 xreset_p          reset        reset_n      vdd          vdd  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  $ drives both flip-flops
-xreset_n          reset        reset_n      vss          vss  sky130_fd_pr__nfet_01v8     w=3      l=0.15 nf=1      ad=0.87    as=0.87    pd=6.58    ps=6.58 
+xreset_enable_p   reset        enable       vdd          vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58   $ static hold only
+xreset_n          reset        reset_n      reset_low    vss  sky130_fd_pr__nfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  $ twice the inverter's, for its series partner
+xreset_enable_n   reset_low    enable       vss          vss  sky130_fd_pr__nfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58 
 cw_reset          reset        vss          3f                                                                                                                 $ 20 um to both flip-flops
 
 * ------------------------------------------------------------------------------

@@ -73,8 +73,8 @@ cw_tap    tap     vss 20f
 xbias  i_cp i_tail i_cml_q i_cml_fb i_cmp_lf i_cmp_vco v_swing v_var v_clk
 +      vdd vss bias
 xref   ref_in ref_buf ref_half vdd vss ref_buffer
-xpfd   ref_buf fb up upb dn dnb late vdd vss pfd
-xcp    up upb dn dnb i_cp cp_en cp_trim0 cp_trim1 cp_trim2 vz vp vcm vdd vss
+xpfd   ref_buf fb cp_en up upb dn dnb late vdd vss pfd
+xcp    up upb dn dnb i_cp cp_trim0 cp_trim1 cp_trim2 vz vp vcm vdd vss
 +      charge_pump
 xlf    vz vp vcm rp_sel0 rp_sel1 rp_sel2 cz_preset i_cmp_lf vz_low vz_high
 +      vdd vss loop_filter

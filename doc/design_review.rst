@@ -44,9 +44,11 @@ The findings, their fixes and their cover are listed in the following table.
      - serious
      - A check window moves one band toward the target; the Z branch is sized
        from its measured span for at least 150 MHz, with Cz scaled to hold fz.
-     - vco bench figure z_span_mhz at every corner; logic bench band-edge
-       case and model lock at 121.9 and 128.1 MHz (not built yet).
-     - z_span 237 to 257 MHz over the corners; logic and model cases pending
+     - vco bench figure z_span_mhz at every corner; logic bench cases
+       band_edge_at_256, band_edge_one_over, band_edge_one_under and
+       band_edge_half_step; the model bench's lock at 121.9 and 128.1 MHz at every
+       corner (row lock_time).
+     - fixed
    * - R3
      - CML clock pairs fed at the tank common mode run their tails in triode,
        so divider current and least swing follow the oscillator's tail code.
@@ -68,21 +70,23 @@ The findings, their fixes and their cover are listed in the following table.
      - serious
      - A phase lock detector in the pfd (late) and a vz window comparator in
        the loop filter feed the lock logic.
-     - pfd_late bench; logic bench case with vz railed (not built yet).
-     - detector built; logic case pending
+     - pfd_late bench; logic bench case vz_railed (loss of lock declared,
+       one relock, then cal_fail).
+     - fixed
    * - R6
      - A calibration that cannot succeed restarts for ever or waits for ever.
      - serious
      - Lock timeout, loss of lock armed only after lock, one retry, then
        cal_fail latched.
-     - Logic bench cases with an out-of-range reference and a dead pump.
-     - pending
+     - Logic bench cases reference_high, reference_low and dead_pump.
+     - fixed
    * - R7
      - Loss of the reference freezes the logic with lock high and cp_en high.
      - moderate
      - A watchdog clocked by tap clears lock and cp_en.
-     - Logic bench case with the reference stopped.
-     - pending
+     - Logic bench case reference_stop (lock and cp_en fall 7 tap
+       cycles after the last ref_half edge).
+     - fixed
    * - R8
      - The peak detector still holds the search's swing, so the trim stops at
        code 1 without a real check.
@@ -90,8 +94,8 @@ The findings, their fixes and their cover are listed in the following table.
      - A reset switch on the detector's hold node, pulsed at each tail
        change, with the dwell counted from its release.
      - Detector reset-to-valid time from the vco block at ss; logic bench
-       check of the pulse (not built yet).
-     - switch built; logic check pending
+       case detector_pulse.
+     - fixed
    * - R9
      - A 450 to 600 transistor loop over 1.5 us at 5 ps steps takes 35 to 47
        minutes a corner.
@@ -141,9 +145,10 @@ built yet.
        because a PTAT tail falls to 0.59 of its value.
      - The bias block feeds the tail a current flat over temperature (PTAT
        plus CTAT), so the trimmed code keeps its current.
-     - i_tail over temperature from the bias block; the trim-hot, run-cold
-       case needs the trim logic and stays on the pending list.
-     - tail fixed; case pending
+     - i_tail over temperature from the bias block; logic bench case
+       trim_hot_run_cold for the logic's part. The dividers' swing at
+       -40 C with a code trimmed at 125 C is not run yet.
+     - logic part fixed; analog case pending
    * - S4
      - Noise on v_var tunes the oscillator through both branches at about
        390 MHz/V and is missing from the jitter estimate.
@@ -153,3 +158,88 @@ built yet.
        gain from v_var.
      - Noise budget term (not built yet, on the pending list).
      - filter built; budget pending
+
+3 Cases of the review of the first loop
+---------------------------------------
+
+The landed first loop was read as a designer would, and its PFD and pumps
+were run alone at ss with vz and vp held by sources. Each case was then
+confirmed or shown wrong by the shortest bench that shows it, mended at its
+cause, and kept as a row or a recorded run, as listed in the following
+table. The failure notes (meiro-quad design failures, sections 1 and 3) give
+the figures before and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The dn switch turns on through a NOR with two series PMOS and fb
+       reaches the PFD with a 366 ps edge, so charge balances with fb 44 ps
+       ahead.
+     - serious
+     - Alike inverter drivers on all four integral switch gates, two
+       squaring inverters on each PFD input, a three-stage fb driver, and
+       the enable moved out of the switch path into the PFD's reset.
+     - pfd_cp bench rows static_phase_error and static_phase_error_mismatch
+       at every corner.
+     - fixed
+   * - L2
+     - The integral unit's charge runs from 10.35 to 4.4 fC over the vz
+       window, so the lock point moves by 97 ps.
+     - serious
+     - Cascoded switches whose gates swing to bias levels, wider sources and
+       sinks, cascoded reference and trim legs.
+     - pfd_cp bench, phase_error_ps at the low, middle and high end of the
+       window at every corner.
+     - fixed
+   * - L3
+     - Both pumps are on for 561 ps at ss, so each 1 % of mismatch costs
+       5.6 ps.
+     - serious
+     - No delay chain in the reset; the overlap is measured at the switch
+       gates.
+     - pfd_cp bench figure overlap_ps (248 ps at ss).
+     - fixed
+   * - L4
+     - The dump follower sinks one unit current, so dump_z runs to 1.6 V
+       with dn alone.
+     - moderate
+     - A binned native follower with a 100 uA sink.
+     - pfd_cp bench figures dump_rise_mv and dump_sag_mv.
+     - fixed
+   * - L5
+     - The ss loop tracks an oscillator that drifts as the varactor gate
+       bias settles for microseconds, which reads as 120 ps of static error
+       with no drift.
+     - serious
+     - A follower drives the v_var filter, and fast-settle switches short
+       the filter resistor and tie each gate to it while cz_preset is high.
+     - settle bench (make settle), recorded at tt and ss; the loop bench's
+       settling run with the behavioural oscillator for the static error.
+     - partly open: drift after release, partly numerical
+   * - L6
+     - The settled phase error alternates every reference cycle, from a
+       divide-by-2 stage loading the node that drives the PFD.
+     - serious
+     - The divide-by-2 for ref_half and the tap stage each have their own
+       buffer.
+     - Block runs of ref_buffer and feedback_divider at tt and ss (under
+       0.01 ps); the loop bench figure alternation_ps of the lock run.
+     - fixed
+   * - L7
+     - The whole transistor loop takes about 50 minutes a corner.
+     - serious
+     - Two runs a corner: a settling run with the oscillator and dividers
+       behavioural and fitted at that corner, and a lock run of every block
+       on transistors; the 140-cycle loop stays a make target (make
+       loop-full).
+     - loop bench rows lock_corners_error, lock_corners_drift,
+       lock_corners_count, lock_corners_correction and model_agreement.
+     - fixed

@@ -57,6 +57,38 @@ Frequency lost at the low bands
    the benches now comes from counted crossings, with too few crossings an
    error.
 
+Varactor gates settling for microseconds (review case L5)
+   The ss loop of the first cut held 120 ps of static error with vz still
+   rising about 21 mV/us, because it tracked an oscillator that drifted down
+   while the gate bias networks settled after the tank's common mode stepped.
+   Shorting the v_var filter resistor alone could not help: the bias block's
+   v_var output has 105 to 122 kOhm behind it (small-signal run of the bias
+   block at tt and ss), which with 24 pF of gates and filter still gives
+   about 2.5 us. A follower now drives the filter from v_var and stays on,
+   because switching it off kicked v_var by 18 mV. With var_settle high
+   (cz_preset, the whole calibration) one switch shorts the filter resistor
+   and each gate has its own resistor and switch to the follower, with the
+   switch wells at the follower's output to avoid body effect. One switch
+   node shared by both sides of a branch first loaded the tank even with
+   the switches open (swing 0.868 against 0.877 V), so each gate has its
+   own. The follower's tail was first 20 uA in place of 100 uA, from a unit
+   miscount, and sat 10 to 20 mV low under load. The gates now settle to
+   within 1 MHz 162 ns after the oscillator starts at tt and 172 ns at ss,
+   and release costs a step of -3.6 MHz at tt and -1.9 MHz at ss, from the
+   switches' load on the swing (settle bench, schematic).
+
+Drift after release, partly numerical (review case L5, open)
+   Runs of 1.6 us with the dividers as 25 fF loads still drifted by -3.9
+   MHz (tt) and -9.5 MHz (ss) over the 1.1 us after release. A reduced
+   circuit of one gate, its varactor, its 50 kOhm resistor and a sine drive
+   settled its gate mean +21, +5.3, +1.4 and +13.4 mV from its bias at 20,
+   10, 5 and 2 ps steps, and +1.6 and -1.2 mV at reltol 1e-4 and 1e-5. The
+   kit's pfet has no gate current, so no DC can reach the gate, and most of
+   the offset is the integration's charge error on a high-impedance node.
+   The lock run therefore starts its gates at the level found with its own
+   time step and tail code. The cause is not settled, and the case stays on
+   the pending list.
+
 2 Dividers
 ----------
 
@@ -130,6 +162,72 @@ Dead-zone delay longer than 250 ps at ss
    because its spread (118 ps) is wider than the range. It stays at 204 ps for
    the first cut, and the ss figure is on the pending list until a
    supply-tracking delay is chosen.
+
+UP charge larger than DN with aligned edges (review case L1)
+   At ss the integral path's charge balanced only with fb 26 ps ahead of
+   ref_buf at mid vz, and 64 ps ahead at the low end (pfd_cp bench on the
+   first-cut blocks). The dn switch turned on through a NOR with two series
+   PMOS and the up switch through a NAND, and fb reached the PFD with a much
+   slower edge than ref_buf. A buf_2 into 30 fF on fb against 11 fF on
+   ref_buf moved the ss result by about 50 ps on its own. The four integral
+   switch gates are now driven by alike inverters, each PFD input has two
+   squaring inverters, and fb leaves the divider through three inverters of
+   rising size. The signed offsets are now +2.9, +12.0 and +13.4 ps at ss
+   (pfd_cp bench, schematic).
+
+Integral charge moving with vz (review case L2)
+   The up switch dropped 0.36 V at vz = 0.85 V, so the unit's charge a cycle
+   fell from 10.35 fC at vz = 0.45 V to 4.4 fC at 1.30 V. A first repair
+   with sources of W/L 40 left them in triode while the trim base was
+   saturated (51.5 uA up against 76.2 uA down at ss). Switches of 0.15 um
+   then made weak cascodes and moved the source node 0.13 V across the
+   window (up 9.7 % low at ff, vz = 1.39 V). The switch gates now swing only
+   to two cascode levels (vcasp, vcasn), so each switch works as a cascode,
+   with 0.25 um switches, W/L 128 sources and a cascode on every reference
+   and trim leg. Up and down agree within 1.2 to 3.2 % over the window at
+   every corner. Coupling spikes of up to about 180 uA for some tens of ps
+   at switch turn-off remain, balanced but not removed.
+
+Both pumps on for 561 ps at ss (review case L3)
+   The five-inverter reset chain gave 276 ps and the flip-flops' own release
+   281 ps more. The chain was removed, and the reset is now the NAND and one
+   driver. The overlap measured at the switch gates is 248 ps at ss, 172 ps
+   at tt and 123 ps at ff, and both gates still reach their on levels. The
+   first chainless version read 79 ps at ss with the up switch barely on,
+   because that run had fb 60 ps ahead and a slower PFD, so it was not
+   taken. The first mismatch set at ss reached 52 ps with a signed sigma of
+   18 ps, and doubling the PFD input buffers, flip-flops and reset devices
+   brought the worst of ten samples to 23 ps.
+
+Dump follower overrun (review case L4)
+   The follower's one-unit sink let dump_z rise 242 mV in 1.5 ns with dn on
+   alone at ss. The follower is now a binned native device (w = 10 um) with
+   a 100 uA sink, and with the cascoded switches dump_z moves 75 mV and no
+   longer changes the integral charge.
+
+Edge moved by the divide-by-2 stages (review case L6)
+   With each block alone at ss (5 ps steps), the divide-by-2 for ref_half
+   loaded the shared receiver and moved ref_buf by 6.6 ps every second
+   cycle, and the tap stage's load on d4 moved fb by 22.9 ps. The
+   divide-by-2 now has its own kit receiver, and the tap stage its own
+   buffer from d4. Both alternations are now under 0.01 ps. At tt the
+   first-cut blocks alone showed none, so part of the 4.8 ps seen in the
+   first loop runs at tt came from their 10 ps steps: a 20 ps step made a
+   false 7 ps alternation in the same block run.
+
+Pump bias collapsed while disabled
+   The first repaired pump stopped its references while cp_en was low. The
+   first loop run with it showed the pumps nearly idle for six reference
+   cycles after cp_en rose, with vz moving the wrong way, and then a kick
+   that drove vp to 1.58 V (loop bench at tt, settling and lock runs),
+   because the cascode levels and bias gates took about 50 ns to recover.
+   The enable moved into the pfd: cp_en now holds both flip-flops reset
+   through a NAND in the reset driver, so up and dn stay low and every
+   switch dumps while the references keep running.
+
+Bench steps too coarse for the pump
+   A 20 ps maximum step moved the pfd_cp results at ss by up to 20 ps. Runs
+   at 10, 5 and 2 ps agree within 0.5 ps, so the bench uses 10 ps.
 
 4 Bias
 ------
@@ -236,3 +334,70 @@ Oscillator bench over its time budget
    The first oscillator bench ran 43 points of 10 ns each and took 15.7
    minutes at typical, against a budget of 4. Each point now runs 7.5 ns and
    the vp sweep uses five points, 41 points in all.
+
+6 Control logic
+---------------
+
+Lock asserted with vz outside its window
+   In a logic bench case with the Z branch short of reach (40 MHz/V), vz
+   ended beyond 1.30 V with the loop closed. The lock rule of the plan (no
+   late cycle and a count of 256 +- 1 in a window) asserted lock, the vz flag
+   then declared its loss, and the retry came 6.51 us after the loop closed
+   in place of 18.78 us. Lock now also needs both vz flags quiet for the
+   whole window. The same case then never asserts lock, retries at 18.78 us
+   and raises cal_fail at 86.0 us (logic bench, RTL).
+
+7 Loop model
+------------
+
+Proportional pump driving vp to -1 V
+   The first reset run of the model (125 MHz) drove vp to -1.05 V when the
+   loop closed, because its pumps were ideal currents: about 2.7 ns of error
+   times 400 uA into 0.65 pF. Each pump current now fades within 50 mV of
+   its rail, as a transistor pump does. vp then stops 4 mV above ground and
+   the loop acquires within about 1 us.
+
+Reset run too slow
+   The first reset deck cost about 2 CPU-seconds for each simulated
+   microsecond, most of it in ngspice's evaluation of behavioural-source
+   expressions (the swing detector alone took 40 %). The detector moved into
+   the Verilog-A device, the deck saves three vectors, and a microsecond now
+   costs about 1 CPU-second.
+
+Parameterised stand-in rejected
+   A clock-core stand-in with subcircuit parameters, placed ahead of the
+   transistor one, stopped ngspice with "Mismatch: 16 formal but 0 actual
+   params", because ngspice keeps the first definition and the top level
+   passes none. The stand-in is now written into the run folder as a
+   parameter-free copy with the fitted numbers in place.
+
+Feedback edge late by 4 ps
+   A phase step run showed the first fb crossing 4 ps after the phase that
+   was set, from the output's 100 ohm and 40 fF. The output resistance is
+   now 20 ohm.
+
+Logic library with a hidden name
+   The vlnggen script of ngspice names its library after the first source
+   ending in .v, so with SystemVerilog sources alone it wrote a file called
+   .so. The benches rename it after the build.
+
+8 Block figures for the model
+-----------------------------
+
+Block figures too slow in one deck
+   The first measurement put the pump and the filter in one deck, so each of
+   the 750 points of the window comparators' sweep solved the pump too, 76
+   CPU-seconds at tt. The window sweep and the filter's small-signal runs now
+   use a deck of the filter and bias alone, about 8 seconds at tt.
+
+Window sweep slow at ff
+   At -40 C the sweep of vz falls back to gmin stepping at 571 of its 796
+   points, so the block figures take 40 CPU-seconds at ff against 7 at ss.
+   Tighter or looser tolerances did not help. It stays within its budget and
+   is not fixed.
+
+Instance name joined to its node
+   A generated deck line lost the space after a nine-character instance name
+   (xdrv_rps0rps0_src) and ngspice stopped with "Too few parameters". The
+   run failed as it should, by its missing end marker. The line formats now
+   carry explicit separators.

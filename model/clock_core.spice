@@ -13,7 +13,7 @@
 + tank_p tank_n swing_ok fb tap clk0 clk90 clk180 clk270 vdd vss
 + x0=1.308e-21 xu=4.91e-23 z1=-3.46e-22 z2=0 z3=0 xp=-2.64e-23 vcm=0.9
 + ratio=32 tail_min=5 f_carrier=62.5e6 start=0 step_edge=3p
-+ c_zbranch=1p c_pbranch=0.1p tank_cm=0.7 t_detector=2n
++ c_zbranch=1p c_pbranch=0.1p tank_cm=0.7 t_detector=2n t_edge=20p
 
 * ==============================================================================
 * Oscillator and dividers
@@ -23,7 +23,7 @@ nosc     vz vp band0 band1 band2 band3 tail0 tail1 tail2 tail3 det_reset
 +        fb tap swing_ok vdd vss phase_model
 .model phase_model vco_phase x0={x0} xu={xu} z1={z1} z2={z2} z3={z3} xp={xp}
 + vcm={vcm} ratio={ratio} f_carrier={f_carrier} start={start} step_edge={step_edge}
-+ tail_min={tail_min} t_detector={t_detector}
++ tail_min={tail_min} t_detector={t_detector} t_edge={t_edge}
 
 * Varactor branches seen from the filter nodes. The Z branch's channel
 * capacitance reaches vz through its AC-coupled gates, about 1 pF, and the P

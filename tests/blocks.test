@@ -228,9 +228,9 @@ test figures-missing {a result file that was not written fails} -body {
     set leave_out {}
 } -returnCodes error -match glob -result {*blocks_filter_cz.txt is missing*}
 
-test deck-pump {the pump runs enabled at trim code 4 and the deck ends in its marker} -body {
+test deck-pump {the pump runs at trim code 4 and the deck ends in its marker} -body {
     set deck [blocks::pump_deck $settings blocks_pump]
-    list [regexp {(?n)^xpump\s+up upb dn dnb i_cp ctl_hi ctl_lo ctl_lo ctl_hi vz vp vcm vdd 0 charge_pump$} $deck] \
+    list [regexp {(?n)^xpump\s+up upb dn dnb i_cp ctl_lo ctl_lo ctl_hi vz vp vcm vdd 0 charge_pump$} $deck] \
          [regexp {echo blocks_pump_done\n\.endc\n\.end$} $deck]
 } -result {1 1}
 

@@ -132,3 +132,32 @@ test mean-uneven-steps {steps weigh by their length} -body {
 test mean-empty {an empty window fails} -body {
     edges::time_mean {0 1e-9} {0 1} 1e-9 1e-9
 } -returnCodes error -result {empty averaging window}
+
+# ==============================================================================
+# Rise time
+# ==============================================================================
+
+# Two ramps of 100 ps from 0 to 1.8 V and one of 300 ps, 10 to 90 % taken.
+proc ramp_wave {} {
+    set times {}
+    set values {}
+    foreach {start width} {1e-9 100e-12 5e-9 300e-12 9e-9 100e-12} {
+        lappend times [expr {$start - 1e-9}] $start [expr {$start + $width}] [expr {$start + 2e-9}]
+        lappend values 0.0 0.0 1.8 1.8
+    }
+    return [list $times $values]
+}
+
+test rise-time-median {median of 80, 240 and 80 ps reads 80 ps} -body {
+    lassign [ramp_wave] times values
+    format %.1f [expr {[edges::rise_time $times $values 0.18 1.62] * 1e12}]
+} -result 80.0
+
+test rise-time-falling {a falling edge is not counted} -body {
+    edges::rise_time {0 1e-9 2e-9} {1.8 0.9 0.0} 0.18 1.62
+} -returnCodes error -match glob -result {*no rising edge*}
+
+test rise-time-order {thresholds in the wrong order fail} -body {
+    lassign [ramp_wave] times values
+    edges::rise_time $times $values 1.62 0.18
+} -returnCodes error -match glob -result {*above the low one*}

@@ -221,7 +221,7 @@ proc blocks::pump_deck {settings name} {
     set lines [common $settings "pump currents and mid-rail" {up upb dn dnb} {i_tail i_cml_q i_cml_fb i_cmp_vco}]
     set control [lsearch -exact $lines .control]
     set lines [linsert $lines $control "
-xpump    up upb dn dnb i_cp ctl_hi [code_nets $trim_code 3] vz vp vcm vdd 0 charge_pump
+xpump    up upb dn dnb i_cp [code_nets $trim_code 3] vz vp vcm vdd 0 charge_pump
 xfilter  vz vp vcm [code_nets 2 3] ctl_lo i_cmp_lf vz_low vz_high vdd 0 loop_filter
 lvz      vz      vz_feed  $feed
 vvz      vz_feed 0        [expr {$vdd / 2.0}]

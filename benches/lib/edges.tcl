@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval edges {
-    namespace export read_table rising phase_errors lock_figures time_mean mean_power
+    namespace export read_table rising phase_errors lock_figures time_mean mean_power rise_time
 }
 
 # ==============================================================================
@@ -168,4 +168,35 @@ proc edges::time_mean {times values start stop} {
 # supply (positive into the circuit).
 proc edges::mean_power {times currents supply start stop} {
     return [expr {$supply * [time_mean $times $currents $start $stop]}]
+}
+
+# ==============================================================================
+# Rise time
+# ==============================================================================
+# Median time from the low to the high threshold over the rising edges that
+# cross both, so that a cut first or last edge does not count.
+
+proc edges::rise_time {times values low high} {
+    if {$high <= $low} {
+        error "the high threshold must lie above the low one"
+    }
+    set lows [rising $times $values $low]
+    set spans {}
+    foreach crossing [rising $times $values $high] {
+        set start {}
+        foreach candidate $lows {
+            if {$candidate > $crossing} {
+                break
+            }
+            set start $candidate
+        }
+        if {$start ne {}} {
+            lappend spans [expr {$crossing - $start}]
+        }
+    }
+    if {[llength $spans] == 0} {
+        error "no rising edge crosses both thresholds"
+    }
+    set spans [lsort -real $spans]
+    return [lindex $spans [expr {[llength $spans] / 2}]]
 }

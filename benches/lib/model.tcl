@@ -979,7 +979,7 @@ vref     ref_src  0  pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 vfb      fb_src   0  pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 xdrv_ref ref_src  0 0 vdrv vdrv ref_buf sky130_fd_sc_hd__buf_2
 xdrv_fb  fb_src   0 0 vdrv vdrv fb      sky130_fd_sc_hd__buf_2
-xpfd     ref_buf fb up upb dn dnb late vdd 0 pfd
+xpfd     ref_buf fb vdd up upb dn dnb late vdd 0 pfd
 cup      up   0  10f
 cupb     upb  0  10f
 cdn      dn   0  10f
@@ -1046,9 +1046,9 @@ proc model::clock_core_text {text values} {
     return $text
 }
 
-proc model::clock_core_files {settings fit tail_min} {
+proc model::clock_core_files {settings fit tail_min {extra {}}} {
     variable root
-    set values [dict create tail_min $tail_min]
+    set values [dict merge [dict create tail_min $tail_min] $extra]
     foreach key {x0 xu z1 z2 z3 xp vcm} {
         if {![dict exists $fit $key] || ![string is double -strict [dict get $fit $key]]} {
             error "the tank fit has no number for $key"
