@@ -2,20 +2,22 @@
 * pfd.spice    tri-state phase-frequency detector with reset delay
 * ------------------------------------------------------------------------------
 
-.subckt pfd ref_buf fb up upb dn dnb late vdd vss
+.subckt pfd ref_buf fb enable up upb dn dnb late vdd vss
 
 * mid-rail threshold
 rtop     vdd   mid   1meg
 rbot     mid   vss   1meg
 
 * input slicers
-ain      [%vd(ref_buf mid) %vd(fb mid)]  [ref_d fb_d]  slicer
+ain      [%vd(ref_buf mid) %vd(fb mid) %vd(enable mid)]  [ref_d fb_d enable_d]  slicer
 
-* flip-flops with delayed AND reset
+* flip-flops with delayed AND reset, held reset while enable is low
 aone     one  high
 aup      one  ref_d  NULL  reset  up_d  upb_d  flop
 adn      one  fb_d   NULL  reset  dn_d  dnb_d  flop
-areset   [up_d dn_d]  reset  reset_gate
+aboth    [up_d dn_d]  both  reset_gate
+aoff     enable_d  disabled  not
+areset   [both disabled]  reset  either
 
 * CMOS outputs
 aout     [up_d upb_d dn_d dnb_d]  [up_level upb_level dn_level dnb_level]  level
@@ -33,6 +35,8 @@ rlate    late  vss  1k
 +                        rise_delay=5p fall_delay=5p)
 * Rising delay sets the 200 ps overlap of UP and DN that removes the dead zone.
 .model reset_gate  d_and(rise_delay=200p fall_delay=5p)
+.model not         d_inverter(rise_delay=5p fall_delay=5p)
+.model either      d_or(rise_delay=5p fall_delay=5p)
 .model level       dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=30p
 +                             t_fall=30p)
 .ends pfd
