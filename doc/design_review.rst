@@ -104,8 +104,8 @@ The findings, their fixes and their cover are listed in the following table.
        counts, and its CPU time is recorded before CI is sized.
      - loop bench figures transistors and time_steps, with the minutes in the
        README.
-     - open: 567 transistors (543 in the pll); the whole loop runs over 60
-       minutes a corner, so the every-corner rows need the two-run form
+     - fixed by the two-run form of the loop bench (case L7); the lock run
+       holds 609 transistors for 30 reference cycles
 
 2 Cases of the second review
 ----------------------------

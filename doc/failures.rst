@@ -225,6 +225,31 @@ Pump bias collapsed while disabled
    through a NAND in the reset driver, so up and dn stay low and every
    switch dumps while the references keep running.
 
+Proportional pump balanced 30 ps away from the integral one
+   With the repaired pump the loop's settling run still read 49 ps of error
+   after 160 cycles at tt, with vz rising and vp 45 mV below vcm, while the
+   pfd_cp bench put the integral balance within 2 ps. The proportional
+   pump's own charge a cycle, measured in the same bench, balanced with fb
+   29 to 31 ps late (p_offset_ps), so in lock it pushed vp off vcm and the
+   loop's slow mode took microseconds to move vz to match. The proportional
+   switch gates swing rail to rail, and a slow edge shortens a PMOS switch's
+   on time and lengthens an NMOS one's, while the eight 24 um PMOS gates
+   load their driver 2.8 times as much as the NMOS ones. Up drivers of
+   24/10 um overshot to -31 ps and moved the integral balance 13 ps through
+   the extra load on up and upb. Each proportional path now has an 8/4 um
+   first inverter from the complementary PFD output, so the four PFD outputs
+   carry alike loads, and a second inverter of 14/6 um (up) or 8/4 um (dn).
+   p_offset_ps is now -2.2 to -0.2 ps at tt, -16.7 to -1.9 ps at ss and
+   -0.3 to 2.9 ps at ff (pfd_cp bench, schematic).
+
+Settling run fed a 20 ps feedback edge
+   The behavioural clock core first drove fb with a 20 ps edge, where the
+   transistor divider's edge is 131 ps (10 to 90 %) and ref_buf's 172 ps at
+   tt. The loop bench now measures the transistor fb edge in an open-loop
+   probe of the whole transistor loop and gives the behavioural core the
+   same edge, and moves the fit's x0 so that its oscillator meets the
+   transistor one at the lock band.
+
 Bench steps too coarse for the pump
    A 20 ps maximum step moved the pfd_cp results at ss by up to 20 ps. Runs
    at 10, 5 and 2 ps agree within 0.5 ps, so the bench uses 10 ps.
@@ -401,3 +426,39 @@ Instance name joined to its node
    (xdrv_rps0rps0_src) and ngspice stopped with "Too few parameters". The
    run failed as it should, by its missing end marker. The line formats now
    carry explicit separators.
+
+9 Model against transistors
+---------------------------
+
+The row model_agreement compares the model with the lock run of the loop
+bench on an 80 ps step of the reference. The attempts so far are listed
+below, each with its run. The row is still missed and stays on the pending
+list.
+
+Attempt 1, pump enable (tt)
+   The first two-run loop gave 219.5 % at tt. The transistor pumps were
+   nearly idle for six cycles after cp_en rose, because the first repaired
+   pump stopped its references while disabled (section 3, "Pump bias
+   collapsed while disabled"). The enable moved into the PFD's reset.
+
+Attempt 2, feedback edge and proportional offset (tt)
+   The next run gave 46.2 % at tt. The settling run's behavioural fb edge
+   was 20 ps against the transistor divider's 131 ps, and the proportional
+   pump balanced 30 ps away from the integral one, so the settled state
+   that the lock run starts from was not the transistor loop's own. Both
+   were mended (section 3).
+
+Attempt 3, fitted edge and x0 (tt, ss, ff)
+   With the behavioural core fitted to a transistor probe, the runs gave
+   89.1 % at tt, 258.4 % at ss and 27.1 % at ff. The first eight cycles
+   agree within about 10 % at every corner. At tt and ss the transistor
+   response then ramps by 2 and 7 ps a cycle while vz falls against a late
+   fb: the transistor oscillator drifts down during the run, as in the
+   gate-release runs of section 1. At ff, where the drift is smallest, the
+   transistor loop reaches zero error at cycle 12 and the model at cycle
+   20. The pfd_cp waveforms at ff show why: near lock the integral pump's
+   charge a cycle grows by 73 uA times the phase error and the
+   proportional pump's by 866 uA, against DC currents of about 47 and
+   384 uA, while the model takes the DC currents. The lock run's
+   transistor decks now use reltol = 1e-4 and chgtol = 1e-16, and the
+   model's pumps are still to be fitted to the incremental gains.

@@ -2,7 +2,7 @@
 # plots.tcl    datasheet plots from sign-off run folders
 # ------------------------------------------------------------------------------
 # Usage: tclsh doc/plots.tcl BUILD OUTPUT
-# Reads the typical-corner runs of the vco and loop benches under
+# Reads the typical-corner runs of the vco, loop and model benches under
 # BUILD/signoff/meiro_quad/spec and writes PNG files through gnuplot. The PNG
 # files in doc/img are made by this script and committed with it.
 
@@ -15,7 +15,7 @@ file mkdir $output
 
 proc require {path} {
     if {![file readable $path]} {
-        error "$path is missing; run the bench at typical first (make vco, make loop)"
+        error "$path is missing; run the bench at typical first (make vco, make loop, make model)"
     }
     return [file normalize $path]
 }
@@ -48,20 +48,52 @@ plot '$tuning' using 2:3 every :::0 with linespoints pt 7 ps 0.5 lc rgb '#1f4e9c
      for \[band=1:15\] '$tuning' using 2:3 every :::band::band with linespoints pt 7 ps 0.5 lc rgb '#1f4e9c'"
 
 # ==============================================================================
-# Lock transient
+# Settling run and lock run
 # ==============================================================================
-# lock_trace.txt: time_us error_ps vz_v vp_v at each reference edge.
+# settle_trace.txt and lock_trace.txt: time_us error_ps vz_v vp_v at each
+# reference edge; step_compare.txt: cycle transistor_ps model_ps.
 
-set trace [require [file join $runs loop tt lock_trace.txt]]
+set settle [require [file join $runs loop tt settle_trace.txt]]
 gnuplot "$style
 set output '[file join $output lock_tt.png]'
-set multiplot layout 2,1 title 'Transistor loop at typical from a phase step (schematic, loop bench)'
+set multiplot layout 2,1 title 'Settling run at typical (transistor PFD, pumps, filter and bias; behavioural oscillator and dividers)'
 set ylabel 'fb - ref_buf (ps)'
 set xlabel ''
-plot '$trace' using 1:2 skip 1 with linespoints pt 7 ps 0.4 lc rgb '#9c1f1f' title 'phase error'
+plot '$settle' using 1:2 skip 1 with linespoints pt 7 ps 0.4 lc rgb '#9c1f1f' title 'phase error'
 set ylabel 'volts'
 set xlabel 'time (us)'
-plot '$trace' using 1:3 skip 1 with lines lw 2 lc rgb '#1f4e9c' title 'vz', \
-     '$trace' using 1:4 skip 1 with lines lw 2 lc rgb '#2e8b57' title 'vp'
+plot '$settle' using 1:3 skip 1 with lines lw 2 lc rgb '#1f4e9c' title 'vz', \
+     '$settle' using 1:4 skip 1 with lines lw 2 lc rgb '#2e8b57' title 'vp'
+unset multiplot"
+
+set compare [require [file join $runs loop tt step_compare.txt]]
+gnuplot "$style
+set output '[file join $output step_tt.png]'
+set title 'Phase step of the reference at typical: every block on transistors against the model'
+set xlabel 'reference cycle after the step'
+set ylabel 'phase error less its value before the step (ps)'
+plot '$compare' using 1:2 skip 1 with linespoints pt 7 ps 0.5 lc rgb '#9c1f1f' title 'transistors (lock run)', \
+     '$compare' using 1:3 skip 1 with linespoints pt 5 ps 0.5 lc rgb '#1f4e9c' title 'model'"
+
+# ==============================================================================
+# Calibration from reset
+# ==============================================================================
+# model_trace_1250.txt: time phase_error vz vp band tail rp_sel cp_en
+# cz_preset lock cal_done cal_fail at each reference edge, SI units.
+
+set calibration [require [file join $runs model tt model_trace_1250.txt]]
+gnuplot "$style
+set output '[file join $output calibration_tt.png]'
+set multiplot layout 2,1 title 'Reset to lock at 125 MHz, typical (model, with the logic through d_cosim)'
+set ylabel 'code'
+set xlabel ''
+set yrange \[-1:16\]
+plot '$calibration' using (\$1*1e6):5 skip 1 with steps lw 2 lc rgb '#1f4e9c' title 'band', \
+     '$calibration' using (\$1*1e6):6 skip 1 with steps lw 2 lc rgb '#2e8b57' title 'tail', \
+     '$calibration' using (\$1*1e6):(\$10*15) skip 1 with steps lw 1 lc rgb '#9c1f1f' title 'lock (high at 15)'
+set autoscale y
+set ylabel 'vz (V)'
+set xlabel 'time from reset release (us)'
+plot '$calibration' using (\$1*1e6):3 skip 1 with lines lw 2 lc rgb '#1f4e9c' title 'vz'
 unset multiplot"
 puts "plots written to $output"
