@@ -676,7 +676,12 @@ proc model::reset_result {fref events table} {
     set reference [lmap time $times {expr {$time + [reference_start $period 0]}}]
     set errors [phase_errors $reference $feedback $period]
     set trace {}
+    set last [expr {[lindex $feedback end] + $period}]
     foreach edge $reference error $errors vz [dict get $table v(vz)] vp [dict get $table v(vp)] {
+        # the table runs on past the stop at lock with empty rows
+        if {$edge > $last} {
+            break
+        }
         set row [list $edge $error $vz $vp [code_at $band_bits $edge] [code_at $tail_bits $edge] \
                      [code_at $rp_bits $edge]]
         foreach flag {cp_en cz_preset lock cal_done cal_fail} {

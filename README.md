@@ -44,7 +44,59 @@ bias in fast settle, so that the gates have settled when the loop closes.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from one whole `.ci/run` on a clean clone of commit
+a59c857 on 2026-12-21 (the CI run), which ran `signoff run` on
+`signoff/meiro_quad.toml` at tt, ss and ff with ten mismatch samples where a
+row asks for them. That run's loop bench had not finished its lock runs
+(the first with the tighter tolerances) when this page was written, so the
+loop rows come from development runs of the same bench on the same
+schematics (`signoff sim ... loop`, one corner each, before the tighter
+tolerances and, for the lock run, with 36 cycles), marked as such. Every analog figure is a schematic simulation
+(transistor-level SPICE of the blocks with the kit's models and estimated
+wire loads) or the model built on such simulations at the same corner;
+nothing is drawn or extracted yet.
+
+The specification's rows and the project's own rows gave the following
+figures, the worst over the points and samples of each corner.
+
+| Row | Figure (bench, source) | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| coverage_low | cover_low_ghz (vco, schematic) | at most 3.90 GHz | 3.455 | 3.306 | 3.600 | met |
+| coverage_high | cover_high_ghz (vco, schematic) | at least 4.10 GHz | 4.491 | 4.424 | 4.544 | met |
+| band_overlap | overlap_min_mhz (vco, schematic) | at least 0 MHz | 218.6 | 203.2 | 226.2 | met |
+| lock_time | lock_time_us, worst of 121.9, 125.0, 128.1 MHz (model) | at most 40 us | 32.05 | 32.38 | 31.39 | met |
+| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.24 to 2.42 | 3.06 to 3.28 | 1.73 to 1.89 | met |
+| phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 64.96 | 60.26 | 64.55 | met |
+| jitter | jitter_ps (model) | at most 1.5 ps | | | | not built (pending) |
+| reference_spur | spur_dbc (pfd_cp) | at most -40 dBc | | | | not built (pending) |
+| static_phase_error | phase_error_ps at three vz (pfd_cp, schematic) | at most 60 ps | 8.32 | 26.55 | 5.67 | met |
+| static_phase_error_mismatch | the same, ten samples (pfd_cp, schematic) | at most 60 ps | 27.62 | 39.92 | 29.45 | met |
+| quadrature_error, duty_cycle | quadrature bench | 3 deg, 47 to 53 % | | | | not built (pending) |
+| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 18.21 | 44.02 | 5.95 | met (development runs) |
+| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.42 | 0.00 | 1.18 | met (development runs) |
+| lock_corners_count | count_error (loop, lock run, schematic) | at most 0 | 0 | 0 | 0 | met (development runs) |
+| lock_corners_correction | correction_sign (loop, lock run, schematic) | at least 1 | 1 | 1 | 1 | met (development runs) |
+| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 89.1 | 258.4 | 27.1 | missed (pending) |
+| power | power_mw (loop, lock run, schematic) | at most 36 mW | 22.39 | 21.19 | 23.77 | met at tt (development runs) |
+| logic_failures, logic_cases, logic_unknown_outputs | logic bench (RTL) | 0, at least 6, 0 | 0, 22, 0 | | | met |
+| flow rows | logic flow | | | | | not built (pending) |
+| late_quiet_in_lock, late_flags_fb_leading, late_flags_fb_lagging | pfd_late (schematic) | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | met |
+
+![Tuning curves at typical, vco bench of the CI run, schematic](doc/img/tuning_tt.png)
+
+![Settling run at typical, loop bench of the CI run, schematic with the behavioural clock core](doc/img/lock_tt.png)
+
+![Reset to lock at 125 MHz, typical, model bench of the CI run](doc/img/calibration_tt.png)
+
+The planted faults are listed in the following table. The CI run had not
+reached its fault stage when this page was written, so each entry names the
+run that showed the fault caught.
+
+| Fault | Slip | Caught by | Shown in |
+|---|---|---|---|
+| pfd_late_one_side | the fb-side lock flop clocked from the delayed reference | late_flags_fb_leading | pfd_late at ss on a patched copy (development run) |
+| logic_loss_armed_early | loss of lock armed before the first lock | logic_failures (2 failures) | logic bench on a patched copy (development run) |
+| cp_four_times | Cp drawn with a doubled side | phase_margin (33.25 deg at ss) | model bench at ss on a patched copy (development run) |
 
 ## 3 Loop design
 
@@ -122,7 +174,7 @@ the following table.
 
 The project needs the `signoff` command of this machine, with ngspice 45
 (with d_cosim), Verilator 5, Icarus Verilog, OpenVAF, the SKY130 kit under
-`$PDK_ROOT`, tclsh with tcllib, g++ and make. `signoff/meiro_quad.toml`
+`$PDK_ROOT`, tclsh with tcllib, g++ and make (gnuplot for `make plots`). `signoff/meiro_quad.toml`
 includes the locked limits (`signoff/meiro_quad.limits.toml`, a copy that is
 never edited here) and defines the benches and the planted faults. Only
 `SIGNOFF PASS`, the last line of `signoff run`, is signed off. While rows stay
@@ -140,7 +192,17 @@ The main commands are listed in the following table.
 | `make bringup` | the loop on behavioural blocks, then one block group at a time on transistors |
 | `make plots` | the PNG files in `doc/img`, made by `doc/plots.tcl` from a sign-off run's folders |
 
-CI_MINUTES
+The CI run of commit a59c857 started `.ci/run` at 01:15 on 8 cores. After 35
+minutes it had used about 185 CPU-minutes (vco, pfd_cp with its 30 mismatch
+samples, model and logic done, and the loop bench in its block figures), and
+its loop bench's lock runs were still running after 65 minutes, so the whole
+run takes well over the 30 minutes aimed at. sign-off runs the benches one
+after another with only their corners and samples side by side. The loop
+bench costs about 30 CPU-minutes a corner and the model bench about 14, and
+the model fault reruns the model bench at every corner. On a 2-core machine
+the whole run would need about 150 minutes, past CI's 120, so both benches
+must be cut before CI moves to such a machine (the tail threshold, 5
+CPU-minutes, and the tank fit, 3, are measured in both).
 
 ## 6 Benches
 
