@@ -30,12 +30,6 @@ set lock_step     80e-12
 set lock_cycles   30
 set lock_time_step 10e-12
 
-# The varactor gates are high-impedance nodes that the tank swings by some
-# hundreds of millivolts. At the default tolerances the charge that each
-# step is allowed to lose there moves their mean by millivolts over a few
-# hundred nanoseconds, and the transistor oscillator drifts by megahertz.
-# Every transistor run of the lock run's oscillator uses tighter ones.
-set lock_tolerances ".options reltol=1e-4 chgtol=1e-16"
 
 # ==============================================================================
 # Block figures at this corner
@@ -70,7 +64,7 @@ namespace import oscillator::supplies oscillator::code_nets
 # transistor ones and the rest of the loop stays on transistors.
 
 proc loop_deck {name files ic delay enable stop step lines {max_step {}}} {
-    global settings period band tail_code rp_code trim_code lock_tolerances
+    global settings period band tail_code rp_code trim_code
     set enable_source [expr {$enable eq {} ? "dc 0" :
                              "pwl(0 0 $enable 0 [expr {$enable + 100e-12}] {vdd})"}]
     set ic_line [join [lmap {node value} $ic {string cat "v($node)=" [format %.5f $value]}] " "]
@@ -93,7 +87,6 @@ cl_vz_low   vz_low   0 5f
 cl_vz_high  vz_high  0 5f
 
 .ic $ic_line
-[expr {$files eq {} ? $lock_tolerances : {}}]
 " {*}$lines \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran $step $stop 0 [expr {$max_step eq {} ? $step : $max_step}]" \
@@ -185,7 +178,7 @@ proc cycle_errors {table start} {
 
 set oscillator::tail_code $tail_code
 set gates [oscillator::settle_gates $settings [list $band $vz_preset $vcm] {} \
-               [dict create step $lock_time_step tolerances $lock_tolerances]]
+               [dict create step $lock_time_step]]
 set ic [concat [list xpll.vz $vz_preset xpll.vp $vcm] [oscillator::lock_conditions xpll.xcore.xvco. $gates]]
 lassign [open_loop probe {} $ic 2e-9 30e-9 $lock_time_step {}] fb_edges path_delay first_fb fb_rise
 set measured [feedback_frequency $fb_edges]

@@ -459,6 +459,12 @@ Attempt 3, fitted edge and x0 (tt, ss, ff)
    20. The pfd_cp waveforms at ff show why: near lock the integral pump's
    charge a cycle grows by 73 uA times the phase error and the
    proportional pump's by 866 uA, against DC currents of about 47 and
-   384 uA, while the model takes the DC currents. The lock run's
-   transistor decks now use reltol = 1e-4 and chgtol = 1e-16, and the
-   model's pumps are still to be fitted to the incremental gains.
+   384 uA, while the model takes the DC currents. The model's pumps are
+   still to be fitted to the incremental gains.
+
+Attempt 4, tighter tolerances for the lock run (tt, ss, ff)
+   A CI run with reltol = 1e-4 and chgtol = 1e-16 on the lock run's
+   transistor decks ran its lock runs for over 24 minutes a corner against
+   about 12, which would have taken the whole CI run past its 120 minutes,
+   and had not finished at the time of writing. The tolerances were taken
+   out again and the attempt gave no figure.

@@ -185,7 +185,6 @@ cl_fb    fb       0 30f
 cl_swing swing_ok 0 5f
 
 .ic v(tank_p)=[expr {$tank_cm + 0.05}] v(tank_n)=[expr {$tank_cm - 0.05}] [initial_conditions xcore.xvco.]
-[dict_value $options tolerances {}]
 .save [join $saved]
 .control
 set num_threads=1

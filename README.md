@@ -47,11 +47,12 @@ bias in fast settle, so that the gates have settled when the loop closes.
 The figures below come from one whole `.ci/run` on a clean clone of commit
 a59c857 on 2026-12-21 (the CI run), which ran `signoff run` on
 `signoff/meiro_quad.toml` at tt, ss and ff with ten mismatch samples where a
-row asks for them. That run's loop bench had not finished its lock runs
-(the first with the tighter tolerances) when this page was written, so the
-loop rows come from development runs of the same bench on the same
-schematics (`signoff sim ... loop`, one corner each, before the tighter
-tolerances and, for the lock run, with 36 cycles), marked as such. Every analog figure is a schematic simulation
+row asks for them. That run's loop bench had not finished its lock runs,
+which it ran with tighter tolerances that have since been taken out again
+(meiro-quad design failures, section 9), when this page was written. The
+loop rows therefore come from development runs of the same bench on the same
+schematics (`signoff sim ... loop`, one corner each, with 36 cycles in the
+lock run), marked as such. Every analog figure is a schematic simulation
 (transistor-level SPICE of the blocks with the kit's models and estimated
 wire loads) or the model built on such simulations at the same corner;
 nothing is drawn or extracted yet.
