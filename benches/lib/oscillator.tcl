@@ -6,6 +6,8 @@
 # list is one transient of one ngspice run: the band bits and the control
 # voltages are altered between points, so the models load once.
 
+source [file join [file dirname [file normalize [info script]]] tank.tcl]
+
 namespace eval oscillator {
     namespace export supplies code_nets
     variable start 3e-9
@@ -462,7 +464,7 @@ proc oscillator::fit_tank {points vcm} {
     set largest 0.0
     foreach point $points {
         lassign $point band vz vp frequency
-        set residual [expr {($frequency - [tank_frequency $fit $band $vz $vp]) / 1e6}]
+        set residual [expr {($frequency - [tank::frequency $fit $band $vz $vp]) / 1e6}]
         lappend residuals $residual
         set largest [expr {max($largest, abs($residual))}]
     }
@@ -485,18 +487,6 @@ proc oscillator::branch_reference {points base control} {
         error "band $bands has $control points but no point at vcm"
     }
     return [dict get $base $bands]
-}
-
-proc oscillator::tank_frequency {fit band vz vp} {
-    dict with fit {
-        set d [expr {$vz - $vcm}]
-        set x [expr {$x0 + $band * $xu + $z1 * $d + $z2 * $d * $d + $z3 * $d * $d * $d
-                     + $xp * ($vp - $vcm)}]
-    }
-    if {$x <= 0} {
-        error "the tank fit gives no frequency at band $band, vz $vz, vp $vp"
-    }
-    return [expr {1.0 / (2.0 * acos(-1.0) * sqrt($x))}]
 }
 
 # Least squares by the normal equations, scaled per column. Each row of
