@@ -4,7 +4,7 @@
 
 .subckt loop_filter vz vp vcm rp_sel0 rp_sel1 rp_sel2 cz_preset i_cmp
 + vz_low vz_high vdd vss
-+ c_z=15p c_p=0.6p r_p=26k r_step=1.14 r_preset=200 v_soft=0.1
++ c_z=15p c_p=0.6p r_p=15k r_step=1.14 r_preset=200 v_soft=0.1
 
 * bias current load
 rcmp     i_cmp    vss  20k

@@ -27,14 +27,19 @@ set threshold [expr {$vdd / 2.0}]
 set start_error   250e-12
 set settle_cycles 160
 set lock_step     80e-12
-set lock_cycles   30
+set lock_cycles   20
 set lock_time_step 10e-12
 
+# Open-loop runs of the transistor loop take the oscillator's frequency from
+# the tank's crossings after open_from, and need one fb edge after 10 ns.
+set open_from 5e-9
+set open_stop 20e-9
 
 # ==============================================================================
 # Block figures at this corner
 # ==============================================================================
 
+spice::start $settings [concat [oscillator::jobs $settings 8] [blocks::jobs $settings]]
 set fit       [oscillator::tank_fit $settings]
 set figures   [blocks::loop_figures $settings]
 set tail_min  [oscillator::tail_threshold $settings 8]
@@ -91,7 +96,7 @@ cl_vz_high  vz_high  0 5f
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran $step $stop 0 [expr {$max_step eq {} ? $step : $max_step}]" \
         "let supply = -i(vsup)" \
-        "wrdata $name.txt v(xpll.ref_buf) v(xpll.fb) v(xpll.vz) v(xpll.vp) supply [expr {[string match lock* $name] ? {v(xpll.tank_p) v(xpll.tank_n)} : {}}]" \
+        "wrdata $name.txt v(xpll.ref_buf) v(xpll.fb) v(xpll.vz) v(xpll.vp) supply [expr {$files eq {} ? {v(xpll.tank_p) v(xpll.tank_n)} : {}}]" \
         "rusage accept" "echo ${name}_done" ".endc" ".end"] "\n"]
 }
 
@@ -101,30 +106,39 @@ proc loop_table {name} {
 }
 
 # Feedback edges of an open-loop run (pumps off, vz held on Cz) after 10 ns,
-# and the reference buffer's delay from its source.
+# the oscillator's frequency, and the reference buffer's delay from its
+# source. A transistor run gives the frequency from the tank's crossings after
+# open_from, a run with the behavioural core from its fb period.
 proc open_loop {name files ic delay stop step lines {max_step {}}} {
-    global settings threshold
+    global settings threshold ratio open_from
     spice::run $settings $name [loop_deck $name $files $ic $delay {} $stop $step $lines $max_step]
     set table [loop_table $name]
     set times [dict get $table time]
     set fb_edges [lmap time [edges::rising $times [dict get $table v(xpll.fb)] $threshold] {
         expr {$time >= 10e-9 ? $time : [continue]}
     }]
-    if {[llength $fb_edges] < 2} {
+    set wanted [expr {$files eq {} ? 1 : 2}]
+    if {[llength $fb_edges] < $wanted} {
         error "$name: the feedback divider gave [llength $fb_edges] edges after 10 ns with the loop open"
+    }
+    if {$files eq {}} {
+        set tank [lmap p [dict get $table v(xpll.tank_p)] n [dict get $table v(xpll.tank_n)] {expr {$p - $n}}]
+        set frequency [expr {[edges::frequency $times $tank $open_from] / $ratio}]
+    } else {
+        set frequency [feedback_frequency $fb_edges]
     }
     set ref_edges [edges::rising $times [dict get $table v(xpll.ref_buf)] $threshold]
     set path_delay [expr {[lindex $ref_edges 0] - ($delay + 50e-12)}]
     set first_fb [lindex [edges::rising $times [dict get $table v(xpll.fb)] $threshold] 0]
     set vdd [expr {2.0 * $threshold}]
     set fb_rise [edges::rise_time $times [dict get $table v(xpll.fb)] [expr {0.1 * $vdd}] [expr {0.9 * $vdd}]]
-    return [list $fb_edges $path_delay $first_fb $fb_rise]
+    return [list $fb_edges $path_delay $first_fb $fb_rise [expr {$frequency * $ratio}]]
 }
 
 proc feedback_frequency {fb_edges} {
     global ratio
     set fb_period [expr {([lindex $fb_edges end] - [lindex $fb_edges 0]) / ([llength $fb_edges] - 1)}]
-    return [expr {$ratio / $fb_period}]
+    return [expr {1.0 / $fb_period}]
 }
 
 # Reference source delay that puts each reference edge offset after an fb
@@ -179,9 +193,17 @@ proc cycle_errors {table start} {
 set oscillator::tail_code $tail_code
 set gates [oscillator::settle_gates $settings [list $band $vz_preset $vcm] {} \
                [dict create step $lock_time_step]]
-set ic [concat [list xpll.vz $vz_preset xpll.vp $vcm] [oscillator::lock_conditions xpll.xcore.xvco. $gates]]
-lassign [open_loop probe {} $ic 2e-9 30e-9 $lock_time_step {}] fb_edges path_delay first_fb fb_rise
-set measured [feedback_frequency $fb_edges]
+
+# The gate start holds only for the tank start that the gate runs had, since
+# the coupling capacitors carry the tank's voltage at the start onto the
+# gates.
+proc transistor_start {vz vp} {
+    global gates
+    set tank [list xpll.tank_p [expr {$oscillator::tank_cm + 0.05}] xpll.tank_n [expr {$oscillator::tank_cm - 0.05}]]
+    return [concat [list xpll.vz $vz xpll.vp $vp] $tank [oscillator::lock_conditions xpll.xcore.xvco. $gates]]
+}
+set ic [transistor_start $vz_preset $vcm]
+lassign [open_loop probe {} $ic 2e-9 $open_stop $lock_time_step {}] fb_edges path_delay first_fb fb_rise measured
 set fit_offset [expr {[tank::frequency $fit $band $vz_preset $vcm] - $measured}]
 dict set fit x0 [expr {[dict get $fit x0] + pow(2.0 * $tank::pi * $measured, -2)
                        - [tank::capacitance $fit $band $vz_preset $vcm]}]
@@ -235,9 +257,9 @@ close $trace
 set vz_lock $settled_vz
 set kz [tank::gain_z $fit $band $vz_lock]
 for {set attempt 1} {1} {incr attempt} {
-    set ic [concat [list xpll.vz $vz_lock xpll.vp $settled_vp] [oscillator::lock_conditions xpll.xcore.xvco. $gates]]
-    lassign [open_loop lock_open$attempt {} $ic 2e-9 30e-9 $lock_time_step {}] fb_edges path_delay first_fb
-    set offset [expr {[feedback_frequency $fb_edges] - $target}]
+    set ic [transistor_start $vz_lock $settled_vp]
+    lassign [open_loop lock_open$attempt {} $ic 2e-9 $open_stop $lock_time_step {}] fb_edges path_delay first_fb fb_rise frequency
+    set offset [expr {$frequency - $target}]
     if {abs($offset) < 2e-4 * $target} {
         break
     }

@@ -3,11 +3,13 @@
 # ------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib spice.tcl]
-source [file join $here lib pump.tcl]
+foreach library {spice pump edges oscillator} {
+    source [file join $here lib $library.tcl]
+}
 
 set settings [spice::environment]
 set vdd      [dict get $settings vdd]
+set sample   [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne {}}]
 set period   8e-9
 set skew     50e-12
 set apart    1.5e-9
@@ -31,7 +33,8 @@ set vz_points [list $vz_low $vz_mid $vz_high]
 # One transient holds every point, so the models load once. Each vz point
 # gets a settling cycle and then three skews about alignment. At mid window fb
 # then leads and lags by 1.5 ns for a cycle each, so that dn and up run alone
-# and the dump node shows its excursion.
+# and the dump node shows its excursion. A mismatch sample judges the phase
+# error alone and leaves those two cycles out.
 
 set plan {}
 foreach vz $vz_points {
@@ -39,7 +42,7 @@ foreach vz $vz_points {
     foreach offset [list [expr {-$skew}] 0 $skew] {
         lappend plan [list $vz $offset point]
     }
-    if {$vz == $vz_mid} {
+    if {$vz == $vz_mid && !$sample} {
         lappend plan [list $vz [expr {-$apart}] dn_alone] [list $vz $apart up_alone]
     }
 }
@@ -81,28 +84,28 @@ proc pwl {points} {
 }
 
 # ==============================================================================
-# Deck
+# Decks
 # ==============================================================================
-# The pumps see vz through a source, so its current is the integral pump's
-# charge. vp is tied to vcm through a second source. Cz stays in the loop
-# filter but draws no current while vz is held.
+# Both decks share the bias, the kit drivers, the reference buffer, the PFD,
+# the pumps and the filter, with the top level's wire loads. The top level is
+# not included, so no clock core is built into them.
 
-# The top level is not included, so the bench needs no clock core.
-set deck [join [list "* pfd_cp    PFD and pumps at held vz, three skews a point" \
-                     ".include \"[dict get $settings header]\"" \
-                     ".include \"[dict get $settings netlist]\"" \
-                     ".options method=trap"] "\n"]
-append deck "\n" [string map [list @VDD@ $vdd @FB@ [pwl $fb_points] @VZ@ [pwl $vz_wave] \
-                                   @STOP@ $stop @UPDEV@ $up_device @DNDEV@ $dn_device] {
+proc front_end {title fb_wave rp_code} {
+    global settings vdd
+    set rp_bits [lmap bit {0 1 2} {expr {($rp_code >> $bit) & 1 ? "vdd" : "0"}}]
+    return [string map [list @TITLE@ $title @HEADER@ [dict get $settings header] \
+                             @NETLIST@ [dict get $settings netlist] @VDD@ $vdd @FB@ $fb_wave \
+                             @RP@ [join $rp_bits " "]] {* @TITLE@
+.include "@HEADER@"
+.include "@NETLIST@"
+.options method=trap
 .param vdd = @VDD@
 vdd          vdd      0        {vdd}
 
-* bias and its unused outputs
+* bias
 xbias        i_cp i_tail i_cml_q i_cml_fb i_cmp_lf i_cmp_vco v_swing v_var v_clk vdd 0 bias
-vtail        i_tail   vdd      0
 vcml_q       i_cml_q  0        0
 vcml_fb      i_cml_fb 0        0
-vcmp_vco     i_cmp_vco 0       0
 cw_i_cp      i_cp     0        35f
 
 * reference and feedback through kit drivers. The second fb driver stands for
@@ -118,18 +121,31 @@ cw_ref_half  ref_half 0        10f
 cw_ref_buf   ref_buf  0        8f
 cw_fb        fb       0        30f
 
-* detector, pumps and filter with the top level's wire loads
+* detector, pumps and filter
 xpfd         ref_buf fb vdd up upb dn dnb late vdd 0 pfd
 cw_up        up       0        5f
 cw_upb       upb      0        5f
 cw_dn        dn       0        5f
 cw_dnb       dnb      0        5f
 xcp          up upb dn dnb i_cp 0 0 vdd vz vp vcm vdd 0 charge_pump
-xlf          vz vp vcm 0 0 0 0 i_cmp_lf vz_low vz_high vdd 0 loop_filter
+xlf          vz vp vcm @RP@ 0 i_cmp_lf vz_low vz_high vdd 0 loop_filter
+}]
+}
+
+# The skew deck holds vz through a source, so its current is the integral
+# pump's charge, and ties vp to vcm through a second source. Cz stays in the
+# filter but draws no current while vz is held. The step is held to 10 ps. At
+# 20 ps the lock offset moved by up to 20 ps.
+
+set deck [front_end "pfd_cp    PFD and pumps at held vz, three skews a point" [pwl $fb_points] 0]
+append deck [string map [list @VZ@ [pwl $vz_wave] @STOP@ $stop @UPDEV@ $up_device @DNDEV@ $dn_device] {
+* the oscillator's tail, the divider's CML and its comparator bias unloaded
+vtail        i_tail   vdd      0
+vcmp_vco     i_cmp_vco 0       0
+
 vvz          vz       0        @VZ@
 vvp          vp       vcm      0
 
-* The step is held to 10 ps. At 20 ps the lock offset moved by up to 20 ps.
 .control
 set num_threads=1
 set wr_singlescale
@@ -142,7 +158,30 @@ echo pfd_cp_done
 .end
 }]
 
-spice::run $settings pfd_cp $deck
+# ==============================================================================
+# Oscillator gains
+# ==============================================================================
+# The spur needs Kz and Kp at this corner, from the clock core in the middle
+# band, while the skew deck runs beside it. A mismatch sample skips both.
+
+set gain_band 8
+if {$sample} {
+    spice::run $settings pfd_cp $deck
+} else {
+    spice::start $settings [list pfd_cp $deck]
+    set vcm [expr {$vdd / 2.0}]
+    oscillator::settle_gates $settings [list $gain_band $vz_mid $vcm]
+    set gain_points [list [list $gain_band [expr {$vz_mid - 0.1}] $vcm] [list $gain_band [expr {$vz_mid + 0.1}] $vcm] \
+                          [list $gain_band $vz_mid [expr {$vcm - 0.05}]] [list $gain_band $vz_mid [expr {$vcm + 0.05}]]]
+    lassign [oscillator::frequencies $settings gains $gain_points] z_low z_high p_low p_high
+    set kz [expr {($z_high - $z_low) / 0.2}]
+    set kp [expr {($p_high - $p_low) / 0.1}]
+    set core [edges::read_table [file join [dict get $settings dir] gains_2.txt]]
+    set tank_cm [edges::time_mean [dict get $core time] \
+                     [lmap p [dict get $core v(tank_p)] n [dict get $core v(tank_n)] {expr {($p + $n) / 2.0}}] \
+                     $oscillator::start $oscillator::stop]
+    spice::run $settings pfd_cp $deck
+}
 
 # ==============================================================================
 # Figures
@@ -194,6 +233,7 @@ foreach entry $plan {
 }
 foreach vz $vz_points {
     set zero [pump::zero_offset $offsets($vz) $charges($vz)]
+    set balance($vz) $zero
     puts [format "vz_v = %.3f" $vz]
     puts [format "phase_error_ps = %.2f" [expr {abs($zero) * 1e12}]]
     puts [format "phase_error_signed_ps = %.2f" [expr {$zero * 1e12}]]
@@ -240,3 +280,74 @@ foreach entry $plan {
     incr cycle
 }
 
+# ==============================================================================
+# Reference spur
+# ==============================================================================
+# In lock vz and vp are free on the filter, loaded by the oscillator's
+# varactors as in the loop (the vco cell with its tank held at the clock
+# core's common mode, so its branches sit at their operating capacitance).
+# fb keeps the balance offset found above at mid window, so the pumps deliver
+# the charge they deliver in lock. The ripple is read over the last four
+# cycles, at fref and at fref/2, which the divide-by-2 for ref_half leaves.
+
+if {$sample} {
+    puts [format "cpu_minutes = %.2f" [spice::cpu_minutes]]
+    exit 0
+}
+set cycle [dict get $aligned $vz_mid]
+set path_skew $measured($cycle)
+set lock_offset [expr {$balance($vz_mid) - $path_skew}]
+set lock_cycles 10
+set lock_stop [expr {($lock_cycles + 0.5) * $period}]
+set lock_points {0 0}
+for {set cycle 0} {$cycle < $lock_cycles} {incr cycle} {
+    set rise [expr {$cycle * $period + 4e-9 + $lock_offset}]
+    lappend lock_points $rise 0 [expr {$rise + 100e-12}] $vdd \
+                        [expr {$rise + 4.0e-9}] $vdd [expr {$rise + 4.1e-9}] 0
+}
+set band_bits [lmap bit {0 1 2 3} {expr {($gain_band >> $bit) & 1 ? "vdd" : "0"}}]
+set tail_bits [lmap bit {0 1 2 3} {expr {(8 >> $bit) & 1 ? "vdd" : "0"}}]
+set lock_deck [front_end "pfd_cp lock    ripple of vz and vp in lock" [pwl $lock_points] 2]
+append lock_deck [string map [list @BAND@ [join $band_bits " "] @TAIL@ [join $tail_bits " "] \
+                                   @CM@ [format %.4f $tank_cm] @VZ@ [format %.4f $vz_mid] @STOP@ $lock_stop] {
+* varactor load: the vco cell at band 8 and tail code 8, its tank held
+xvco         vz vp @BAND@ @TAIL@ 0 0 i_tail i_cmp_vco v_swing v_var
++            tank_p tank_n coil_ct swing_ok vdd 0 vco
+vtank_p      tank_p   0        @CM@
+vtank_n      tank_n   0        @CM@
+vcoil_ct     coil_ct  0        @CM@
+cw_swing_ok  swing_ok 0        5f
+
+.ic v(vz)=@VZ@
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vz) v(vp)
+tran 10p @STOP@ 0 10p
+wrdata pfd_cp_lock.txt v(vz) v(vp)
+echo pfd_cp_lock_done
+.endc
+.end
+}]
+spice::run $settings pfd_cp_lock $lock_deck
+
+set table [edges::read_table [file join [dict get $settings dir] pfd_cp_lock.txt]]
+set window_stop [expr {$lock_stop - $period / 2 + 2e-9}]
+set window_start [expr {$window_stop - 4 * $period}]
+set fref [expr {1.0 / $period}]
+set frequencies [list $fref [expr {$fref / 2.0}]]
+lassign [pump::phasors [dict get $table time] [dict get $table v(vz)] $window_start $window_stop $frequencies] vz_ref vz_half
+lassign [pump::phasors [dict get $table time] [dict get $table v(vp)] $window_start $window_stop $frequencies] vp_ref vp_half
+
+# The spur is read at the oscillator, 6 dB above its level at the 2 GHz clock.
+puts [format "kz_mhz_v = %.1f" [expr {$kz / 1e6}]]
+puts [format "kp_mhz_v = %.2f" [expr {$kp / 1e6}]]
+puts [format "lock_offset_ps = %.2f" [expr {$balance($vz_mid) * 1e12}]]
+foreach {name phasor} [list vz_ripple_uv $vz_ref vp_ripple_uv $vp_ref vz_half_uv $vz_half vp_half_uv $vp_half] {
+    lassign $phasor re im
+    puts [format "%s = %.2f" $name [expr {hypot($re, $im) * 1e6}]]
+}
+puts [format "spur_dbc = %.2f" [pump::spur_dbc [list $vz_ref $vp_ref] [list $kz $kp] $fref]]
+puts [format "spur_half_dbc = %.2f" [pump::spur_dbc [list $vz_half $vp_half] [list $kz $kp] [expr {$fref / 2.0}]]]
+puts [format "cpu_minutes = %.2f" [spice::cpu_minutes]]

@@ -334,11 +334,11 @@ xr_sw_p_n       pg_n       ps_n       vss                sky130_fd_pr__res_high_
 
 xc_z_p          tank_p     zg_p                          sky130_fd_pr__cap_mim_m3_1   w=51    l=51           $ 5.23 pF, 5x the branch maximum
 xm_z_p          vz         zg_p       vz         vz      sky130_fd_pr__pfet_01v8  w=10    l=0.5   m=24   ad=2.9 as=2.9 pd=20.58 ps=20.58  $ at least 150 MHz over the vz window
-xr_z_p          zg_p       var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=53           $ 50 kohm gate bias
+xr_z_p          zg_p       var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=9.6          $ 10 kohm gate bias, about 60 ns with the gate
 
 xc_z_n          tank_n     zg_n                          sky130_fd_pr__cap_mim_m3_1   w=51    l=51    
 xm_z_n          vz         zg_n       vz         vz      sky130_fd_pr__pfet_01v8  w=10    l=0.5   m=24   ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr_z_n          zg_n       var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=53    
+xr_z_n          zg_n       var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=9.6   
 
 cw_vz           vz         vss                           10f  $ 70 um control line
 

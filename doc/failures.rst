@@ -254,6 +254,21 @@ Bench steps too coarse for the pump
    A 20 ps maximum step moved the pfd_cp results at ss by up to 20 ps. Runs
    at 10, 5 and 2 ps agree within 0.5 ps, so the bench uses 10 ps.
 
+Pumps' small-signal gain above their DC currents
+   The loop equations and the model took the pumps' DC currents. Near lock
+   each pulse lasts little more than the PFD's overlap and never settles, so
+   a cycle's charge grows faster with the phase error than the DC current
+   gives. A PFD-and-pump run with fb 50 ps early and 50 ps late (the gain
+   run of the block figures) gave 1.26, 1.16 and 1.40 times the DC current
+   for the integral pump and 1.97, 1.86 and 1.96 times for the proportional
+   pump at tt, ss and ff. With those gains the loop equations gave 4.0 to
+   4.4 MHz at tt and 5.0 to 5.5 MHz with 49.7 deg at ss, so loop_bandwidth
+   and phase_margin were missed, while the DC figures had shown them met.
+   The block figures now scale the pump tables to the measured gains, and
+   Rp was halved (11.5 to 19.2 kOhm at tt), which puts fp near 10 fc. The
+   model bench then gave 3.02 to 3.32 MHz with 67.6 deg at ss and 1.82 to
+   2.01 MHz with 63.5 deg at ff (development runs, schematic).
+
 4 Bias
 ------
 
@@ -427,6 +442,15 @@ Instance name joined to its node
    run failed as it should, by its missing end marker. The line formats now
    carry explicit separators.
 
+Tail search waiting for the comparator
+   The tail search read swing_ok about 55 ns after each try's release, 4.3
+   CPU-minutes a corner in both the model and the loop bench. The
+   detector's hold level settles within 6 ns of the release, and the
+   comparator then took 46 ns to flip with 2 mV of overdrive (tt, band 8,
+   code 5). A try now compares hold with v_swing 10 to 14 ns after the
+   release. That is the decision that the calibration's 256 ns dwell gives,
+   less the comparator's offset, in a third of the run time.
+
 9 Model against transistors
 ---------------------------
 
@@ -468,3 +492,14 @@ Attempt 4, tighter tolerances for the lock run (tt, ss, ff)
    about 12, which would have taken the whole CI run past its 120 minutes,
    and had not finished at the time of writing. The tolerances were taken
    out again and the attempt gave no figure.
+
+10 Verification scripts
+-----------------------
+
+Two test files left out of the total
+   tests/all.tcl adds up each file's counts after sourcing it, but
+   oscillator.test and pump.test ended in cleanupTests, which empties the
+   counts first. Their 59 tests, failures included, never reached the total,
+   so the test command reported 183 passed where 242 had run. Neither file
+   calls cleanupTests now. A failing test added to pump.test for a trial,
+   and taken out again, showed as a failure of the total.

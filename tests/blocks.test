@@ -157,7 +157,9 @@ test switch-levels {up drives up and clears upb; down drives dn and clears dnb} 
 # spice::run is replaced by one that writes the files a run would, for a
 # filter of known values: Rp of 23, 26, 30, 34, 38 kOhm with 0.5 pF, Cz of
 # 20 pF, thresholds at 0.40 and 1.30 V, pumps of 50 uA (up) and 52 uA (down)
-# and proportional pumps eight times as large.
+# and proportional pumps eight times as large. In the gain run the integral
+# pump's charge a cycle grows by 71.4 uA and the proportional pump's by
+# 816 uA times the offset, 1.4 and 2 times the DC currents at vcm.
 
 set folder [file join [temporaryDirectory] blocks_cases]
 file delete -force $folder
@@ -175,11 +177,34 @@ proc write_table {path names rows} {
     close $channel
 }
 
+# Three 8 ns cycles with fb at 0, skew early and skew late, and in cycles 1
+# and 2 a 1 ns pulse of each current whose charge is gain times the offset
+# plus a common part that the slope must drop.
+proc write_gain_run {path skews gains} {
+    set rows {}
+    for {set step 0} {$step <= 2800} {incr step} {
+        set time [expr {$step * 10e-12}]
+        set cycle [expr {min(int(($time - 2e-9) / 8e-9), 2)}]
+        set offset [expr {$cycle == 0 ? 0.0 : [lindex $skews $cycle-1]}]
+        set in_cycle [expr {$time - $cycle * 8e-9}]
+        set ref [expr {$in_cycle >= 4e-9 && $in_cycle < 8e-9 ? 1.8 : 0.0}]
+        set fb [expr {$in_cycle >= 4e-9 + $offset && $in_cycle < 8e-9 + $offset ? 1.8 : 0.0}]
+        set pulse [expr {$cycle > 0 && $in_cycle >= 4.5e-9 && $in_cycle <= 5.5e-9 ? 1.0 / 1.0e-9 : 0.0}]
+        set integral [expr {$pulse * ([lindex $gains 0] * $offset + 0.4e-15)}]
+        set proportional [expr {$pulse * ([lindex $gains 1] * $offset - 1.1e-15)}]
+        lappend rows [list $time $ref $fb $integral $proportional]
+    }
+    write_table $path {time v(ref_buf) v(fb) i(vvz) i(vip)} $rows
+}
+
 rename spice::run spice::real_run
 proc spice::run {settings name text} {
     global resistances leave_out
     set folder [dict get $settings dir]
-    if {[string match *_pump $name]} {
+    if {[string match *_gain $name]} {
+        write_gain_run [file join $folder $name.txt] {-50e-12 50e-12} \
+            [list [expr {1.4 * 51e-6}] [expr {2.0 * 408e-6 * (1 + 0.1 * (0.89 - 0.85))}]]
+    } elseif {[string match *_pump $name]} {
         foreach state {up down} sign {1 -1} current {50e-6 52e-6} {
             write_table [file join $folder ${name}_$state.txt] {v-sweep i(vvz) i(vip)} \
                 [lmap vz {0.40 0.625 0.85 1.075 1.30} {
@@ -208,7 +233,7 @@ proc spice::run {settings name text} {
 
 test figures-keys {exactly the keys of the loop model} -body {
     lsort [dict keys [blocks::loop_figures $settings]]
-} -result {cp cz i_dn i_up ip_dn ip_up rp vcm vz_th_high vz_th_low}
+} -result {cp cz i_dn i_scale i_up ip_dn ip_scale ip_up rp vcm vz_th_high vz_th_low}
 
 test figures-values {known filter and pump values come back} -body {
     set figures [blocks::loop_figures $settings]
@@ -216,10 +241,11 @@ test figures-values {known filter and pump values come back} -body {
          [near [dict get $figures vz_th_low] 0.40 0.002] [near [dict get $figures vz_th_high] 1.30 0.002] \
          [lmap r [dict get $figures rp] expected $resistances {relative $r $expected 1e-6}] \
          [relative [dict get $figures cz] 20e-12 1e-6] [relative [dict get $figures cp] 0.5e-12 0.005] \
+         [relative [dict get $figures i_scale] 1.4 0.01] [relative [dict get $figures ip_scale] 2.0 0.01] \
          [printed [dict get $figures i_up]] [printed [dict get $figures i_dn]] \
-         [relative [dict get $figures ip_up] [expr {400e-6 * (1 + 0.1 * (0.89 - 0.85))}] 1e-9] \
-         [relative [dict get $figures ip_dn] [expr {416e-6 * (1 + 0.1 * (0.89 - 0.85))}] 1e-9]
-} -result {8.9e-01 1 1 {1 1 1 1 1} 1 1 {0.4 5e-05 0.625 5e-05 0.85 5e-05 1.075 5e-05 1.3 5e-05} {0.4 5.2e-05 0.625 5.2e-05 0.85 5.2e-05 1.075 5.2e-05 1.3 5.2e-05} 1 1}
+         [relative [dict get $figures ip_up] [expr {2.0 * 400e-6 * (1 + 0.1 * (0.89 - 0.85))}] 0.01] \
+         [relative [dict get $figures ip_dn] [expr {2.0 * 416e-6 * (1 + 0.1 * (0.89 - 0.85))}] 0.01]
+} -result {8.9e-01 1 1 {1 1 1 1 1} 1 1 1 1 {0.4 7e-05 0.625 7e-05 0.85 7e-05 1.075 7e-05 1.3 7e-05} {0.4 7.28e-05 0.625 7.28e-05 0.85 7.28e-05 1.075 7.28e-05 1.3 7.28e-05} 1 1}
 
 test figures-missing {a result file that was not written fails} -body {
     set leave_out blocks_filter_cz.txt

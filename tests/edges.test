@@ -46,6 +46,32 @@ test rising-interpolates {threshold at a quarter of the step} -body {
     edges::rising {0 4} {0 2} 0.5
 } -result {1.0}
 
+proc sine {frequency phase stop} {
+    set times {}
+    set values {}
+    for {set k 0} {$k * 1e-12 <= $stop} {incr k} {
+        lappend times [expr {$k * 1e-12}]
+        lappend values [expr {sin(2.0 * acos(-1.0) * $frequency * $k * 1e-12 + $phase)}]
+    }
+    return [list $times $values]
+}
+
+test frequency-known {a 4.1 GHz sine read after 5 ns} -body {
+    lassign [sine 4.1e9 0.3 20e-9] times values
+    expr {abs([edges::frequency $times $values 5e-9] / 4.1e9 - 1.0) < 1e-5}
+} -result 1
+
+test frequency-inverted {the same sine inverted gives the same frequency} -body {
+    lassign [sine 4.1e9 0.3 20e-9] times values
+    set inverted [lmap value $values {expr {-$value}}]
+    expr {abs([edges::frequency $times $inverted 5e-9] / 4.1e9 - 1.0) < 1e-5}
+} -result 1
+
+test frequency-short {fewer than ten cycles after the start fail} -body {
+    lassign [sine 4.1e9 0.3 6e-9] times values
+    edges::frequency $times $values 5e-9
+} -returnCodes error -match glob -result {*fewer than 10}
+
 test rising-length {unequal lists fail} -body {
     edges::rising {0 1 2} {0 1} 0.5
 } -returnCodes error -result {time and value lists differ in length}

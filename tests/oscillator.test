@@ -107,37 +107,41 @@ test fit-two-bands {vz points in two bands fail} -body {
 # ==============================================================================
 
 test tail-middle {threshold 5, tries in the search's order and reversed} -body {
-    set probes {{7 1.71} {3 0.02} {5 1.70} {4 0.31}}
-    list [oscillator::threshold_from_probes $probes 1.71] \
-         [oscillator::threshold_from_probes [lreverse $probes] 1.71]
+    set probes {{7 0.035} {3 -0.061} {5 0.002} {4 -0.015}}
+    list [oscillator::threshold_from_probes $probes] \
+         [oscillator::threshold_from_probes [lreverse $probes]]
 } -result {5 5}
 
+test tail-sign {margins of the other sign give another answer} -body {
+    oscillator::threshold_from_probes {{7 -0.035} {11 0.061} {9 0.002} {8 -0.015}}
+} -result 9
+
 test tail-none {every code fails, 15 included} -body {
-    oscillator::threshold_from_probes {{7 0} {11 0} {13 0} {14 0} {15 0.4}} 1.8
+    oscillator::threshold_from_probes {{7 -0.2} {11 -0.1} {13 -0.05} {14 -0.01} {15 -0.001}}
 } -result 16
 
 test tail-unchecked-top {code 15 never tried} -body {
-    oscillator::threshold_from_probes {{7 0} {11 0} {13 0} {14 0}} 1.8
+    oscillator::threshold_from_probes {{7 -0.2} {11 -0.1} {13 -0.05} {14 -0.01}}
 } -returnCodes error -match glob -result {*never tried*}
 
 test tail-zero {code 0 passes} -body {
-    oscillator::threshold_from_probes {{7 1.8} {3 1.8} {1 1.8} {0 1.7}} 1.8
+    oscillator::threshold_from_probes {{7 0.1} {3 0.05} {1 0.02} {0 0.001}}
 } -result 0
 
 test tail-not-monotonic {a failure above a pass fails} -body {
-    oscillator::threshold_from_probes {{7 1.8} {3 1.8} {5 0.0} {2 0.0}} 1.8
+    oscillator::threshold_from_probes {{7 0.1} {3 0.05} {5 -0.01} {2 -0.02}}
 } -returnCodes error -match glob -result {*failed above*}
 
 test tail-garbled {a level that is not a number fails} -body {
-    oscillator::threshold_from_probes {{7 1.8} {3 high}} 1.8
+    oscillator::threshold_from_probes {{7 0.1} {3 high}}
 } -returnCodes error -match glob -result {*not a code*}
 
 test tail-parse {tries read from ngspice output} -body {
-    oscillator::tail_probes "swing_level = 1.2\ntail_probe 7 1.705\nno\ntail_probe 3 2.1e-03\n"
-} -result {{7 1.705} {3 2.1e-03}}
+    oscillator::tail_probes "hold_level = 1.2\ntail_probe 7 0.035\nno\ntail_probe 3 -2.1e-03\n"
+} -result {{7 0.035} {3 -2.1e-03}}
 
 test tail-empty {output without tries fails} -body {
-    oscillator::threshold_from_probes [oscillator::tail_probes "tail_threshold_done\n"] 1.8
+    oscillator::threshold_from_probes [oscillator::tail_probes "tail_threshold_done\n"]
 } -returnCodes error -match glob -result {*no tries*}
 
 # ==============================================================================
@@ -182,4 +186,3 @@ test lock-conditions {gate start under a prefix} -body {
     oscillator::lock_conditions xpll.xcore.xvco. {zg_p 0.95 pg_n 1.01}
 } -result {xpll.xcore.xvco.zg_p 0.95 xpll.xcore.xvco.pg_n 1.01}
 
-cleanupTests

@@ -230,4 +230,64 @@ test excursion-empty {a window without samples fails} -body {
     pump::excursion {0 1 2} {0 1 0} 0 5 6
 } -returnCodes error -match glob -result {no samples*}
 
-cleanupTests
+
+# ==============================================================================
+# Ripple phasors and spur
+# ==============================================================================
+# 1 mV at 125 MHz and 0.3 mV at 62.5 MHz on a ramp, sampled every 20 ps.
+
+proc ripple {first second} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set time [expr {$k * 20e-12}]
+        lappend times $time
+        lappend values [expr {0.9 + 2e5 * $time + $first * cos(2 * acos(-1) * 125e6 * $time + 0.7)
+                              + $second * cos(2 * acos(-1) * 62.5e6 * $time - 1.0)}]
+    }
+    return [list $times $values]
+}
+
+proc polar {phasors} {
+    lmap phasor $phasors {
+        lassign $phasor re im
+        list [format %.4f [expr {hypot($re, $im) * 1e3}]] [format %.3f [expr {atan2($im, $re)}]]
+    }
+}
+
+test phasors-known {both components come back with their phases, drift removed} -body {
+    lassign [ripple 1e-3 0.3e-3] times values
+    polar [pump::phasors $times $values 4e-9 36e-9 {125e6 62.5e6}]
+} -result {{1.0000 0.700} {0.3000 -1.000}}
+
+test phasors-order {frequencies in the other order give the same phasors} -body {
+    lassign [ripple 1e-3 0.3e-3] times values
+    polar [pump::phasors $times $values 4e-9 36e-9 {62.5e6 125e6}]
+} -result {{0.3000 -1.000} {1.0000 0.700}}
+
+test phasors-part-cycle {a window of part of a cycle fails} -body {
+    lassign [ripple 1e-3 0.3e-3] times values
+    pump::phasors $times $values 4e-9 34e-9 {125e6 62.5e6}
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test phasors-outside {a window past the waveform fails} -body {
+    lassign [ripple 1e-3 0.3e-3] times values
+    pump::phasors $times $values 12e-9 44e-9 {125e6}
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test spur-one-path {1 MHz of deviation at 125 MHz is -47.96 dBc} -body {
+    format %.2f [pump::spur_dbc {{1e-3 0}} {1e9} 125e6]
+} -result -47.96
+
+test spur-paths-add {two paths in phase add, in antiphase cancel} -body {
+    list [format %.2f [pump::spur_dbc {{1e-3 0} {0 1e-3}} {1e9 1e9} 125e6]] \
+         [format %.2f [pump::spur_dbc {{1e-3 0} {0.5e-3 0}} {1e9 -1e9} 125e6]]
+} -result {-44.95 -53.98}
+
+test spur-garbled {a gain that is not a number fails} -body {
+    pump::spur_dbc {{1e-3 0}} {fast} 125e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test spur-short {one phasor for two gains fails} -body {
+    pump::spur_dbc {{1e-3 0}} {1e9 2e9} 125e6
+} -returnCodes error -match glob -result {*against 2 gains*}

@@ -2,6 +2,8 @@
 # blocks.tcl    pump, filter and bias figures for the loop model
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] pump.tcl]
+
 namespace eval blocks {
     namespace export loop_figures crossing interpolate parallel_resistance capacitance
     namespace export pole_frequency pump_currents
@@ -14,6 +16,8 @@ namespace eval blocks {
     variable ac_stop      1e9
     variable cz_frequency 1e6
     variable feed         1e6
+    variable gain_period  8e-9
+    variable gain_skew    50e-12
 }
 
 # ==============================================================================
@@ -283,6 +287,90 @@ iz_inj   0       vz       dc 0 ac 0
     return [join [concat $lines [closing $name]] "\n"]
 }
 
+# The gain deck runs the transistor reference buffer, PFD, pumps and filter
+# with vz held at vcm and vp tied to vcm through a sense source, for one
+# aligned cycle and then one cycle with fb skew early and one skew late. The
+# reference and fb reach the cells through kit drivers, fb with the feedback
+# divider's output stage, as in the loop.
+
+proc blocks::gain_deck {settings name} {
+    variable trim_code
+    variable gain_period
+    variable gain_skew
+    set vdd [dict get $settings vdd]
+    set points {0 0}
+    foreach cycle {0 1 2} offset [list 0 [expr {-$gain_skew}] $gain_skew] {
+        set rise [expr {$cycle * $gain_period + 4e-9 + $offset}]
+        lappend points $rise 0 [expr {$rise + 100e-12}] $vdd \
+                       [expr {$rise + 4.0e-9}] $vdd [expr {$rise + 4.1e-9}] 0
+    }
+    set stop [expr {3.5 * $gain_period}]
+    set lines [common $settings "pump gains near lock" {} {i_tail i_cml_q i_cml_fb i_cmp_vco}]
+    set control [lsearch -exact $lines .control]
+    set lines [linsert $lines $control "
+vref     ref_src  0  pulse(0 {vdd} 4n 100p 100p 3.9n $gain_period)
+vfb      fb_src   0  pwl([join [lmap value $points {format %.6g $value}] { }])
+xdrv_ref ref_src  0 0 vdrv vdrv ref_in   sky130_fd_sc_hd__buf_2
+xdrv_fb  fb_src   0 0 vdrv vdrv fb_early sky130_fd_sc_hd__buf_2
+xfb_out  fb_early 0 0 vdrv vdrv fb       sky130_fd_sc_hd__buf_4
+xref     ref_in   ref_buf  ref_half vdd 0 ref_buffer
+cw_half  ref_half 0  10f
+cw_ref   ref_buf  0  8f
+cw_fb    fb       0  30f
+xpfd     ref_buf fb ctl_hi up upb dn dnb late vdd 0 pfd
+xpump    up upb dn dnb i_cp [code_nets $trim_code 3] vz vp vcm vdd 0 charge_pump
+xfilter  vz vp vcm [code_nets 2 3] ctl_lo i_cmp_lf vz_low vz_high vdd 0 loop_filter
+vvz      vz  0    [expr {$vdd / 2.0}]
+vip      vp  vcm  0
+"]
+    lappend lines "tran 10p $stop 0 10p" "wrdata ${name}.txt v(ref_buf) v(fb) i(vvz) i(vip)" "destroy all"
+    return [join [concat $lines [closing $name]] "\n"]
+}
+
+# Charge a cycle against the offset of fb from ref_buf, as a slope through
+# two cycles. Net charge must rise with fb lag, or a pump or an edge is
+# swapped.
+proc blocks::charge_slope {offsets charges} {
+    if {[llength $offsets] != 2 || [llength $charges] != 2} {
+        error "a charge slope needs two offsets and two charges"
+    }
+    foreach value [concat $offsets $charges] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    lassign $offsets early late
+    lassign $charges early_charge late_charge
+    if {$late - $early < 1e-12} {
+        error "the skews are not apart: [format %.3g $early] and [format %.3g $late] s"
+    }
+    set slope [expr {($late_charge - $early_charge) / ($late - $early)}]
+    if {$slope <= 0} {
+        error "net charge falls as fb lags ([format %.3g $slope] A)"
+    }
+    return $slope
+}
+
+# Incremental gains of the integral and proportional pumps near lock, in
+# amperes of mean current a cycle per unit of time offset.
+proc blocks::pump_gains {settings name} {
+    variable gain_period
+    spice::run $settings $name [gain_deck $settings $name]
+    set table [edges::read_table [file join [dict get $settings dir] $name.txt]]
+    set times [dict get $table time]
+    set half [expr {[dict get $settings vdd] / 2.0}]
+    foreach cycle {1 2} {
+        set start [expr {$cycle * $gain_period + 2e-9}]
+        set stop [expr {$start + $gain_period}]
+        set reference [pump::edge_in $times [dict get $table v(ref_buf)] $half $start $stop]
+        set feedback [pump::edge_in $times [dict get $table v(fb)] $half $start $stop]
+        lappend offsets [expr {$feedback - $reference}]
+        lappend integral [pump::charge $times [dict get $table i(vvz)] $start $stop]
+        lappend proportional [pump::charge $times [dict get $table i(vip)] $start $stop]
+    }
+    return [list [charge_slope $offsets $integral] [charge_slope $offsets $proportional]]
+}
+
 # ==============================================================================
 # Figures
 # ==============================================================================
@@ -303,6 +391,13 @@ proc blocks::nearest_point {frequencies impedances target} {
         }
     }
     return [list [lindex $frequencies $best] [lindex $impedances $best]]
+}
+
+# The three decks of loop_figures, as name and text pairs for spice::start.
+proc blocks::jobs {settings {name blocks}} {
+    return [list ${name}_pump [pump_deck $settings ${name}_pump] \
+                 ${name}_filter [filter_deck $settings ${name}_filter] \
+                 ${name}_gain [gain_deck $settings ${name}_gain]]
 }
 
 proc blocks::loop_figures {settings {name blocks}} {
@@ -357,5 +452,28 @@ proc blocks::loop_figures {settings {name blocks}} {
         set currents [dict values [pump_currents $pump_points [dict get $table i(vip)] $state]]
         dict set figures $proportional [interpolate $pump_points $currents $middle]
     }
+
+    # Near lock a cycle's charge grows faster with the phase error than the
+    # DC currents give, because each pulse is short and never reaches its DC
+    # level. The loop sees that incremental gain, so the DC tables are scaled
+    # to it, by the ratio at vcm.
+    lassign [pump_gains $settings ${name}_gain] integral_gain proportional_gain
+    set integral_dc [expr {([interpolate {*}[table_columns [dict get $figures i_up]] $middle]
+                           + [interpolate {*}[table_columns [dict get $figures i_dn]] $middle]) / 2.0}]
+    set proportional_dc [expr {([dict get $figures ip_up] + [dict get $figures ip_dn]) / 2.0}]
+    dict set figures i_scale [expr {$integral_gain / $integral_dc}]
+    dict set figures ip_scale [expr {$proportional_gain / $proportional_dc}]
+    foreach key {i_up i_dn} {
+        dict set figures $key [dict map {vz current} [dict get $figures $key] {
+            expr {$current * [dict get $figures i_scale]}
+        }]
+    }
+    foreach key {ip_up ip_dn} {
+        dict set figures $key [expr {[dict get $figures $key] * [dict get $figures ip_scale]}]
+    }
     return $figures
+}
+
+proc blocks::table_columns {table} {
+    return [list [dict keys $table] [dict values $table]]
 }

@@ -80,6 +80,19 @@ proc edges::rising {times values threshold} {
     return $crossings
 }
 
+# Frequency of a signal about zero from its rising crossings after from, over
+# whole cycles. Ten crossings at least, or the figure is too coarse to use.
+
+proc edges::frequency {times values from} {
+    set crossings [lmap time [rising $times $values 0.0] {
+        expr {$time >= $from ? $time : [continue]}
+    }]
+    if {[llength $crossings] < 10} {
+        error "[llength $crossings] rising crossings after [expr {$from * 1e9}] ns, fewer than 10"
+    }
+    return [expr {([llength $crossings] - 1) / ([lindex $crossings end] - [lindex $crossings 0])}]
+}
+
 # ==============================================================================
 # Phase error per reference cycle
 # ==============================================================================

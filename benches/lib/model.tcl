@@ -620,6 +620,17 @@ proc model::run {name text} {
 # release, band, tail and rp_sel at lock (or at the end), cal_done, cal_fail,
 # and the per-cycle trace with its column names.
 proc model::from_reset {params fref} {
+    lassign [reset_job $params $fref] name text
+    run $name $text
+    set folder [folder]
+    set events [read_vcd [file join $folder ${name}_events.vcd]]
+    set table [edges::read_table [file join $folder ${name}_trace.txt]]
+    return [reset_result $fref $events $table]
+}
+
+# A reset run's name and deck, which spice::start can run ahead of
+# from_reset.
+proc model::reset_job {params fref} {
     check_params $params
     if {![string is double -strict $fref] || $fref <= 0} {
         error "reference frequency '$fref' is not a positive number"
@@ -627,12 +638,8 @@ proc model::from_reset {params fref} {
     set folder [folder]
     set osdi [build_oscillator $folder]
     set control [build_control $folder]
-    set tag [format %.0f [expr {$fref / 1e5}]]
-    set name model_reset_$tag
-    run $name [reset_deck $params $fref $osdi $control $name]
-    set events [read_vcd [file join $folder ${name}_events.vcd]]
-    set table [edges::read_table [file join $folder ${name}_trace.txt]]
-    return [reset_result $fref $events $table]
+    set name model_reset_[format %.0f [expr {$fref / 1e5}]]
+    return [list $name [reset_deck $params $fref $osdi $control $name]]
 }
 
 # Lock time, codes and the per-cycle trace from a reset run's events and
@@ -946,6 +953,7 @@ proc model::bench_params {settings {tail_band 8}} {
             error "$command is not defined, so the model has no parameters at this corner"
         }
     }
+    spice::start $settings [concat [oscillator::jobs $settings $tail_band] [blocks::jobs $settings]]
     set fit [oscillator::tank_fit $settings]
     set figures [blocks::loop_figures $settings]
     set tail_min [oscillator::tail_threshold $settings $tail_band]

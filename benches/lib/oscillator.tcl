@@ -10,8 +10,8 @@ source [file join [file dirname [file normalize [info script]]] tank.tcl]
 
 namespace eval oscillator {
     namespace export supplies code_nets
-    variable start 3e-9
-    variable stop 7.5e-9
+    variable start 2.5e-9
+    variable stop 5.8e-9
     variable step 5e-12
     variable tank_cm 0.7
     variable tail_code 8
@@ -27,7 +27,7 @@ namespace eval oscillator {
 
     # tail threshold run
     variable reset_release 6e-9
-    variable swing_read {60e-9 64e-9}
+    variable swing_read {16e-9 20e-9}
 }
 
 # ==============================================================================
@@ -361,8 +361,16 @@ proc oscillator::peak_difference {table from to} {
 
 proc oscillator::tank_fit {settings {standins {}}} {
     variable gate_start
-    set vdd [dict get $settings vdd]
-    set vcm [expr {$vdd / 2.0}]
+    set vcm [expr {[dict get $settings vdd] / 2.0}]
+    set points [tank_points $vcm]
+    if {$gate_start eq {}} {
+        settle_gates $settings [list 8 $vcm $vcm] $standins
+    }
+    set frequencies [frequencies $settings tank_fit $points $standins]
+    return [fit_tank [lmap point $points frequency $frequencies {concat $point $frequency}] $vcm]
+}
+
+proc oscillator::tank_points {vcm} {
     set points {}
     foreach band {0 8 15} {
         lappend points [list $band $vcm $vcm]
@@ -373,11 +381,20 @@ proc oscillator::tank_fit {settings {standins {}}} {
     foreach vp [list [expr {$vcm - 0.05}] [expr {$vcm + 0.05}]] {
         lappend points [list 8 $vcm $vp]
     }
+    return $points
+}
+
+# The decks of the tank fit and the tail search in band, as name and text
+# pairs for spice::start, with the gates settled first, so that a bench can
+# run both beside its other measurements.
+proc oscillator::jobs {settings band {standins {}}} {
+    variable gate_start
+    set vcm [expr {[dict get $settings vdd] / 2.0}]
     if {$gate_start eq {}} {
-        settle_gates $settings [list 8 $vcm $vcm] $standins
+        settle_gates $settings [list $band $vcm $vcm] $standins
     }
-    set frequencies [frequencies $settings tank_fit $points $standins]
-    return [fit_tank [lmap point $points frequency $frequencies {concat $point $frequency}] $vcm]
+    return [list tank_fit [deck $settings tank_fit [tank_points $vcm] $standins] \
+                 tail_threshold [tail_deck $settings $band $standins]]
 }
 # ==============================================================================
 # Tank fit
@@ -574,26 +591,35 @@ proc oscillator::solve {matrix vector} {
 # ==============================================================================
 # The least tail code with swing_ok high, by a binary search that runs inside
 # one ngspice deck. Step k tries the code found so far with bit k clear and
-# every lower bit set, and keeps bit k when swing_ok stays low there. Each try
-# starts the oscillator afresh with var_settle high and det_reset held until
-# reset_release, as in the calibration, and reads swing_ok in swing_read.
-# The gates start at their oscillating level, because the swing falls by
-# about 1 % while they settle and the calibration reads swing_ok long after.
-# The read comes about 55 ns after the release, not the calibration's 256 ns,
-# to save run time. The comparator needed about 50 ns to resolve a hold level
-# within 1 mV of v_swing (ss, band 8, code 6), so an earlier read can miss a
-# code that the calibration accepts.
+# every lower bit set, and keeps bit k when the swing falls short there. Each
+# try starts the oscillator afresh with var_settle high and det_reset held
+# until reset_release, as in the calibration. The gates start at their
+# oscillating level, because the swing falls by about 1 % while they settle
+# and the calibration reads swing_ok long after.
+# A try passes when the peak detector's hold level stands above v_swing over
+# swing_read, 10 ns after the release. hold settles within 6 ns of the
+# release (tt, band 8, codes 5 to 7). The comparator is not waited for: with
+# 2 mV of overdrive it took 46 ns to flip (tt, code 5), well inside the
+# calibration's 256 ns dwell, so the level comparison is the decision that
+# the dwell gives, less the comparator's offset, and costs a third of a
+# try that waits for swing_ok.
 
 proc oscillator::tail_threshold {settings band {standins {}}} {
-    variable reset_release
-    variable swing_read
-    variable settle_step
     variable gate_start
-    set vdd [dict get $settings vdd]
-    set vcm [expr {$vdd / 2.0}]
+    set vcm [expr {[dict get $settings vdd] / 2.0}]
     if {$gate_start eq {}} {
         settle_gates $settings [list $band $vcm $vcm] $standins
     }
+    set output [spice::run $settings tail_threshold [tail_deck $settings $band $standins]]
+    return [threshold_from_probes [tail_probes $output]]
+}
+
+proc oscillator::tail_deck {settings band {standins {}}} {
+    variable reset_release
+    variable swing_read
+    variable settle_step
+    set vdd [dict get $settings vdd]
+    set vcm [expr {$vdd / 2.0}]
     lassign $swing_read from to
     set name tail_threshold
 
@@ -616,8 +642,8 @@ proc oscillator::tail_threshold {settings band {standins {}}} {
         for {set lower [expr {$bit - 1}]} {$lower >= 0} {incr lower -1} {
             lappend control "alter vtail$lower dc = $vdd"
         }
-        lappend control {*}[tail_probe $code $settle_step $to $from $vdd] \
-                        "if swing_level < [expr {$vdd / 2.0}]" "set found$bit = 1" "end" "destroy all"
+        lappend control {*}[tail_probe $code $settle_step $to $from] \
+                        "if swing_margin < 0" "set found$bit = 1" "end" "destroy all"
     }
 
     # code 15 is tried only when every lower code failed
@@ -625,26 +651,29 @@ proc oscillator::tail_threshold {settings band {standins {}}} {
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend last "alter vtail$bit dc = $vdd"
     }
-    lappend last {*}[tail_probe 15 $settle_step $to $from $vdd] "destroy all"
+    lappend last {*}[tail_probe 15 $settle_step $to $from] "destroy all"
     foreach bit {0 1 2 3} {
         set last [concat [list "if \$found$bit = 1"] $last [list "end"]]
     }
     lappend control {*}$last
 
-    set options [dict create tail_sources 1 settle "dc {vdd}" save v(swing_ok) control [join $control "\n"] \
+    set options [dict create tail_sources 1 settle "dc {vdd}" save {v(xcore.xvco.hold) v(v_swing)} \
+                     control [join $control "\n"] \
                      reset "pwl(0 {vdd} $reset_release {vdd} [expr {$reset_release + 100e-12}] 0)"]
-    set output [spice::run $settings $name [deck $settings $name {} $standins $options]]
-    return [threshold_from_probes [tail_probes $output] $vdd]
+    return [deck $settings $name {} $standins $options]
 }
 
-proc oscillator::tail_probe {code step stop from vdd} {
+proc oscillator::tail_probe {code step stop from} {
     return [list "tran $step $stop 0 $step" \
-                 "meas tran swing_level avg v(swing_ok) from=$from to=$stop" \
+                 "meas tran hold_level avg v(xcore.xvco.hold) from=$from to=$stop" \
+                 "meas tran swing_reference avg v(v_swing) from=$from to=$stop" \
+                 "let swing_margin = hold_level - swing_reference" \
                  "let code = $code" \
-                 "echo tail_probe \$&code \$&swing_level"]
+                 "echo tail_probe \$&code \$&swing_margin"]
 }
 
-# Tries echoed by the deck, as {code level}.
+# Tries echoed by the deck, as {code margin}, the margin being hold less
+# v_swing.
 proc oscillator::tail_probes {output} {
     set probes {}
     foreach {line code level} [regexp -all -inline -line {^tail_probe\s+(\S+)\s+(\S+)\s*$} $output] {
@@ -653,10 +682,10 @@ proc oscillator::tail_probes {output} {
     return $probes
 }
 
-# Least code whose try passed, 16 when none did. The tries must hold the
-# code below the answer as a failure and agree with a swing that grows with
-# the code, or the search cannot be trusted.
-proc oscillator::threshold_from_probes {probes vdd} {
+# Least code whose try passed (a positive margin), 16 when none did. The
+# tries must hold the code below the answer as a failure and agree with a
+# swing that grows with the code, or the search cannot be trusted.
+proc oscillator::threshold_from_probes {probes} {
     if {$probes eq {}} {
         error "the tail search reported no tries"
     }
@@ -664,15 +693,15 @@ proc oscillator::threshold_from_probes {probes vdd} {
     set failed {}
     foreach probe $probes {
         if {[llength $probe] != 2} {
-            error "tail try '$probe' is not {code level}"
+            error "tail try '$probe' is not {code margin}"
         }
         lassign $probe code level
         if {![string is double -strict $code] || $code != round($code) || $code < 0 || $code > 15
             || ![string is double -strict $level]} {
-            error "tail try '$probe' is not a code 0 to 15 with a level"
+            error "tail try '$probe' is not a code 0 to 15 with a margin"
         }
         set code [expr {int(round($code))}]
-        if {$level >= $vdd / 2.0} {
+        if {$level > 0.0} {
             lappend passed $code
         } else {
             lappend failed $code

@@ -236,3 +236,133 @@ proc pump::excursion {times values reference start stop} {
     }
     return [list $rise $fall]
 }
+
+# ==============================================================================
+# Ripple and spur
+# ==============================================================================
+# Phasors {re im} of the given frequencies in a waveform between start and
+# stop, as peak amplitudes against time zero. They are fitted by least squares
+# together with a straight line, so that a slow drift of vz neither leaks into
+# them nor takes part of them. The window must hold a whole number of cycles
+# of each frequency.
+
+proc pump::phasors {times values start stop frequencies} {
+    numbers times $times
+    numbers values $values
+    numbers frequencies $frequencies
+    if {[llength $times] != [llength $values]} {
+        error "time and value lists differ in length"
+    }
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "the window lies outside the waveform"
+    }
+    foreach frequency $frequencies {
+        set cycles [expr {($stop - $start) * $frequency}]
+        if {$cycles < 0.999 || abs($cycles - round($cycles)) > 1e-3} {
+            error "the window holds [format %.4f $cycles] cycles of [format %.4g $frequency] Hz, not a whole number"
+        }
+    }
+
+    # basis: 1, t', then cos and sin of each frequency in t' = t - middle
+    set middle [expr {($start + $stop) / 2.0}]
+    set omegas [lmap frequency $frequencies {expr {2.0 * acos(-1.0) * $frequency}}]
+    set rows {}
+    foreach time $times {
+        set offset [expr {$time - $middle}]
+        set row [list 1.0 $offset]
+        foreach omega $omegas {
+            lappend row [expr {cos($omega * $offset)}] [expr {sin($omega * $offset)}]
+        }
+        lappend rows $row
+    }
+    set size [llength [lindex $rows 0]]
+    set matrix {}
+    set vector {}
+    for {set i 0} {$i < $size} {incr i} {
+        set products [lmap row $rows value $values {expr {[lindex $row $i] * $value}}]
+        lappend vector [edges::time_mean $times $products $start $stop]
+        set matrix_row {}
+        for {set j 0} {$j < $size} {incr j} {
+            set products [lmap row $rows {expr {[lindex $row $i] * [lindex $row $j]}}]
+            lappend matrix_row [edges::time_mean $times $products $start $stop]
+        }
+        lappend matrix $matrix_row
+    }
+    set coefficients [solve $matrix $vector]
+
+    # a cos(w t') + b sin(w t') is Re{(a - j b) exp(j w t')}
+    set result {}
+    foreach omega $omegas {cosine_part sine_part} [lrange $coefficients 2 end] {
+        set shift [expr {-$omega * $middle}]
+        lappend result [list [expr {$cosine_part * cos($shift) + $sine_part * sin($shift)}] \
+                             [expr {$cosine_part * sin($shift) - $sine_part * cos($shift)}]]
+    }
+    return $result
+}
+
+# Gaussian elimination with partial pivoting.
+proc pump::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "the fit is singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $column]
+            lset matrix $column [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $column]
+            lset vector $column [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Narrowband FM spur in dBc: each path's phasor of ripple in volts times its
+# gain in Hz/V gives a phasor of frequency deviation, the paths add, and the
+# sideband is the deviation over twice the modulating frequency.
+proc pump::spur_dbc {phasors gains frequency} {
+    if {[llength $phasors] == 0 || [llength $phasors] != [llength $gains]} {
+        error "[llength $phasors] ripple phasors against [llength $gains] gains"
+    }
+    numbers gains $gains
+    numbers frequency [list $frequency]
+    set re 0.0
+    set im 0.0
+    foreach phasor $phasors gain $gains {
+        if {[llength $phasor] != 2} {
+            error "ripple phasor '$phasor' is not {re im}"
+        }
+        numbers phasor $phasor
+        lassign $phasor phasor_re phasor_im
+        set re [expr {$re + $gain * $phasor_re}]
+        set im [expr {$im + $gain * $phasor_im}]
+    }
+    set deviation [expr {hypot($re, $im)}]
+    if {$deviation <= 0.0 || $frequency <= 0.0} {
+        error "no frequency deviation at [format %.4g $frequency] Hz"
+    }
+    return [expr {20.0 * log10($deviation / (2.0 * $frequency))}]
+}

@@ -4,6 +4,7 @@
 
 namespace eval spice {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable started [dict create]
 }
 
 # ==============================================================================
@@ -58,17 +59,25 @@ proc spice::preamble {settings title {standins {}} {files {}}} {
 # by _done as its last act, so that a run cut short is never read as a result.
 
 proc spice::run {settings name text} {
-    set folder [dict get $settings dir]
+    variable started
+    set folder [file normalize [dict get $settings dir]]
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
 
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
-    cd $here
+    if {[dict exists $started $folder $name]} {
+        lassign [dict get $started $folder $name] started_text channel
+        dict unset started $folder $name
+        set status [catch {close $channel} message]
+        if {$started_text ne $text} {
+            error "run $name was started with another deck than the one now asked for"
+        }
+    } else {
+        write_deck $deck $text
+        set here [pwd]
+        cd $folder
+        set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
+        cd $here
+    }
     if {![file readable $log]} {
         error "ngspice wrote no log for $name: $message"
     }
@@ -87,6 +96,33 @@ proc spice::run {settings name text} {
         error "ngspice run $name did not finish (status $status); see $log"
     }
     return $output
+}
+
+proc spice::write_deck {deck text} {
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+}
+
+# Starts runs in the background, each a single-threaded ngspice of its own,
+# so that independent measurements of one bench overlap. spice::run with the
+# same name and deck later waits for the run and reads it as its own.
+proc spice::start {settings jobs} {
+    variable started
+    set folder [file normalize [dict get $settings dir]]
+    foreach {name text} $jobs {
+        if {[dict exists $started $folder $name]} {
+            error "run $name is started twice"
+        }
+        set deck [file join $folder $name.sp]
+        write_deck $deck $text
+        set here [pwd]
+        cd $folder
+        set channel [open [list | ngspice -b $deck -o [file join $folder $name.log] \
+                               > [file join $folder $name.out] 2>@1] w]
+        cd $here
+        dict set started $folder $name [list $text $channel]
+    }
 }
 
 proc spice::value {output name} {

@@ -101,27 +101,33 @@ run that showed the fault caught.
 
 ## 3 Loop design
 
-The loop is sized from the oscillator's measured gains. With Kp and Kz in
-Hz/V at the lock point of each band,
+The loop is sized from the oscillator's measured gains and the pumps'
+incremental gains. With Kp and Kz in Hz/V at the lock point of each band,
 
-    fc = B Icp Rp Kp / (2 pi N)      fz = Kz / (2 pi B Kp Rp Cz)      fp = 1 / (2 pi Rp Cp)
+    fc = Ip Rp Kp / (2 pi N)      fz = Icp Kz / (2 pi Ip Kp Rp Cz)      fp = 1 / (2 pi Rp Cp)
 
-with B = 8, Icp = 50 uA and N = 32. The model bench evaluates the open-loop
-gain of the dual path,
+with N = 32. Icp and Ip are the slopes of a cycle's charge against the phase
+error near lock, measured with fb 50 ps early and 50 ps late. Each pulse
+there lasts little more than the PFD's overlap and never settles, so the
+slopes exceed the DC currents (about 51 uA for one integral unit and eight
+times that for the proportional pump): at tt the integral pump gives 1.26
+times and the proportional pump 1.97 times its DC current. The model bench
+evaluates the open-loop gain of the dual path,
 
     G(s) = 1/(N s) [ Icp Kz / (s Cz) + Ip Kp Rp / (1 + s Rp Cp) ] exp(-s T/2)
 
-with every quantity measured at its corner (the pumps' currents at the lock
-vz, Rp, Cz and Cp from small-signal runs of the filter, Kz and Kp from the
-tank fit), for every band that the search can choose over 121.9 to 128.1 MHz
-and the default Rp table. The crossover is reported as the loop bandwidth.
-The filter values are given in the following table.
+with every quantity measured at its corner (the pumps' DC currents at the
+lock vz scaled by their incremental gains, Rp, Cz and Cp from small-signal
+runs of the filter, Kz and Kp from the tank fit), for every band that the
+search can choose over 121.9 to 128.1 MHz and the default Rp table. The
+crossover is reported as the loop bandwidth. The filter values are given in
+the following table.
 
 | Quantity | Value | Reason |
 |---|---|---|
-| Rp (rp_sel 0 to 4) | 23.1, 26.6, 30.2, 33.7, 38.5 kOhm at tt | fc near 2.1 MHz across the bands |
-| Cz | 20.6 pF (11 units of cap_mim_m3_1) | fz = fc/5 |
-| Cp | 0.45 pF plus the P branch's well | fp = 5 fc |
+| Rp (rp_sel 0 to 4) | 12.1, 14.2, 16.0, 18.1, 20.1 kOhm at tt (block figures, development run) | fc near 2.2 MHz across the bands |
+| Cz | 20.7 pF (11 units of cap_mim_m3_1) | fz near fc/5 |
+| Cp | 0.45 pF plus the P branch's well | fp near 10 fc |
 | Z branch | 24 pfet_01v8 of 10/0.5 um a side, behind 5.2 pF, 50 kOhm gate bias | at least 150 MHz of span over the vz window at ss |
 | P branch | 2 pfet_01v8 of 9/0.5 um a side, behind 0.46 pF, 50 kOhm gate bias | Kp near 33 MHz/V |
 
