@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 BUILD    := build
 
-.PHONY: all loop vco model pfd-cp logic test unit signoff bringup loop-full settle plots clean
+.PHONY: all loop vco model pfd-cp quadrature logic test unit signoff bringup loop-full settle plots clean
 
 # the whole transistor loop at typical, ending in its figures
 all: loop
@@ -24,6 +24,9 @@ model:
 pfd-cp:
 	$(SIGNOFF) sim signoff/meiro_quad.toml pfd_cp --corner $(CORNER)
 
+quadrature:
+	$(SIGNOFF) sim signoff/meiro_quad.toml quadrature --corner $(CORNER)
+
 logic:
 	$(SIGNOFF) sim signoff/meiro_quad.toml logic --corner tt
 
@@ -35,6 +38,7 @@ test: unit signoff
 
 unit:
 	tclsh tests/all.tcl
+	python3 -m unittest tests/test_noise_budget.py
 
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

@@ -31,9 +31,11 @@ set lock_cycles   20
 set lock_time_step 10e-12
 
 # Open-loop runs of the transistor loop take the oscillator's frequency from
-# the tank's crossings after open_from, and need one fb edge after 10 ns.
-set open_from 5e-9
-set open_stop 20e-9
+# the tank's crossings after open_from, and need one fb edge after 10 ns. The
+# oscillator still rose by 1.6 MHz from 6 to 20 ns at ff, by 0.2 MHz in the
+# last 2 ns of that, so the window starts late.
+set open_from 12e-9
+set open_stop 24e-9
 
 # ==============================================================================
 # Block figures at this corner

@@ -39,6 +39,7 @@ if {$worst > $frequency_limit} {
 # Reset to lock at each reference
 # ==============================================================================
 
+spice::start $settings [concat {*}[lmap fref $references {model::reset_job $params $fref}]]
 foreach fref $references {
     set result [model::from_reset $params $fref]
     set tag [format %.0f [expr {$fref / 1e5}]]
@@ -60,6 +61,25 @@ foreach figures [loop::figures $fit $params $rp_table [list [lindex $references 
     set bandwidth [model::worst_bandwidth [dict get $figures bw_min] [dict get $figures bw_max]]
     puts [format "loop_bw_mhz = %.3f" [expr {$bandwidth / 1e6}]]
     puts [format "phase_margin_deg = %.2f" [dict get $figures pm_min]]
+}
+
+# ==============================================================================
+# Noise budget
+# ==============================================================================
+# At the band, tail code and rp_sel that the model locked with at 125 MHz.
+# Every figure is an estimate from this corner's ISF kicks and .noise runs.
+
+source [file join $here lib noise.tcl]
+if {[catch {
+    set noise_reference 125.0e6
+    set noise_trace [format model_trace_%.0f.txt [expr {$noise_reference / 1e5}]]
+    set noise_lock [noise::lock_state [file join [dict get $settings dir] $noise_trace]]
+    set noise_point [noise::lock_point $params $fit $noise_lock $noise_reference]
+    foreach line [noise::budget $settings $noise_point] {
+        puts $line
+    }
+} message]} {
+    lappend failures "noise budget: $message"
 }
 
 puts [format "cpu_minutes = %.2f" [spice::cpu_minutes]]

@@ -8,10 +8,10 @@
 * Clock coupling from the tank
 * ==============================================================================
 
-xcc_p  tank_p  ck_p  sky130_fd_pr__cap_mim_m3_1  w=7     l=7      $ 100 fF, 0.68 of the tank swing at the gates
-xcc_n  tank_n  ck_n  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
-xrb_p  v_clk   ck_p  vss  sky130_fd_pr__res_high_po  w=0.35  l=19  $ 20 kOhm, corner near 60 MHz
-xrb_n  v_clk   ck_n  vss  sky130_fd_pr__res_high_po  w=0.35  l=19
+xcc_p  tank_p  ck_p                 sky130_fd_pr__cap_mim_m3_1  w=10.5  l=10.5  $ 225 fF, 0.61 of the tank swing at the gates of the larger clock pairs
+xcc_n  tank_n  ck_n                 sky130_fd_pr__cap_mim_m3_1  w=10.5  l=10.5
+xrb_p  v_clk   ck_p    vss          sky130_fd_pr__res_high_po  w=0.35  l=19    $ 20 kOhm, corner near 25 MHz with the gates
+xrb_n  v_clk   ck_n    vss          sky130_fd_pr__res_high_po  w=0.35  l=19
 
 * tank to coupling caps, 20 um each
 cw_tank_p  tank_p  vss  3f
@@ -23,40 +23,41 @@ cw_ck_n    ck_n    vss  4f
 * ==============================================================================
 * Tail bias
 * ==============================================================================
+* mult equal to m gives a device of m fingers the mismatch of its whole area.
+* Without it the kit draws one offset for all the fingers together.
 
-xmbd   i_cml_q  i_cml_q  vss  vss  sky130_fd_pr__nfet_01v8  w=2    l=0.3  m=1    ad=0.58 as=0.58 pd=4.58   ps=4.58    $ 20 uA unit, 2 um finger
-xmtm   tail_m   i_cml_q  vss  vss  sky130_fd_pr__nfet_01v8  w=2    l=0.3  m=60   ad=0.58 as=0.58 pd=4.58   ps=4.58    $ 1:60, about 1.1 mA a latch
-xmts   tail_s   i_cml_q  vss  vss  sky130_fd_pr__nfet_01v8  w=2    l=0.3  m=60   ad=0.58 as=0.58 pd=4.58   ps=4.58
+xmbd   i_cml_q i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3                 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 20 uA unit, 2 um finger
+xmtm   tail_m  i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=60 mult=60  ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 1:60, about 1.1 mA a latch
+xmts   tail_s  i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=60 mult=60  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ==============================================================================
 * Master latch (I), transparent while tank_p is high
 * ==============================================================================
-
-* The im load is drawn 5 % longer than ip. A fully symmetric divider can rest in
+* The im load is drawn longer than ip. A fully symmetric divider can rest in
 * its balanced state from the DC point and never divide, and the small offset
 * this gives is removed by the AC-coupled buffers.
 
-xmcm1  tr_m  ck_p  tail_m  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt keeps the tail in saturation at v_clk
-xmcm2  lt_m  ck_n  tail_m  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdm1  im    qm    tr_m    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15  m=1  ad=2.9  as=2.9  pd=20.58 ps=20.58  $ lvt, gain above 1 with the body effect
-xmdm2  ip    qp    tr_m    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15  m=1  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xmlm1  im    ip    lt_m    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15  m=1  ad=2.9  as=2.9  pd=20.58 ps=20.58  $ holds 0.6 V across the hold phase
-xmlm2  ip    im    lt_m    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15  m=1  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xrlm1  vdd   ip    vss  sky130_fd_pr__res_high_po  w=1.41  l=1     $ 500 Ohm, 0.6 V swing
-xrlm2  vdd   im    vss  sky130_fd_pr__res_high_po  w=1.41  l=1.05
+xmcm1  tr_m    ck_p    tail_m  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=6 mult=6    ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 2 mV offset; at the least swing the clock pairs set most of the quadrature error
+xmcm2  lt_m    ck_n    tail_m  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=6 mult=6    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdm1  im      qm      tr_m    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58      $ lvt, gain above 1 with the body effect
+xmdm2  ip      qp      tr_m    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmlm1  im      ip      lt_m    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58      $ holds the swing across the hold phase
+xmlm2  ip      im      lt_m    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrlm1  vdd     ip      vss          sky130_fd_pr__res_high_po  w=4.23  l=8.9   $ 800 Ohm, 0.9 V swing for steep buffer inputs; 4.23 um wide for 0.4 % matching
+xrlm2  vdd     im      vss          sky130_fd_pr__res_high_po  w=4.23  l=9.1
 
 * ==============================================================================
 * Slave latch (Q), transparent while tank_n is high
 * ==============================================================================
 
-xmcs1  tr_s  ck_n  tail_s  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcs2  lt_s  ck_p  tail_s  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmds1  qm    ip    tr_s    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15  m=1  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xmds2  qp    im    tr_s    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15  m=1  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xmls1  qm    qp    lt_s    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15  m=1  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xmls2  qp    qm    lt_s    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15  m=1  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xrls1  vdd   qp    vss  sky130_fd_pr__res_high_po  w=1.41  l=1
-xrls2  vdd   qm    vss  sky130_fd_pr__res_high_po  w=1.41  l=1
+xmcs1  tr_s    ck_n    tail_s  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=6 mult=6    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcs2  lt_s    ck_p    tail_s  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=6 mult=6    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmds1  qm      ip      tr_s    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmds2  qp      im      tr_s    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmls1  qm      qp      lt_s    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmls2  qp      qm      lt_s    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrls1  vdd     qp      vss          sky130_fd_pr__res_high_po  w=4.23  l=8.9
+xrls2  vdd     qm      vss          sky130_fd_pr__res_high_po  w=4.23  l=8.9
 
 * latch outputs to the other latch and the buffers, 30 um each
 cw_ip  ip  vss  5f
@@ -67,47 +68,84 @@ cw_qm  qm  vss  5f
 * ==============================================================================
 * CML-to-CMOS buffers
 * ==============================================================================
-
-* Each buffer inverts three times, so clk0 is taken from im to follow ip.
+* Each buffer inverts three times, so clk0 is taken from im to follow ip. The
+* first stage is AC-coupled and biased through its own feedback resistor. The
+* output stage pulls down through a footer whose gate is the duty loop's trim,
+* so the loop moves only the falling edges and leaves the rising edges, which
+* set the quadrature, where the dividers put them.
 
 * clk0 from im
-xcb0   im    bi0   sky130_fd_pr__cap_mim_m3_1  w=4.5  l=4.5  $ 44 fF, 4x the inverter input
-xrf0   bi0   bf0   vss  sky130_fd_pr__res_high_po  w=0.35  l=29  $ 30 kOhm self-bias
-xmn10  bf0   bi0   vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=2   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ 1 um unit finger keeps trip points equal
-xmp10  bf0   bi0   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  m=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmn20  bs0   bf0   vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=4   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ fanout of 2 to 2.5
-xmp20  bs0   bf0   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  m=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmn30  clk0  bs0   vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ 100 fF spine at 2 GHz
-xmp30  clk0  bs0   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.1 l=0.15  m=9   ad=0.61 as=0.61 pd=4.78  ps=4.78  $ ratio trimmed for 50 % duty
+xcb0   im      bi0                  sky130_fd_pr__cap_mim_m3_1  w=6.4  l=6.4   $ 85 fF, 2x the first stage's input
+xrf0   bi0     bf0     vss          sky130_fd_pr__res_high_po  w=0.35  l=29    $ 30 kOhm self-bias
+xmn10  bf0     bi0     vss     vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25                ad=1.74 as=1.74 pd=12.58 ps=12.58      $ 0.25 um long for a 3.6 mV offset, against 20 mV for 1 um fingers
+xmp10  bf0     bi0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn20  bs0     bf0     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18      $ 0.2 um long for a 3.2 mV offset, fanout of 1.8
+xmp20  bs0     bf0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.2   m=2 mult=2    ad=3.07 as=3.07 pd=21.78 ps=21.78
+xmn30  clk0    bs0     ft0     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=3 mult=3    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 100 fF spine at 2 GHz, in series with the footer
+xmf30  ft0     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ trim settles between 0.95 and 1.1 V over the corners
+xmp30  clk0    bs0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98    $ ratio leaves the trim mid-range at every corner
 
 * clk90 from qm
-xcb1   qm    bi1   sky130_fd_pr__cap_mim_m3_1  w=4.5  l=4.5
-xrf1   bi1   bf1   vss  sky130_fd_pr__res_high_po  w=0.35  l=29
-xmn11  bf1   bi1   vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=2   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmp11  bf1   bi1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  m=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmn21  bs1   bf1   vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmp21  bs1   bf1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  m=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmn31  clk90 bs1   vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=8   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmp31  clk90 bs1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.1 l=0.15  m=9   ad=0.61 as=0.61 pd=4.78  ps=4.78
+xcb1   qm      bi1                  sky130_fd_pr__cap_mim_m3_1  w=6.4  l=6.4
+xrf1   bi1     bf1     vss          sky130_fd_pr__res_high_po  w=0.35  l=29
+xmn11  bf1     bi1     vss     vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25                ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp11  bf1     bi1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn21  bs1     bf1     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmp21  bs1     bf1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.2   m=2 mult=2    ad=3.07 as=3.07 pd=21.78 ps=21.78
+xmn31  clk90   bs1     ft1     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=3 mult=3    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf31  ft1     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp31  clk90   bs1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * clk180 from ip
-xcb2   ip    bi2   sky130_fd_pr__cap_mim_m3_1  w=4.5  l=4.5
-xrf2   bi2   bf2   vss  sky130_fd_pr__res_high_po  w=0.35  l=29
-xmn12  bf2   bi2   vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=2   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmp12  bf2   bi2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  m=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmn22  bs2   bf2   vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmp22  bs2   bf2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  m=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmn32  clk180 bs2  vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=8   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmp32  clk180 bs2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.1 l=0.15  m=9   ad=0.61 as=0.61 pd=4.78  ps=4.78
+xcb2   ip      bi2                  sky130_fd_pr__cap_mim_m3_1  w=6.4  l=6.4
+xrf2   bi2     bf2     vss          sky130_fd_pr__res_high_po  w=0.35  l=29
+xmn12  bf2     bi2     vss     vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25                ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp12  bf2     bi2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn22  bs2     bf2     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmp22  bs2     bf2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.2   m=2 mult=2    ad=3.07 as=3.07 pd=21.78 ps=21.78
+xmn32  clk180  bs2     ft2     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=3 mult=3    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf32  ft2     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp32  clk180  bs2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * clk270 from qp
-xcb3   qp    bi3   sky130_fd_pr__cap_mim_m3_1  w=4.5  l=4.5
-xrf3   bi3   bf3   vss  sky130_fd_pr__res_high_po  w=0.35  l=29
-xmn13  bf3   bi3   vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=2   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmp13  bf3   bi3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  m=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmn23  bs3   bf3   vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmp23  bs3   bf3   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  m=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmn33  clk270 bs3  vss  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  m=8   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmp33  clk270 bs3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.1 l=0.15  m=9   ad=0.61 as=0.61 pd=4.78  ps=4.78
+xcb3   qp      bi3                  sky130_fd_pr__cap_mim_m3_1  w=6.4  l=6.4
+xrf3   bi3     bf3     vss          sky130_fd_pr__res_high_po  w=0.35  l=29
+xmn13  bf3     bi3     vss     vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25                ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp13  bf3     bi3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn23  bs3     bf3     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmp23  bs3     bf3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.2   m=2 mult=2    ad=3.07 as=3.07 pd=21.78 ps=21.78
+xmn33  clk270  bs3     ft3     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=3 mult=3    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf33  ft3     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp33  clk270  bs3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98
+
+* ==============================================================================
+* Duty-cycle loop
+* ==============================================================================
+* clk0 and clk180 are summed through equal resistors, so sum_a carries their
+* common duty with almost no ripple, and the difference to mid-rail is
+* integrated on the footer gates. clk90 and clk270 have a loop of their own.
+
+* mid-rail reference
+xrmd1  vdd     mid     vss          sky130_fd_pr__res_high_po  w=0.35  l=19    $ 20 kOhm, stiff against the kicks of both amplifiers' inputs
+xrmd2  mid     vss     vss          sky130_fd_pr__res_high_po  w=0.35  l=19
+xcmd   mid     vss                  sky130_fd_pr__cap_mim_m3_1  w=14   l=14    $ 400 fF, 4 ns
+
+* loop of clk0 and clk180
+xrsa0  clk0    sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=57    $ 60 kOhm, 15 uA between the outputs
+xrsa1  clk180  sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=57
+xmota  ots_a   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=2 mult=2    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 40 uA, settles in 8 ns from the DC point
+xmoaa  otd_a   sum_a   ots_a   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 6 mV offset with the mirror, 0.3 % of duty
+xmoba  trim_a  mid     ots_a   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoca  otd_a   otd_a   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoda  trim_a  otd_a   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* loop of clk90 and clk270
+xrsb0  clk90   sum_b   vss          sky130_fd_pr__res_high_po  w=0.35  l=57
+xrsb1  clk270  sum_b   vss          sky130_fd_pr__res_high_po  w=0.35  l=57
+xmotb  ots_b   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=2 mult=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoab  otd_b   sum_b   ots_b   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmobb  trim_b  mid     ots_b   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmocb  otd_b   otd_b   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmodb  trim_b  otd_b   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends phase_generator

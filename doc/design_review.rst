@@ -105,7 +105,7 @@ The findings, their fixes and their cover are listed in the following table.
      - loop bench figures transistors and time_steps, with the minutes in the
        README.
      - fixed by the two-run form of the loop bench (case L7); the lock run
-       holds 609 transistors for 30 reference cycles
+       holds about 620 transistors for 20 reference cycles
 
 2 Cases of the second review
 ----------------------------
@@ -156,8 +156,11 @@ built yet.
        resistors; the noise budget must carry v_var and gate-resistor noise
        from .noise on the bias block with its real load, times the measured
        gain from v_var.
-     - Noise budget term (not built yet, on the pending list).
-     - filter built; budget pending
+     - Row v_var_noise (v_var's density at 1 MHz from .noise on the bias
+       block loaded by the oscillator) and the budget's share
+       jitter_v_var_ps, which carries v_var and the gate resistors through
+       the measured Kz and Kp (model bench).
+     - fixed
 
 3 Cases of the review of the first loop
 ---------------------------------------

@@ -77,7 +77,7 @@ Varactor gates settling for microseconds (review case L5)
    and release costs a step of -3.6 MHz at tt and -1.9 MHz at ss, from the
    switches' load on the swing (settle bench, schematic).
 
-Drift after release, partly numerical (review case L5, open)
+Drift after release, partly numerical (review case L5)
    Runs of 1.6 us with the dividers as 25 fF loads still drifted by -3.9
    MHz (tt) and -9.5 MHz (ss) over the 1.1 us after release. A reduced
    circuit of one gate, its varactor, its 50 kOhm resistor and a sine drive
@@ -86,8 +86,17 @@ Drift after release, partly numerical (review case L5, open)
    kit's pfet has no gate current, so no DC can reach the gate, and most of
    the offset is the integration's charge error on a high-impedance node.
    The lock run therefore starts its gates at the level found with its own
-   time step and tail code. The cause is not settled, and the case stays on
-   the pending list.
+   time step and tail code.
+   A charge error on the gate node leaves an offset of the error current
+   times the gate resistor, which then relaxes with the resistor and the
+   node's 6 pF. The Z gates' resistors were cut from 50 to 10 kOhm, so the
+   node settles in about 60 ns where it took 300 ns. By estimate (the
+   gates swing with the tank through 5.2 pF) they take about 1 % of the
+   tank's Q, and the vco bench at tt kept its coverage (3.455 and 4.496
+   GHz). The settle bench now gives -0.21 MHz (tt) and
+   -0.23 MHz (ss) of drift over the 1.1 us after release, with release steps
+   of -3.5 and -1.8 MHz that the closing loop takes up (make settle,
+   schematic).
 
 2 Dividers
 ----------
@@ -198,6 +207,10 @@ Both pumps on for 561 ps at ss (review case L3)
    taken. The first mismatch set at ss reached 52 ps with a signed sigma of
    18 ps, and doubling the PFD input buffers, flip-flops and reset devices
    brought the worst of ten samples to 23 ps.
+   The present pfd_cp bench reads 188 ps at tt, 268 ps at ss and 135 ps at
+   ff, with the gates travelling 106 to 120 % of the way to their on levels,
+   so the shorter overlap at ff leaves no dead zone. The noise budget takes
+   the pumps' noise for the overlap it measures.
 
 Dump follower overrun (review case L4)
    The follower's one-unit sink let dump_z rise 242 mV in 1.5 ns with dn on
@@ -455,9 +468,8 @@ Tail search waiting for the comparator
 ---------------------------
 
 The row model_agreement compares the model with the lock run of the loop
-bench on an 80 ps step of the reference. The attempts so far are listed
-below, each with its run. The row is still missed and stays on the pending
-list.
+bench on an 80 ps step of the reference. The attempts are listed below, each
+with its run.
 
 Attempt 1, pump enable (tt)
    The first two-run loop gave 219.5 % at tt. The transistor pumps were
@@ -492,6 +504,28 @@ Attempt 4, tighter tolerances for the lock run (tt, ss, ff)
    about 12, which would have taken the whole CI run past its 120 minutes,
    and had not finished at the time of writing. The tolerances were taken
    out again and the attempt gave no figure.
+
+Attempt 5, the pumps' incremental gains (tt)
+   The block figures now scale the pumps to their incremental gains near
+   lock (section 3, "Pumps' small-signal gain above their DC currents"), and
+   Rp was halved to hold the bandwidth. The first four cycles then agreed
+   within 5 ps at tt, but the transistor error stopped falling at 44.6 ps
+   and rose again from cycle 9, so the run gave 84.0 % and correction_sign
+   -1, the error never falling below half the step (loop bench, development
+   run). A
+   second run with the Z gates' bias at 10 kOhm, so that they settle in
+   about 60 ns, gave 175.6 % at tt and 264.7 % at ss: the error now rose
+   from the first cycle, by up to 5 ps a cycle.
+
+Attempt 6, the tank started as in the gate runs (tt, ss)
+   The gate start comes from runs that kick the tank by 0.1 V about a common
+   mode of 0.7 V, while the whole-loop decks started the tank at its
+   operating point, so the coupling capacitors put another charge on the
+   gates. In the probe of attempt 5 the oscillator fell by 2 MHz between 8
+   and 19 ns. With the same tank start in every transistor run of the loop
+   bench it settles within 0.5 MHz in the probe and the trims, and the runs
+   gave 13.1 % at tt and 13.4 % at ss with correction_sign 1 (loop bench,
+   development runs). The row is met at these corners.
 
 10 Verification scripts
 -----------------------

@@ -18,6 +18,8 @@ namespace eval oscillator {
     variable gates {zg_p zg_n pg_p pg_n}
     variable gate_start {}
     variable gate_offset 0.0
+    variable gate_passes 3
+    variable gate_window {3e-9 9e-9}
 
     # fast-settle run
     variable settle_release 250e-9
@@ -100,13 +102,17 @@ proc oscillator::lock_conditions {prefix gates} {
 proc oscillator::settle_gates {settings point {standins {}} {options {}}} {
     variable gates
     variable gate_start
-    variable start
-    variable stop
+    variable gate_passes
+    variable gate_window
     set gate_start {}
     if {[probes $standins] eq {}} {
         return {}
     }
-    for {set pass 1} {$pass <= 2} {incr pass} {
+    lassign $gate_window start stop
+    if {![dict exists $options stop]} {
+        dict set options stop $stop
+    }
+    for {set pass 1} {$pass <= $gate_passes} {incr pass} {
         set name gate_step$pass
         spice::run $settings $name [deck $settings $name [list $point] $standins $options]
         set table [edges::read_table [file join [dict get $settings dir] ${name}_0.txt]]

@@ -1,0 +1,290 @@
+# ------------------------------------------------------------------------------
+# quadrature.tcl    quadrature error and duty cycle of the four phases
+# ------------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib spice.tcl]
+source [file join $here lib edges.tcl]
+source [file join $here lib clocks.tcl]
+
+set settings [spice::environment]
+set vdd      [dict get $settings vdd]
+set half     [expr {$vdd / 2.0}]
+set folder   [dict get $settings dir]
+set phases   {clk0 clk90 clk180 clk270}
+
+# drive and measurement window
+set drive_frequency 4.0e9
+set drive_stop      18e-9
+set drive_step      2.5e-12
+set measure_from    12e-9
+set record_from     11e-9
+set settled_duty    0.5
+set settled_quad    1.0
+
+# clock-core run for the top swing
+set top_band        0
+set top_code        15
+set core_stop       4.0e-9
+set core_step       5e-12
+set core_windows    {{2.5e-9 3.25e-9} {3.25e-9 4.0e-9}}
+set core_settled    0.02
+
+# detector sweep
+set sweep_start     0.6
+set sweep_stop      [expr {$vdd - 0.4}]
+set sweep_coarse    0.025
+set sweep_fine      1e-3
+set sweep_span      0.025
+
+# ==============================================================================
+# Bias
+# ==============================================================================
+# Each deck holds the bias block with the top level's wire loads on the lines
+# it uses, and a diode load on every output that feeds no block in the deck.
+
+proc bias_lines {unused} {
+    set lines [list "xbias    i_cp i_tail i_cml_q i_cml_fb i_cmp_lf i_cmp_vco v_swing v_var v_clk vdd 0 bias"]
+    foreach net {i_cml_q i_cml_fb i_cmp_vco v_swing v_var v_clk} {
+        if {$net ni $unused} {
+            lappend lines [format "%-13s %-10s 0  35f" cw_$net $net]
+        }
+    }
+    foreach net $unused {
+        if {$net eq "i_tail"} {
+            set device "vdd vdd sky130_fd_pr__pfet_01v8"
+        } else {
+            set device "0   0   sky130_fd_pr__nfet_01v8"
+        }
+        lappend lines [format "%-13s %-10s %-10s %s w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" xld_$net $net $net $device]
+    }
+    return [join $lines "\n"]
+}
+
+# ==============================================================================
+# Least swing
+# ==============================================================================
+# The tail trim stops at the first code whose swing lifts the detector's hold
+# above v_swing. A follower that conducts only near the peak needs more than
+# its bleed current there, so the DC level of one tank node at which swing_ok
+# flips, with the other node low, is the least peak that can pass. Each side
+# is swept coarsely and then finely about its flip, and the lower side is
+# kept, because hold follows the larger of the two peaks.
+# A 100 MOhm shunt on every node is added, because without it every point of
+# the sweep fell back to gmin stepping at ff and -40 C and in some samples at
+# tt (40 to 90 s for the deck; 1 GOhm was not enough). It lowers the least
+# peak by 7 to 8 mV, which tests the divider at a swing 3 % below the
+# circuit's own.
+
+set deck [join [list [spice::preamble $settings "quadrature: detector threshold"] "
+vsup     vdd     0  {vdd}
+[bias_lines {i_cp i_cml_q i_cml_fb i_cmp_lf}]
+xvco     mid mid 0 0 0 0 0 0 0 0 0 0 i_tail i_cmp_vco v_swing v_var tank_p tank_n coil_ct swing_ok vdd 0 vco
+vmid     mid     0  [format %.4f $half]
+vtank_p  tank_p  0  0.3
+vtank_n  tank_n  0  0.3
+cl_swing swing_ok 0 5f
+.options rshunt=1e8
+.control
+set num_threads=1"] "\n"]
+foreach side {p n} {
+    append deck "\n" [string map [list @SIDE@ $side @HALF@ $half @START@ $sweep_start @STOP@ $sweep_stop \
+                                      @COARSE@ $sweep_coarse @FINE@ $sweep_fine @SPAN@ $sweep_span] {
+dc vtank_@SIDE@ @START@ @STOP@ @COARSE@
+meas dc coarse when v(swing_ok)=@HALF@ rise=1
+let low = coarse - @SPAN@
+let high = coarse + @SPAN@
+set sweep_low = "$&low"
+set sweep_high = "$&high"
+destroy all
+dc vtank_@SIDE@ $sweep_low $sweep_high @FINE@
+meas dc peak_@SIDE@ when v(swing_ok)=@HALF@ rise=1
+destroy all}]
+}
+append deck "\necho quadrature_threshold_done\n.endc\n.end\n"
+set output [spice::run $settings quadrature_threshold $deck]
+set least_peak [expr {min([spice::value $output peak_p], [spice::value $output peak_n])}]
+
+# ==============================================================================
+# Top swing
+# ==============================================================================
+# Tail code 15 in band 0, the band of the largest swing, on the clock core
+# with both dividers and their wires. The amplitude must agree in two windows,
+# or the run has not settled.
+
+set deck [join [list [spice::preamble $settings "quadrature: clock core at the top tail code"] "
+vsup     vdd     0  {vdd}
+vdrv     vdrv    0  {vdd}
+vhi      hi_src  0  {vdd}
+vlo      lo_src  0  0
+xdrv_hi  hi_src  0 0 vdrv vdrv ctl_hi sky130_fd_sc_hd__buf_2
+xdrv_lo  lo_src  0 0 vdrv vdrv ctl_lo sky130_fd_sc_hd__buf_2
+[bias_lines {i_cp i_cmp_lf}]
+xcore    mid mid [join [lmap bit {0 1 2 3} {expr {($top_band >> $bit) & 1 ? "ctl_hi" : "ctl_lo"}}]]
++        [join [lmap bit {0 1 2 3} {expr {($top_code >> $bit) & 1 ? "ctl_hi" : "ctl_lo"}}]] ctl_lo ctl_lo
++        i_tail i_cmp_vco v_swing v_var i_cml_q i_cml_fb v_clk
++        tank_p tank_n swing_ok fb tap clk0 clk90 clk180 clk270 vdd 0 clock_core
+vmid     mid     0  [format %.4f $half]
+cl_fb    fb      0  30f
+cl_swing swing_ok 0 5f
+.ic v(tank_p)=0.7 v(tank_n)=0.6
+.save v(tank_p) v(tank_n)
+.control
+set num_threads=1
+tran $core_step $core_stop 0 $core_step
+let difference = v(tank_p) - v(tank_n)
+let common = (v(tank_p) + v(tank_n)) / 2"] "\n"]
+set index 0
+foreach window $core_windows {
+    lassign $window from to
+    append deck "\n" "meas tran high$index max difference from=$from to=$to" \
+                "\n" "meas tran low$index min difference from=$from to=$to"
+    incr index
+}
+lassign [lindex $core_windows end] from to
+append deck "\nmeas tran common_mode avg common from=$from to=$to\necho quadrature_core_done\n.endc\n.end\n"
+set output [spice::run $settings quadrature_core $deck]
+
+set amplitudes {}
+for {set index 0} {$index < [llength $core_windows]} {incr index} {
+    lappend amplitudes [expr {([spice::value $output high$index] - [spice::value $output low$index]) / 4.0}]
+}
+lassign $amplitudes early late
+if {$late <= 0 || abs($late - $early) > $core_settled * $late} {
+    error [format "tank amplitude %.4f V then %.4f V, not settled at tail code %d" $early $late $top_code]
+}
+set top_swing $late
+set common_mode [spice::value $output common_mode]
+
+# The tank's common mode rises with the tail code, so the top code's common
+# mode leaves the least amplitude for the least peak.
+set low_swing [expr {$least_peak - $common_mode}]
+if {$low_swing <= 0 || $low_swing >= $top_swing} {
+    error [format "least peak %.4f V and common mode %.4f V leave no swing below the top one" $least_peak $common_mode]
+}
+
+# ==============================================================================
+# Divider runs
+# ==============================================================================
+# The tank nodes are driven by sources through the wires that join the tank
+# to the phase generator in the clock core. Each phase drives its own spine,
+# and the block has a supply of its own for its current.
+
+set swings [dict create low $low_swing top $top_swing]
+set lines [list [spice::preamble $settings "quadrature: phase generator at the least and top swings"] "
+vsup     vdd     0  {vdd}
+vquad    vquad   0  {vdd}
+[bias_lines {i_cp i_tail i_cml_fb i_cmp_lf i_cmp_vco}]
+
+vtank_p  tank_p  0  sin([format %.5f $common_mode] [format %.5f $low_swing] $drive_frequency 0 0 0)
+vtank_n  tank_n  0  sin([format %.5f $common_mode] [format %.5f $low_swing] $drive_frequency 0 0 180)
+rw_tank_qp  tank_p    tank_q_p  1.5
+rw_tank_qn  tank_n    tank_q_n  1.5
+cw_tank_qp  tank_q_p  0         9f
+cw_tank_qn  tank_q_n  0         9f
+
+xquad    tank_q_p tank_q_n i_cml_q v_clk clk0 clk90 clk180 clk270 vquad 0 phase_generator
+xspine0   clk0    0 lane_spine
+xspine90  clk90   0 lane_spine
+xspine180 clk180  0 lane_spine
+xspine270 clk270  0 lane_spine
+
+.save v(clk0) v(clk90) v(clk180) v(clk270) i(vquad)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames"]
+dict for {name swing} $swings {
+    foreach {side phase} {p 0 n 180} {
+        lappend lines [format "alter @vtank_%s\[sin\] = \[ %.5f %.5f %g 0 0 %d \]" \
+                           $side $common_mode $swing $drive_frequency $phase]
+    }
+    lappend lines "tran $drive_step $drive_stop $record_from $drive_step" \
+                  "wrdata quadrature_$name.txt v(clk0) v(clk90) v(clk180) v(clk270) i(vquad)" \
+                  "destroy all"
+}
+lappend lines "echo quadrature_done" ".endc" ".end"
+spice::run $settings quadrature [join $lines "\n"]
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+# Edges at mid-rail from measure_from on. The output period must be twice the
+# drive's, or the divider is not dividing.
+
+set expected_period [expr {2.0 / $drive_frequency}]
+set results [dict create]
+set duty_drift 0.0
+set quad_drift 0.0
+dict for {name swing} $swings {
+    set table [edges::read_table [file join $folder quadrature_$name.txt]]
+    foreach vector [concat time [lmap phase $phases {string cat v( $phase )}] i(vquad)] {
+        if {![dict exists $table $vector]} {
+            error "vector $vector is missing from quadrature_$name.txt"
+        }
+    }
+    set times [dict get $table time]
+    if {[lindex $times end] < $drive_stop * 0.999} {
+        error "quadrature_$name.txt ends at [lindex $times end] s"
+    }
+    set rises {}
+    set duties {}
+    foreach phase $phases {
+        set values [dict get $table v($phase)]
+        set rise [clocks::inside [clocks::crossings $times $values $half rise] $measure_from $drive_stop]
+        set fall [clocks::inside [clocks::crossings $times $values $half fall] $measure_from $drive_stop]
+        set period [clocks::period $rise]
+        if {abs($period / $expected_period - 1.0) > 0.01} {
+            error [format "%s at the %s swing has a period of %.1f ps, not %.1f ps" \
+                       $phase $name [expr {$period * 1e12}] [expr {$expected_period * 1e12}]]
+        }
+        lappend rises $rise
+        set cycles [clocks::duty_cycles $rise $fall]
+        lappend duties [clocks::farthest $cycles 50.0]
+        set duty_drift [expr {max($duty_drift, [clocks::spread $cycles])}]
+    }
+    set period [clocks::period [lindex $rises 0]]
+    set errors [clocks::quadrature_errors $rises $period]
+    for {set index 0} {$index < 4} {incr index} {
+        set lags [clocks::phase_lags [lindex $rises $index] [lindex $rises [expr {($index + 1) % 4}]] $period]
+        set quad_drift [expr {max($quad_drift, [clocks::spread $lags])}]
+    }
+    set current [expr {-[edges::time_mean $times [dict get $table i(vquad)] $measure_from $drive_stop]}]
+    dict set results $name [dict create duties $duties errors $errors current $current]
+}
+
+puts [format "least_peak_v = %.4f" $least_peak]
+puts [format "tank_cm_v = %.4f" $common_mode]
+puts [format "swing_low_v = %.4f" $low_swing]
+puts [format "swing_top_v = %.4f" $top_swing]
+dict for {name result} $results {
+    set index 0
+    foreach departure [dict get $result errors] {
+        puts [format "quad_%s_pair%d_deg = %.3f" $name $index $departure]
+        incr index
+    }
+    puts [format "quad_error_%s_deg = %.3f" $name [expr {abs([clocks::largest [dict get $result errors]])}]]
+    set index 0
+    foreach duty [dict get $result duties] {
+        puts [format "duty_%s_pct%d = %.3f" $name $index $duty]
+        incr index
+    }
+    puts [format "current_%s_ma = %.3f" $name [expr {[dict get $result current] * 1e3}]]
+}
+
+# A window in which the figures still move by this much has not settled, and
+# its worst cycle would not be the divider's own.
+puts [format "duty_drift_pct = %.3f" $duty_drift]
+puts [format "quad_drift_deg = %.3f" $quad_drift]
+if {$duty_drift > $settled_duty || $quad_drift > $settled_quad} {
+    error [format "the outputs had not settled after %.0f ns (duty moved %.2f %%, phase %.2f deg)" \
+               [expr {$measure_from * 1e9}] $duty_drift $quad_drift]
+}
+
+set all_errors [concat {*}[lmap name [dict keys $results] {dict get $results $name errors}]]
+puts [format "quad_error_deg = %.3f" [expr {abs([clocks::largest $all_errors])}]]
+for {set index 0} {$index < [llength $phases]} {incr index} {
+    set values [lmap name [dict keys $results] {lindex [dict get $results $name duties] $index}]
+    puts [format "duty_pct = %.3f" [clocks::farthest $values 50.0]]
+}
+puts [format "cpu_minutes = %.3f" [spice::cpu_minutes]]

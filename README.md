@@ -192,8 +192,8 @@ The main commands are listed in the following table.
 
 | Command | What it runs |
 |---|---|
-| `make test` | the measurement scripts' tests (tcltest), then `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
-| `make loop`, `make model`, `make vco`, `make pfd-cp`, `make logic` | one bench at one corner (`CORNER=tt` by default) |
+| `make test` | the measurement scripts' tests (tcltest and the noise budget's unittest), then `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
+| `make loop`, `make model`, `make vco`, `make pfd-cp`, `make quadrature`, `make logic` | one bench at one corner (`CORNER=tt` by default) |
 | `make loop-full` | the whole transistor loop for 140 reference cycles at tt and ss, outside sign-off |
 | `make settle` | the oscillator's gate fast-settle and its release at tt and ss, outside sign-off |
 | `make bringup` | the loop on behavioural blocks, then one block group at a time on transistors |
@@ -223,9 +223,10 @@ table.
 
 | Bench | Holds | Runs | Figures |
 |---|---|---|---|
-| vco | bias and the clock core | 16 bands at vz = 0.40 and 1.30 V, branch gains and a vp sweep, 7.5 ns each at 5 ps steps | cover_low_ghz, cover_high_ghz, overlap_min_mhz, z_span_mhz, kz_mhz_v, kp_mhz_v, midpoint_v |
-| pfd_cp | ref_buffer, pfd, charge_pump, loop_filter and bias, fed by kit drivers | three skews at three vz points in one transient, 10 ps steps | phase_error_ps, p_offset_ps, overlap_ps, dump excursions |
-| model | every block, measured, then the behavioural loop with the logic in d_cosim | tank fit, tail threshold, pump and filter figures, PFD overlap, then reset to lock at 121.9, 125.0 and 128.1 MHz | lock_time_us, loop_bw_mhz and phase_margin_deg for each band in use |
+| vco | bias and the clock core | 16 bands at vz = 0.40 and 1.30 V, branch gains and a vp sweep, 5.8 ns each at 5 ps steps | cover_low_ghz, cover_high_ghz, overlap_min_mhz, z_span_mhz, kz_mhz_v, kp_mhz_v, midpoint_v |
+| pfd_cp | ref_buffer, pfd, charge_pump, loop_filter and bias, fed by kit drivers; the clock core for Kz and Kp | three skews at three vz points in one transient, 10 ps steps; in the nominal run also Kz and Kp in the middle band and ten cycles in lock with vz and vp free on the filter, loaded by the varactors | phase_error_ps, p_offset_ps, overlap_ps, dump excursions, spur_dbc, spur_half_dbc |
+| model | every block, measured, then the behavioural loop with the logic in d_cosim | tank fit, tail threshold, pump, gain and filter figures, PFD overlap, then reset to lock at 121.9, 125.0 and 128.1 MHz, then the noise budget (ISF kicks and .noise at the lock point) | lock_time_us, loop_bw_mhz and phase_margin_deg for each band in use, jitter_ps with each source's share, v_var_noise_nv |
+| quadrature | phase_generator, its wire and spines, with the bias and the clock core for the swings | the divider driven at the least and the largest swing of the tail trim | quad_error_deg, duty_pct for each phase |
 | loop | every block | the same block figures, a transistor probe, the settling run, the lock run and the model's run of the same step | lock_error_ps, lock_drift_ps, count_error, correction_sign, step_error_pct, power_mw |
 | logic | pll_control | Verilator lint, the self-checking bench (22 cases), the Icarus reset test | failures, cases, unknown_outputs |
 | pfd_late | pfd with kit drivers | aligned, fb 3 ns early, fb 3 ns late | late_locked, late_fb_leads, late_fb_lags |
@@ -237,8 +238,10 @@ behavioural clock core (the phase-domain oscillator and both dividers, fitted
 to the tank runs of the same corner and to a transistor probe at the lock
 band), and settles for 160 reference cycles from the preset band and vz with
 fb 250 ps ahead. The lock run holds every block on transistors, starts from
-the settled vz and vp with the reference stepped by 80 ps, and runs 36
-reference cycles at 10 ps steps. The model runs the same step from the same
+the settled vz and vp with the reference stepped by 80 ps, and runs 20
+reference cycles at 10 ps steps. Every transistor run of the loop bench
+starts the tank and the varactor gates as the gate runs of the clock core
+did, because the coupling capacitors carry the tank's start onto the gates. The model runs the same step from the same
 state, and step_error_pct is the largest difference of the two responses as
 a percent of the step.
 
