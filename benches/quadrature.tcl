@@ -30,18 +30,18 @@ set core_step       5e-12
 set core_windows    {{2.5e-9 3.25e-9} {3.25e-9 4.0e-9}}
 set core_settled    0.02
 
-# detector sweep
-set sweep_start     0.6
-set sweep_stop      [expr {$vdd - 0.4}]
-set sweep_coarse    0.025
-set sweep_fine      1e-3
-set sweep_span      0.025
+# detector threshold, to 0.1 mV
+set bracket_low     0.6
+set bracket_high    [expr {$vdd - 0.4}]
+set bisection_steps 13
 
 # ==============================================================================
 # Bias
 # ==============================================================================
 # Each deck holds the bias block with the top level's wire loads on the lines
 # it uses, and a diode load on every output that feeds no block in the deck.
+# v_swing gets one too where the oscillator is absent, so that the deck holds
+# whether the bias block gives it as a ladder tap or as a current.
 
 proc bias_lines {unused} {
     set lines [list "xbias    i_cp i_tail i_cml_q i_cml_fb i_cmp_lf i_cmp_vco v_swing v_var v_clk vdd 0 bias"]
@@ -60,50 +60,6 @@ proc bias_lines {unused} {
     }
     return [join $lines "\n"]
 }
-
-# ==============================================================================
-# Least swing
-# ==============================================================================
-# The tail trim stops at the first code whose swing lifts the detector's hold
-# above v_swing. A follower that conducts only near the peak needs more than
-# its bleed current there, so the DC level of one tank node at which swing_ok
-# flips, with the other node low, is the least peak that can pass. Each side
-# is swept coarsely and then finely about its flip, and the lower side is
-# kept, because hold follows the larger of the two peaks.
-# A 100 MOhm shunt on every node is added, because without it every point of
-# the sweep fell back to gmin stepping at ff and -40 C and in some samples at
-# tt (40 to 90 s for the deck; 1 GOhm was not enough). It lowers the least
-# peak by 7 to 8 mV, which tests the divider at a swing 3 % below the
-# circuit's own.
-
-set deck [join [list [spice::preamble $settings "quadrature: detector threshold"] "
-vsup     vdd     0  {vdd}
-[bias_lines {i_cp i_cml_q i_cml_fb i_cmp_lf}]
-xvco     mid mid 0 0 0 0 0 0 0 0 0 0 i_tail i_cmp_vco v_swing v_var tank_p tank_n coil_ct swing_ok vdd 0 vco
-vmid     mid     0  [format %.4f $half]
-vtank_p  tank_p  0  0.3
-vtank_n  tank_n  0  0.3
-cl_swing swing_ok 0 5f
-.options rshunt=1e8
-.control
-set num_threads=1"] "\n"]
-foreach side {p n} {
-    append deck "\n" [string map [list @SIDE@ $side @HALF@ $half @START@ $sweep_start @STOP@ $sweep_stop \
-                                      @COARSE@ $sweep_coarse @FINE@ $sweep_fine @SPAN@ $sweep_span] {
-dc vtank_@SIDE@ @START@ @STOP@ @COARSE@
-meas dc coarse when v(swing_ok)=@HALF@ rise=1
-let low = coarse - @SPAN@
-let high = coarse + @SPAN@
-set sweep_low = "$&low"
-set sweep_high = "$&high"
-destroy all
-dc vtank_@SIDE@ $sweep_low $sweep_high @FINE@
-meas dc peak_@SIDE@ when v(swing_ok)=@HALF@ rise=1
-destroy all}]
-}
-append deck "\necho quadrature_threshold_done\n.endc\n.end\n"
-set output [spice::run $settings quadrature_threshold $deck]
-set least_peak [expr {min([spice::value $output peak_p], [spice::value $output peak_n])}]
 
 # ==============================================================================
 # Top swing
@@ -156,6 +112,77 @@ if {$late <= 0 || abs($late - $early) > $core_settled * $late} {
 set top_swing $late
 set common_mode [spice::value $output common_mode]
 
+# ==============================================================================
+# Least swing
+# ==============================================================================
+# The tail trim stops at the first code whose swing lifts the detector's hold
+# above v_swing. A follower that conducts only near the peak needs more than
+# its bleed current there, so the DC level of one tank node at which swing_ok
+# flips, with the other node low, is the least peak that can pass. Each side
+# is found by bisection, and the lower side is kept, because hold follows the
+# larger of the two peaks.
+# The centre tap is held at the tank's common mode of the top swing, for a
+# threshold that is referred to it.
+# The bisection solves one operating point a step. A DC sweep of the same deck
+# fell back to gmin stepping at every point in some samples at tt and ff
+# (40 to 110 s for the deck), with or without a shunt on every node.
+
+set deck [join [list [spice::preamble $settings "quadrature: detector threshold"] "
+vsup     vdd     0  {vdd}
+[bias_lines {i_cp i_cml_q i_cml_fb i_cmp_lf}]
+xvco     mid mid 0 0 0 0 0 0 0 0 0 0 i_tail i_cmp_vco v_swing v_var tank_p tank_n coil_ct swing_ok vdd 0 vco
+vmid     mid     0  [format %.4f $half]
+vtank_p  tank_p  0  0.3
+vtank_n  tank_n  0  0.3
+vcentre  coil_ct 0  [format %.4f $common_mode]
+cl_swing swing_ok 0 5f
+.control
+set num_threads=1"] "\n"]
+foreach side {p n} {
+    append deck "\n" [string map [list @SIDE@ $side @HALF@ $half @LOW@ $bracket_low @HIGH@ $bracket_high \
+                                      @STEPS@ $bisection_steps] {
+* bracket, then bisection on tank_@SIDE@
+alter vtank_@SIDE@ dc = @LOW@
+op
+let below_@SIDE@ = v(swing_ok)
+print below_@SIDE@
+destroy all
+alter vtank_@SIDE@ dc = @HIGH@
+op
+let above_@SIDE@ = v(swing_ok)
+print above_@SIDE@
+destroy all
+setplot const
+let low = @LOW@
+let high = @HIGH@
+repeat @STEPS@
+  setplot const
+  let middle = (low + high) / 2
+  alter vtank_@SIDE@ dc = $&middle
+  op
+  if v(swing_ok) > @HALF@
+    setplot const
+    let high = middle
+  else
+    setplot const
+    let low = middle
+  end
+  destroy all
+end
+setplot const
+let peak_@SIDE@ = (low + high) / 2
+print peak_@SIDE@
+alter vtank_@SIDE@ dc = 0.3}]
+}
+append deck "\necho quadrature_threshold_done\n.endc\n.end\n"
+set output [spice::run $settings quadrature_threshold $deck]
+foreach side {p n} {
+    if {[spice::value $output below_$side] >= $half || [spice::value $output above_$side] <= $half} {
+        error "swing_ok does not flip between $bracket_low V and $bracket_high V on tank_$side"
+    }
+}
+set least_peak [expr {min([spice::value $output peak_p], [spice::value $output peak_n])}]
+
 # The tank's common mode rises with the tail code, so the top code's common
 # mode leaves the least amplitude for the least peak.
 set low_swing [expr {$least_peak - $common_mode}]
@@ -174,7 +201,7 @@ set swings [dict create low $low_swing top $top_swing]
 set lines [list [spice::preamble $settings "quadrature: phase generator at the least and top swings"] "
 vsup     vdd     0  {vdd}
 vquad    vquad   0  {vdd}
-[bias_lines {i_cp i_tail i_cml_fb i_cmp_lf i_cmp_vco}]
+[bias_lines {i_cp i_tail i_cml_fb i_cmp_lf i_cmp_vco v_swing}]
 
 vtank_p  tank_p  0  sin([format %.5f $common_mode] [format %.5f $low_swing] $drive_frequency 0 0 0)
 vtank_n  tank_n  0  sin([format %.5f $common_mode] [format %.5f $low_swing] $drive_frequency 0 0 180)

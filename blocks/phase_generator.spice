@@ -82,7 +82,7 @@ xmp10  bf0     bi0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.25  
 xmn20  bs0     bf0     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18      $ 0.2 um long for a 3.2 mV offset, fanout of 1.8
 xmp20  bs0     bf0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.2   m=2 mult=2    ad=3.07 as=3.07 pd=21.78 ps=21.78
 xmn30  clk0    bs0     ft0     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=3 mult=3    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 100 fF spine at 2 GHz, in series with the footer
-xmf30  ft0     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ trim settles between 0.95 and 1.1 V over the corners
+xmf30  ft0     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ trim settles at 0.93 to 1.03 V over the corners
 xmp30  clk0    bs0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98    $ ratio leaves the trim mid-range at every corner
 
 * clk90 from qm
@@ -133,7 +133,7 @@ xcmd   mid     vss                  sky130_fd_pr__cap_mim_m3_1  w=14   l=14    $
 * loop of clk0 and clk180
 xrsa0  clk0    sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=57    $ 60 kOhm, 15 uA between the outputs
 xrsa1  clk180  sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=57
-xmota  ots_a   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=2 mult=2    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 40 uA, settles in 8 ns from the DC point
+xmota  ots_a   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=2 mult=2    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 40 uA, settles within 12 ns from the DC point
 xmoaa  otd_a   sum_a   ots_a   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 6 mV offset with the mirror, 0.3 % of duty
 xmoba  trim_a  mid     ots_a   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmoca  otd_a   otd_a   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
