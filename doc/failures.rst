@@ -136,6 +136,36 @@ A weaker latch pair lowered sensitivity
    0.13 V (typical) and 0.25 V (ss), where the chosen design passes. The
    held state decayed before the next phase. Equal 10 um pairs were kept.
 
+Buffers failed under mismatch
+   The first quadrature bench at ss gave up to 13.5 deg of quadrature error
+   (8 of 10 samples over 3 deg) and duty from 48.1 to 55.1 % (quadrature
+   bench, old phase_generator). Taking the mismatch off group by group
+   showed the clock pairs as the largest share, then the first and second
+   buffer stages. Their 1 um fingers carried about 20 mV of offset, m=
+   without mult= gave all fingers of a device one shared offset, and the
+   1.41 by 1 um latch loads matched to 2.5 %. Multi-finger devices now carry
+   mult=, the buffer stages are single wide fingers, the clock pairs have six
+   fingers, and the latch loads are 4.23 um wide (0.4 %). The feedback
+   divider keeps the narrow loads, and other blocks still use m= without
+   mult=, so their mismatch spread is overstated.
+
+Duty drifting with the corner
+   Without mismatch the duty was 52.5 % at ss and 48.3 % at ff, because the
+   self-biased first stage follows its trip point over the supply. A duty
+   loop now sums clk0 with clk180 (and clk90 with clk270) through 60 kOhm,
+   compares each sum with mid-rail in a 40 uA amplifier, and trims footers
+   under the output NMOS, so only falling edges move and quadrature is kept.
+   The block draws about 0.75 mA more at tt (5.57 mA with the spines against
+   5.4 in the plan) and loads each tank node with 56 fF more. Variants that
+   injected the trim into the self-bias node, added a PMOS header in the
+   second stage or cross-coupled keepers were tried and dropped.
+
+Detector sweep in gmin stepping
+   The quadrature bench first found the peak detector's threshold by a DC
+   sweep of the vco cell, which fell back to gmin stepping at ff (56 s a
+   deck). A bisection that solves one operating point a step finds the same
+   threshold in 1 to 2 s.
+
 3 Reference buffer, PFD, pumps and filter
 -----------------------------------------
 
@@ -433,6 +463,27 @@ Logic library with a hidden name
    The vlnggen script of ngspice names its library after the first source
    ending in .v, so with SystemVerilog sources alone it wrote a file called
    .so. The benches rename it after the build.
+
+False impulse sensitivity from sharp kicks
+   Charge kicks with 10 ps edges gave an impulse sensitivity that jumped
+   from kick to kick (one value 3e12 against an rms near 5e11 rad/C, 33 fs
+   of fit residual), because each corner reset the time step and the
+   simulator's own phase error read as a step. Gaussian kicks of 8 ps,
+   spaced by a golden-ratio step of cycles so that they cover the cycle at
+   any period, brought the residual to 8 to 19 fs.
+
+Divider noise from DC operating points
+   .noise at the dividers' DC point read 46 mV rms on a latch node, because
+   the latches rest at their trip point and the stage gain multiplies kT/C.
+   The budget takes kT/C with C from an AC probe at 10 GHz, over the edge
+   slope of the running divider.
+
+Centre-tap kicks give no phase step
+   A 10 fC kick into the coil's centre tap raised the swing from 0.83 to
+   0.98 V and lengthened the period from 259.8 to 261.4 ps for over 30 ns,
+   with no phase step to read. Those kicks were dropped, and this slow path
+   from the tail current to the frequency is not in the budget (pending
+   list, noise_terms_uncounted).
 
 8 Block figures for the model
 -----------------------------
