@@ -77,3 +77,34 @@ plots:
 
 clean:
 	rm -rf $(BUILD)
+
+# ==============================================================================
+# Crossings
+# ==============================================================================
+# crossings runs the block benches at ss with -40 C, at ff with 1.71 V and
+# 125 C, and with the resistor and capacitor corners swapped against the
+# transistor corners, outside sign-off. BENCHES and CROSSINGS pick a subset
+# (BENCHES=none runs nothing). Every run keeps a folder of its own, and
+# build/crossings/table.md shows the latest run of each bench at each crossing.
+
+CORES     ?= 2
+BENCHES   ?=
+CROSSINGS ?=
+
+.PHONY: crossings
+
+crossings:
+	tclsh benches/crossings.tcl -out $(BUILD)/crossings -cores $(CORES) \
+	    $(if $(BENCHES),-benches "$(BENCHES)") $(if $(CROSSINGS),-crossings "$(CROSSINGS)")
+
+# ==============================================================================
+# Trim hot, run cold
+# ==============================================================================
+# trim-cold trims the tail at ss and 125 C by the calibration's rule, then runs
+# the oscillator and both dividers at -40 C on that code and sweeps each
+# divider's least input swing, about 40 CPU-minutes, outside sign-off.
+
+.PHONY: trim-cold
+
+trim-cold:
+	tclsh benches/bringup.tcl $(BUILD)/trim_cold "" benches/trim_cold.tcl "" ss

@@ -11,15 +11,14 @@ icml_q     vdd     i_cml_q    dc 20u
 icml_fb    vdd     i_cml_fb   dc 20u
 icmp_lf    vdd     i_cmp_lf   dc 5u
 icmp_vco   vdd     i_cmp_vco  dc 5u
+iswing     vdd     v_swing    dc 10u
 
 * sunk current
 itail      i_tail  vss        dc 20u
 
 * bias voltages
-bvar       var     vss        v = v(vdd, vss)/2 + 0.2
+bvar       var     vss        v = v(vdd, vss)/2 + 0.08
 bclk       clk     vss        v = 1.05
-bswing     swing   vss        v = 0.9
 rvar       var     v_var      1k
 rclk       clk     v_clk      1k
-rswing     swing   v_swing    1k
 .ends bias

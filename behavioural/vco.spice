@@ -14,6 +14,7 @@
 * bias current loads
 rtail    i_tail   vdd  20k
 rcmp     i_cmp    vss  20k
+rswing   v_swing  vss  45k
 
 * band code, higher code lower frequency
 bcode    code     vss  v = 0.5*(1 + tanh((v(band0, vss) - v(vdd, vss)/2)/v_soft))

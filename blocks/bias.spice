@@ -58,17 +58,29 @@ xmn_tail          i_tail     tail_sum   vss        vss  sky130_fd_pr__nfet_01v8 
 * Varactor bias
 * ------------------------------------------------------------------------------
 
-* The varactor midpoint moves against the pfet threshold (0.13 V at -40 C to
-* 0.41 V at 125 C in Vgw), so the replica Vsg is subtracted. The offset scales
-* with the length of xr_var_top and xr_var_bottom against xr_core and xr_ctat.
+* With the tank swinging, the P branch's steepest slope lies about 0.1 V below
+* the small-signal one and rises about 1.9 mV/K against the pfet threshold,
+* and the larger swing at ff moves it a further 0.1 V down. Half a replica Vsg
+* and a PTAT current alone give v_var about 2.4 mV/K, which puts that slope
+* within 40 mV of vdd/2 at tt, ss and ff at the oscillator bench's tail code.
+* The level scales with xr_var_top and xr_var_bottom against xr_core.
 
-xmp_var_replica   replica    replica    vdd        vdd  sky130_fd_pr__pfet_01v8     w=10    l=0.5  nf=1   ad=2.9    as=2.9    pd=20.58   ps=20.58   $ same geometry as a varactor unit
+xmp_var_replica   replica    replica    vdd        vdd  sky130_fd_pr__pfet_01v8     w=10    l=0.5  nf=1   ad=2.9    as=2.9    pd=20.58   ps=20.58   $ same length as the varactors
 xmn_var_sink      replica    vng        vss        vss  sky130_fd_pr__nfet_01v8     w=40    l=1    nf=4   ad=11.6   as=11.6   pd=82.32   ps=82.32   $ 5 uA keeps the replica near threshold
 xr_var_top        replica    v_var      vss             sky130_fd_pr__res_high_po w=0.35 l=209 $ equal halves give v_var = (vdd - Vsg)/2 + I*R/2
 xr_var_bottom     v_var      vss        vss             sky130_fd_pr__res_high_po w=0.35 l=209
-xmp_var_ptat      v_var      vpg        vdd        vdd  sky130_fd_pr__pfet_01v8     w=14    l=2    nf=1   ad=4.06   as=4.06   pd=28.58   ps=28.58   $ 4.4 uA PTAT
-xmp_var_ctat      v_var      vpc        vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=7.5   l=2    nf=1   ad=2.175  as=2.175  pd=15.58   ps=15.58   $ 2.3 uA CTAT, mix sets 1.7 mV/K
+xmp_var_ptat      v_var      vpg        vdd        vdd  sky130_fd_pr__pfet_01v8     w=17.92 l=2    nf=1   ad=5.197  as=5.197  pd=36.42   ps=36.42   $ 5.6 uA PTAT sets the slope
 xc_var            v_var      vss                        sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+
+* ------------------------------------------------------------------------------
+* Swing threshold current
+* ------------------------------------------------------------------------------
+
+* v_swing is a current, flat over temperature as the tail's is, that the
+* oscillator turns into its detector threshold above a replica follower.
+
+xmp_swing_ptat    v_swing    vpg        vdd        vdd  sky130_fd_pr__pfet_01v8     w=16    l=2    nf=1   ad=4.64   as=4.64   pd=32.58   ps=32.58   $ 5 uA PTAT
+xmp_swing_ctat    v_swing    vpc        vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=2    nf=1   ad=4.64   as=4.64   pd=32.58   ps=32.58   $ 5 uA CTAT, the tail's mix
 
 * ------------------------------------------------------------------------------
 * Voltage ladder
@@ -97,12 +109,11 @@ xr_ladder17       ladder16   ladder17   vss             sky130_fd_pr__res_high_p
 xr_ladder18       ladder17   ladder18   vss             sky130_fd_pr__res_high_po w=0.35 l=14
 xr_ladder19       ladder18   ladder19   vss             sky130_fd_pr__res_high_po w=0.35 l=14
 xr_ladder20       ladder19   ladder20   vss             sky130_fd_pr__res_high_po w=0.35 l=14
-xr_ladder21       ladder20   v_swing    vss             sky130_fd_pr__res_high_po w=0.35 l=14
-xr_ladder22       v_swing    ladder22   vss             sky130_fd_pr__res_high_po w=0.35 l=14
+xr_ladder21       ladder20   ladder21   vss             sky130_fd_pr__res_high_po w=0.35 l=14
+xr_ladder22       ladder21   ladder22   vss             sky130_fd_pr__res_high_po w=0.35 l=14
 xr_ladder23       ladder22   ladder23   vss             sky130_fd_pr__res_high_po w=0.35 l=14
 xr_ladder24       ladder23   vss        vss             sky130_fd_pr__res_high_po w=0.35 l=14
 xc_clk            v_clk      vss                        sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-xc_swing          v_swing    vss                        sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -8,8 +8,8 @@
 * Clock coupling from the tank
 * ==============================================================================
 
-xcc_p  tank_p  ck_p                 sky130_fd_pr__cap_mim_m3_1  w=10.5  l=10.5  $ 225 fF, 0.61 of the tank swing at the gates of the larger clock pairs
-xcc_n  tank_n  ck_n                 sky130_fd_pr__cap_mim_m3_1  w=10.5  l=10.5
+xcc_p  tank_p  ck_p                 sky130_fd_pr__cap_mim_m3_1  w=12.1  l=12.1  $ 290 fF, 0.61 of the tank swing at the gates of the eight-finger clock pairs
+xcc_n  tank_n  ck_n                 sky130_fd_pr__cap_mim_m3_1  w=12.1  l=12.1
 xrb_p  v_clk   ck_p    vss          sky130_fd_pr__res_high_po  w=0.35  l=19    $ 20 kOhm, corner near 25 MHz with the gates
 xrb_n  v_clk   ck_n    vss          sky130_fd_pr__res_high_po  w=0.35  l=19
 
@@ -26,9 +26,9 @@ cw_ck_n    ck_n    vss  4f
 * mult equal to m gives a device of m fingers the mismatch of its whole area.
 * Without it the kit draws one offset for all the fingers together.
 
-xmbd   i_cml_q i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3                 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 20 uA unit, 2 um finger
-xmtm   tail_m  i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=60 mult=60  ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 1:60, about 1.1 mA a latch
-xmts   tail_s  i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=60 mult=60  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbd   i_cml_q i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.6                 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 20 uA unit, the tails' finger
+xmtm   tail_m  i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.6   m=60 mult=60  ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 1:60, about 1.1 mA a latch; 0.6 um long for 0.28 mV, since 1 mV between the tails skews I against Q by 0.6 deg
+xmts   tail_s  i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.6   m=60 mult=60  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ==============================================================================
 * Master latch (I), transparent while tank_p is high
@@ -37,8 +37,8 @@ xmts   tail_s  i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   
 * its balanced state from the DC point and never divide, and the small offset
 * this gives is removed by the AC-coupled buffers.
 
-xmcm1  tr_m    ck_p    tail_m  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=6 mult=6    ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 2 mV offset; at the least swing the clock pairs set most of the quadrature error
-xmcm2  lt_m    ck_n    tail_m  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=6 mult=6    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcm1  tr_m    ck_p    tail_m  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=8 mult=8    ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 1.8 mV offset; at the least swing the clock pairs set most of the divider's quadrature error
+xmcm2  lt_m    ck_n    tail_m  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=8 mult=8    ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdm1  im      qm      tr_m    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58      $ lvt, gain above 1 with the body effect
 xmdm2  ip      qp      tr_m    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmlm1  im      ip      lt_m    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58      $ holds the swing across the hold phase
@@ -50,8 +50,8 @@ xrlm2  vdd     im      vss          sky130_fd_pr__res_high_po  w=4.23  l=9.1
 * Slave latch (Q), transparent while tank_n is high
 * ==============================================================================
 
-xmcs1  tr_s    ck_n    tail_s  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=6 mult=6    ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcs2  lt_s    ck_p    tail_s  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=6 mult=6    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcs1  tr_s    ck_n    tail_s  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=8 mult=8    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcs2  lt_s    ck_p    tail_s  vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  m=8 mult=8    ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmds1  qm      ip      tr_s    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmds2  qp      im      tr_s    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmls1  qm      qp      lt_s    vss  sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15                ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -69,53 +69,73 @@ cw_qm  qm  vss  5f
 * CML-to-CMOS buffers
 * ==============================================================================
 * Each buffer inverts three times, so clk0 is taken from im to follow ip. The
-* first stage is AC-coupled and biased through its own feedback resistor. The
-* output stage pulls down through a footer whose gate is the duty loop's trim,
-* so the loop moves only the falling edges and leaves the rising edges, which
-* set the quadrature, where the dividers put them.
+* first two stages are AC-coupled and each rests at its own trip point through
+* a feedback resistor. The output stage pulls down through a footer whose gate
+* is the duty loop's trim, so the loop moves only the falling edges and leaves
+* the rising edges, which set the quadrature, where the dividers put them.
+* The loop does not correct a rising edge that the buffer itself moves. The
+* first stage's PMOS and the second stage's NMOS carry that edge, so the first
+* stage is wide and fast rather than long.
+* The PMOS of the first two stages are 0.18 um long. At ss, 1.71 V and -40 C a
+* 0.25 um PMOS gives 8 uA/um at 1.2 V against 90 uA/um for the NMOS, and a
+* first stage drawn with it rested at 0.66 V and swung only 0.26 to 0.99 V.
+* The 0.18 um PMOS gives 14 uA/um there. An lvt PMOS tracks the NMOS better
+* over the corners but matches 1.9 times worse, and the worst quadrature error
+* of ten samples at ss grew to 3.1 deg with it.
+* The second stage has its own coupling capacitor so that its output rests
+* near mid-rail at the DC point. Driven directly, it rested near a rail, the
+* trim started at the supply and took 12 ns to settle at ss.
 
 * clk0 from im
-xcb0   im      bi0                  sky130_fd_pr__cap_mim_m3_1  w=6.4  l=6.4   $ 85 fF, 2x the first stage's input
-xrf0   bi0     bf0     vss          sky130_fd_pr__res_high_po  w=0.35  l=29    $ 30 kOhm self-bias
-xmn10  bf0     bi0     vss     vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25                ad=1.74 as=1.74 pd=12.58 ps=12.58      $ 0.25 um long for a 3.6 mV offset, against 20 mV for 1 um fingers
-xmp10  bf0     bi0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmn20  bs0     bf0     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18      $ 0.2 um long for a 3.2 mV offset, fanout of 1.8
-xmp20  bs0     bf0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.2   m=2 mult=2    ad=3.07 as=3.07 pd=21.78 ps=21.78
-xmn30  clk0    bs0     ft0     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=3 mult=3    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 100 fF spine at 2 GHz, in series with the footer
-xmf30  ft0     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ trim settles at 0.93 to 1.03 V over the corners
+xcb0   im      bi0                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7   $ 120 fF, 1.3x the first stage's input
+xrf0   bi0     bf0     vss          sky130_fd_pr__res_high_po  w=0.35 l=29    $ 30 kOhm self-bias
+xmn10  bf0     bi0     vss     vss  sky130_fd_pr__nfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 1.9 mV offset
+xmp10  bf0     bi0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=36    l=0.18                ad=10.44 as=10.44 pd=72.58 ps=72.58    $ 3x the NMOS for a trip point near mid-rail at ss -40 C; 2.3 mV offset
+xcs0   bf0     bj0                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7   $ 120 fF, 2x the second stage's input
+xrs0   bj0     bs0     vss          sky130_fd_pr__res_high_po  w=0.35 l=29    $ 30 kOhm self-bias
+xmn20  bs0     bj0     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18    $ 0.2 um long for a 3.2 mV offset per finger
+xmp20  bs0     bj0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78    $ twice the NMOS, 0.18 um long as in the first stage
+xmn30  clk0    bs0     ft0     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 100 fF spine at 2 GHz, in series with the footer
+xmf30  ft0     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=10 mult=10  ad=1.16 as=1.16 pd=8.58 ps=8.58    $ trim settles at 0.90 to 1.02 V over the corners and crossings
 xmp30  clk0    bs0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98    $ ratio leaves the trim mid-range at every corner
 
 * clk90 from qm
-xcb1   qm      bi1                  sky130_fd_pr__cap_mim_m3_1  w=6.4  l=6.4
-xrf1   bi1     bf1     vss          sky130_fd_pr__res_high_po  w=0.35  l=29
-xmn11  bf1     bi1     vss     vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25                ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp11  bf1     bi1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmn21  bs1     bf1     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
-xmp21  bs1     bf1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.2   m=2 mult=2    ad=3.07 as=3.07 pd=21.78 ps=21.78
-xmn31  clk90   bs1     ft1     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=3 mult=3    ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmf31  ft1     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb1   qm      bi1                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xrf1   bi1     bf1     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
+xmn11  bf1     bi1     vss     vss  sky130_fd_pr__nfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp11  bf1     bi1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=36    l=0.18                ad=10.44 as=10.44 pd=72.58 ps=72.58
+xcs1   bf1     bj1                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xrs1   bj1     bs1     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
+xmn21  bs1     bj1     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmp21  bs1     bj1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78
+xmn31  clk90   bs1     ft1     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf31  ft1     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=10 mult=10  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp31  clk90   bs1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * clk180 from ip
-xcb2   ip      bi2                  sky130_fd_pr__cap_mim_m3_1  w=6.4  l=6.4
-xrf2   bi2     bf2     vss          sky130_fd_pr__res_high_po  w=0.35  l=29
-xmn12  bf2     bi2     vss     vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25                ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp12  bf2     bi2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmn22  bs2     bf2     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
-xmp22  bs2     bf2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.2   m=2 mult=2    ad=3.07 as=3.07 pd=21.78 ps=21.78
-xmn32  clk180  bs2     ft2     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=3 mult=3    ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmf32  ft2     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb2   ip      bi2                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xrf2   bi2     bf2     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
+xmn12  bf2     bi2     vss     vss  sky130_fd_pr__nfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp12  bf2     bi2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=36    l=0.18                ad=10.44 as=10.44 pd=72.58 ps=72.58
+xcs2   bf2     bj2                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xrs2   bj2     bs2     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
+xmn22  bs2     bj2     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmp22  bs2     bj2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78
+xmn32  clk180  bs2     ft2     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf32  ft2     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=10 mult=10  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp32  clk180  bs2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * clk270 from qp
-xcb3   qp      bi3                  sky130_fd_pr__cap_mim_m3_1  w=6.4  l=6.4
-xrf3   bi3     bf3     vss          sky130_fd_pr__res_high_po  w=0.35  l=29
-xmn13  bf3     bi3     vss     vss  sky130_fd_pr__nfet_01v8     w=6     l=0.25                ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp13  bf3     bi3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmn23  bs3     bf3     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
-xmp23  bs3     bf3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.2   m=2 mult=2    ad=3.07 as=3.07 pd=21.78 ps=21.78
-xmn33  clk270  bs3     ft3     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=3 mult=3    ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmf33  ft3     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb3   qp      bi3                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xrf3   bi3     bf3     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
+xmn13  bf3     bi3     vss     vss  sky130_fd_pr__nfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp13  bf3     bi3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=36    l=0.18                ad=10.44 as=10.44 pd=72.58 ps=72.58
+xcs3   bf3     bj3                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xrs3   bj3     bs3     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
+xmn23  bs3     bj3     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmp23  bs3     bj3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78
+xmn33  clk270  bs3     ft3     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf33  ft3     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=10 mult=10  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp33  clk270  bs3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * ==============================================================================
@@ -133,18 +153,18 @@ xcmd   mid     vss                  sky130_fd_pr__cap_mim_m3_1  w=14   l=14    $
 * loop of clk0 and clk180
 xrsa0  clk0    sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=57    $ 60 kOhm, 15 uA between the outputs
 xrsa1  clk180  sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=57
-xmota  ots_a   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=2 mult=2    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 40 uA, settles within 12 ns from the DC point
-xmoaa  otd_a   sum_a   ots_a   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 6 mV offset with the mirror, 0.3 % of duty
-xmoba  trim_a  mid     ots_a   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmota  ots_a   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=6 mult=6    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 120 uA with the 8 um pair; 40 uA with 4 um left the trim still falling from the supply after 12 ns at ss and ff_rc_high
+xmoaa  otd_a   sum_a   ots_a   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 8 um for twice the gain of a 4 um pair at the same current
+xmoba  trim_a  mid     ots_a   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmoca  otd_a   otd_a   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmoda  trim_a  otd_a   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loop of clk90 and clk270
 xrsb0  clk90   sum_b   vss          sky130_fd_pr__res_high_po  w=0.35  l=57
 xrsb1  clk270  sum_b   vss          sky130_fd_pr__res_high_po  w=0.35  l=57
-xmotb  ots_b   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=2 mult=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmoab  otd_b   sum_b   ots_b   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmobb  trim_b  mid     ots_b   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmotb  ots_b   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=6 mult=6    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoab  otd_b   sum_b   ots_b   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmobb  trim_b  mid     ots_b   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmocb  otd_b   otd_b   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmodb  trim_b  otd_b   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

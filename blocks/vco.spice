@@ -20,25 +20,37 @@ xc_fixed        tank_p     tank_n                        sky130_fd_pr__cap_mim_m
 * ==============================================================================
 * The base source is always on and each tail bit switches a binary segment
 * by its gate, pulled to vdd when off, so no series switch eats headroom.
+* In lock the mirror gates (tail_gate) sit on tail_filt, a 55 kHz low-pass
+* of the diode that keeps its noise and the bias block's off the tail. While
+* var_settle is high (calibration) they sit on the diode itself, so that a
+* code step settles as fast as without the filter. tail_filt keeps tracking
+* the diode meanwhile, so the change-over moves the tail by only 0.4 %.
 
 xm_tail_diode   i_tail     i_tail     vdd        vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA sunk, unit of every segment
-xm_tail_base    coil_ct    i_tail     vdd        vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.35  m=125  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 mA at code 0
+xm_tail_base    coil_ct    tail_gate  vdd        vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.35  m=125  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 mA at code 0
 cw_tail_gate    i_tail     vdd                           10f  $ 60 um bias line
 
+* gate filter
+xr_tail_filter  i_tail     tail_filt  vss                sky130_fd_pr__res_high_po    w=0.35  l=267          $ 250 kohm
+xc_tail_filter  tail_filt  vdd                           sky130_fd_pr__cap_mim_m3_1   w=70    l=70           $ 9.8 pF to vdd, as the diode is referred
+xm_tail_direct  tail_gate  var_settle i_tail     vss     sky130_fd_pr__nfet_01v8  w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ calibration, far below the diode's 15 kohm
+xm_tail_filtered tail_gate settle_b   tail_filt  vss     sky130_fd_pr__nfet_01v8  w=8     l=0.15         ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lock, wide so that its own noise stays small
+cw_tail_filter  tail_gate  vdd                           6f  $ 40 um along the segment row
+
 xm_tail_seg0    coil_ct    seg_gate0  vdd        vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.35  m=13   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.26 mA segment
-xm_tail_pass0   i_tail     tail0      seg_gate0  vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_tail_pass0   tail_gate  tail0      seg_gate0  vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_tail_off0    seg_gate0  tail0      vdd        vdd     sky130_fd_pr__pfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xm_tail_seg1    coil_ct    seg_gate1  vdd        vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.35  m=27   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.54 mA segment
-xm_tail_pass1   i_tail     tail1      seg_gate1  vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_tail_pass1   tail_gate  tail1      seg_gate1  vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_tail_off1    seg_gate1  tail1      vdd        vdd     sky130_fd_pr__pfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xm_tail_seg2    coil_ct    seg_gate2  vdd        vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.35  m=53   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.06 mA segment
-xm_tail_pass2   i_tail     tail2      seg_gate2  vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_tail_pass2   tail_gate  tail2      seg_gate2  vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_tail_off2    seg_gate2  tail2      vdd        vdd     sky130_fd_pr__pfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xm_tail_seg3    coil_ct    seg_gate3  vdd        vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.35  m=107  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.14 mA segment
-xm_tail_pass3   i_tail     tail3      seg_gate3  vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_tail_pass3   tail_gate  tail3      seg_gate3  vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_tail_off3    seg_gate3  tail3      vdd        vdd     sky130_fd_pr__pfet_01v8  w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xc_coil_ct      coil_ct    vss                           sky130_fd_pr__cap_mim_m3_1   w=32    l=32           $ 2.1 pF shunts tail noise at 2f
@@ -333,11 +345,11 @@ xr_sw_p_n       pg_n       ps_n       vss                sky130_fd_pr__res_high_
 * ==============================================================================
 
 xc_z_p          tank_p     zg_p                          sky130_fd_pr__cap_mim_m3_1   w=51    l=51           $ 5.23 pF, 5x the branch maximum
-xm_z_p          vz         zg_p       vz         vz      sky130_fd_pr__pfet_01v8  w=10    l=0.5   m=24   ad=2.9 as=2.9 pd=20.58 ps=20.58  $ at least 150 MHz over the vz window
+xm_z_p          vz         zg_p       vz         vz      sky130_fd_pr__pfet_01v8  w=9.1   l=0.5   m=24   ad=2.639 as=2.639 pd=18.78 ps=18.78  $ Kz 434 to 472 MHz/V over corners, 220 MHz or more over the vz window
 xr_z_p          zg_p       var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=9.6          $ 10 kohm gate bias, about 60 ns with the gate
 
 xc_z_n          tank_n     zg_n                          sky130_fd_pr__cap_mim_m3_1   w=51    l=51    
-xm_z_n          vz         zg_n       vz         vz      sky130_fd_pr__pfet_01v8  w=10    l=0.5   m=24   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_z_n          vz         zg_n       vz         vz      sky130_fd_pr__pfet_01v8  w=9.1   l=0.5   m=24   ad=2.639 as=2.639 pd=18.78 ps=18.78
 xr_z_n          zg_n       var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=9.6   
 
 cw_vz           vz         vss                           10f  $ 70 um control line
@@ -347,11 +359,11 @@ cw_vz           vz         vss                           10f  $ 70 um control li
 * ==============================================================================
 
 xc_p_p          tank_p     pg_p                          sky130_fd_pr__cap_mim_m3_1   w=15    l=15           $ 0.46 pF, 5x the branch maximum
-xm_p_p          vp         pg_p       vp         vp      sky130_fd_pr__pfet_01v8  w=9     l=0.5   m=2    ad=2.61 as=2.61 pd=18.58 ps=18.58  $ Kp 35 MHz/V at tt
+xm_p_p          vp         pg_p       vp         vp      sky130_fd_pr__pfet_01v8  w=8     l=0.5   m=2    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ Kp 32 to 36 MHz/V at its midpoint over corners
 xr_p_p          pg_p       var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=53           $ 50 kohm gate bias
 
 xc_p_n          tank_n     pg_n                          sky130_fd_pr__cap_mim_m3_1   w=15    l=15    
-xm_p_n          vp         pg_n       vp         vp      sky130_fd_pr__pfet_01v8  w=9     l=0.5   m=2    ad=2.61 as=2.61 pd=18.58 ps=18.58
+xm_p_n          vp         pg_n       vp         vp      sky130_fd_pr__pfet_01v8  w=8     l=0.5   m=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
 xr_p_n          pg_n       var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=53    
 
 cw_vp           vp         vss                           10f  $ 70 um control line
@@ -361,8 +373,26 @@ cw_vp           vp         vss                           10f  $ 70 um control li
 * ==============================================================================
 * The followers hold the larger tank peak less one Vgs on hold. det_reset
 * empties hold so that a new tail code is judged on its own swing.
+* v_swing, the comparator's reference, is built from the tank itself: a
+* replica follower, its gate at the centre tap lifted by xr_swing_shift,
+* gives the common mode less one follower Vgs, and the bias block's flat
+* current on v_swing adds a fixed step through xr_swing_offset. The least
+* swing that passes then follows the common mode and the follower over
+* corners. The lift keeps the replica's sink out of triode, since one Vgs
+* below the common mode is only about 30 mV at typical.
 
 xm_cmp_diode    i_cmp      i_cmp      vss        vss     sky130_fd_pr__nfet_01v8  w=2     l=1     m=5    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA sourced
+
+* threshold replica
+xm_swing_shift  cm_shift   i_tail     vdd        vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.35         ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA, a tail unit
+xr_swing_shift  cm_shift   coil_ct    vss                sky130_fd_pr__res_high_po    w=0.35  l=13           $ 13 kohm, lifts the gate 0.26 V
+xc_swing_shift  cm_shift   vss                           sky130_fd_pr__cap_mim_m3_1   w=10    l=10           $ 0.2 pF, 2 ns against the ripple at 2f
+cw_swing_shift  cm_shift   vss                           8f  $ 50 um from the centre tap
+xm_swing_rep    vdd        cm_shift   rep_src    vss     sky130_fd_pr__nfet_01v8  w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same device as a detector follower
+xm_swing_sink   rep_src    i_cmp      vss        vss     sky130_fd_pr__nfet_01v8  w=2     l=1     m=25   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 25 uA, 15 uA of it in the replica
+xr_swing_offset v_swing    rep_src    vss                sky130_fd_pr__res_high_po    w=0.35  l=4.8          $ 4.8 kohm, least passing swing near 0.75 V
+
+* detector
 xm_det_bleed    hold       i_cmp      vss        vss     sky130_fd_pr__nfet_01v8  w=2     l=1     m=5    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA bleed, 1 ns droop
 xm_det_p        vdd        tank_p     hold       vss     sky130_fd_pr__nfet_01v8  w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small load on tank
 xm_det_n        vdd        tank_n     hold       vss     sky130_fd_pr__nfet_01v8  w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -36,7 +36,8 @@ The findings, their fixes and their cover are listed in the following table.
        at its steepest slope at vp = vcm.
      - vco bench figures midpoint_v and kp_mhz_v at every corner; model rows
        loop_bandwidth and phase_margin.
-     - open: midpoint_v is 85 mV above vcm at tt, 74 mV at ss and 300 mV at ff
+     - fixed: midpoint_v is 36 mV below vdd/2 at tt, 23 mV above at ss and
+       28 mV above at ff (vco bench on the schematic)
    * - R2
      - The search ends up to one step plus one count above target (62 to
        76 MHz), beyond a Z branch that reaches only 53 to 59 MHz, so vz rails

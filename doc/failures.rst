@@ -98,6 +98,45 @@ Drift after release, partly numerical (review case L5)
    of -3.5 and -1.8 MHz that the closing loop takes up (make settle,
    schematic).
 
+P branch's steepest slope above mid-rail (review case R1)
+   With the tank swinging, the P branch's steepest slope (midpoint_v, band
+   8) sat 78 mV (tt), 68 mV (ss) and 199 mV (ff) above vdd/2, against the
+   review's +-50 mV, because the large-signal C-V curve is centred about 0.1
+   V below the small-signal one, rises about 1.9 mV/K against the pfet
+   threshold, and falls a further 0.1 V with the larger swing at ff. v_var
+   now takes half a replica Vsg and a PTAT current alone (about 2.4 mV/K),
+   and the varactors were narrowed to keep the gains (Z 9.1 um, P 8.0 um).
+   midpoint_v is now 36 mV below (tt), 23 mV above (ss) and 28 mV above (ff)
+   vdd/2 (vco bench). A first trim (Z 9.3, P 8.4 um) gave kz 476.9 and kp
+   36.7 MHz/V at ff, above the loop filter's design range, and was narrowed
+   again.
+
+Swing threshold fixed against a moving common mode
+   v_swing was a ladder tap, so the least passing swing moved with the tank
+   common mode and the followers' Vgs: 0.747 V (tt), 0.601 V (ss) and 0.827 V
+   (ff) of differential peak, ending at tail codes 6, 7 and 3. The threshold
+   is now built in the oscillator from a replica follower at the coil's
+   centre tap, lifted by a tail unit through 13 kOhm, and a flat current
+   from the bias block through 4.8 kOhm. The least passing swing is now
+   0.748, 0.778 and 0.750 V (codes 5, 11 and 1), a spread of 30 mV where it
+   was 226 mV. The comparator decides in 52 ns at 2 mV of overdrive, inside
+   the calibration's 256 ns dwell.
+
+Tail mirror noise in the oscillator's share
+   The noise budget gave the oscillator 0.34 ps (tt) and 0.43 ps (ff)
+   against the plan's 0.15 ps, mostly the tail mirror's low-frequency current
+   noise through the ISF. A first filter (100 kOhm in series with the mirror
+   gates, a pfet bypass gated by settle_b, 9.8 pF) did not settle: 400 ns
+   after a code step the tail was at 4.08 of 4.685 mA, because the bypass had
+   only 0.56 V of drive and 9.8 pF on the diode's 15 kOhm alone is 180 ns.
+   The mirror gates now sit on the diode through an nfet while var_settle is
+   high (calibration) and on a 250 kOhm, 9.8 pF low-pass of it in lock. A
+   code step settles to 0.5 % in 69 ns (7 to 8) as without the filter, the
+   change-over moves the tail by -0.38 %, and the tail noise at code 8 fell
+   from 0.85 to 0.072 nA/rtHz at 1 MHz. The model bench at tt gave 0.469 ps of
+   jitter with an oscillator share of 0.089 ps, where it gave 0.558 and
+   0.309 ps.
+
 2 Dividers
 ----------
 
@@ -165,6 +204,24 @@ Detector sweep in gmin stepping
    sweep of the vco cell, which fell back to gmin stepping at ff (56 s a
    deck). A bisection that solves one operating point a step finds the same
    threshold in 1 to 2 s.
+
+Quadrature error at ff under mismatch
+   The CI run of efa32de missed quadrature_error at ff (3.237 deg, sample 4).
+   A sensitivity run at nominal ff and the least swing (a 5 mV gate offset on
+   each transistor and 1 % on each resistor in turn, scaled by the kit's
+   mismatch sigma) predicted 1.32 deg of sigma for each adjacent pair against
+   1.34 to 1.58 deg measured. The first buffer stage carried 0.93 deg (its
+   pfet 0.65 deg a buffer), the clock pairs 0.62, the tails 0.49 and the
+   second stage's nfet 0.45. These move rising edges, which the duty loop
+   never trims. The first stage was doubled (12 and 24 um), the tails made
+   four times the area, the clock pairs given eight fingers and the coupling
+   capacitors widened to keep the swing ratios. The worst of ten samples is
+   now 1.78 (tt), 2.02 (ss) and 1.85 deg (ff), for 0.47 mA more and about
+   29 fF more on each tank node. Scaling both buffer stages by 1.41 in W and
+   L gave 2.5 deg at ff with 47.6 % duty (slower edges), an AC-coupled
+   self-biased second stage put the nominal duty at 52.3 % at ff, and a duty
+   amplifier for each phase into the first stage's bias oscillated without
+   an integrating capacitor. All three were dropped.
 
 3 Reference buffer, PFD, pumps and filter
 -----------------------------------------
@@ -345,7 +402,8 @@ Peak-detector threshold at the wrong tap
    The first bias put v_swing at mid-rail (0.9 V), while the detector's hold
    node sits one follower Vgs below the tank peak and needs about 0.2 V for a
    0.35 V threshold. The tap was moved to 0.225 V. A fixed tap does not
-   track the tank common mode, so a replica threshold is on the pending list.
+   track the tank common mode, so the threshold is now built beside the
+   detector from a replica follower (section 1).
 
 5 Loop bring-up
 ---------------
@@ -417,6 +475,30 @@ Oscillator bench over its time budget
    The first oscillator bench ran 43 points of 10 ns each and took 15.7
    minutes at typical, against a budget of 4. Each point now runs 7.5 ns and
    the vp sweep uses five points, 41 points in all.
+
+Whole transistor loop off by 105 ps at ss
+   make loop-full at ss settled at 105.46 ps of error with 0.01 ps of drift,
+   against 41 ps from the settling run and 24 to 27 ps from the pfd_cp bench.
+   In lock vz still ramped at 12 to 13 V/ms and vp sat about 115 mV above
+   vcm, so the loop was tracking a slow frequency drift. A skew deck of the
+   pumps alone at the loop's lock point (vz 0.803 V, rp_sel 2, trim 4)
+   balanced at 21.6 ps at ss and 4.5 ps at tt, so the pumps are not the
+   cause. With the tank swinging, the clock core drew 31 nA (ss) and 9 nA
+   (tt) from a held vz, where its operating point draws about 1e-16 A. A
+   replay of the ss deck with 0 V ammeters settled at 70.3 ps and showed
+   196 nA of the pump's 364 nA going into the clock core, the Z gates
+   1.5 to 2 mV above var_filt and var_filt climbing about 6 mV/us. One Z
+   varactor alone, its gate driven by an ideal 4 GHz sine, passed a mean
+   current of 2.0 uA from vz into the gate at 10 ps steps, 3.3 uA at 0.5 ps
+   and 3.76 uA at 0.1 ps, and exactly none in a DC sweep. A net current
+   through a device whose terminals are all periodic is charge that the
+   model, as ngspice integrates it, does not conserve, so this is a
+   simulation artefact and not a physical leak; much of it went with the
+   body-resistance network (0.52 uA with rbodymod = 0 in a private model
+   copy). The mend that would make the loop indifferent to such a current
+   is a lower resistance from var_filt to the v_var follower, at the cost of
+   the v_var noise corner. It is not made yet, and the item stays on the
+   pending list (loop_full_ss_error) with the 105.46 ps figure.
 
 6 Control logic
 ---------------
@@ -588,3 +670,17 @@ Two test files left out of the total
    so the test command reported 183 passed where 242 had run. Neither file
    calls cleanupTests now. A failing test added to pump.test for a trial,
    and taken out again, showed as a failure of the total.
+
+The noise tests left out as well
+   noise.test, written after that repair, ended in cleanupTests too, so its
+   40 tests were again missing from the total (287 reported where 327 had
+   run). tests/all.tcl now fails when a file leaves no counted tests behind,
+   and a trial with cleanupTests put back at the end of noise.test gave
+   "noise.test left no counted tests" and a failed total.
+
+Crossings script
+   With nothing to run, benches/crossings.tcl waited for ever, because it set
+   its finish flag before entering the wait. It now waits only while runs
+   remain. Diagnostic decks copied from a run folder without sign-off's
+   .spiceinit (ngbehavior=hsa) divided cleanly where the bench failed; with
+   that file they reproduce the bench.

@@ -222,6 +222,64 @@ test chain-jitter-slope {a stage without a positive slope fails} -body {
     noise::chain_jitter {{1e-3 0}}
 } -returnCodes error -match glob -result {*positive slope*}
 
+test first-slope-first {the first of two unequal edges, in either order} -body {
+    set times {0 1e-10 2e-10 3e-10 4e-10}
+    list [relative [noise::first_slope $times {0 1.0 1.0 -2.0 -2.0} 0.5] 1e10 1e-9] \
+         [relative [noise::first_slope $times {1.0 1.0 -2.0 -2.0 1.0} 0.5] 3e10 1e-9]
+} -result {1 1}
+
+test first-slope-falling {a falling edge gives a positive slope} -body {
+    relative [noise::first_slope {0 2e-10} {1.8 0.0} 0.9] 9e9 1e-9
+} -result 1
+
+test first-slope-none {a node that never crosses fails} -body {
+    noise::first_slope {0 1e-10 2e-10} {0 0.2 0.3} 0.9
+} -returnCodes error -match glob -result {*no edge crosses*}
+
+test first-slope-garbled {a value that is no number fails} -body {
+    noise::first_slope {0 1e-10} {0 high} 0.5
+} -returnCodes error -match glob -result {*number*}
+
+# A pfd chain whose nodes all swing 0 to 1.8 V in 100 ps, of 1, 2, 3, 4 and
+# 5 fF in order.
+proc pfd_table {chain} {
+    set table [dict create time {0 1e-10 2e-10}]
+    foreach node [dict get [noise::pfd_chains] $chain] {
+        dict set table v([noise::pfd_node_name $node]) {0 1.8 1.8}
+    }
+    return $table
+}
+
+test pfd-stages-known {kT/C of each node over its slope, in chain order} -body {
+    set capacitances [dict create]
+    set index 0
+    foreach node [dict get [noise::pfd_chains] reference] {
+        dict set capacitances $node [expr {[incr index] * 1e-15}]
+    }
+    set stages [noise::pfd_stages {vdd 1.8 temp 27} reference [pfd_table reference] $capacitances]
+    list [llength $stages] [relative [lindex $stages 0 0] 2.0357e-3 1e-4] \
+         [relative [lindex $stages 4 0] [expr {2.0357e-3 / sqrt(5)}] 1e-4] \
+         [relative [lindex $stages 2 1] 1.8e10 1e-9]
+} -result {5 1 1 1}
+
+test pfd-stages-missing-capacitance {a node without its capacitance fails} -body {
+    noise::pfd_stages {vdd 1.8 temp 27} feedback [pfd_table feedback] {fb_n 1e-15}
+} -returnCodes error -match glob -result {*no capacitance of pfd node fb_clk*}
+
+test pfd-stages-missing-trace {a node the edge run did not save fails} -body {
+    set capacitances [dict create]
+    foreach node [dict get [noise::pfd_chains] feedback] {
+        dict set capacitances $node 1e-15
+    }
+    set table [pfd_table feedback]
+    dict unset table v(pfd_dn)
+    noise::pfd_stages {vdd 1.8 temp 27} feedback $table $capacitances
+} -returnCodes error -match glob -result {*holds no v(pfd_dn)*}
+
+test pfd-names {ports keep their top-level names, inner nodes their path} -body {
+    list [noise::pfd_node_name up] [noise::pfd_node_name dn_hold]
+} -result {pfd_up xpfd.dn_hold}
+
 test thermal-noise-known {kT/C of 1 fF at 27 C} -body {
     relative [noise::thermal_noise {temp 27} 1e-15] 2.0357e-3 1e-4
 } -result 1
@@ -359,4 +417,3 @@ test input-text-empty {an empty quantity fails} -body {
     noise::input_text [dict create grid {}]
 } -returnCodes error -match glob -result {*is empty*}
 
-cleanupTests

@@ -795,6 +795,11 @@ proc noise::oscillator_run {settings point isf} {
 # pump's dumped noise. The PFD's receiver in ref_buffer rides along, loaded by
 # the pfd and its wire and driven by a 100 ps edge through a kit driver, for
 # the slope of ref_buf over a rising and a falling edge and its capacitance.
+# The pfd then fires up on that edge and dn on a later fb edge, into a second
+# pump as its load, which runs from a copy of the first pump's bias current
+# and is held at the lock levels, so that its noise stays out of the spectra.
+# Each node on the way from ref_buf to up and from fb to dn gives its kT/C
+# and the slope of its first edge.
 
 proc noise::pump_deck {settings name point} {
     variable grid_start
@@ -805,7 +810,8 @@ proc noise::pump_deck {settings name point} {
                    {i_tail i_cml_q i_cml_fb i_cmp_vco}]
     set control [lsearch -exact $lines .control]
     set lines [linsert $lines $control "
-xpump    up upb dn dnb i_cp [blocks::code_nets 4 3] vz vp vcm vdd 0 charge_pump
+vcp_sense i_cp i_cp_pump 0
+xpump    up upb dn dnb i_cp_pump [blocks::code_nets 4 3] vz vp vcm vdd 0 charge_pump
 xfilter  vz vp vcm [blocks::code_nets [dict get $point rp_sel] 3] ctl_lo i_cmp_lf vz_low vz_high vdd 0 loop_filter
 cw_vcm   vcm  0  15f
 vvz      vz   0    [format %.4f [dict get $point vz]] ac 0
@@ -818,9 +824,19 @@ hp       p_current  0  vvp  1
 vedge    edge_src 0  pulse(0 {vdd} 0.2n 100p 100p 0.7n 2n)
 xdrv_e   edge_src 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2
 xref     ref_in   ref_buf  ref_half  vdd 0 ref_buffer
-xpfd     ref_buf  ctl_lo   ctl_lo    pfd_up pfd_upb pfd_dn pfd_dnb late vdd 0 pfd
+vfb_edge fb_src   0  pulse(0 {vdd} 0.9n 100p 100p 0.5n 2n)
+xdrv_f   fb_src   0 0 vdrv vdrv fb_in sky130_fd_sc_hd__buf_2
+xpfd     ref_buf  fb_in    ctl_hi    pfd_up pfd_upb pfd_dn pfd_dnb late vdd 0 pfd
 cw_ref   ref_buf  0  8f
+cw_fb    fb_in    0  8f
 iprobe   0  ref_buf  dc 0 ac 0
+
+* the pfd's load, a pump on a copy of the bias current
+fload_cp vdd      i_cp_load  vcp_sense  1
+xload    pfd_up pfd_upb pfd_dn pfd_dnb i_cp_load [blocks::code_nets 4 3] vz_load vp_load vp_load vdd 0 charge_pump
+vz_load  vz_load  0  [format %.4f [dict get $point vz]]
+vp_load  vp_load  0  [format %.4f [expr {$vdd / 2.0}]]
+[join [lmap node [pfd_nodes] {format "iprobe_%-9s 0  %-14s dc 0 ac 0" $node [pfd_node_name $node]}] "\n"]
 "]
     set run 0
     foreach {state levels outputs} [list both [list $vdd 0 $vdd 0] {z_current p_current} \
@@ -836,9 +852,63 @@ iprobe   0  ref_buf  dc 0 ac 0
     }
     lappend lines "alter iprobe acmag = 1" "ac lin 1 $probe_frequency $probe_frequency" \
                   "let node_capacitance = imag(1/v(ref_buf))/(2*pi*$probe_frequency)" \
-                  "echo node_capacitance ref_buf \$&node_capacitance" \
-                  "tran 2p 1.8n" "wrdata ${name}_edge.txt v(ref_buf)"
+                  "echo node_capacitance ref_buf \$&node_capacitance" "alter iprobe acmag = 0"
+
+    # pfd nodes one at a time, since neighbouring stages couple through Cgd
+    foreach node [pfd_nodes] {
+        lappend lines "alter iprobe_$node acmag = 1" "ac lin 1 $probe_frequency $probe_frequency" \
+                      "let node_capacitance = imag(1/v([pfd_node_name $node]))/(2*pi*$probe_frequency)" \
+                      "echo node_capacitance $node \$&node_capacitance" "alter iprobe_$node acmag = 0"
+    }
+    set saved [concat v(ref_buf) [lmap node [pfd_nodes] {string cat v( [pfd_node_name $node] )}]]
+    lappend lines "tran 2p 1.8n" "wrdata ${name}_edge.txt [join $saved]"
     return [join [concat $lines [blocks::closing $name]] "\n"]
+}
+
+# The pfd's nodes from ref_buf to up, then from fb to dn, each chain in the
+# order its edge passes.
+proc noise::pfd_chains {} {
+    return {reference {ref_n ref_clk up_hold up_pass up} feedback {fb_n fb_clk dn_hold dn_pass dn}}
+}
+
+proc noise::pfd_nodes {} {
+    return [concat {*}[dict values [pfd_chains]]]
+}
+
+proc noise::pfd_node_name {node} {
+    return [expr {$node in {up dn} ? "pfd_$node" : "xpfd.$node"}]
+}
+
+# Slope magnitude, in V/s, of the first segment that crosses level.
+proc noise::first_slope {times values level} {
+    numbers "edge times" $times
+    numbers "edge values" $values [llength $times]
+    foreach time [lrange $times 0 end-1] value [lrange $values 0 end-1] \
+            next_time [lrange $times 1 end] next_value [lrange $values 1 end] {
+        if {($value - $level) * ($next_value - $level) < 0 && $next_time > $time} {
+            return [expr {abs($next_value - $value) / ($next_time - $time)}]
+        }
+    }
+    error "no edge crosses [format %.3g $level] V"
+}
+
+# Stages {noise slope} of one pfd chain from the edge run's table and the
+# probed capacitances.
+proc noise::pfd_stages {settings chain table capacitances} {
+    set level [expr {[dict get $settings vdd] / 2.0}]
+    set stages {}
+    foreach node [dict get [pfd_chains] $chain] {
+        set column v([pfd_node_name $node])
+        if {![dict exists $capacitances $node]} {
+            error "no capacitance of pfd node $node"
+        }
+        if {![dict exists $table $column]} {
+            error "the edge run holds no $column"
+        }
+        lappend stages [list [thermal_noise $settings [dict get $capacitances $node]] \
+                            [first_slope [dict get $table time] [dict get $table $column] $level]]
+    }
+    return $stages
 }
 
 # Returns the spectra under the budget's names, and the receiver's edge
@@ -855,11 +925,14 @@ proc noise::pump_run {settings point} {
     }
     set table [edges::read_table [file join $folder ${name}_edge.txt]]
     set slope [edge_slope [dict get $table time] [dict get $table v(ref_buf)] [expr {[dict get $settings vdd] / 2.0}]]
-    if {![dict exists [capacitances $log] ref_buf]} {
+    set capacitances [capacitances $log]
+    if {![dict exists $capacitances ref_buf]} {
         error "the pump run gave no capacitance of ref_buf"
     }
-    set noise [thermal_noise $settings [dict get [capacitances $log] ref_buf]]
-    dict set result edge_reference [chain_jitter [list [list $noise $slope]]]
+    set noise [thermal_noise $settings [dict get $capacitances ref_buf]]
+    dict set result edge_reference [chain_jitter [concat [list [list $noise $slope]] \
+                                                      [pfd_stages $settings reference $table $capacitances]]]
+    dict set result pfd_feedback [pfd_stages $settings feedback $table $capacitances]
     return $result
 }
 
@@ -1000,9 +1073,11 @@ proc noise::budget {settings point {reference_floor -150}} {
     set tank [oscillator_run $settings $point $isf]
     set pumps [pump_run $settings $point]
     set edge_reference [dict get $pumps edge_reference]
+    set pfd_feedback [dict get $pumps pfd_feedback]
     dict unset pumps edge_reference
+    dict unset pumps pfd_feedback
     set stages [divider_stages $settings [dict get $tank divider_capacitance] [dict get $isf slopes]]
-    set edge_feedback [chain_jitter $stages]
+    set edge_feedback [chain_jitter [concat $stages $pfd_feedback]]
 
     set grid [offset_grid]
     set entries [dict create corner [dict get $settings corner]]

@@ -151,8 +151,8 @@ the following table.
 | Rp (rp_sel 0 to 4) | 12.1, 14.2, 16.0, 18.1, 20.1 kOhm at tt (block figures, development run) | fc near 2.2 MHz across the bands |
 | Cz | 20.7 pF (11 units of cap_mim_m3_1) | fz near fc/5 |
 | Cp | 0.45 pF plus the P branch's well | fp near 10 fc |
-| Z branch | 24 pfet_01v8 of 10/0.5 um a side, behind 5.2 pF, 10 kOhm gate bias (about 60 ns with the gate) | at least 150 MHz of span over the vz window at ss |
-| P branch | 2 pfet_01v8 of 9/0.5 um a side, behind 0.46 pF, 50 kOhm gate bias | Kp near 33 MHz/V |
+| Z branch | 24 pfet_01v8 of 9.1/0.5 um a side, behind 5.2 pF, 10 kOhm gate bias (about 60 ns with the gate) | Kz 434 to 472 MHz/V over corners, at least 150 MHz of span over the vz window at ss |
+| P branch | 2 pfet_01v8 of 8.0/0.5 um a side, behind 0.46 pF, 50 kOhm gate bias | Kp 32 to 36 MHz/V over corners, steepest within 50 mV of vdd/2 |
 
 The Rp table of the logic (rtl/pll_rp_table.sv) maps band codes 0 to 2 to
 rp_sel 0, 3 to 5 to 1, 6 to 9 to 2, 10 to 12 to 3 and 13 to 15 to 4, because
@@ -220,6 +220,8 @@ The main commands are listed in the following table.
 | `make loop`, `make model`, `make vco`, `make pfd-cp`, `make quadrature`, `make logic` | one bench at one corner (`CORNER=tt` by default) |
 | `make loop-full` | the whole transistor loop for 140 reference cycles at tt and ss, outside sign-off |
 | `make settle` | the oscillator's gate fast-settle and its release at tt and ss, outside sign-off |
+| `make crossings` | each block bench once at the crossings of the supply, temperature and passives ranges, outside sign-off (`BENCHES` and `CROSSINGS` pick a subset); writes `build/crossings/table.md` |
+| `make trim-cold` | the tail trimmed at ss and 125 C by the calibration's rule, then the oscillator and both dividers at -40 C on that code, outside sign-off |
 | `make bringup` | the loop on behavioural blocks, then one block group at a time on transistors |
 | `make plots` | the PNG files in `doc/img`, made by `doc/plots.tcl` from a sign-off run's folders |
 
