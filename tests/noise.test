@@ -331,8 +331,13 @@ test flicker-white {a white spectrum has no flicker} -body {
     noise::flicker_coefficient $frequencies [lmap f $frequencies {expr {1e-20}}] 1e5 1e7
 } -result 0.0
 
+set spectrum_folder [file join [temporaryDirectory] noise_cases]
+file delete -force $spectrum_folder
+file mkdir $spectrum_folder
+
 proc spectrum_file {name text} {
-    return [makeFile $text $name]
+    global spectrum_folder
+    return [makeFile $text $name $spectrum_folder]
 }
 
 test read-spectrum-squares {densities are squared} -body {
@@ -348,6 +353,8 @@ test read-spectrum-column {a file without the spectrum column fails} -body {
 test read-spectrum-garbled {a garbled row fails} -body {
     noise::read_spectrum [spectrum_file spectrum_garbled.txt " frequency onoise_spectrum\n 1e3 2e-9\n 1e4 nan?\n"]
 } -returnCodes error -match glob -result {*not a number*}
+
+file delete -force $spectrum_folder
 
 # ==============================================================================
 # Lock state of a model trace
