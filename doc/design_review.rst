@@ -147,9 +147,11 @@ built yet.
      - The bias block feeds the tail a current flat over temperature (PTAT
        plus CTAT), so the trimmed code keeps its current.
      - i_tail over temperature from the bias block; logic bench case
-       trim_hot_run_cold for the logic's part. The dividers' swing at
-       -40 C with a code trimmed at 125 C is not run yet.
-     - logic part fixed; analog case pending
+       trim_hot_run_cold for the logic's part; `make trim-cold` (recorded
+       run, schematic): trimmed at ss, 1.71 V and 125 C to code 12, the tank
+       keeps at least 0.857 V at -40 C over the vz window, where the feedback
+       divider needs 0.74 V and the phase generator 0.17 V.
+     - fixed
    * - S4
      - Noise on v_var tunes the oscillator through both branches at about
        390 MHz/V and is missing from the jitter estimate.

@@ -660,6 +660,19 @@ Attempt 6, the tank started as in the gate runs (tt, ss)
    gave 13.1 % at tt and 13.4 % at ss with correction_sign 1 (loop bench,
    development runs). The row is met at these corners.
 
+After the oscillator rework (tt, ss, ff)
+   The CI run of dba244b, with the tracking swing threshold (tail codes 6,
+   12 and 2 in place of about 8), the tail filter and the narrower
+   varactors, gave 20.3 % at tt, 21.9 % at ss and 26.6 % at ff. The first
+   six cycles still agree within 4 ps at every corner, but from cycle 10 the
+   transistor error keeps falling by 1.2 to 2.3 ps a cycle and ends at -20
+   to -24 ps, while the model settles near -3 ps. A ramp of 1.6 ps a cycle is
+   what the lock run's start tolerance allows (the vz trim stops within 2e-4
+   of 4.0 GHz, 0.8 MHz), and the Z varactors' charge error under the tank's
+   swing (section 5, "Whole transistor loop off by 105 ps at ss") ramps vz
+   the same way. The next attempt is a vz trim to 5e-5 before the lock run,
+   at about 100 CPU-seconds more a trim.
+
 10 Verification scripts
 -----------------------
 

@@ -45,7 +45,7 @@ bias in fast settle, so that the gates have settled when the loop closes.
 ## 2 Results
 
 The figures below come from one whole `.ci/run` on a clean clone of commit
-1bfbe1e on 2026-12-21 (the CI run), which ran `signoff run` on
+dba244b on 2026-12-21 (the CI run), which ran `signoff run` on
 `signoff/meiro_quad.toml` at tt, ss and ff with ten mismatch samples where a
 row asks for them. Every analog figure is a schematic simulation
 (transistor-level SPICE of the blocks with the kit's models and estimated
@@ -61,66 +61,137 @@ figures, the worst over the points and samples of each corner.
 
 | Row | Figure (bench, source) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| coverage_low | cover_low_ghz (vco, schematic) | at most 3.90 GHz | 3.433 | 3.284 | 3.577 | met |
-| coverage_high | cover_high_ghz (vco, schematic) | at least 4.10 GHz | 4.452 | 4.382 | 4.507 | met |
-| band_overlap | overlap_min_mhz (vco, schematic) | at least 0 MHz | 215.0 | 199.3 | 221.9 | met |
-| lock_time | lock_time_us, worst of 121.9, 125.0, 128.1 MHz (model) | at most 40 us | 32.38 | 36.90 | 31.39 | met |
-| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.24 to 2.55 | 2.98 to 3.28 | 1.81 to 1.95 | met |
-| phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 67.27 | 67.71 | 62.34 | met |
-| jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.566 | 0.548 | 0.606 | met |
-| v_var_noise | v_var_noise_nv at 1 MHz (model bench, .noise) | at most 300 nV/rtHz | 149.5 | 163.8 | 135.9 | met |
-| reference_spur, reference_spur_stretch | spur_dbc (pfd_cp, schematic) | at most -40 dBc (-45 stretch) | -73.53 | -61.38 | -82.66 | met |
-| reference_half_spur | spur_half_dbc (pfd_cp, schematic) | at most -40 dBc | -100.29 | -95.09 | -101.18 | met |
+| coverage_low | cover_low_ghz (vco, schematic) | at most 3.90 GHz | 3.468 | 3.306 | 3.627 | met |
+| coverage_high | cover_high_ghz (vco, schematic) | at least 4.10 GHz | 4.520 | 4.401 | 4.615 | met |
+| band_overlap | overlap_min_mhz (vco, schematic) | at least 0 MHz | 201.8 | 183.8 | 231.2 | met |
+| lock_time | lock_time_us, worst of 121.9, 125.0, 128.1 MHz (model) | at most 40 us | 32.05 | 38.21 | 30.74 | met |
+| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.32 to 2.48 | 2.85 to 3.14 | 2.03 to 2.27 | met |
+| phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 67.71 | 68.14 | 65.44 | met |
+| jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.474 | 0.536 | 0.442 | met |
+| v_var_noise | v_var_noise_nv at 1 MHz (model bench, .noise) | at most 300 nV/rtHz | 164.3 | 182.0 | 148.6 | met |
+| reference_spur, reference_spur_stretch | spur_dbc (pfd_cp, schematic) | at most -40 dBc (-45 stretch) | -73.03 | -61.59 | -81.95 | met |
+| reference_half_spur | spur_half_dbc (pfd_cp, schematic) | at most -40 dBc | -100.63 | -95.61 | -100.48 | met |
 | static_phase_error | phase_error_ps at three vz (pfd_cp, schematic) | at most 60 ps | 8.32 | 26.55 | 5.67 | met |
 | static_phase_error_mismatch | the same, ten samples (pfd_cp, schematic) | at most 60 ps | 27.75 | 40.32 | 29.45 | met |
-| quadrature_error | quad_error_deg, ten samples (quadrature, schematic) | at most 3 deg | 2.558 | 2.285 | 2.922 | met |
-| duty_cycle | duty_pct of each phase, ten samples (quadrature, schematic) | 47 to 53 % | 48.98 to 50.66 | 48.99 to 50.71 | 48.61 to 50.23 | met |
-| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.16 | 41.09 | 5.41 | met |
-| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.17 | 0.48 | 0.04 | met |
+| quadrature_error | quad_error_deg, ten samples (quadrature, schematic) | at most 3 deg | 1.623 | 2.063 | 1.761 | met |
+| duty_cycle | duty_pct of each phase, ten samples (quadrature, schematic) | 47 to 53 % | 49.62 to 50.89 | 49.68 to 50.98 | 49.74 to 50.84 | met |
+| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.37 | 44.71 | 5.28 | met |
+| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.05 | 0.13 | 0.02 | met |
 | lock_corners_count | count_error (loop, lock run, schematic) | at most 0 | 0 | 0 | 0 | met |
 | lock_corners_correction | correction_sign (loop, lock run, schematic) | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 7.8 | 26.8 | 14.1 | missed at ss (pending) |
-| power | power_mw (loop, lock run, schematic) | at most 36 mW | 24.25 | 23.22 | 25.03 | met at tt |
+| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 20.3 | 21.9 | 26.6 | missed (pending) |
+| power | power_mw (loop, lock run, schematic) | at most 36 mW | 25.63 | 26.81 | 26.00 | met at tt |
 | logic_failures, logic_cases, logic_unknown_outputs | logic bench (RTL) | 0, at least 6, 0 | 0, 22, 0 | | | met |
 | flow rows | logic flow | | | | | not built (pending) |
 | late_quiet_in_lock, late_flags_fb_leading, late_flags_fb_lagging | pfd_late (schematic) | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | met |
 
+The lock time at ss (38.21 us at 121.9 MHz) has the least margin of the
+model's rows. The tail trim there now ends at code 11, four steps of 256 ns
+later than before the threshold tracked the tank, and the whole calibration
+runs from code 0.
+
 The noise budget's shares at each corner are given in the following table
 (model bench of the CI run, ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
+The edge jitter of the reference buffer, the PFD and the feedback divider is
+kT/C of each node on the edge's way over that edge's slope.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| pumps and PFD | 0.405 | 0.473 | 0.374 |
-| oscillator | 0.338 | 0.139 | 0.434 |
-| filter: Rp, vcm, v_var and the varactor gates | 0.115 | 0.146 | 0.093 |
-| reference, at an assumed -150 dBc/Hz floor | 0.124 | 0.136 | 0.116 |
-| dividers and reference buffer | 0.031 | 0.051 | 0.022 |
-| total | 0.566 | 0.548 | 0.606 |
+| pumps | 0.413 | 0.469 | 0.376 |
+| oscillator | 0.089 | 0.107 | 0.090 |
+| filter: Rp and vcm | 0.110 | 0.131 | 0.095 |
+| v_var and the varactor gates | 0.136 | 0.123 | 0.142 |
+| reference, at an assumed -150 dBc/Hz floor | 0.121 | 0.140 | 0.118 |
+| edges: reference buffer, PFD and feedback divider | 0.035 | 0.060 | 0.055 |
+| total | 0.474 | 0.536 | 0.442 |
 
 The 140-cycle whole transistor loop (`make loop-full`, every block on
-transistors, 10 ps steps, outside sign-off) was run once more on the
-schematics of the CI run's commit, except for an earlier state of the
-phase_generator's buffer rework. At tt it gave 15.84 ps of error with 1.78 ps of drift at
-24.64 mW. At ss it gave 105.46 ps of error with 0.01 ps of drift at 22.86 mW,
-which misses the 60 ps that the settling run meets at 44 ps. The cause is
-not shown yet; the item stands on the pending list as loop_full_ss_error.
+transistors, 10 ps steps, outside sign-off) was last run on the schematics of
+commit 1bfbe1e, before the oscillator and phase generator reworks, and has not
+been run on those of dba244b. At tt it gave 15.84 ps of error with 1.78 ps of
+drift at 24.64 mW. At ss it gave 105.46 ps of error with 0.01 ps of drift at
+22.86 mW, which misses the 60 ps that the settling run meets. Short runs
+traced it to the Z varactors, which under the tank's swing pass a mean
+current from vz into their gates that the kit model does not conserve as
+ngspice integrates it (design failures, section 5). The item stands on the
+pending list as loop_full_ss_error.
 
-![Phase noise by source at typical, estimate of a development run of the model bench](doc/img/phase_noise_tt.png)
+### Crossings
 
-![Tuning curves at typical, vco bench of the CI run of a59c857, before the divider and gate-bias changes, schematic](doc/img/tuning_tt.png)
+Each block bench was also run once, without mismatch, at the crossings of the
+specification's supply, temperature and passives ranges (`make crossings`,
+outside sign-off, schematic): slow and cold (ss, 1.71 V, -40 C), fast and hot
+at low supply (ff, 1.71 V, 125 C), and the kit's resistor and capacitor
+corners against the transistors' (ss transistors with low resistors and
+capacitors at 1.71 V and 125 C, ff transistors with high ones at 1.89 V and
+-40 C, corners of `benches/crossings/crossings.toml`). The vco and quadrature
+runs were made on the blocks of commit dba244b (the vco runs with the phase
+generator's earlier buffer rework, whose tank load is the same), the pfd_cp
+and pfd_late runs on those of 2de0806, which differ only in the bias block's
+v_var and v_swing branches, and the model runs on 2de0806 with the noise
+budget of dba244b. The figures are given in the following table.
 
-![Settling run at typical, loop bench of the CI run of a59c857, before the halved Rp, schematic with the behavioural clock core](doc/img/lock_tt.png)
+| Figure (bench) | Limit | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, low R and C | ff, high R and C |
+|---|---|---|---|---|---|
+| cover_low_ghz (vco) | at most 3.90 | 3.331 | 3.606 | 3.593 | 3.334 |
+| cover_high_ghz (vco) | at least 4.10 | 4.518 | 4.546 | 4.490 | 4.525 |
+| overlap_min_mhz (vco) | at least 0 | 194.3 | 214.4 | 206.7 | 201.7 |
+| kz_mhz_v, kp_mhz_v (vco) | | 487.8, 37.68 | 398.2, 29.86 | 371.1, 27.81 | 479.4, 36.62 |
+| midpoint_v less vdd/2 (vco) | | -108 mV | +65 mV | +92 mV | -115 mV |
+| phase_error_ps, worst of three vz (pfd_cp) | at most 60 | 17.4 | 25.4 | 34.9 | 16.6 |
+| spur_dbc, spur_half_dbc (pfd_cp) | at most -40 | -83.9, -90.0 | -62.8, -112.4 | -55.5, -96.9 | -64.8, -96.8 |
+| late_locked, late_fb_leads, late_fb_lags (pfd_late) | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 |
+| least passing swing into the phase generator, V (quadrature) | | 0.295 | 0.288 | 0.292 | 0.303 |
+| quad_error_deg (quadrature) | at most 3 | 0.808 | 0.472 | 0.448 | 0.655 |
+| duty_pct (quadrature) | 47 to 53 | 51.0 to 51.1 | 50.6 | 50.6 | 49.8 to 50.2 |
+| lock_time_us (model) | at most 40 | | | 31.07 | 37.88 |
+| loop_bw_mhz (model) | 1.2 to 3.6 | | | 2.38 to 2.55 | 2.30 to 2.57 |
+| phase_margin_deg (model) | at least 55 | | | 65.64 | 68.16 |
+| jitter_ps (model estimate) | at most 1.5 | | | 0.581 | 0.532 |
 
-![Reset to lock at 125 MHz, typical, model bench of the CI run of a59c857, before the halved Rp](doc/img/calibration_tt.png)
+Every row holds at every crossing. The first quadrature runs at the crossings,
+on the phase generator of 2de0806, failed at three of the four: at ss and
+-40 C the CML-to-CMOS buffers gave no edges, and at the fast and hot and the
+low-passives crossings the fixed swing threshold let the trim stop at 0.079
+and 0.139 V into the divider, below its floor of about 0.15 V. The tracking
+threshold and the buffer rework (design failures, sections 1 and 2) mended
+both. Ten mismatch samples at ss and -40 C, beyond the crossings' plan, gave
+4.58 deg at worst against 3; that case stands on the pending list
+(crossing_quadrature_cold_mismatch). The P branch's steepest slope sits 65 to
+115 mV from vdd/2 at the crossings, against the design review's 50 mV at the
+sign-off corners, but kp stays between 27.8 and 37.7 MHz/V, inside the
+range the filter was sized for.
+
+### Trimmed hot, run cold
+
+`make trim-cold` (commit dba244b, schematic, 42.4 CPU-minutes) trims the tail
+at ss, 1.71 V and 125 C by the calibration's rule, which ends at code 11 with
+the kept code 12 (0.7773 V of least passing swing, differential peak), then
+runs the oscillator and both dividers at -40 C on that code. The tank then
+keeps at least 0.857 V at vz = 0.38, 0.855 and 1.235 V, both dividers divide
+at every point, and the least input swing at which each still divides cold
+is 0.74 V for the feedback divider and 0.17 V for the phase generator, so the
+feedback divider has 117 mV of margin. The comparator decides in 51.3 ns at
+2 mV of overdrive, inside the calibration's 256 ns dwell.
+
+![Phase noise by source at typical, estimate of the model bench of the CI run of dba244b](doc/img/phase_noise_tt.png)
+
+![Tuning curves at typical, vco bench of the CI run of dba244b, schematic](doc/img/tuning_tt.png)
+
+![Settling run at typical, loop bench of the CI run of dba244b, schematic with the behavioural clock core](doc/img/lock_tt.png)
+
+![Step response at typical, lock run on transistors against the model, loop bench of the CI run of dba244b](doc/img/step_tt.png)
+
+![Reset to lock at 125 MHz, typical, model bench of the CI run of dba244b](doc/img/calibration_tt.png)
 
 The planted faults are listed in the following table, each with the run
 that showed it caught.
 
 | Fault | Slip | Caught by | Shown in |
 |---|---|---|---|
-| pfd_late_one_side | the fb-side lock flop clocked from the delayed reference | late_flags_fb_leading | fault stage of the CI run |
-| logic_loss_armed_early | loss of lock armed before the first lock | logic_failures | fault stage of the CI run |
-| cp_four_times | Cp drawn with a doubled side | phase_margin (46.00 deg at ss, 52.04 deg at tt) | model bench on the patched copy, in the fault stage of `signoff run --only faults` on a clean clone of ac397a1 |
+| pfd_late_one_side | the fb-side lock flop clocked from the delayed reference | late_flags_fb_leading (0 at every corner) | fault stage of the CI run |
+| logic_loss_armed_early | loss of lock armed before the first lock | logic_failures (2) | fault stage of the CI run |
+| cp_four_times | Cp drawn with a doubled side | phase_margin (46.92 to 54.87 deg over the bands, 46.92 at ss) | fault stage of the CI run |
 
 ## 3 Loop design
 
@@ -225,23 +296,21 @@ The main commands are listed in the following table.
 | `make bringup` | the loop on behavioural blocks, then one block group at a time on transistors |
 | `make plots` | the PNG files in `doc/img`, made by `doc/plots.tcl` from a sign-off run's folders |
 
-The CI run of commit 1bfbe1e took 52.8 minutes of wall time on 8 cores,
-which other simulations shared for part of it, and about 249 CPU-minutes of
-sign-off before its fault stage. That stage failed at once, because the
-cp_four_times patch no longer applied to the filter with the halved Rp. The
-patch was remade (ac397a1). In the fault stage alone (`signoff run ...
---only faults` on a clean clone of that commit) the patched copy's model
-bench gave a phase margin of 46.00 deg at ss and 52.04 deg at tt, so the row
-catches the fault. That stage also reruns the whole clean specification, and
-it had not finished when this page was written. sign-off
-dispatches the runs in the order of the limits' rows, so the loop bench
-starts after the vco, model, pfd_cp and quadrature runs and their 60
-mismatch samples, and the fault stage follows the whole spec stage. The loop
-bench takes 23 to 26 CPU-minutes a corner and the model bench 13.5 to 15.5,
-and the cp_four_times fault reruns the model bench at every corner. The
-whole run is about 295 CPU-minutes, which would take about 150 minutes on 2
-cores, past CI's 120, and it is twice the 30 minutes aimed at on 8 cores.
-Both are on the pending list (ci_time).
+The CI run of commit dba244b took 81.6 minutes of wall time on 8 cores, of
+which the spec stage took 60.4 and the fault stage 20.6, and 345 CPU-minutes
+in all (user and system time of `.ci/run`). Other simulations (the
+trim-cold run, about 42 CPU-minutes) shared the machine for its first hour.
+sign-off dispatches the runs in the order of the limits' rows, so the loop
+bench starts after the vco, model, pfd_cp and quadrature runs and their 60
+mismatch samples, and the fault stage follows the whole spec stage. A loop
+bench takes 27.7 to 35.1 CPU-minutes a corner (its lock run on transistors
+alone about 9), a model bench 15.9 to 20.5, a pfd_cp bench about 8 and its
+ten samples about 17 more, a vco bench about 13, and the cp_four_times fault
+reruns the model bench at every corner. On 2 cores the run would take about
+175 minutes, past CI's 120, and on 8 cores it is well past the 30 minutes
+aimed at. Both stand on the pending list (ci_time). A trial of the pfd_cp
+skew deck at a 50 ps largest step in place of 10 ps moved the static phase
+error at tt from 7.75 to 15.83 ps, so the step stays.
 
 ## 6 Benches
 
