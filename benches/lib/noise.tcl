@@ -379,10 +379,9 @@ proc noise::isf_figures {phases values} {
 # ==============================================================================
 # Edge slopes
 # ==============================================================================
-# Median slope magnitude, in V/s, of the segments that cross level in either
-# direction.
-
-proc noise::edge_slope {times values level} {
+# Slope magnitudes, in V/s, of the segments that cross level in either
+# direction, in time order.
+proc noise::crossing_slopes {times values level} {
     numbers "edge times" $times
     numbers "edge values" $values [llength $times]
     set slopes {}
@@ -392,6 +391,14 @@ proc noise::edge_slope {times values level} {
             lappend slopes [expr {abs($next_value - $value) / ($next_time - $time)}]
         }
     }
+    return $slopes
+}
+
+# Median slope magnitude, in V/s, of the segments that cross level in either
+# direction.
+
+proc noise::edge_slope {times values level} {
+    set slopes [crossing_slopes $times $values $level]
     if {[llength $slopes] < 2} {
         error "[llength $slopes] edges cross [format %.3g $level] V, at least 2 needed"
     }
@@ -731,8 +738,7 @@ set wr_vecnames"]
         lappend lines {*}[lmap node $group {string cat "alter iprobe_$node acmag = 1"}] \
                       "ac lin 1 $probe_frequency $probe_frequency"
         foreach node $group {
-            lappend lines "let node_capacitance = imag(1/v([node_name $node]))/(2*pi*$probe_frequency)" \
-                          "echo node_capacitance $node \$&node_capacitance"
+            lappend lines {*}[capacitance_reading [node_name $node] $node]
         }
         lappend lines {*}[lmap node $group {string cat "alter iprobe_$node acmag = 0"}]
     }
@@ -851,14 +857,12 @@ vp_load  vp_load  0  [format %.4f [expr {$vdd / 2.0}]]
         }
     }
     lappend lines "alter iprobe acmag = 1" "ac lin 1 $probe_frequency $probe_frequency" \
-                  "let node_capacitance = imag(1/v(ref_buf))/(2*pi*$probe_frequency)" \
-                  "echo node_capacitance ref_buf \$&node_capacitance" "alter iprobe acmag = 0"
+                  {*}[capacitance_reading ref_buf ref_buf] "alter iprobe acmag = 0"
 
     # pfd nodes one at a time, since neighbouring stages couple through Cgd
     foreach node [pfd_nodes] {
         lappend lines "alter iprobe_$node acmag = 1" "ac lin 1 $probe_frequency $probe_frequency" \
-                      "let node_capacitance = imag(1/v([pfd_node_name $node]))/(2*pi*$probe_frequency)" \
-                      "echo node_capacitance $node \$&node_capacitance" "alter iprobe_$node acmag = 0"
+                      {*}[capacitance_reading [pfd_node_name $node] $node] "alter iprobe_$node acmag = 0"
     }
     set saved [concat v(ref_buf) [lmap node [pfd_nodes] {string cat v( [pfd_node_name $node] )}]]
     lappend lines "tran 2p 1.8n" "wrdata ${name}_edge.txt [join $saved]"
@@ -881,15 +885,11 @@ proc noise::pfd_node_name {node} {
 
 # Slope magnitude, in V/s, of the first segment that crosses level.
 proc noise::first_slope {times values level} {
-    numbers "edge times" $times
-    numbers "edge values" $values [llength $times]
-    foreach time [lrange $times 0 end-1] value [lrange $values 0 end-1] \
-            next_time [lrange $times 1 end] next_value [lrange $values 1 end] {
-        if {($value - $level) * ($next_value - $level) < 0 && $next_time > $time} {
-            return [expr {abs($next_value - $value) / ($next_time - $time)}]
-        }
+    set slopes [crossing_slopes $times $values $level]
+    if {$slopes eq {}} {
+        error "no edge crosses [format %.3g $level] V"
     }
-    error "no edge crosses [format %.3g $level] V"
+    return [lindex $slopes 0]
 }
 
 # Stages {noise slope} of one pfd chain from the edge run's table and the
@@ -961,6 +961,14 @@ proc noise::capacitance_groups {} {
 
 proc noise::node_name {node} {
     return [expr {$node eq "fb" ? "fb" : "xcore.xfbdiv.$node"}]
+}
+
+# Control lines that read a probed node's capacitance after an AC run at
+# probe_frequency and echo it under label, as capacitances reads it.
+proc noise::capacitance_reading {net label} {
+    variable probe_frequency
+    return [list "let node_capacitance = imag(1/v($net))/(2*pi*$probe_frequency)" \
+                 "echo node_capacitance $label \$&node_capacitance"]
 }
 
 proc noise::capacitances {log} {
