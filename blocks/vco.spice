@@ -345,7 +345,7 @@ xr_sw_p_n       pg_n       ps_n       vss                sky130_fd_pr__res_high_
 * ==============================================================================
 
 xc_z_p          tank_p     zg_p                          sky130_fd_pr__cap_mim_m3_1   w=51    l=51           $ 5.23 pF, 5x the branch maximum
-xm_z_p          vz         zg_p       vz         vz      sky130_fd_pr__pfet_01v8  w=9.1   l=0.5   m=24   ad=2.639 as=2.639 pd=18.78 ps=18.78  $ Kz 434 to 472 MHz/V over corners, 220 MHz or more over the vz window
+xm_z_p          vz         zg_p       vz         vz      sky130_fd_pr__pfet_01v8  w=9.1   l=0.5   m=24   ad=2.639 as=2.639 pd=18.78 ps=18.78  $ Kz 427 to 464 MHz/V over corners, 217 MHz or more over the vz window
 xr_z_p          zg_p       var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=9.6          $ 10 kohm gate bias, about 60 ns with the gate
 
 xc_z_n          tank_n     zg_n                          sky130_fd_pr__cap_mim_m3_1   w=51    l=51    
@@ -359,7 +359,7 @@ cw_vz           vz         vss                           10f  $ 70 um control li
 * ==============================================================================
 
 xc_p_p          tank_p     pg_p                          sky130_fd_pr__cap_mim_m3_1   w=15    l=15           $ 0.46 pF, 5x the branch maximum
-xm_p_p          vp         pg_p       vp         vp      sky130_fd_pr__pfet_01v8  w=8     l=0.5   m=2    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ Kp 32 to 36 MHz/V at its midpoint over corners
+xm_p_p          vp         pg_p       vp         vp      sky130_fd_pr__pfet_01v8  w=8     l=0.5   m=2    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ Kp 32 to 35 MHz/V at its midpoint over corners
 xr_p_p          pg_p       var_filt   vss                sky130_fd_pr__res_high_po    w=0.35  l=53           $ 50 kohm gate bias
 
 xc_p_n          tank_n     pg_n                          sky130_fd_pr__cap_mim_m3_1   w=15    l=15    

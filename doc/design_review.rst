@@ -37,7 +37,7 @@ The findings, their fixes and their cover are listed in the following table.
      - vco bench figures midpoint_v and kp_mhz_v at every corner; model rows
        loop_bandwidth and phase_margin.
      - fixed: midpoint_v is 36 mV below vdd/2 at tt, 23 mV above at ss and
-       28 mV above at ff (vco bench on the schematic)
+       23 mV above at ff (vco bench of the CI run of dba244b, schematic)
    * - R2
      - The search ends up to one step plus one count above target (62 to
        76 MHz), beyond a Z branch that reaches only 53 to 59 MHz, so vz rails
@@ -148,7 +148,7 @@ built yet.
        plus CTAT), so the trimmed code keeps its current.
      - i_tail over temperature from the bias block; logic bench case
        trim_hot_run_cold for the logic's part; `make trim-cold` (recorded
-       run, schematic): trimmed at ss, 1.71 V and 125 C to code 12, the tank
+       run of dba244b, schematic): trimmed at ss, 1.71 V and 125 C to code 12, the tank
        keeps at least 0.857 V at -40 C over the vz window, where the feedback
        divider needs 0.74 V and the phase generator 0.17 V.
      - fixed

@@ -106,20 +106,22 @@ P branch's steepest slope above mid-rail (review case R1)
    threshold, and falls a further 0.1 V with the larger swing at ff. v_var
    now takes half a replica Vsg and a PTAT current alone (about 2.4 mV/K),
    and the varactors were narrowed to keep the gains (Z 9.1 um, P 8.0 um).
-   midpoint_v is now 36 mV below (tt), 23 mV above (ss) and 28 mV above (ff)
-   vdd/2 (vco bench). A first trim (Z 9.3, P 8.4 um) gave kz 476.9 and kp
-   36.7 MHz/V at ff, above the loop filter's design range, and was narrowed
-   again.
+   midpoint_v is now 36 mV below (tt), 23 mV above (ss) and 23 mV above (ff)
+   vdd/2 (vco bench of the CI run of dba244b, schematic). A first trim (Z 9.3,
+   P 8.4 um) gave kz 476.9 and kp 36.7 MHz/V at ff in a development run,
+   above the loop filter's design range, and was narrowed again.
 
 Swing threshold fixed against a moving common mode
    v_swing was a ladder tap, so the least passing swing moved with the tank
    common mode and the followers' Vgs: 0.747 V (tt), 0.601 V (ss) and 0.827 V
-   (ff) of differential peak, ending at tail codes 6, 7 and 3. The threshold
+   (ff) of differential peak, ending at tail codes 6, 7 and 3 (development
+   runs of the tail search, schematic). The threshold
    is now built in the oscillator from a replica follower at the coil's
    centre tap, lifted by a tail unit through 13 kOhm, and a flat current
    from the bias block through 4.8 kOhm. The least passing swing is now
-   0.748, 0.778 and 0.750 V (codes 5, 11 and 1), a spread of 30 mV where it
-   was 226 mV. The comparator decides in 52 ns at 2 mV of overdrive, inside
+   0.748, 0.778 and 0.750 V (codes 5, 11 and 1, development runs), a spread
+   of 30 mV where it was 226 mV; the loop bench of the CI run of dba244b
+   keeps codes 6, 12 and 2, one above each threshold. The comparator decides in 52 ns at 2 mV of overdrive, inside
    the calibration's 256 ns dwell.
 
 Tail mirror noise in the oscillator's share
@@ -133,9 +135,10 @@ Tail mirror noise in the oscillator's share
    high (calibration) and on a 250 kOhm, 9.8 pF low-pass of it in lock. A
    code step settles to 0.5 % in 69 ns (7 to 8) as without the filter, the
    change-over moves the tail by -0.38 %, and the tail noise at code 8 fell
-   from 0.85 to 0.072 nA/rtHz at 1 MHz. The model bench at tt gave 0.469 ps of
-   jitter with an oscillator share of 0.089 ps, where it gave 0.558 and
-   0.309 ps.
+   from 0.85 to 0.072 nA/rtHz at 1 MHz (development runs, schematic). The
+   model bench of the CI run of dba244b gave an oscillator share of 0.089
+   (tt), 0.107 (ss) and 0.090 ps (ff), where the CI run of 1bfbe1e gave
+   0.338, 0.139 and 0.434 ps (model estimates).
 
 2 Dividers
 ----------
@@ -215,13 +218,35 @@ Quadrature error at ff under mismatch
    second stage's nfet 0.45. These move rising edges, which the duty loop
    never trims. The first stage was doubled (12 and 24 um), the tails made
    four times the area, the clock pairs given eight fingers and the coupling
-   capacitors widened to keep the swing ratios. The worst of ten samples is
-   now 1.78 (tt), 2.02 (ss) and 1.85 deg (ff), for 0.47 mA more and about
-   29 fF more on each tank node. Scaling both buffer stages by 1.41 in W and
+   capacitors widened to keep the swing ratios. The worst of ten samples was
+   then 1.78 (tt), 2.02 (ss) and 1.85 deg (ff) in development runs, for
+   0.47 mA more and about 29 fF more on each tank node, and with the buffer
+   mend for the cold crossing below and the tracking swing threshold it is
+   1.62, 2.06 and 1.76 deg (quadrature bench of the CI run of dba244b,
+   schematic). Scaling both buffer stages by 1.41 in W and
    L gave 2.5 deg at ff with 47.6 % duty (slower edges), an AC-coupled
    self-biased second stage put the nominal duty at 52.3 % at ff, and a duty
    amplifier for each phase into the first stage's bias oscillated without
    an integrating capacitor. All three were dropped.
+
+Buffers without edges at slow and cold
+   The first crossings run of the quadrature bench at ss, 1.71 V and -40 C
+   (make crossings, phase generator of 2de0806) gave no rising edge. The
+   latches divided with about 0.75 V of differential swing, but a 0.25 um
+   standard pfet gives only 7.7 uA/um there at 1.2 V of drive against 90 for
+   the nfet, so the first stage rested at 0.66 V and swung 0.26 to 0.99 V,
+   the output stage never finished its edges and the duty loop cycled with a
+   4.5 ns period. The first stage's pfet is now 36/0.18 um (14 uA/um cold),
+   the second stage is AC-coupled and self-biased so that the trim starts
+   near its final level, the output nfet and footer are stronger, and the
+   duty amplifier runs at 120 uA. The block now draws about 0.5 mA more at
+   tt, and the crossings run of dba244b gives 0.81 deg and 51.0 to 51.1 % of
+   duty there. lvt pfets in the first two stages also mended the cold case
+   but put the trim at its ceiling with 52.2 % duty at ss and gave 3.14 deg
+   under mismatch (kit matching 10.9 against 5.86 mV um), and a doubled duty
+   amplifier gain made the loop ring cold; both were dropped (development
+   runs). Ten mismatch samples at the cold crossing still give 4.58 deg
+   (pending list, crossing_quadrature_cold_mismatch).
 
 3 Reference buffer, PFD, pumps and filter
 -----------------------------------------

@@ -222,8 +222,8 @@ the following table.
 | Rp (rp_sel 0 to 4) | 12.1, 14.2, 16.0, 18.1, 20.1 kOhm at tt (block figures, development run) | fc near 2.2 MHz across the bands |
 | Cz | 20.7 pF (11 units of cap_mim_m3_1) | fz near fc/5 |
 | Cp | 0.45 pF plus the P branch's well | fp near 10 fc |
-| Z branch | 24 pfet_01v8 of 9.1/0.5 um a side, behind 5.2 pF, 10 kOhm gate bias (about 60 ns with the gate) | Kz 434 to 472 MHz/V over corners, at least 150 MHz of span over the vz window at ss |
-| P branch | 2 pfet_01v8 of 8.0/0.5 um a side, behind 0.46 pF, 50 kOhm gate bias | Kp 32 to 36 MHz/V over corners, steepest within 50 mV of vdd/2 |
+| Z branch | 24 pfet_01v8 of 9.1/0.5 um a side, behind 5.2 pF, 10 kOhm gate bias (about 60 ns with the gate) | Kz 427 to 464 MHz/V over corners and at least 150 MHz of span over the vz window at ss (217.7 MHz, vco bench of the CI run of dba244b) |
+| P branch | 2 pfet_01v8 of 8.0/0.5 um a side, behind 0.46 pF, 50 kOhm gate bias | Kp 31.9 to 35.2 MHz/V over corners, steepest within 50 mV of vdd/2 (vco bench of the CI run of dba244b) |
 
 The Rp table of the logic (rtl/pll_rp_table.sv) maps band codes 0 to 2 to
 rp_sel 0, 3 to 5 to 1, 6 to 9 to 2, 10 to 12 to 3 and 13 to 15 to 4, because
