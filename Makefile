@@ -40,12 +40,22 @@ unit:
 	tclsh tests/all.tcl
 	python3 -m unittest tests/test_noise_budget.py
 
+# The configurations run side by side, so that one fills the cores that the
+# other's last long runs leave idle; each log is printed whole once all end.
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@mkdir -p $(BUILD)/runs && rm -f $(BUILD)/runs/*.status $(BUILD)/runs/*.log
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { $(SIGNOFF) run $$config > $(BUILD)/runs/$$name.log 2>&1; \
+	      echo $$? > $(BUILD)/runs/$$name.status; } & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    cat $(BUILD)/runs/$$name.log; \
+	    test "$$(cat $(BUILD)/runs/$$name.status 2>/dev/null)" = 0 || failed=1; \
+	done; exit $$failed
 
 # ==============================================================================
 # Bring-up and plots

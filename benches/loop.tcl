@@ -271,6 +271,12 @@ for {set attempt 1} {1} {incr attempt} {
     set vz_lock [expr {$vz_lock - $offset / $kz}]
 }
 
+# The last trim, with the pumps off, also gives vz's drift on Cz, which the
+# lock run's pumps must then cancel; the model takes it and the offset left.
+set trim_table [loop_table lock_open$attempt]
+set vz_drift [lockrun::slope [dict get $trim_table time] [dict get $trim_table v(xpll.vz)] $open_from $open_stop]
+set lock_offset $offset
+
 lassign [reference_delay [lindex $fb_edges end] [expr {$settled_error + $lock_step}] $path_delay $first_fb] delay wanted
 set enable [expr {$wanted - $period / 2}]
 set stop [expr {$wanted + $lock_cycles * $period + $period / 2}]
@@ -299,11 +305,14 @@ close $trace
 # ==============================================================================
 # Model against transistors
 # ==============================================================================
-# The model starts from the lock run's state and takes the same step; both
-# responses are taken less their own error before the step.
+# The model starts from the lock run's state and takes the same step, with
+# the oscillator's offset and vz's drift of the last trim; both responses are
+# taken less their own error before the step.
 
 set params [model::parameters $fit $figures $tail_min]
-set state [dict create band $band rp_sel $rp_code vz $vz_lock vp $settled_vp]
+set vz_leak [expr {[dict get $params cz] * $vz_drift}]
+set state [dict create band $band rp_sel $rp_code vz $vz_lock vp $settled_vp \
+               offset $lock_offset leak $vz_leak]
 lassign [model::step $params $state $lock_step $lock_cycles] model_errors model_before
 set transistor_response [lockrun::responses $lock_errors $settled_error]
 set model_response [lockrun::responses $model_errors $model_before]
@@ -357,6 +366,8 @@ puts [format "lock_error_ps = %.2f" [expr {$lock_error * 1e12}]]
 puts [format "lock_drift_ps = %.2f" [expr {$lock_drift * 1e12}]]
 puts [format "settled_error_ps = %.2f" [expr {$settled_error * 1e12}]]
 puts [format "lock_vz_v = %.4f" $vz_lock]
+puts [format "lock_offset_mhz = %.3f" [expr {$lock_offset / 1e6}]]
+puts [format "vz_leak_na = %.1f" [expr {$vz_leak * 1e9}]]
 puts [format "count_error = %d" $count_error]
 puts [format "correction_sign = %d" $correction]
 puts [format "alternation_ps = %.2f" [expr {$alternation * 1e12}]]

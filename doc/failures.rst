@@ -698,6 +698,22 @@ After the oscillator rework (tt, ss, ff)
    the same way. The next attempt is a vz trim to 5e-5 before the lock run,
    at about 100 CPU-seconds more a trim.
 
+Attempt 8, the lock run's start in the model (tt, ss, ff)
+   The model had started exactly on frequency and with nothing flowing into
+   vz, while the lock run starts with the oscillator where the last vz trim
+   left it (+0.73, -0.02 and +0.69 MHz at tt, ss and ff) and with vz
+   drifting on Cz by 1.5 to 5.5 mV/us with the pumps off (the Z varactors'
+   charge error and the leaks of the pumps and comparators). The model now
+   takes both from the last trim: its reference moves at the step so that
+   the oscillator sits as far off N times the reference, and the drift
+   times the simulated Cz (57 to 100 nA) flows into vz from half a period
+   before the step. The loop bench gave 6.3 % at tt, 19.3 % at ss and 10.0 %
+   at ff (development runs on the schematics of dba244b), so the row is met
+   at every corner. At ss the transistor error still ends 15 ps below the
+   model's at cycle 19, and in the first eight cycles the model falls up to
+   9 ps faster: its proportional gain comes from the charge slopes at 50 ps
+   of skew, steeper than over the 80 ps of the step.
+
 10 Verification scripts
 -----------------------
 
@@ -722,3 +738,39 @@ Crossings script
    remain. Diagnostic decks copied from a run folder without sign-off's
    .spiceinit (ngbehavior=hsa) divided cleanly where the bench failed; with
    that file they reproduce the bench.
+
+11 Run time
+-----------
+
+CI is meant to finish within 30 minutes on 8 cores and within 120 minutes on
+2. The CI run of dba244b took 81.6 minutes and 345 CPU-minutes. The attempts
+to shorten it without touching a row's figure are listed below.
+
+Larger steps in the pump decks
+   A 50 ps largest step in place of 10 ps in the pfd_cp skew deck moved the
+   static phase error at tt from 7.75 to 15.83 ps. A trial of a mismatch
+   sample's deck with a 10 ps first step and an adaptive step of at most 50
+   or 100 ps put the charge zeros 15 to 19 ps and 1 to 4 ps away from the
+   fixed 10 ps run (tt, sample 3, development runs). The step stays at 10 ps.
+
+KLU
+   The lock run's deck for 30 ns at tt took 62 CPU-seconds with KLU against
+   64 with the default solver. Device evaluation, not the matrix, sets the
+   time, so the default stays.
+
+Start-up without ngbehavior=hsa
+   sign-off's start-up file sets ngbehavior=hsa. Without it the transient of
+   8 ns of the lock deck at tt took 15.3 CPU-seconds against 22.8, with
+   results equal to 7e-6, and the loop bench at tt took 16.9 CPU-minutes
+   against 27.7 with the same figures. At ss and ff the two modes do not
+   agree: an nfet_01v8 of 1/0.15 um at 0.9 V drew 28.76 uA against 28.03 at
+   ss and 43.35 against 44.16 uA at ff, and the pump currents of the pfd_cp
+   deck moved by up to 5 %. hsa is the mode that the kit's models are read
+   in, so it stays, and the benches keep sign-off's file. skywaterpdk added
+   to it changed no result and saved no time.
+
+Gate passes
+   The three runs that settle the varactor gates cost about 80 CPU-seconds
+   at each call, and a bench calls them up to twice. Between the second and
+   the third pass the gate start still moved by 8 to 31 mV (model and loop
+   benches of the CI run of dba244b), so all three stay.

@@ -214,3 +214,43 @@ test clock_core_text-undefined {a reference to no parameter fails} -body {
     model::clock_core_text [string map {{{vcm}} {{vcn}}} $core_text] {}
 } -returnCodes error -match glob -result {*{vcn}*}
 
+
+# ==============================================================================
+# Phase step edges
+# ==============================================================================
+
+set step_state {band 8 rp_sel 2 vz 0.9 vp 0.9 fref 125e6}
+
+proc edges_ns {edges} {
+    lmap edge $edges {format %.6f [expr {$edge * 1e9}]}
+}
+
+test step_edges-plain {lead-in at the reference, then the step} -body {
+    edges_ns [model::step_edges $params $step_state 80e-12 3 2]
+} -result {6.000000 14.000000 21.920000 29.920000 37.920000}
+
+test step_edges-offset {a fast oscillator lengthens the reference period from the step} -body {
+    edges_ns [model::step_edges $params [dict merge $step_state {offset 4e6}] 80e-12 3 2]
+} -result {6.000000 14.000000 21.920000 29.928008 37.936016}
+
+test step_edges-offset-sign {a slow oscillator shortens it} -body {
+    edges_ns [model::step_edges $params [dict merge $step_state {offset -4e6}] 80e-12 2 2]
+} -result {6.000000 14.000000 21.920000 29.912008}
+
+test step_edges-offset-large {an offset over 1 % of the reference fails} -body {
+    model::step_edges $params [dict merge $step_state {offset 50e6}] 80e-12 3 2
+} -returnCodes error -match glob -result {*over 1 %*}
+
+test step_edges-offset-garbled {a garbled offset fails} -body {
+    model::step_edges $params [dict merge $step_state {offset fast}] 80e-12 3 2
+} -returnCodes error -match glob -result {*offset, not a number*}
+
+test step_deck-leak {the leak flows into vz from half a period before the step} -body {
+    set text [model::step_deck $params [dict merge $step_state {leak 80e-9}] 80e-12 3 2 vco_phase.osdi]
+    lsearch -inline -all -regexp [split $text "\n"] {^ileak}
+} -result {{ileak      0  vz  pwl(0 0 1.792e-08 0 1.7921e-08 8e-08)}}
+
+test step_deck-no-leak {no leak in the state gives a zero source} -body {
+    set text [model::step_deck $params $step_state 80e-12 3 2 vco_phase.osdi]
+    lsearch -inline -all -regexp [split $text "\n"] {^ileak}
+} -result {{ileak      0  vz  pwl(0 0 1.792e-08 0 1.7921e-08 0)}}

@@ -119,3 +119,41 @@ proc lockrun::alternation {errors} {
     }
     return [expr {abs($sum / $count)}]
 }
+
+# ==============================================================================
+# Drift of a held node
+# ==============================================================================
+# Least-squares slope of a waveform over a window, in units a second. Each
+# point weighs alike, so the fine steps near edges count more; the lock run's
+# trims use a fixed step.
+
+proc lockrun::slope {times values from to} {
+    check_numbers "time list" $times 2
+    check_numbers "value list" $values 2
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] times against [llength $values] values"
+    }
+    set inside {}
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            lappend inside $time $value
+        }
+    }
+    if {[llength $inside] < 6} {
+        error "fewer than three points between $from and $to s"
+    }
+    set count [expr {[llength $inside] / 2}]
+    set mean_t 0.0
+    set mean_v 0.0
+    foreach {time value} $inside {
+        set mean_t [expr {$mean_t + $time / $count}]
+        set mean_v [expr {$mean_v + $value / $count}]
+    }
+    set covariance 0.0
+    set variance 0.0
+    foreach {time value} $inside {
+        set covariance [expr {$covariance + ($time - $mean_t) * ($value - $mean_v)}]
+        set variance [expr {$variance + ($time - $mean_t) ** 2}]
+    }
+    return [expr {$covariance / $variance}]
+}

@@ -711,18 +711,44 @@ proc model::reset_result {fref events table} {
 # cycles the reference advances by step seconds, so fb minus ref grows by step
 # at that edge. Returns the errors at the given number of reference edges from
 # the step on, and the mean error of the last lead-in cycles before it.
+#
+# A transistor lock run starts with its oscillator a little off the target
+# (offset, in Hz at the oscillator) and with a slow current into vz (leak, in
+# A) that its pumps must then supply. With either in the state, the reference
+# period moves at the step so that the oscillator runs offset from N times the
+# reference, and the leak flows into vz from half a period before the step.
 
 proc model::step_edges {params state step cycles lead_in} {
     set period [expr {1.0 / [step_reference $params $state]}]
     if {abs($step) >= $period / 2} {
         error "a phase step of $step s is half a reference period or more"
     }
+    set offset [state_value $state offset]
+    if {abs($offset) * $period / [dict get $params ratio] > 0.01} {
+        error "an oscillator offset of $offset Hz is over 1 % of the reference"
+    }
+    set after [expr {1.0 / (1.0 / $period - $offset / [dict get $params ratio])}]
     set edges {}
     for {set cycle 0} {$cycle < $lead_in + $cycles} {incr cycle} {
-        set shift [expr {$cycle < $lead_in ? 0.0 : -$step}]
-        lappend edges [expr {$period * (0.75 + $cycle) + $shift}]
+        if {$cycle < $lead_in} {
+            lappend edges [expr {$period * (0.75 + $cycle)}]
+        } else {
+            lappend edges [expr {$period * (0.75 + $lead_in) + $after * ($cycle - $lead_in) - $step}]
+        }
     }
     return $edges
+}
+
+# An optional number of the state, zero when absent.
+proc model::state_value {state key} {
+    if {![dict exists $state $key]} {
+        return 0.0
+    }
+    set value [dict get $state $key]
+    if {![string is double -strict $value]} {
+        error "the step's start state has '$value' for $key, not a number"
+    }
+    return $value
 }
 
 # Reference with a rising edge at each of the given mid-rail crossings, shaped
@@ -761,6 +787,9 @@ proc model::step_deck {params state step cycles lead_in osdi} {
     set omega_tap [expr {2 * acos(-1) * [frequency $params $band $vz_start $vp_start] / (2.0 * $ratio)}]
     set start [expr {fmod(-$omega_tap * $first_fb, 2 * acos(-1))}]
     set stop [expr {[lindex $edges end] + $period / 2}]
+    set leak_from [expr {[lindex $edges $lead_in] - $period / 2}]
+    set leak [format "ileak      0  vz  pwl(0 0 %.6g 0 %.6g %.6g)" \
+                  $leak_from [expr {$leak_from + 1e-12}] [state_value $state leak]]
 
     set levels {}
     foreach {name code width} [list band $band 4 tail $tail 4 rp_sel $rp_code 3] {
@@ -788,6 +817,7 @@ $ties}]
     append text [loop $params]
     append text [core $params "f_carrier=[expr {$fref / 2.0}] start=$start step_edge=1p"]
     append text [subst -nocommands {
+$leak
 .ic v(vz)=$vz_start v(vp)=$vp_start
 .save v(vz) v(vp)
 .tran $period $stop

@@ -343,8 +343,10 @@ the settled vz and vp with the reference stepped by 80 ps, and runs 20
 reference cycles at 10 ps steps. Every transistor run of the loop bench
 starts the tank and the varactor gates as the gate runs of the clock core
 did, because the coupling capacitors carry the tank's start onto the gates. The model runs the same step from the same
-state, and step_error_pct is the largest difference of the two responses as
-a percent of the step.
+state, including the oscillator's offset from N times the reference that the
+last vz trim left and vz's drift on Cz with the pumps off in that trim, and
+step_error_pct is the largest difference of the two responses as a percent
+of the step.
 
 The reference enters the loop through a kit buffer (sky130_fd_sc_hd__buf_2)
 from a source with 100 ps edges, and static controls are DC levels through
