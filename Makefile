@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 BUILD    := build
 
-.PHONY: all loop vco model pfd-cp quadrature logic test unit signoff bringup loop-full settle plots clean
+.PHONY: all loop vco model pfd-cp quadrature logic flow test unit signoff bringup loop-full settle plots clean
 
 # the whole transistor loop at typical, ending in its figures
 all: loop
@@ -29,6 +29,10 @@ quadrature:
 
 logic:
 	$(SIGNOFF) sim signoff/meiro_quad.toml logic --corner tt
+
+# the logic through the stock OpenROAD flow, at its slow and fast corners
+flow:
+	tclsh flow/flow.tcl $(BUILD)/flow
 
 # ==============================================================================
 # Tests

@@ -271,6 +271,42 @@ the following table.
 | 24 | core_select | 0 | reserved for a second oscillator core |
 | 31:25 | reserved | 0 | |
 
+### Logic flow
+
+pll_control is synthesised, placed and routed in sky130hd by the stock
+OpenROAD flow (ORFS), with the design configuration in `flow/config.mk` and
+the constraints in `flow/constraint.sdc`. `flow/flow.tcl` runs the flow's own
+Makefile in a work folder (`build/flow` for `make flow`, the run folder for
+sign-off's flow bench) and prints the figures of the final design from the
+flow's final metrics, the detailed router's DRC report and the slack of each
+corner, which `flow/corners.tcl` writes in the final report step. Timing is
+repaired and reported at the slow corner (ss, 1.60 V, 100 C) and the fast
+corner (ff, 1.95 V, -40 C) together, with derates of 5 % early and late and a
+setup and hold margin of 0.1 ns. ref_half is timed at 15.6 ns (half the top
+reference of 128.1 MHz), tap at 6.9 ns (144 MHz, twice its highest rate of
+72 MHz in the band search), and sclk and sle at 40 ns. Each crossing between
+these clocks ends on the first stage of a synchroniser, or on the settings
+register, which copies the shadow register two cycles after the shadow has
+settled. It is bounded by a max delay without clock latency in place of a
+cycle relation and has no hold check.
+
+A development run of the flow bench on 2026-12-21 (`signoff sim
+signoff/meiro_quad.toml flow`) gave the figures in the following table, each
+the worst of the two corners.
+
+| Figure | Value | Limit |
+|---|---|---|
+| detailed-route violations | 0 | at most 0 |
+| setup slack | 0.720 ns (slow corner, the tap counter) | at least 0 ns |
+| hold slack | 0.105 ns (fast corner) | at least 0 ns |
+| cell area | 11270 um2, fill cells left out | |
+| cells | 1301, of which 319 are tap cells | |
+| die | 158 um by 158 um | |
+
+The run takes about 17 CPU-minutes (12 minutes on two threads), most of it
+in the router's two pin-access passes (about 3.5 each) and its five
+iterations. The flow's `make lvs` fails as installed, so it is not run.
+
 ## 5 Sign-off
 
 The project needs the `signoff` command of this machine, with ngspice 45
