@@ -82,7 +82,7 @@ figures, the worst over the points and samples of each corner.
 | model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 20.3 | 21.9 | 26.6 | missed (pending) |
 | power | power_mw (loop, lock run, schematic) | at most 36 mW | 25.63 | 26.81 | 26.00 | met at tt |
 | logic_failures, logic_cases, logic_unknown_outputs | logic bench (RTL) | 0, at least 6, 0 | 0, 22, 0 | | | met |
-| flow rows | logic flow | | | | | not built (pending) |
+| flow_route_violations, flow_setup_slack, flow_hold_slack | route_violations, setup_slack_ns, hold_slack_ns, worst of the flow's slow and fast corners (flow) | 0, at least 0 ns, at least 0 ns | 0, 0.720, 0.105 | | | met |
 | late_quiet_in_lock, late_flags_fb_leading, late_flags_fb_lagging | pfd_late (schematic) | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | met |
 
 The lock time at ss (38.21 us at 121.9 MHz) has the least margin of the
@@ -329,6 +329,7 @@ The main commands are listed in the following table.
 | `make settle` | the oscillator's gate fast-settle and its release at tt and ss, outside sign-off |
 | `make crossings` | each block bench once at the crossings of the supply, temperature and passives ranges, outside sign-off (`BENCHES` and `CROSSINGS` pick a subset); writes `build/crossings/table.md` |
 | `make trim-cold` | the tail trimmed at ss and 125 C by the calibration's rule, then the oscillator and both dividers at -40 C on that code, outside sign-off |
+| `make flow` | the logic through the stock OpenROAD flow at its slow and fast corners, into `build/flow` |
 | `make bringup` | the loop on behavioural blocks, then one block group at a time on transistors |
 | `make plots` | the PNG files in `doc/img`, made by `doc/plots.tcl` from a sign-off run's folders |
 
