@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 BUILD    := build
 
-.PHONY: all loop vco model pfd-cp quadrature logic flow test unit signoff bringup loop-full settle plots clean
+.PHONY: all loop vco model pfd-cp quadrature logic flow layout test unit signoff bringup loop-full settle plots clean
 
 # the whole transistor loop at typical, ending in its figures
 all: loop
@@ -35,6 +35,29 @@ flow:
 	tclsh flow/flow.tcl $(BUILD)/flow
 
 # ==============================================================================
+# Layout
+# ==============================================================================
+# Magic draws the phase generator from its script in batch. The GDS is
+# removed first, because Magic exits with 0 even when the script fails.
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/phase_generator.gds $(BUILD)/layout/phase_generator_devices.spice
+
+# The schematic's estimated wire capacitors stand in for the layout in the
+# loop's configuration; LVS compares the drawn devices without them.
+$(BUILD)/layout/phase_generator_devices.spice: blocks/phase_generator.spice $(BUILD)/layout/phase_generator.gds
+	grep -v '^cw_' blocks/phase_generator.spice > $@
+
+$(BUILD)/layout/phase_generator.gds: layout/phase_generator.tcl
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	PHASE_GENERATOR_OUT=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/phase_generator.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@grep -q "^phase_generator: " $(BUILD)/layout/magic.log && test -s $@ || \
+	    { tail -n 20 $(BUILD)/layout/magic.log; echo "layout: Magic did not finish"; exit 1; }
+
+# ==============================================================================
 # Tests
 # ==============================================================================
 
@@ -46,7 +69,7 @@ unit:
 
 # The configurations run side by side, so that one fills the cores that the
 # other's last long runs leave idle; each log is printed whole once all end.
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p $(BUILD)/runs && rm -f $(BUILD)/runs/*.status $(BUILD)/runs/*.log
 	@for config in $(CONFIGS); do \

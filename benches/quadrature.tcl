@@ -13,6 +13,9 @@ set half     [expr {$vdd / 2.0}]
 set folder   [dict get $settings dir]
 set phases   {clk0 clk90 clk180 clk270}
 
+# coil quality factor at each corner of the loop's configuration
+set coil_q_at {tt 11 ss 10 ff 12}
+
 # drive and measurement window
 set drive_frequency 4.0e9
 set drive_stop      18e-9
@@ -34,6 +37,37 @@ set core_settled    0.02
 set bracket_low     0.6
 set bracket_high    [expr {$vdd - 0.4}]
 set bisection_steps 13
+
+# ==============================================================================
+# Cells from blocks/
+# ==============================================================================
+# A configuration of the phase generator alone gives a netlist without the
+# oscillator, coil, feedback divider and bias, and a header without coil_q.
+# The decks then take those cells from their schematics, and coil_q at the
+# corner as the loop's configuration sets it, so that the swings are derived
+# as in the loop.
+
+set channel [open [dict get $settings netlist] r]
+set netlist [read $channel]
+close $channel
+set borrowed {}
+foreach block {vco coil feedback_divider bias} {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$block\\s" $netlist]} {
+        lappend borrowed [file join blocks $block.spice]
+    }
+}
+set extra_param {}
+if {![info exists ::env(SIGNOFF_COIL_Q)] || $::env(SIGNOFF_COIL_Q) eq {}} {
+    if {![dict exists $coil_q_at [dict get $settings corner]]} {
+        error "no coil_q for corner [dict get $settings corner]"
+    }
+    set extra_param ".param coil_q=[dict get $coil_q_at [dict get $settings corner]]"
+}
+
+proc head {title} {
+    global settings borrowed extra_param
+    return [string trimright [join [list [spice::preamble $settings $title {} $borrowed] $extra_param] "\n"]]
+}
 
 # ==============================================================================
 # Bias
@@ -68,7 +102,7 @@ proc bias_lines {unused} {
 # with both dividers and their wires. The amplitude must agree in two windows,
 # or the run has not settled.
 
-set deck [join [list [spice::preamble $settings "quadrature: clock core at the top tail code"] "
+set deck [join [list [head "quadrature: clock core at the top tail code"] "
 vsup     vdd     0  {vdd}
 vdrv     vdrv    0  {vdd}
 vhi      hi_src  0  {vdd}
@@ -127,7 +161,7 @@ set common_mode [spice::value $output common_mode]
 # fell back to gmin stepping at every point in some samples at tt and ff
 # (40 to 110 s for the deck), with or without a shunt on every node.
 
-set deck [join [list [spice::preamble $settings "quadrature: detector threshold"] "
+set deck [join [list [head "quadrature: detector threshold"] "
 vsup     vdd     0  {vdd}
 [bias_lines {i_cp i_cml_q i_cml_fb i_cmp_lf}]
 xvco     mid mid 0 0 0 0 0 0 0 0 0 0 i_tail i_cmp_vco v_swing v_var tank_p tank_n coil_ct swing_ok vdd 0 vco
@@ -198,7 +232,7 @@ if {$low_swing <= 0 || $low_swing >= $top_swing} {
 # and the block has a supply of its own for its current.
 
 set swings [dict create low $low_swing top $top_swing]
-set lines [list [spice::preamble $settings "quadrature: phase generator at the least and top swings"] "
+set lines [list [head "quadrature: phase generator at the least and top swings"] "
 vsup     vdd     0  {vdd}
 vquad    vquad   0  {vdd}
 [bias_lines {i_cp i_tail i_cml_fb i_cmp_lf i_cmp_vco v_swing}]

@@ -193,6 +193,63 @@ that showed it caught.
 | logic_loss_armed_early | loss of lock armed before the first lock | logic_failures (2) | fault stage of the CI run |
 | cp_four_times | Cp drawn with a doubled side | phase_margin (46.92 to 54.87 deg over the bands, 46.92 at ss) | fault stage of the CI run |
 
+### Layout
+
+The phase generator is drawn in Magic by `layout/phase_generator.tcl`, which
+places the kit's own device generators and wires them with paint. `make
+layout` writes `build/layout/phase_generator.gds` and the netlist that the
+benches simulate. The block is 139.2 by 214.7 um (33,625 um2). Two rows of
+tiles face a channel of met4 buses. In the upper row each duty loop stands
+between the two buffers that it trims, the buffers of clk0 and clk180 over
+the master latch and those of clk90 and clk270 over the slave. The lower
+row, turned over, holds the mid-rail divider, the two latches and the clock
+coupling between them. The four buffers are one tile, two of them mirrored.
+The latch pairs, the clock pairs and the tails are stacked ABBA, and each
+latch tile holds half of both tails. Every device has its own guard ring. The layout passes the kit's KLayout DRC
+deck, Magic's full rules and LVS (84 devices, 10 ports). Schematic sizes
+that the kit draws as fingers or strips are merged for the match: the load
+resistors are three res_high_po_1p41 strips in parallel, and the long
+self-bias and divider resistors are two segments in series.
+
+The benches simulate Magic's extraction of the block with the fingers of
+each transistor merged into one instance whose mult equals its finger
+count, as in the schematic. Finger by finger, a quadrature run took 2.8
+CPU-minutes in place of 0.7. The latch outputs carry about 60 fF of wiring
+each (5 fF in the schematic's estimate), so their buses lie between vss
+shields and each carries extra length, set from nominal runs, to even
+out the skew that 1 fF on one output gives (0.55 deg).
+
+The quadrature bench on the extracted block alone
+(`signoff/phase_generator.toml`, ten samples at each corner, about 22
+CPU-minutes for the 30 runs) gave the figures of the following table. The
+duty loop settles more slowly than in the schematic, and at ss nine of ten
+samples, at tt one, still moved by more than the bench's 0.5 % when it
+measured, so that row is open (pending). The planted fault
+slave_clock_swapped (the slave's clock pair drawn on the master's phase) is
+caught by LVS.
+
+| Figure | Corner | Extracted, nominal | Extracted, worst of ten | Schematic, worst of ten |
+|---|---|---|---|---|
+| quad_error_deg | tt | 0.464 | 2.982 (9 samples) | 1.623 |
+| quad_error_deg | ss | | 1.270 (1 sample) | 2.063 |
+| quad_error_deg | ff | | 2.840 | 1.761 |
+| duty_pct | tt | 50.81 to 50.85 | 49.90 to 51.28 (9 samples) | 49.62 to 50.89 |
+| duty_pct | ff | | 49.88 to 51.31 | 49.74 to 50.84 |
+
+The schematic gives 0.302 deg and 50.44 to 50.48 % at tt without mismatch,
+at 6.65 mA against 7.27 mA for the extracted block.
+
+The drawn block is not yet put back into the loop's configuration
+(`signoff/meiro_quad.toml`): until it meets its own quadrature row at ss, the
+vco, model, pfd_cp, quadrature and loop benches simulate the schematic with
+its estimated wire capacitors, which are lighter than the drawn wires (about
+3 fF on each tank node against about 30 fF drawn, and 5 fF on each latch
+output against about 60 fF). LVS compares the layout with the schematic less
+those estimates, a copy that `make layout` writes into `build/layout`. The
+item stands on the pending list (phase_generator_layout).
+
+![Phase generator layout, built by make layout, drawn by layout/picture.py](doc/img/phase_generator_layout.png)
+
 ## 3 Loop design
 
 The loop is sized from the oscillator's measured gains and the pumps'
