@@ -65,7 +65,8 @@ The findings, their fixes and their cover are listed in the following table.
      - moderate
      - No retiming; the ripple delay is a fixed offset inside the loop.
      - fb delay of the feedback divider and the static phase error rows.
-     - fixed; rows pending
+     - fixed; static_phase_error and static_phase_error_mismatch met at
+       every corner (pfd_cp bench)
    * - R5
      - A frequency count cannot see a loop that slips 10 MHz off lock.
      - serious

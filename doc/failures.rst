@@ -774,3 +774,89 @@ Gate passes
    at each call, and a bench calls them up to twice. Between the second and
    the third pass the gate start still moved by 8 to 31 mV (model and loop
    benches of the CI run of dba244b), so all three stay.
+
+12 Phase generator layout
+-------------------------
+
+Duty loop on a single row
+   The first floorplan put every tile in one row 222 um long. The duty loop
+   never settled (6.9 % of duty drift, 1.7 to 2.5 deg of error without
+   mismatch, extracted, tt), because its sum node carried 21 fF of wiring and
+   5 fF of coupling to its own trim net. Adding 20 fF to sum in the schematic
+   rang the same way. The buses were separated and each duty loop was moved
+   between the two buffers that it trims, with the summing resistors drawn
+   whole and side by side, which brought sum down to 4.3 fF.
+
+Finger-by-finger netlist
+   sign-off's extraction holds every finger as a transistor of its own, six
+   times the schematic's count, and a quadrature run took 2.8 CPU-minutes, so
+   ten samples side by side passed the bench's 5 minutes. The layout script
+   writes its own netlist from Magic's extraction with each transistor's
+   fingers merged into one instance whose mult is their count, which the
+   benches simulate (0.7 CPU-minutes a run) and which holds all of Magic's
+   capacitance.
+
+Magic's own merge
+   ext2spice merge aggressive kept one finger's junction areas, an end
+   finger in some tiles and an inner one in their mirror images, so the
+   mirrored buffers lagged by about 5 deg (7.5 deg of error without
+   mismatch). The script's merge takes the mean areas.
+
+Latch outputs out of balance
+   2 to 3 fF of difference between the latch outputs gave 2 to 4 deg of error
+   without mismatch. The buses now lie between vss shields with equal spans
+   and extra length on the lighter ones, set from nominal runs against the
+   0.55 deg that 1 fF on one output gives, and the error is 0.46 deg at tt.
+
+Output wiring and the duty loop at ss (open)
+   About 24 fF of wiring on each output slowed the falling edges and the duty
+   loop rang for longer than the bench waits: at ss nine samples of ten still
+   moved by 0.54 to 2.14 % of duty between 12 and 18 ns, against the bench's
+   0.5 %. In one ss sample, taking that wiring out of the netlist cut the
+   movement from 1.04 to 0.37 %. Moving the output stages next to the exits
+   cut the wiring to 19 fF, which was not enough, and 50 fF more on the trim
+   node helped only partly (0.32 to 0.66 %). The row stays pending, and the
+   drawn block is not yet put back into the loop.
+
+Rules met on the way
+   capm.11 keeps other met3 1.34 um from the MIM layer, nwell.2a needed wider
+   gaps between neighbouring PMOS bands, stacked via pads left met3.2 notches
+   until the lines were 0.38 um wide, and same-net exits 0.4 um apart broke
+   met3.2, which the script now checks for.
+
+Magic in batch
+   Running the full DRC style before the extraction in the same session made
+   res_high_po extract as plain nodes, so the script extracts first. A
+   generated cell that was never saved could not be loaded again, which
+   writeall force avoids. Magic exits with 0 when the script fails, so the
+   Makefile checks the log and the GDS.
+
+13 Logic flow
+-------------
+
+Crossings timed as cycle relations
+   The first timing check after floorplan missed sle to ref_half by 1.26 ns
+   and rst_n's recovery into sclk and sle by 4.90 ns, because OpenSTA lines
+   up unrelated periods (15.6 and 40 ns) over their common multiple. Each
+   crossing ends on a synchroniser's first stage or on the settings register,
+   so each is now bounded by a max delay without clock latency, with no hold
+   check.
+
+Global-route estimate
+   After global routing ref_half showed -0.502 ns of setup slack on the
+   sequencer's state, on a path of about 14.3 ns at the slow corner from the
+   count synchroniser through the Gray-to-binary chain and the subtraction to
+   the compare. The flow's own repair brought it to +0.286 ns, and the final
+   design has +1.04 ns on that clock.
+
+Area and count written twice
+   The final report writes the design's area and cell count twice, with and
+   without fill cells (23402.4 and 3374, then 11269.6 and 1301), and the first
+   reading of it stopped on the repeated key. The script takes the last
+   value, as a JSON reader does, and a test covers it.
+
+Run time
+   The flow takes about 17 CPU-minutes (11.7 minutes of wall time on two
+   threads). Two pin-access passes cost 3 to 3.5 CPU-minutes each and every
+   detailed-route iteration about 1. A utilisation of 30 or 20 % in place of
+   40 % took as long and needed 7 and 16 router iterations in place of 5.

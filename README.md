@@ -45,16 +45,26 @@ bias in fast settle, so that the gates have settled when the loop closes.
 ## 2 Results
 
 The figures below come from one whole `.ci/run` on a clean clone of commit
-dba244b on 2026-12-21 (the CI run), which ran `signoff run` on
-`signoff/meiro_quad.toml` at tt, ss and ff with ten mismatch samples where a
-row asks for them. Every analog figure is a schematic simulation
-(transistor-level SPICE of the blocks with the kit's models and estimated
-wire loads) or the model built on such simulations at the same corner;
-nothing is drawn or extracted yet. The jitter is an estimate from simulated
-sensitivities and device noise (the oscillator's impulse sensitivity from
-charge kicks in one transient, and .noise at the cycle's bias points),
-because ngspice has no periodic noise analysis and its devices are silent in
-transient.
+3da8803 on 2026-12-21 (the CI run), which ran `signoff run` on
+`signoff/meiro_quad.toml` and `signoff/phase_generator.toml` at tt, ss and
+ff with ten mismatch samples where a row asks for them. Every analog figure
+of the loop's configuration is a schematic simulation (transistor-level
+SPICE of the blocks with the kit's models and estimated wire loads) or the
+model built on such simulations at the same corner. Only the phase generator
+is drawn, and its extracted netlist is judged in its own configuration
+(section 2, Layout). The datasheet is `doc/datasheet.rst`.
+
+In the CI run, `signoff run signoff/meiro_quad.toml` ended in `SIGNOFF PASS
+meiro_quad` (every row and fault of the loop's configuration, which still
+simulates the phase generator's schematic with its estimated wires), and
+`signoff run signoff/phase_generator.toml` in `SIGNOFF OPEN phase_generator`
+(drawn_quadrature_error at ss, on the pending list). The IP is not signed off
+until the drawn block is met and put back into the loop.
+
+The jitter is an estimate from simulated sensitivities and device noise
+(the oscillator's impulse sensitivity from charge kicks in one transient, and
+.noise at the cycle's bias points), because ngspice has no periodic noise
+analysis and its devices are silent in transient.
 
 The specification's rows and the project's own rows gave the following
 figures, the worst over the points and samples of each corner.
@@ -75,14 +85,16 @@ figures, the worst over the points and samples of each corner.
 | static_phase_error_mismatch | the same, ten samples (pfd_cp, schematic) | at most 60 ps | 27.75 | 40.32 | 29.45 | met |
 | quadrature_error | quad_error_deg, ten samples (quadrature, schematic) | at most 3 deg | 1.623 | 2.063 | 1.761 | met |
 | duty_cycle | duty_pct of each phase, ten samples (quadrature, schematic) | 47 to 53 % | 49.62 to 50.89 | 49.68 to 50.98 | 49.74 to 50.84 | met |
+| drawn_quadrature_error | quad_error_deg, ten samples (phase_generator configuration, extracted) | at most 3 deg | 2.982 (9 samples settled) | no value (9 of 10 unsettled) | 2.840 | missed at ss (pending) |
+| phase_generator_area | area_um2 of the drawn block (stretch, no limit) | | 33625 | | | printed |
 | lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.37 | 44.71 | 5.28 | met |
 | lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.05 | 0.13 | 0.02 | met |
 | lock_corners_count | count_error (loop, lock run, schematic) | at most 0 | 0 | 0 | 0 | met |
 | lock_corners_correction | correction_sign (loop, lock run, schematic) | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 20.3 | 21.9 | 26.6 | missed (pending) |
+| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 6.5 | 19.3 | 10.0 | met |
 | power | power_mw (loop, lock run, schematic) | at most 36 mW | 25.63 | 26.81 | 26.00 | met at tt |
 | logic_failures, logic_cases, logic_unknown_outputs | logic bench (RTL) | 0, at least 6, 0 | 0, 22, 0 | | | met |
-| flow_route_violations, flow_setup_slack, flow_hold_slack | route_violations, setup_slack_ns, hold_slack_ns, worst of the flow's slow and fast corners (flow) | 0, at least 0 ns, at least 0 ns | 0, 0.720, 0.105 | | | met |
+| flow_route_violations, flow_setup_slack, flow_hold_slack | route_violations, setup_slack_ns, hold_slack_ns, worst of the flow's slow and fast corners (flow) | 0, at least 0 ns, at least 0 ns | 0, 0.720 (slow), 0.105 (fast) | | | met |
 | late_quiet_in_lock, late_flags_fb_leading, late_flags_fb_lagging | pfd_late (schematic) | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | met |
 
 The lock time at ss (38.21 us at 121.9 MHz) has the least margin of the
@@ -174,15 +186,15 @@ is 0.74 V for the feedback divider and 0.17 V for the phase generator, so the
 feedback divider has 117 mV of margin. The comparator decides in 51.3 ns at
 2 mV of overdrive, inside the calibration's 256 ns dwell.
 
-![Phase noise by source at typical, estimate of the model bench of the CI run of dba244b](doc/img/phase_noise_tt.png)
+![Phase noise by source at typical, estimate of the model bench of the CI run](doc/img/phase_noise_tt.png)
 
-![Tuning curves at typical, vco bench of the CI run of dba244b, schematic](doc/img/tuning_tt.png)
+![Tuning curves at typical, vco bench of the CI run, schematic](doc/img/tuning_tt.png)
 
-![Settling run at typical, loop bench of the CI run of dba244b, schematic with the behavioural clock core](doc/img/lock_tt.png)
+![Settling run at typical, loop bench of the CI run, schematic with the behavioural clock core](doc/img/lock_tt.png)
 
-![Step response at typical, lock run on transistors against the model, loop bench of the CI run of dba244b](doc/img/step_tt.png)
+![Step response at typical, lock run on transistors against the model, loop bench of the CI run](doc/img/step_tt.png)
 
-![Reset to lock at 125 MHz, typical, model bench of the CI run of dba244b](doc/img/calibration_tt.png)
+![Reset to lock at 125 MHz, typical, model bench of the CI run](doc/img/calibration_tt.png)
 
 The planted faults are listed in the following table, each with the run
 that showed it caught.
@@ -192,6 +204,7 @@ that showed it caught.
 | pfd_late_one_side | the fb-side lock flop clocked from the delayed reference | late_flags_fb_leading (0 at every corner) | fault stage of the CI run |
 | logic_loss_armed_early | loss of lock armed before the first lock | logic_failures (2) | fault stage of the CI run |
 | cp_four_times | Cp drawn with a doubled side | phase_margin (46.92 to 54.87 deg over the bands, 46.92 at ss) | fault stage of the CI run |
+| slave_clock_swapped | the slave latch's clock pair drawn on the master's clock phase (layout script) | lvs of signoff/phase_generator.toml (nets im, qm, ip, qp wired differently) | fault stage of the CI run |
 
 ### Layout
 
@@ -221,10 +234,14 @@ out the skew that 1 fF on one output gives (0.55 deg).
 
 The quadrature bench on the extracted block alone
 (`signoff/phase_generator.toml`, ten samples at each corner, about 22
-CPU-minutes for the 30 runs) gave the figures of the following table. The
+CPU-minutes for the 30 runs) gave the figures of the following table, in the
+CI run as in the development runs before it. The
 duty loop settles more slowly than in the schematic, and at ss nine of ten
 samples, at tt one, still moved by more than the bench's 0.5 % when it
-measured, so that row is open (pending). The planted fault
+measured, so that row is open (pending). With the outputs given 24 ns in place of 12
+to settle (development run at ss), every sample settled within 0.11 % of
+duty, but the worst quadrature error was 3.038 deg, two samples of ten above
+the limit, so the drawn block needs more than a longer wait. The planted fault
 slave_clock_swapped (the slave's clock pair drawn on the master's phase) is
 caught by LVS.
 
@@ -347,9 +364,9 @@ register, which copies the shadow register two cycles after the shadow has
 settled. It is bounded by a max delay without clock latency in place of a
 cycle relation and has no hold check.
 
-A development run of the flow bench on 2026-12-21 (`signoff sim
-signoff/meiro_quad.toml flow`) gave the figures in the following table, each
-the worst of the two corners.
+The flow bench of the CI run gave the figures in the following table, each
+the worst of the two corners, as a development run (`signoff sim
+signoff/meiro_quad.toml flow`) had before it.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -390,21 +407,23 @@ The main commands are listed in the following table.
 | `make bringup` | the loop on behavioural blocks, then one block group at a time on transistors |
 | `make plots` | the PNG files in `doc/img`, made by `doc/plots.tcl` from a sign-off run's folders |
 
-The CI run of commit dba244b took 81.6 minutes of wall time on 8 cores, of
-which the spec stage took 60.4 and the fault stage 20.6, and 345 CPU-minutes
-in all (user and system time of `.ci/run`). Other simulations (the
-trim-cold run, about 42 CPU-minutes) shared the machine for its first hour.
-sign-off dispatches the runs in the order of the limits' rows, so the loop
-bench starts after the vco, model, pfd_cp and quadrature runs and their 60
-mismatch samples, and the fault stage follows the whole spec stage. A loop
-bench takes 27.7 to 35.1 CPU-minutes a corner (its lock run on transistors
-alone about 9), a model bench 15.9 to 20.5, a pfd_cp bench about 8 and its
-ten samples about 17 more, a vco bench about 13, and the cp_four_times fault
-reruns the model bench at every corner. On 2 cores the run would take about
-175 minutes, past CI's 120, and on 8 cores it is well past the 30 minutes
-aimed at. Both stand on the pending list (ci_time). A trial of the pfd_cp
-skew deck at a 50 ps largest step in place of 10 ps moved the static phase
-error at tt from 7.75 to 15.83 ps, so the step stays.
+The CI run of commit 3da8803 took 76.4 minutes of wall time on 8 cores and
+374 CPU-minutes in all (user and system time of `.ci/run`). The two
+configurations run side by side: `signoff/meiro_quad.toml` took 60 minutes
+for its rows and 16 for its faults, `signoff/phase_generator.toml` about 12
+in all. sign-off dispatches the runs in the order of the limits' rows, so the
+loop bench starts only after the vco, model, pfd_cp and quadrature runs and
+their 60 mismatch samples, about 30 minutes in, and the fault stage follows
+the whole spec stage. A loop bench takes 26.9 to 33.5 CPU-minutes a corner
+(its lock run on transistors alone about 9), a model bench 15.3 to 19.6, a
+pfd_cp bench 7.5 to 8.8 and its ten samples about 17 more, the flow about 17,
+and the cp_four_times fault reruns the model bench at every corner. On 2
+cores the run would take about 190 minutes, past CI's 120, and on 8 cores it
+is well past the 30 minutes aimed at. Both stand on the pending list
+(ci_time), and the attempts to shorten it are in the design failures
+(section 11). A trial of the pfd_cp skew deck at a 50 ps largest step in
+place of 10 ps moved the static phase error at tt from 7.75 to 15.83 ps, so
+the step stays.
 
 ## 6 Benches
 
@@ -448,7 +467,8 @@ kit buffers. Each quadrature phase drives its lumped lane spine.
 
 ## 7 Documents
 
-Two documents sit under `doc/`: meiro-quad design review, which tracks the
-review findings and the test or run that covers each, and meiro-quad design
+Three documents sit under `doc/`: the meiro-quad datasheet, for the teams
+that integrate the IP; meiro-quad design review, which tracks the review
+findings and the test or run that covers each; and meiro-quad design
 failures, which keeps every design failure met on the way with its cause and
 fix.
