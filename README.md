@@ -384,11 +384,15 @@ iterations. The flow's `make lvs` fails as installed, so it is not run.
 ## 5 Sign-off
 
 The project needs the `signoff` command of this machine, with ngspice 45
-(with d_cosim), Verilator 5, Icarus Verilog, OpenVAF, the SKY130 kit under
-`$PDK_ROOT`, tclsh with tcllib, python3 with numpy (the noise budget), g++
-and make (gnuplot for `make plots`). `signoff/meiro_quad.toml`
-includes the locked limits (`signoff/meiro_quad.limits.toml`, a copy that is
-never edited here) and defines the benches and the planted faults. Only
+(with d_cosim), Verilator 5, Icarus Verilog, OpenVAF, Magic (the layout),
+OpenROAD, Yosys and KLayout with the stock ORFS flow under `$FLOW_HOME` (the
+logic flow), the SKY130 kit under `$PDK_ROOT`, tclsh with tcllib, python3
+with numpy (the noise budget) and PyYAML, time, g++ and make (gnuplot for
+`make plots`). `signoff/meiro_quad.toml` includes the locked limits
+(`signoff/meiro_quad.limits.toml`, a copy that is never edited here) and
+defines the benches and the planted faults of the loop;
+`signoff/phase_generator.toml` includes `signoff/phase_generator.limits.toml`
+and judges the drawn phase generator alone. Only
 `SIGNOFF PASS`, the last line of `signoff run`, is signed off. While rows stay
 open the run ends in `SIGNOFF OPEN`, and every open row is listed with its
 reason in `signoff/pending`, which CI prints.
@@ -397,7 +401,8 @@ The main commands are listed in the following table.
 
 | Command | What it runs |
 |---|---|
-| `make test` | the measurement scripts' tests (tcltest and the noise budget's unittest), then `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
+| `make test` | the measurement scripts' tests (tcltest and the noise budget's unittest), then `make layout` and `signoff run` on each configuration in `signoff/`, side by side; `.ci/run` calls it |
+| `make layout` | the phase generator drawn by Magic from `layout/phase_generator.tcl` into `build/layout` |
 | `make loop`, `make model`, `make vco`, `make pfd-cp`, `make quadrature`, `make logic` | one bench at one corner (`CORNER=tt` by default) |
 | `make loop-full` | the whole transistor loop for 140 reference cycles at tt and ss, outside sign-off |
 | `make settle` | the oscillator's gate fast-settle and its release at tt and ss, outside sign-off |
