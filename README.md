@@ -397,6 +397,13 @@ and judges the drawn phase generator alone. Only
 open the run ends in `SIGNOFF OPEN`, and every open row is listed with its
 reason in `signoff/pending`, which CI prints.
 
+`signoff run --release` was run once on each configuration, on a clean clone
+of commit 3da8803 with an empty HOME. Its last lines were `SIGNOFF PASS
+meiro_quad: 3 passed; not applicable: logic, liberty, arcs, reference,
+rebuilt, goals` (64 minutes, the loop's configuration on the schematic) and
+`SIGNOFF FAIL phase_generator (not signed off): 5 passed; failed: spec; not
+applicable: lef, rebuilt, goals`, because drawn_quadrature_error is open.
+
 The main commands are listed in the following table.
 
 | Command | What it runs |
