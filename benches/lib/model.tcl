@@ -739,10 +739,10 @@ proc model::step_edges {params state step cycles lead_in} {
     return $edges
 }
 
-# An optional number of the state, zero when absent.
-proc model::state_value {state key} {
+# An optional number of the state, the default when absent.
+proc model::state_value {state key {default 0.0}} {
     if {![dict exists $state $key]} {
-        return 0.0
+        return $default
     }
     set value [dict get $state $key]
     if {![string is double -strict $value]} {
@@ -777,8 +777,8 @@ proc model::step_deck {params state step cycles lead_in osdi} {
     set edges [step_edges $params $state $step $cycles $lead_in]
     set band [dict get $state band]
     set rp_code [dict get $state rp_sel]
-    set tail [expr {[dict exists $state tail] ? [dict get $state tail] : 12}]
-    set phase [expr {[dict exists $state phase] ? [dict get $state phase] : 0.0}]
+    set tail [state_value $state tail 12]
+    set phase [state_value $state phase]
     set vz_start [dict get $state vz]
     set vp_start [dict get $state vp]
 
