@@ -69,12 +69,24 @@ unit:
 
 # The configurations run side by side, so that one fills the cores that the
 # other's last long runs leave idle; each log is printed whole once all end.
+# The drawn block's configuration, whose runs are short, takes two cores at a
+# lower priority, and the loop's three fewer than the machine has (two on a
+# small machine), because its benches start runs of their own beside each
+# other. Runs beyond the cores only slow each other: the CI run of 2241c05,
+# with both configurations at every core, spent its first 25 minutes at a
+# load of 15 to 18 on 8 cores.
+SIDE_CONFIG   := signoff/phase_generator.toml
+SIDE_CORES    := 2
+SIGNOFF_CORES ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n - 3 : 2 )))
+
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p $(BUILD)/runs && rm -f $(BUILD)/runs/*.status $(BUILD)/runs/*.log
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    { $(SIGNOFF) run $$config > $(BUILD)/runs/$$name.log 2>&1; \
+	    if [ $$config = $(SIDE_CONFIG) ]; then run="nice -n 10 $(SIGNOFF) run -j $(SIDE_CORES)"; \
+	    else run="$(SIGNOFF) run -j $(SIGNOFF_CORES)"; fi; \
+	    { $$run $$config > $(BUILD)/runs/$$name.log 2>&1; \
 	      echo $$? > $(BUILD)/runs/$$name.status; } & \
 	done; wait
 	@failed=0; for config in $(CONFIGS); do \
@@ -145,3 +157,16 @@ crossings:
 
 trim-cold:
 	tclsh benches/bringup.tcl $(BUILD)/trim_cold "" benches/trim_cold.tcl "" ss
+
+# ==============================================================================
+# Varactor charge residue
+# ==============================================================================
+# residue runs two Z varactors under an ideal tank beside a linear control at
+# tt and ss over several tolerances and steps, a few CPU-minutes, outside
+# sign-off.
+
+.PHONY: residue
+
+residue:
+	tclsh benches/bringup.tcl $(BUILD)/residue/tt "" benches/residue.tcl "" tt
+	tclsh benches/bringup.tcl $(BUILD)/residue/ss "" benches/residue.tcl "" ss

@@ -41,7 +41,8 @@ set open_stop 24e-9
 # Block figures at this corner
 # ==============================================================================
 
-spice::start $settings [concat [oscillator::jobs $settings 8] [blocks::jobs $settings]]
+spice::start $settings [concat [oscillator::jobs $settings 8] [blocks::jobs $settings] \
+                               [list model_overlap [model::overlap_deck $settings]]]
 set fit       [oscillator::tank_fit $settings]
 set figures   [blocks::loop_figures $settings]
 set tail_min  [oscillator::tail_threshold $settings 8]
@@ -68,14 +69,19 @@ namespace import oscillator::supplies oscillator::code_nets
 # ==============================================================================
 # One deck serves both runs. The settling run includes the behavioural clock
 # core ahead of the cells, so that its oscillator and dividers replace the
-# transistor ones and the rest of the loop stays on transistors.
+# transistor ones and the rest of the loop stays on transistors. Only the
+# decks with the transistor oscillator hold the tight tolerance.
 
 proc loop_deck {name files ic delay enable stop step lines {max_step {}}} {
     global settings period band tail_code rp_code trim_code
     set enable_source [expr {$enable eq {} ? "dc 0" :
                              "pwl(0 0 $enable 0 [expr {$enable + 100e-12}] {vdd})"}]
     set ic_line [join [lmap {node value} $ic {string cat "v($node)=" [format %.5f $value]}] " "]
-    return [join [list [spice::preamble $settings "whole loop" {} $files] [supplies] "
+    set head [list [spice::preamble $settings "whole loop" {} $files]]
+    if {$files eq {}} {
+        lappend head [spice::tight]
+    }
+    return [join [list {*}$head [supplies] "
 vref     ref_src 0  pulse(0 {vdd} $delay 100p 100p [expr {$period / 2 - 100e-12}] $period)
 xdrv_ref ref_src 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2
 vcpen    en_src  0  $enable_source
@@ -271,10 +277,10 @@ for {set attempt 1} {1} {incr attempt} {
     set vz_lock [expr {$vz_lock - $offset / $kz}]
 }
 
-# The last trim, with the pumps off, also gives vz's drift on Cz, which the
-# lock run's pumps must then cancel; the model takes it and the offset left.
-set trim_table [loop_table lock_open$attempt]
-set vz_drift [lockrun::slope [dict get $trim_table time] [dict get $trim_table v(xpll.vz)] $open_from $open_stop]
+# The model takes the offset that the last trim leaves, and no current on
+# vz: with the pumps off, vz averaged over whole fb periods moved by about
+# 2 nA on Cz at tt and ss, while a slope fitted to its samples, as read
+# before, gave 50 to 100 nA from the ripple on vz.
 set lock_offset $offset
 
 lassign [reference_delay [lindex $fb_edges end] [expr {$settled_error + $lock_step}] $path_delay $first_fb] delay wanted
@@ -306,13 +312,11 @@ close $trace
 # Model against transistors
 # ==============================================================================
 # The model starts from the lock run's state and takes the same step, with
-# the oscillator's offset and vz's drift of the last trim; both responses are
-# taken less their own error before the step.
+# the oscillator's offset of the last trim; both responses are taken less
+# their own error before the step.
 
 set params [model::parameters $fit $figures $tail_min]
-set vz_leak [expr {[dict get $params cz] * $vz_drift}]
-set state [dict create band $band rp_sel $rp_code vz $vz_lock vp $settled_vp \
-               offset $lock_offset leak $vz_leak]
+set state [dict create band $band rp_sel $rp_code vz $vz_lock vp $settled_vp offset $lock_offset]
 lassign [model::step $params $state $lock_step $lock_cycles] model_errors model_before
 set transistor_response [lockrun::responses $lock_errors $settled_error]
 set model_response [lockrun::responses $model_errors $model_before]
@@ -367,7 +371,6 @@ puts [format "lock_drift_ps = %.2f" [expr {$lock_drift * 1e12}]]
 puts [format "settled_error_ps = %.2f" [expr {$settled_error * 1e12}]]
 puts [format "lock_vz_v = %.4f" $vz_lock]
 puts [format "lock_offset_mhz = %.3f" [expr {$lock_offset / 1e6}]]
-puts [format "vz_leak_na = %.1f" [expr {$vz_leak * 1e9}]]
 puts [format "count_error = %d" $count_error]
 puts [format "correction_sign = %d" $correction]
 puts [format "alternation_ps = %.2f" [expr {$alternation * 1e12}]]

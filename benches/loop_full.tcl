@@ -110,7 +110,7 @@ proc loop_deck {name vz delay enable stop} {
     global settings vcm period tail_code rp_code trim_code band tank_cm standins
     set enable_source [expr {$enable eq {} ? "dc 0" :
                              "pwl(0 0 $enable 0 [expr {$enable + 100e-12}] {vdd})"}]
-    return [join [list [spice::preamble $settings "whole loop" $standins] [supplies] "
+    return [join [list [spice::preamble $settings "whole loop" $standins] [spice::tight] [supplies] "
 vref     ref_src 0  pulse(0 {vdd} $delay 100p 100p [expr {$period / 2 - 100e-12}] $period)
 xdrv_ref ref_src 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2
 vcpen    en_src  0  $enable_source

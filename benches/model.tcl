@@ -25,6 +25,9 @@ set rp_table [loop::rp_table [file join $model::rtl pll_rp_table.sv]]
 # The phase-domain oscillator must hold its frequency over a whole reset run,
 # also in the bands furthest from its carrier.
 
+# The reset runs start first and run beside the frequency check.
+spice::start $settings [concat {*}[lmap fref $references {model::reset_job $params $fref}]]
+
 set failures {}
 set worst 0.0
 foreach error [model::frequency_errors $params] {
@@ -39,7 +42,6 @@ if {$worst > $frequency_limit} {
 # Reset to lock at each reference
 # ==============================================================================
 
-spice::start $settings [concat {*}[lmap fref $references {model::reset_job $params $fref}]]
 foreach fref $references {
     set result [model::from_reset $params $fref]
     set tag [format %.0f [expr {$fref / 1e5}]]

@@ -35,8 +35,10 @@ for {set index -2} {$index <= 2} {incr index} {
 set vp_points [lmap vp $vp_values {list $gain_band $vcm $vp}]
 set kp_points [list [list $gain_band $vcm [expr {$vcm - 0.05}]] [list $gain_band $vcm [expr {$vcm + 0.05}]]]
 
+# The points run in two decks side by side, so that the bench is not the
+# last of the first runs to end.
 oscillator::settle_gates $settings [list $gain_band $vcm $vcm]
-set frequencies [oscillator::frequencies $settings vco [concat $points $kz_points $kp_points $vp_points]]
+set frequencies [oscillator::frequencies $settings vco [concat $points $kz_points $kp_points $vp_points] {} 2]
 
 # ==============================================================================
 # Figures
@@ -81,3 +83,4 @@ puts [format "gate_offset_mv = %.1f" [expr {$oscillator::gate_offset * 1e3}]]
 puts [format "var_bias_v = %.4f" [dict get $oscillator::gate_start var_filt]]
 puts [format "band0_high_ghz = %.4f" [expr {[lindex $band_pairs 0 1] / 1e9}]]
 puts [format "band15_low_ghz = %.4f" [expr {[lindex $band_pairs 15 0] / 1e9}]]
+puts [format "cpu_minutes = %.2f" [spice::cpu_minutes]]

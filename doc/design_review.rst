@@ -250,3 +250,45 @@ the figures before and after.
      - loop bench rows lock_corners_error, lock_corners_drift,
        lock_corners_count, lock_corners_correction and model_agreement.
      - fixed
+
+4 Cases of the review of the corners and the drawn block
+--------------------------------------------------------
+
+The landed work was read again after the corners, the noise budget, the drawn
+phase generator and the logic flow. The cases on the simulator's tolerance
+and on CI's time are listed in the following table, each confirmed or shown
+wrong by a run of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T4
+     - At the default reltol two Z varactors under the tank's swing lose
+       charge from a held vz (444 nA at tt and 10 ps steps), and the model
+       took a current on vz from the trims as a leak.
+     - serious
+     - A tight Newton tolerance (reltol 1e-6, abstol 1e-15, trtol 7000, so
+       that the step control stays the default's) on the gate passes, the
+       transistor decks of the loop bench and make loop-full, which leaves
+       at most 5 nA. The current the model took was the ripple on vz read
+       as a slope, and the model now takes none.
+     - make residue and make loop-full at tt and ss (recorded in the
+       README); loop bench row model_agreement.
+     - residue fixed; model_agreement open at ss (pending)
+   * - T10
+     - CI takes 66 to 76 minutes on 8 cores and about 330 to 370
+       CPU-minutes, too long for a 2-core machine.
+     - serious
+     - Fewer runs side by side than cores, runs of one bench side by side
+       where they are independent, and the tight tolerance only on the
+       decks that hold charge.
+     - The CI run's wall and CPU minutes against those of 2241c05 on the same
+       machine, in the README.
+     - open (pending as ci_time)

@@ -502,28 +502,67 @@ Oscillator bench over its time budget
    the vp sweep uses five points, 41 points in all.
 
 Whole transistor loop off by 105 ps at ss
-   make loop-full at ss settled at 105.46 ps of error with 0.01 ps of drift,
-   against 41 ps from the settling run and 24 to 27 ps from the pfd_cp bench.
-   In lock vz still ramped at 12 to 13 V/ms and vp sat about 115 mV above
-   vcm, so the loop was tracking a slow frequency drift. A skew deck of the
-   pumps alone at the loop's lock point (vz 0.803 V, rp_sel 2, trim 4)
-   balanced at 21.6 ps at ss and 4.5 ps at tt, so the pumps are not the
-   cause. With the tank swinging, the clock core drew 31 nA (ss) and 9 nA
-   (tt) from a held vz, where its operating point draws about 1e-16 A. A
-   replay of the ss deck with 0 V ammeters settled at 70.3 ps and showed
-   196 nA of the pump's 364 nA going into the clock core, the Z gates
-   1.5 to 2 mV above var_filt and var_filt climbing about 6 mV/us. One Z
-   varactor alone, its gate driven by an ideal 4 GHz sine, passed a mean
-   current of 2.0 uA from vz into the gate at 10 ps steps, 3.3 uA at 0.5 ps
-   and 3.76 uA at 0.1 ps, and exactly none in a DC sweep. A net current
-   through a device whose terminals are all periodic is charge that the
-   model, as ngspice integrates it, does not conserve, so this is a
-   simulation artefact and not a physical leak; much of it went with the
-   body-resistance network (0.52 uA with rbodymod = 0 in a private model
-   copy). The mend that would make the loop indifferent to such a current
-   is a lower resistance from var_filt to the v_var follower, at the cost of
-   the v_var noise corner. It is not made yet, and the item stays on the
-   pending list (loop_full_ss_error) with the 105.46 ps figure.
+   make loop-full at ss (schematics of 1bfbe1e) settled at 105.46 ps of
+   error with 0.01 ps of drift, against 41 ps from the settling run and 24
+   to 27 ps from the pfd_cp bench. In lock vz still ramped at 12 to 13 V/ms
+   and vp sat about 115 mV above vcm, so the loop was tracking a slow
+   frequency drift. A skew deck of the pumps alone at the loop's lock point
+   (vz 0.803 V, rp_sel 2, trim 4) balanced at 21.6 ps at ss and 4.5 ps at
+   tt, so the pumps are not the cause. The first reading of it blamed a mean
+   current from vz into one Z varactor's gate under an ideal 4 GHz drive
+   (2.0 uA at 10 ps steps, 3.76 uA at 0.1 ps). That reading was wrong: a
+   plain linear 0.9 pF capacitor in the varactor's place draws the same from
+   its ideal source, so it measured capacitive current through the source
+   and said nothing about the varactor. The next two notes give the real
+   figures. make loop-full was run again at tt and ss on the schematics of
+   this version with the tight tolerance. It gave 11.33 ps of error with
+   1.43 ps of drift at tt (26.65 mW) and 31.55 ps with 0.94 ps of drift at
+   ss (25.06 mW), both inside the 60 ps and 5 ps of the settling run's rows,
+   so the item is closed. Between 1bfbe1e and this version the oscillator's
+   tail, threshold and varactors and the phase generator were reworked as
+   well, so the run does not tell how much of the 105 ps each change took.
+
+Newton residue on the varactors (design review, case T4)
+   make residue holds two Z varactors as drawn (24 of 9.1/0.5 um a side
+   behind 5.23 pF, 10 kOhm to var_filt held at v_var from the bias block)
+   under an ideal tank of 0.70 V +-0.42 V at 4 GHz, with vz floating on
+   100 pF, and a linear 1 pF pair beside them as a control, for 300 ns. The
+   charge lost from vz between the means of 100 to 120 ns and 280 to 300 ns
+   is given below as a current. The control lost none in any run.
+
+   ===========================  ========  ========  ========  ========
+   Tolerance                    tt 10 ps  tt 5 ps   ss 10 ps  ss 5 ps
+   ===========================  ========  ========  ========  ========
+   ngspice default              444.1 nA  235.4 nA  18.2 nA   14.4 nA
+   reltol 1e-5                  12.8 nA   15.6 nA   3.7 nA    1.6 nA
+   tight (see below)            -5.0 nA   -4.9 nA   -3.2 nA   -2.1 nA
+   ===========================  ========  ========  ========  ========
+
+   vz sits at 0.85 V at tt and 0.45 V at ss. At the default reltol of 1e-3
+   Newton stops with a residue on the varactors' nonlinear charge, and the
+   loss adds up cycle after cycle; it is largest where the C-V is steepest.
+   reltol 1e-5 alone leaves 12.8 to 15.6 nA at tt, close to the 16 nA (2 ps
+   of static error through the integral pump's 64 uA of gain) that a held vz
+   may lose, and also tightens the time-step control. The tight tolerance
+   (reltol 1e-6, abstol 1e-15, trtol 7000) keeps the default's step control
+   and leaves at most 5 nA. It is set on the gate passes, the transistor
+   decks of the loop bench and make loop-full (section 11).
+
+Oscillator and vz in the lock run's trims
+   The model had taken 57 to 100 nA into vz from the lock run's last trim,
+   read as a least-squares slope of vz over 12 to 24 ns with the pumps off.
+   Trims of 72 ns at tt and ss gave the same slope at the default and the
+   tight tolerance (80.3 against 82.5 nA at tt, 50.8 against 52.1 nA at ss),
+   so it was no residue. An operating point of the whole loop with vz held
+   drew 0.4 pA at tt and 0.10 nA at ss, so it was no leakage either. vz
+   averaged over whole 8 ns periods rose by only about 2 nA on Cz at both
+   corners over 8 to 72 ns: the slope had read the ripple on vz. The model
+   now takes no current on vz. The same trims show the transistor
+   oscillator falling with the pumps off, from 4000.74 to 4000.60 MHz over
+   12 to 72 ns at tt and from 3999.98 to 3999.53 MHz at ss, while var_filt
+   fell by 0.5 and 1.1 mV: the varactor gates start within about a
+   millivolt of their level, and var_filt (160 kOhm, 9.8 pF) takes
+   microseconds to settle the difference.
 
 6 Control logic
 ---------------
@@ -714,6 +753,38 @@ Attempt 8, the lock run's start in the model (tt, ss, ff)
    9 ps faster: its proportional gain comes from the charge slopes at 50 ps
    of skew, steeper than over the 80 ps of the step.
 
+Attempt 9, no current on vz (tt, ss, ff)
+   The current that attempt 8 put into vz was read from the ripple on vz,
+   not from a leak or a residue (section 5, "Oscillator and vz in the lock
+   run's trims"), so the model now takes the trim's offset alone. The loop
+   bench gave 9.6 % at tt, 21.6 % at ss and 15.1 % at ff (development runs
+   with the tight tolerance), so the row misses at ss. At ss the transistor
+   error still falls by 1.6 ps a cycle at cycle 19 and ends at -22.3 ps
+   against the model's -5.0 ps, and vp falls from the settled 0.887 V
+   toward about 0.86 V: the transistor loop heads for about 20 ps of static
+   error, while the settling run, whose error both responses are taken
+   against, settled at 44.7 ps.
+
+Attempt 10, the oscillator's drift from the trim (tt, ss, ff)
+   The model took the transistor oscillator's drift with the pumps off, read
+   from the trim's two 6 ns halves and fed into vz as the current that moves
+   the model's oscillator at that rate. It read +5.15 kHz/ns at tt, where
+   72 ns trims fall by about 3 kHz/ns, and -8.40 kHz/ns at ss, and gave
+   6.7 %, 35.5 % and 10.6 % (development runs). Halves of 6 ns against an
+   8 ns reference period read the ripple again, and a falling oscillator
+   pulls the model's error up while the transistor error falls, so the
+   drift was taken out again.
+
+Settling run's steps at ss
+   The ss settling run of attempt 9 settled at 44.72 ps with its steps of 20
+   to 100 ps. The same deck gave 38.63 ps with trtol 1, 37.55 ps with steps
+   of at most 20 ps and 37.00 ps with steps of at most 10 ps (1076
+   CPU-seconds against about 250). About 8 ps of the settled error is the
+   coarse steps, and 15 ps or more lies between the behavioural clock core
+   and the transistor one, which the lock run then moves toward. The
+   row stands on the pending list (meiro_quad:spec:model_agreement) until
+   the settling run's static error matches the transistor loop's.
+
 10 Verification scripts
 -----------------------
 
@@ -774,6 +845,59 @@ Gate passes
    at each call, and a bench calls them up to twice. Between the second and
    the third pass the gate start still moved by 8 to 31 mV (model and loop
    benches of the CI run of dba244b), so all three stay.
+
+Baseline of the run-time work
+   The CI run of 2241c05 on a clean clone with an empty HOME, on this
+   8-core machine, took 66.4 minutes and 327 CPU-minutes (user and system
+   time of .ci/run). Small decks of the residue and tolerance trials below
+   ran beside its second half at a lower priority, outside its process tree.
+   Its first 25 minutes ran at a load of 15 to 18, because both
+   configurations took every core and the model and loop benches start five
+   runs of their own side by side. The same model bench took 15.9 to 19.2
+   CPU-minutes there and 11.2 to 13.8 in the fault stage, at a load of about
+   4, so about a quarter of the CPU time of the crowded runs went to their
+   crowding.
+
+Tolerance without the time-step control (kept)
+   reltol 1e-5 on its own also tightens ngspice's truncation-error control:
+   30 ns of the lock deck at tt took 10 112 time points and 329 CPU-seconds
+   against 3038 points and 93 seconds at the default, and moved vz by 2.7 mV
+   at 30 ns through the finer steps alone. With trtol and abstol scaled
+   against reltol (reltol 1e-6, abstol 1e-15, trtol 7000) the step control
+   is the default's: the same deck took 3038 points and 90 CPU-seconds, and
+   vz at 30 ns lay within 1 uV of the default's. Measured side by side on
+   other decks, this tolerance cost 15 % on the tank fit, 23 % on the
+   pfd_cp skew deck, 22 % on a quadrature sample, 2 to 6 % on the trims
+   and 5 % on a gate pass. The pfd_cp bench's static phase error moved by at
+   most 0.01 ps with it at tt and ss, and a gate pass's gate means by 0.07
+   mV, so it is set only on the decks that hold charge on vz or the gates
+   over many cycles: the gate passes, the transistor decks of the loop bench
+   and make loop-full.
+
+Device bypass (dropped)
+   bypass=1 took the tank fit's deck from 112 to 92 CPU-seconds but moved its
+   frequencies by 0.6 to 1.1 MHz, so it is not used.
+
+Crowding (kept)
+   The configurations still run side by side, but the loop's takes three
+   cores fewer than the machine has and the drawn block's takes two at a
+   lower priority, so that the benches' own side-by-side runs fill the
+   machine without crowding it.
+
+Runs side by side within a bench (kept, wall time only)
+   The vco bench's 41 points run in two decks side by side, the PFD overlap
+   deck runs beside the block figures of the model and loop benches, the
+   model's frequency check beside its reset runs, and the noise budget's
+   pump deck beside its kick run. The figures of the vco and model benches
+   at tt were those of the CI run of 2241c05 within the tight tolerance's
+   own change (development run).
+
+Settling run ended once settled (dropped)
+   In the settle traces of the CI run of 2241c05 the drift falls below 5 ps
+   by cycle 110 to 120, where the mean error still lies 3 to 7 ps above its
+   final value (17.9 against 14.4 ps at tt at cycle 120). Ending the run
+   there would move lock_error_ps by more than the run-to-run spread of a
+   simulation that repeats exactly, so the 160 cycles stay.
 
 12 Phase generator layout
 -------------------------

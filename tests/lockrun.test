@@ -151,46 +151,3 @@ test alternation-ramp {a ramp alone reads 0} -body {
 test alternation-short {three cycles fail} -body {
     lockrun::alternation {1e-12 2e-12 3e-12}
 } -returnCodes error -match glob -result {*at least 4*}
-
-# ==============================================================================
-# Drift of a held node
-# ==============================================================================
-
-proc ramp {slope offset from to step} {
-    set times {}
-    set values {}
-    for {set time $from} {$time <= $to + 1e-15} {set time [expr {$time + $step}]} {
-        lappend times $time
-        lappend values [expr {$offset + $slope * $time + 1e-5 * sin($time * 2 * acos(-1) * 5e9)}]
-    }
-    return [list $times $values]
-}
-
-test slope-known {a rising ramp with a ripple reads its slope} -body {
-    lassign [ramp 5e3 0.9 0 30e-9 10e-12] times values
-    format %.1f [expr {[lockrun::slope $times $values 12e-9 24e-9] / 1e3}]
-} -result 5.0
-
-test slope-falling {a falling ramp reads negative} -body {
-    lassign [ramp -2.5e3 0.9 0 30e-9 10e-12] times values
-    format %.1f [expr {[lockrun::slope $times $values 12e-9 24e-9] / 1e3}]
-} -result -2.5
-
-test slope-window {only the window counts} -body {
-    lassign [ramp 5e3 0.9 0 12e-9 10e-12] early_t early_v
-    lassign [ramp -5e3 0.9 12.01e-9 30e-9 10e-12] late_t late_v
-    format %.1f [expr {[lockrun::slope [concat $early_t $late_t] [concat $early_v $late_v] 12.5e-9 30e-9] / 1e3}]
-} -result -5.0
-
-test slope-empty {a window with too few points fails} -body {
-    lassign [ramp 5e3 0.9 0 30e-9 10e-12] times values
-    lockrun::slope $times $values 40e-9 50e-9
-} -returnCodes error -match glob -result {*fewer than three points*}
-
-test slope-garbled {a garbled value fails} -body {
-    lockrun::slope {0 1e-9 2e-9 3e-9} {0.9 0.9 x 0.9} 0 3e-9
-} -returnCodes error -match glob -result {*not a number*}
-
-test slope-unequal {lists of unequal length fail} -body {
-    lockrun::slope {0 1e-9 2e-9 3e-9} {0.9 0.9 0.9} 0 3e-9
-} -returnCodes error -match glob -result {*times against*}

@@ -245,12 +245,7 @@ test step_edges-offset-garbled {a garbled offset fails} -body {
     model::step_edges $params [dict merge $step_state {offset fast}] 80e-12 3 2
 } -returnCodes error -match glob -result {*offset, not a number*}
 
-test step_deck-leak {the leak flows into vz from half a period before the step} -body {
-    set text [model::step_deck $params [dict merge $step_state {leak 80e-9}] 80e-12 3 2 vco_phase.osdi]
-    lsearch -inline -all -regexp [split $text "\n"] {^ileak}
-} -result {{ileak      0  vz  pwl(0 0 1.792e-08 0 1.7921e-08 8e-08)}}
-
-test step_deck-no-leak {no leak in the state gives a zero source} -body {
+test step_deck-no-leak {the step deck has no current source on vz} -body {
     set text [model::step_deck $params $step_state 80e-12 3 2 vco_phase.osdi]
-    lsearch -inline -all -regexp [split $text "\n"] {^ileak}
-} -result {{ileak      0  vz  pwl(0 0 1.792e-08 0 1.7921e-08 0)}}
+    lsearch -inline -all -regexp [split $text "\n"] {^i\S*\s+(\S+\s+vz|vz\s+\S+)\s}
+} -result {}

@@ -186,3 +186,31 @@ test lock-conditions {gate start under a prefix} -body {
     oscillator::lock_conditions xpll.xcore.xvco. {zg_p 0.95 pg_n 1.01}
 } -result {xpll.xcore.xvco.zg_p 0.95 xpll.xcore.xvco.pg_n 1.01}
 
+
+# ==============================================================================
+# Points dealt into decks
+# ==============================================================================
+
+test deal-three {seven points into three decks, round the decks in turn} -body {
+    oscillator::deal 7 3
+} -result {{0 0} {1 0} {2 0} {0 1} {1 1} {2 1} {0 2}}
+
+test deal-one {one deck keeps the points' order} -body {
+    oscillator::deal 3 1
+} -result {{0 0} {0 1} {0 2}}
+
+test deal-more-parts {more decks than points leaves one point a deck} -body {
+    oscillator::deal 2 5
+} -result {{0 0} {1 0}}
+
+test deal-zero {no decks fail} -body {
+    oscillator::deal 4 0
+} -returnCodes error -match glob -result {*not a positive integer*}
+
+test deal-garbled {a garbled count fails} -body {
+    oscillator::deal four 2
+} -returnCodes error -match glob -result {*not a positive integer*}
+
+test part-names {decks are named by part only when there are several} -body {
+    list [oscillator::part_name vco 0 1] [oscillator::part_name vco 2 4]
+} -result {vco vco_part2}

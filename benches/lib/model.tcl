@@ -713,10 +713,9 @@ proc model::reset_result {fref events table} {
 # the step on, and the mean error of the last lead-in cycles before it.
 #
 # A transistor lock run starts with its oscillator a little off the target
-# (offset, in Hz at the oscillator) and with a slow current into vz (leak, in
-# A) that its pumps must then supply. With either in the state, the reference
-# period moves at the step so that the oscillator runs offset from N times the
-# reference, and the leak flows into vz from half a period before the step.
+# (offset, in Hz at the oscillator). With an offset in the state, the
+# reference period moves at the step so that the oscillator runs offset from
+# N times the reference.
 
 proc model::step_edges {params state step cycles lead_in} {
     set period [expr {1.0 / [step_reference $params $state]}]
@@ -787,9 +786,6 @@ proc model::step_deck {params state step cycles lead_in osdi} {
     set omega_tap [expr {2 * acos(-1) * [frequency $params $band $vz_start $vp_start] / (2.0 * $ratio)}]
     set start [expr {fmod(-$omega_tap * $first_fb, 2 * acos(-1))}]
     set stop [expr {[lindex $edges end] + $period / 2}]
-    set leak_from [expr {[lindex $edges $lead_in] - $period / 2}]
-    set leak [format "ileak      0  vz  pwl(0 0 %.6g 0 %.6g %.6g)" \
-                  $leak_from [expr {$leak_from + 1e-12}] [state_value $state leak]]
 
     set levels {}
     foreach {name code width} [list band $band 4 tail $tail 4 rp_sel $rp_code 3] {
@@ -817,7 +813,6 @@ $ties}]
     append text [loop $params]
     append text [core $params "f_carrier=[expr {$fref / 2.0}] start=$start step_edge=1p"]
     append text [subst -nocommands {
-$leak
 .ic v(vz)=$vz_start v(vp)=$vp_start
 .save v(vz) v(vp)
 .tran $period $stop
@@ -983,7 +978,8 @@ proc model::bench_params {settings {tail_band 8}} {
             error "$command is not defined, so the model has no parameters at this corner"
         }
     }
-    spice::start $settings [concat [oscillator::jobs $settings $tail_band] [blocks::jobs $settings]]
+    spice::start $settings [concat [oscillator::jobs $settings $tail_band] [blocks::jobs $settings] \
+                                   [list model_overlap [overlap_deck $settings]]]
     set fit [oscillator::tank_fit $settings]
     set figures [blocks::loop_figures $settings]
     set tail_min [oscillator::tail_threshold $settings $tail_band]
@@ -1014,8 +1010,13 @@ proc model::overlap {up_rise up_fall dn_rise dn_fall} {
 }
 
 proc model::pfd_overlap {settings} {
+    set output [spice::run $settings model_overlap [overlap_deck $settings]]
+    return [overlap {*}[lmap name {up_rise up_fall dn_rise dn_fall} {spice::value $output $name}]]
+}
+
+proc model::overlap_deck {settings} {
     set half [expr {[dict get $settings vdd] / 2.0}]
-    set text [join [list [spice::preamble $settings "PFD overlap with aligned edges"] {
+    return [join [list [spice::preamble $settings "PFD overlap with aligned edges"] {
 vsup     vdd      0  {vdd}
 vdrv     vdrv     0  {vdd}
 vref     ref_src  0  pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
@@ -1036,8 +1037,6 @@ run} \
         "meas tran dn_rise when v(dn)=$half rise=3" \
         "meas tran dn_fall when v(dn)=$half fall=3" \
         "echo model_overlap_done" ".endc" ".end"] "\n"]
-    set output [spice::run $settings model_overlap $text]
-    return [overlap {*}[lmap name {up_rise up_fall dn_rise dn_fall} {spice::value $output $name}]]
 }
 
 # ==============================================================================

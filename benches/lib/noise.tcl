@@ -1077,6 +1077,7 @@ proc noise::lock_point {params fit lock fref} {
 
 proc noise::budget {settings point {reference_floor -150}} {
     variable root
+    spice::start $settings [list noise_pump [pump_deck $settings noise_pump $point]]
     set isf [isf_run $settings $point]
     set tank [oscillator_run $settings $point $isf]
     set pumps [pump_run $settings $point]

@@ -112,6 +112,7 @@ proc oscillator::settle_gates {settings point {standins {}} {options {}}} {
     if {![dict exists $options stop]} {
         dict set options stop $stop
     }
+    dict set options tight 1
     for {set pass 1} {$pass <= $gate_passes} {incr pass} {
         set name gate_step$pass
         spice::run $settings $name [deck $settings $name [list $point] $standins $options]
@@ -139,8 +140,9 @@ proc oscillator::settle_gates {settings point {standins {}} {options {}}} {
 # Each band bit has its own kit driver, fed from a source that the run alters.
 # Options: settle and reset give var_settle and det_reset as a source value
 # (low when absent), stop and step replace the run's own, save adds vectors,
-# tail_sources puts the tail bits on altered sources too, and control replaces
-# the per-point runs with lines of its own.
+# tail_sources puts the tail bits on altered sources too, control replaces
+# the per-point runs with lines of its own, and tight sets the tight
+# tolerance, for runs that read the gates' held charge.
 
 proc oscillator::deck {settings name points {standins {}} {options {}}} {
     variable stop
@@ -153,6 +155,9 @@ proc oscillator::deck {settings name points {standins {}} {options {}}} {
     set saved [concat [list v(tank_p) v(tank_n)] $probed [dict_value $options save {}]]
 
     set lines [list [spice::preamble $settings "clock core frequency runs" $standins] [supplies]]
+    if {[dict_value $options tight 0]} {
+        lappend lines [spice::tight]
+    }
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "vband$bit  band_src$bit 0 0" \
                       "xdrv_b$bit  band_src$bit 0 0 vdrv vdrv band$bit sky130_fd_sc_hd__buf_2"
@@ -254,15 +259,52 @@ proc oscillator::tank_crossings {table} {
     return [edges::rising [dict get $table time] $difference 0.0]
 }
 
-# Frequencies of a list of {band vz vp} points, in order.
-proc oscillator::frequencies {settings name points {standins {}}} {
-    spice::run $settings $name [deck $settings $name $points $standins]
-    set folder [dict get $settings dir]
-    set result {}
-    for {set index 0} {$index < [llength $points]} {incr index} {
-        lappend result [frequency [file join $folder ${name}_$index.txt]]
+# Frequencies of a list of {band vz vp} points, in order. With parts above
+# one, the points are dealt into that many decks that run side by side.
+proc oscillator::frequencies {settings name points {standins {}} {parts 1}} {
+    set places [deal [llength $points] $parts]
+    set parts [llength [lsort -unique [lmap place $places {lindex $place 0}]]]
+    set jobs {}
+    for {set part 0} {$part < $parts} {incr part} {
+        set dealt {}
+        foreach point $points place $places {
+            if {[lindex $place 0] == $part} {
+                lappend dealt $point
+            }
+        }
+        set deck_name [part_name $name $part $parts]
+        lappend jobs $deck_name [deck $settings $deck_name $dealt $standins]
     }
-    return $result
+    spice::start $settings [lrange $jobs 0 end-2]
+    foreach {deck_name text} $jobs {
+        spice::run $settings $deck_name $text
+    }
+    set folder [dict get $settings dir]
+    return [lmap place $places {
+        lassign $place part index
+        frequency [file join $folder [part_name $name $part $parts]_$index.txt]
+    }]
+}
+
+# Deck and place in it of each of count points dealt into parts decks, as
+# {part index} in the points' order.
+proc oscillator::deal {count parts} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "point count '$count' is not a positive integer"
+    }
+    if {![string is integer -strict $parts] || $parts < 1} {
+        error "parts '$parts' is not a positive integer"
+    }
+    set parts [expr {min($parts, $count)}]
+    set places {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend places [list [expr {$index % $parts}] [expr {$index / $parts}]]
+    }
+    return $places
+}
+
+proc oscillator::part_name {name part parts} {
+    return [expr {$parts == 1 ? $name : "${name}_part$part"}]
 }
 
 # ==============================================================================

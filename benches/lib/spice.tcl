@@ -5,6 +5,14 @@
 namespace eval spice {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable started [dict create]
+
+    # Decks whose figures rest on charge held on vz or the varactor gates over
+    # many cycles hold Newton's tolerance a thousand times tighter than
+    # ngspice's default, because at reltol 1e-3 two Z varactors under the
+    # tank's swing lose over 400 nA from a held vz (make residue). trtol and
+    # abstol move with it, so that the time-step control and the steps stay
+    # the default's.
+    variable tight "reltol=1e-6 abstol=1e-15 trtol=7000"
 }
 
 # ==============================================================================
@@ -50,6 +58,12 @@ proc spice::preamble {settings title {standins {}} {files {}}} {
                   ".include \"[file join $root blocks pll.spice]\"" \
                   ".options method=trap"
     return [join $lines "\n"]
+}
+
+# The .options line of the tight tolerance, to follow a preamble.
+proc spice::tight {} {
+    variable tight
+    return ".options $tight"
 }
 
 # ==============================================================================

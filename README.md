@@ -118,15 +118,42 @@ kT/C of each node on the edge's way over that edge's slope.
 | total | 0.474 | 0.536 | 0.442 |
 
 The 140-cycle whole transistor loop (`make loop-full`, every block on
-transistors, 10 ps steps, outside sign-off) was last run on the schematics of
-commit 1bfbe1e, before the oscillator and phase generator reworks, and has not
-been run on those of dba244b. At tt it gave 15.84 ps of error with 1.78 ps of
-drift at 24.64 mW. At ss it gave 105.46 ps of error with 0.01 ps of drift at
-22.86 mW, which misses the 60 ps that the settling run meets. Short runs
-traced it to the Z varactors, which under the tank's swing pass a mean
-current from vz into their gates that the kit model does not conserve as
-ngspice integrates it (design failures, section 5). The item stands on the
-pending list as loop_full_ss_error.
+transistors, 10 ps steps, the tight tolerance, outside sign-off, about 50
+CPU-minutes a corner) was run on the schematics of this version. At tt it gave
+11.33 ps of error with 1.43 ps of drift at 26.65 mW, and at ss 31.55 ps with
+0.94 ps of drift at 25.06 mW. Both lie inside the 60 ps and 5 ps that the
+settling run is held to. The last run before it, on the schematics of
+1bfbe1e at the default tolerance, had given 105.46 ps at ss.
+
+### Simulator tolerance
+
+At ngspice's default reltol of 1e-3 a MOS varactor under the tank's swing
+loses charge to Newton's residue, cycle after cycle. `make residue` holds two
+Z varactors as drawn under an ideal tank of 0.70 V +-0.42 V at 4 GHz, with vz
+floating on 100 pF and a linear capacitor pair beside them as a control, for
+300 ns, and reads the charge that vz loses as a current (run on the
+schematics of this version, outside sign-off). The control lost nothing in
+any run. The figures are given in the following table.
+
+| Tolerance | tt, vz 0.85 V, 10 ps | tt, 5 ps | ss, vz 0.45 V, 10 ps | ss, 5 ps |
+|---|---|---|---|---|
+| default (reltol 1e-3) | 444.1 nA | 235.4 nA | 18.2 nA | 14.4 nA |
+| reltol 1e-5 | 12.8 nA | 15.6 nA | 3.7 nA | 1.6 nA |
+| tight: reltol 1e-6, abstol 1e-15, trtol 7000 | -5.0 nA | -4.9 nA | -3.2 nA | -2.1 nA |
+
+A held vz may lose about 16 nA, 2 ps of static error through the integral
+pump's 64 uA of incremental gain. reltol 1e-5 alone barely meets that at tt
+and also tightens the time-step control, which tripled the lock run's time
+points. The tight tolerance scales trtol and abstol with reltol, so the steps
+stay the default's, and it is set on the decks whose figures rest on charge
+held over many cycles: the varactor gate runs, the transistor decks of the
+loop bench and `make loop-full`. In the whole loop its effect is small (vz
+within 1 uV after 30 ns of the lock deck, the pfd_cp bench's static phase
+error within 0.01 ps), because the other devices already take Newton through
+more iterations. The model took a current on vz from the lock run's trims
+until this version. That current was neither residue nor leakage but the
+ripple on vz read as a slope, and the model now takes none (design failures,
+sections 5 and 9).
 
 ### Crossings
 
@@ -412,6 +439,7 @@ The main commands are listed in the following table.
 | `make layout` | the phase generator drawn by Magic from `layout/phase_generator.tcl` into `build/layout` |
 | `make loop`, `make model`, `make vco`, `make pfd-cp`, `make quadrature`, `make logic` | one bench at one corner (`CORNER=tt` by default) |
 | `make loop-full` | the whole transistor loop for 140 reference cycles at tt and ss, outside sign-off |
+| `make residue` | two Z varactors under an ideal tank beside a linear control, at tt and ss and three tolerances, outside sign-off; writes `build/residue/*/residue_table.txt` |
 | `make settle` | the oscillator's gate fast-settle and its release at tt and ss, outside sign-off |
 | `make crossings` | each block bench once at the crossings of the supply, temperature and passives ranges, outside sign-off (`BENCHES` and `CROSSINGS` pick a subset); writes `build/crossings/table.md` |
 | `make trim-cold` | the tail trimmed at ss and 125 C by the calibration's rule, then the oscillator and both dividers at -40 C on that code, outside sign-off |
@@ -467,11 +495,15 @@ fb 250 ps ahead. The lock run holds every block on transistors, starts from
 the settled vz and vp with the reference stepped by 80 ps, and runs 20
 reference cycles at 10 ps steps. Every transistor run of the loop bench
 starts the tank and the varactor gates as the gate runs of the clock core
-did, because the coupling capacitors carry the tank's start onto the gates. The model runs the same step from the same
+did, because the coupling capacitors carry the tank's start onto the gates.
+The gate runs and the transistor decks of the loop bench hold Newton's
+tolerance a thousand times tighter than ngspice's default (reltol 1e-6, with
+abstol and trtol scaled so that the time steps stay the default's), because
+at the default a varactor's nonlinear charge leaks away through the residue
+(section 2, Simulator tolerance). The model runs the same step from the same
 state, including the oscillator's offset from N times the reference that the
-last vz trim left and vz's drift on Cz with the pumps off in that trim, and
-step_error_pct is the largest difference of the two responses as a percent
-of the step.
+last vz trim left, and step_error_pct is the largest difference of the two
+responses as a percent of the step.
 
 The reference enters the loop through a kit buffer (sky130_fd_sc_hd__buf_2)
 from a source with 100 ps edges, and static controls are DC levels through
