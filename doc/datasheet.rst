@@ -255,9 +255,12 @@ Every row of the specification in the table below holds at each corner. The
 corners are those of sign-off: tt (1.80 V, 27 C, typical passives, coil Q
 11), ss (1.71 V, 125 C, high resistors and capacitors, coil Q 10) and ff
 (1.89 V, -40 C, low resistors and capacitors, coil Q 12). The drawn phase
-generator's own row, which is not yet met, follows the table.
+generator's own row, which is not yet met, follows the table. model_agreement
+misses at ss, where the transistor lock run moves toward a static error about
+20 ps below that of the settling run it starts from (meiro-quad design
+failures, section 9).
 
-The figures come from the CI run of commit 3da8803 (section 10), the
+The figures come from the CI run of commit 1c74b13 (section 10), the
 worst over the points and mismatch samples of each corner. "Schematic" is a
 transistor-level simulation of the blocks with the kit's models and the
 estimated wire loads; "model" is the behavioural loop built at the same
@@ -306,7 +309,7 @@ The rows are given in the following table.
    * - loop_bandwidth
      - loop bandwidth over the bands in use, MHz
      - 1.2 to 3.6
-     - 2.32 to 2.48
+     - 2.31 to 2.48
      - 2.85 to 3.14
      - 2.03 to 2.27
      - model
@@ -362,15 +365,15 @@ The rows are given in the following table.
    * - lock_typical_error, lock_corners_error
      - mean phase error over the last 20 cycles, ps
      - at most 60
-     - 14.37
-     - 44.71
+     - 14.31
+     - 44.74
      - 5.28
      - loop, settling run, schematic
    * - lock_typical_drift, lock_corners_drift
      - drift between the last two groups of ten cycles, ps
      - at most 5
-     - 0.05
-     - 0.13
+     - 0.06
+     - 0.06
      - 0.02
      - loop, settling run, schematic
    * - lock_corners_count
@@ -390,9 +393,9 @@ The rows are given in the following table.
    * - model_agreement
      - model against transistors on an 80 ps step, % of the step
      - at most 20
-     - 6.5
-     - 19.3
-     - 10.0
+     - 10.2
+     - 21.8 (missed)
+     - 14.9
      - loop, lock run and model
    * - power
      - supply power in lock, mW
@@ -675,8 +678,8 @@ Control
 -------
 
 Every figure of this datasheet names its source above. The sign-off figures
-come from one whole CI run (.ci/run on a clean clone of commit 3da8803 with
-an empty HOME, 2026-12-21), which ran signoff run on signoff/meiro_quad.toml
+come from one whole CI run (.ci/run on a clean clone of commit 1c74b13 with
+an empty HOME, 2026-12-22), which ran signoff run on signoff/meiro_quad.toml
 and signoff/phase_generator.toml at tt, ss and ff with ten mismatch samples
 where a row asks for them. The crossings come from make crossings on the
 blocks of commits dba244b and 2de0806, whose figures at the sign-off corners

@@ -758,7 +758,8 @@ Attempt 9, no current on vz (tt, ss, ff)
    not from a leak or a residue (section 5, "Oscillator and vz in the lock
    run's trims"), so the model now takes the trim's offset alone. The loop
    bench gave 9.6 % at tt, 21.6 % at ss and 15.1 % at ff (development runs
-   with the tight tolerance), so the row misses at ss. At ss the transistor
+   with the tight tolerance) and 10.2, 21.8 and 14.9 % in the CI run of
+   1c74b13, so the row misses at ss. At ss the transistor
    error still falls by 1.6 ps a cycle at cycle 19 and ends at -22.3 ps
    against the model's -5.0 ps, and vp falls from the settled 0.887 V
    toward about 0.86 V: the transistor loop heads for about 20 ps of static
@@ -882,7 +883,13 @@ Crowding (kept)
    The configurations still run side by side, but the loop's takes three
    cores fewer than the machine has and the drawn block's takes two at a
    lower priority, so that the benches' own side-by-side runs fill the
-   machine without crowding it.
+   machine without crowding it. The CI run of 1c74b13 took 64.3 minutes and
+   282.6 CPU-minutes against 66.4 and 327.7 for 2241c05 on the same machine,
+   14 % less CPU time, most of it from the model bench (10.9 to 13.9
+   CPU-minutes against 15.9 to 19.2) and the pfd_cp nominal runs. The loop
+   bench did not fall (22.6 to 28.0 CPU-minutes), and it still starts 24
+   minutes in, so the 40 % and the 30 minutes stay out of reach with these
+   benches.
 
 Runs side by side within a bench (kept, wall time only)
    The vco bench's 41 points run in two decks side by side, the PFD overlap

@@ -45,7 +45,7 @@ bias in fast settle, so that the gates have settled when the loop closes.
 ## 2 Results
 
 The figures below come from one whole `.ci/run` on a clean clone of commit
-3da8803 on 2026-12-21 (the CI run), which ran `signoff run` on
+1c74b13 on 2026-12-22 (the CI run), which ran `signoff run` on
 `signoff/meiro_quad.toml` and `signoff/phase_generator.toml` at tt, ss and
 ff with ten mismatch samples where a row asks for them. Every analog figure
 of the loop's configuration is a schematic simulation (transistor-level
@@ -54,12 +54,14 @@ model built on such simulations at the same corner. Only the phase generator
 is drawn, and its extracted netlist is judged in its own configuration
 (section 2, Layout). The datasheet is `doc/datasheet.rst`.
 
-In the CI run, `signoff run signoff/meiro_quad.toml` ended in `SIGNOFF PASS
-meiro_quad` (every row and fault of the loop's configuration, which still
-simulates the phase generator's schematic with its estimated wires), and
-`signoff run signoff/phase_generator.toml` in `SIGNOFF OPEN phase_generator`
-(drawn_quadrature_error at ss, on the pending list). The IP is not signed off
-until the drawn block is met and put back into the loop.
+In the CI run, `signoff run signoff/meiro_quad.toml` ended in `SIGNOFF OPEN
+meiro_quad`: 30 of its 31 rows and all three faults passed, and
+model_agreement missed at ss (21.8 % against 20), on the pending list. The
+loop's configuration still simulates the phase generator's schematic with
+its estimated wires. `signoff run signoff/phase_generator.toml` ended in
+`SIGNOFF OPEN phase_generator` (drawn_quadrature_error at ss, on the pending
+list). The IP is not signed off until both are met and the drawn block is
+put back into the loop.
 
 The jitter is an estimate from simulated sensitivities and device noise
 (the oscillator's impulse sensitivity from charge kicks in one transient, and
@@ -75,7 +77,7 @@ figures, the worst over the points and samples of each corner.
 | coverage_high | cover_high_ghz (vco, schematic) | at least 4.10 GHz | 4.520 | 4.401 | 4.615 | met |
 | band_overlap | overlap_min_mhz (vco, schematic) | at least 0 MHz | 201.8 | 183.8 | 231.2 | met |
 | lock_time | lock_time_us, worst of 121.9, 125.0, 128.1 MHz (model) | at most 40 us | 32.05 | 38.21 | 30.74 | met |
-| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.32 to 2.48 | 2.85 to 3.14 | 2.03 to 2.27 | met |
+| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.31 to 2.48 | 2.85 to 3.14 | 2.03 to 2.27 | met |
 | phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 67.71 | 68.14 | 65.44 | met |
 | jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.474 | 0.536 | 0.442 | met |
 | v_var_noise | v_var_noise_nv at 1 MHz (model bench, .noise) | at most 300 nV/rtHz | 164.3 | 182.0 | 148.6 | met |
@@ -87,11 +89,11 @@ figures, the worst over the points and samples of each corner.
 | duty_cycle | duty_pct of each phase, ten samples (quadrature, schematic) | 47 to 53 % | 49.62 to 50.89 | 49.68 to 50.98 | 49.74 to 50.84 | met |
 | drawn_quadrature_error | quad_error_deg, ten samples (phase_generator configuration, extracted) | at most 3 deg | 2.982 (9 samples settled) | no value (9 of 10 unsettled) | 2.840 | missed at ss (pending) |
 | phase_generator_area | area_um2 of the drawn block (stretch, no limit) | | 33625 | | | printed |
-| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.37 | 44.71 | 5.28 | met |
-| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.05 | 0.13 | 0.02 | met |
+| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.31 | 44.74 | 5.28 | met |
+| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.06 | 0.06 | 0.02 | met |
 | lock_corners_count | count_error (loop, lock run, schematic) | at most 0 | 0 | 0 | 0 | met |
 | lock_corners_correction | correction_sign (loop, lock run, schematic) | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 6.5 | 19.3 | 10.0 | met |
+| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 10.2 | 21.8 | 14.9 | missed at ss (pending) |
 | power | power_mw (loop, lock run, schematic) | at most 36 mW | 25.63 | 26.81 | 26.00 | met at tt |
 | logic_failures, logic_cases, logic_unknown_outputs | logic bench (RTL) | 0, at least 6, 0 | 0, 22, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | route_violations, setup_slack_ns, hold_slack_ns, worst of the flow's slow and fast corners (flow) | 0, at least 0 ns, at least 0 ns | 0, 0.720 (slow), 0.105 (fast) | | | met |
@@ -447,23 +449,46 @@ The main commands are listed in the following table.
 | `make bringup` | the loop on behavioural blocks, then one block group at a time on transistors |
 | `make plots` | the PNG files in `doc/img`, made by `doc/plots.tcl` from a sign-off run's folders |
 
-The CI run of commit 3da8803 took 76.4 minutes of wall time on 8 cores and
-374 CPU-minutes in all (user and system time of `.ci/run`). The two
-configurations run side by side: `signoff/meiro_quad.toml` took 60 minutes
-for its rows and 16 for its faults, `signoff/phase_generator.toml` about 12
-in all. sign-off dispatches the runs in the order of the limits' rows, so the
-loop bench starts only after the vco, model, pfd_cp and quadrature runs and
-their 60 mismatch samples, about 30 minutes in, and the fault stage follows
-the whole spec stage. A loop bench takes 26.9 to 33.5 CPU-minutes a corner
-(its lock run on transistors alone about 9), a model bench 15.3 to 19.6, a
-pfd_cp bench 7.5 to 8.8 and its ten samples about 17 more, the flow about 17,
-and the cp_four_times fault reruns the model bench at every corner. On 2
-cores the run would take about 190 minutes, past CI's 120, and on 8 cores it
-is well past the 30 minutes aimed at. Both stand on the pending list
-(ci_time), and the attempts to shorten it are in the design failures
-(section 11). A trial of the pfd_cp skew deck at a 50 ps largest step in
-place of 10 ps moved the static phase error at tt from 7.75 to 15.83 ps, so
-the step stays.
+The CI run of commit 1c74b13 took 64.3 minutes of wall time and 282.6
+CPU-minutes (user and system time of `.ci/run`), on a clean clone with an
+empty HOME on this 8-core machine with nothing else running. The CI run of
+2241c05, the version before, ran on the same machine a few hours earlier in
+the same session and took 66.4 minutes and 327.7 CPU-minutes; small decks of
+this work ran beside its second half at a lower priority, outside its
+process tree. CPU time fell by 14 % and wall time by 3 %, against the 40 %
+and the 30 minutes aimed at, so the item stays on the pending list (ci_time).
+On 2 cores the run would take at least 141 minutes (its CPU time over two
+cores), past CI's 120.
+
+The figures of every row are those of 2241c05 within the tight tolerance's
+own change (at most 0.01 in the last printed digit of the vco and model
+figures, 0.06 ps on lock_error_ps), except model_agreement, whose model
+takes no current on vz any more (section 2, Simulator tolerance). The
+following table gives each bench's CPU minutes at each corner in both runs,
+as the benches print them (the vco bench of 2241c05 and the logic and flow
+benches print none).
+
+| Bench | 2241c05 tt | ss | ff | 1c74b13 tt | ss | ff |
+|---|---|---|---|---|---|---|
+| vco | not printed | | | 10.58 | 10.47 | 12.72 |
+| model | 15.90 | 16.63 | 19.23 | 10.88 | 11.22 | 13.90 |
+| model, fault cp_four_times | 11.17 | 12.17 | 13.82 | 9.05 | 10.66 | 12.52 |
+| pfd_cp, nominal | 8.63 | 8.69 | 7.06 | 5.33 | 5.66 | 6.63 |
+| pfd_cp, ten samples | 11.09 | 10.05 | 10.91 | 12.04 | 10.13 | 10.67 |
+| quadrature, ten samples | 5.08 | 4.75 | 5.56 | 5.63 | 5.51 | 5.38 |
+| loop | 21.50 | 21.90 | 27.20 | 22.60 | 24.10 | 28.00 |
+| phase_generator quadrature, ten samples (settled ones) | 10.41 | 1.05 | 10.69 | 5.81 | 0.58 | 6.83 |
+
+Most of the saving came from running fewer runs at once. The model bench
+took 15.9 to 19.2 CPU-minutes in the crowded first half of the run of
+2241c05 and 10.9 to 13.9 now, for the same decks, and the pfd_cp nominal
+runs fell the same way. The loop bench, whose lock run on transistors alone
+takes about 9 CPU-minutes a corner, did not fall, and it still starts only
+after every earlier row's runs and samples are dispatched (24 minutes into
+the run, against 27 before). The spec stage took 48 minutes and the fault
+stage, which runs the model bench again at every corner, 16 more. The attempts are in the design failures (section 11).
+A trial of the pfd_cp skew deck at a 50 ps largest step in place of 10 ps
+moved the static phase error at tt from 7.75 to 15.83 ps, so the step stays.
 
 ## 6 Benches
 
