@@ -263,7 +263,7 @@ proc oscillator::tank_crossings {table} {
 # one, the points are dealt into that many decks that run side by side.
 proc oscillator::frequencies {settings name points {standins {}} {parts 1}} {
     set places [deal [llength $points] $parts]
-    set parts [llength [lsort -unique [lmap place $places {lindex $place 0}]]]
+    set parts [expr {min($parts, [llength $points])}]
     set jobs {}
     for {set part 0} {$part < $parts} {incr part} {
         set dealt {}
