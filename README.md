@@ -460,10 +460,11 @@ and the 30 minutes aimed at, so the item stays on the pending list (ci_time).
 On 2 cores the run would take at least 141 minutes (its CPU time over two
 cores), past CI's 120.
 
-The figures of every row are those of 2241c05 within the tight tolerance's
-own change (at most 0.01 in the last printed digit of the vco and model
-figures, 0.06 ps on lock_error_ps), except model_agreement, whose model
-takes no current on vz any more (section 2, Simulator tolerance). The
+The figures of every row are those of 2241c05 within what the tight
+tolerance of the gate passes moves (at most 0.01 in the last printed digit of
+the vco and model figures, 0.06 ps on lock_error_ps and 0.07 ps on
+lock_drift_ps), except model_agreement, whose model takes no current on vz
+any more (section 2, Simulator tolerance). The
 following table gives each bench's CPU minutes at each corner in both runs,
 as the benches print them (the vco bench of 2241c05 and the logic and flow
 benches print none).
