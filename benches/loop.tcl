@@ -41,8 +41,7 @@ set open_stop 24e-9
 # Block figures at this corner
 # ==============================================================================
 
-spice::start $settings [concat [oscillator::jobs $settings 8] [blocks::jobs $settings] \
-                               [list model_overlap [model::overlap_deck $settings]]]
+spice::start $settings [model::block_jobs $settings 8]
 set fit       [oscillator::tank_fit $settings]
 set figures   [blocks::loop_figures $settings]
 set tail_min  [oscillator::tail_threshold $settings 8]

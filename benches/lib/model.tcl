@@ -978,12 +978,19 @@ proc model::bench_params {settings {tail_band 8}} {
             error "$command is not defined, so the model has no parameters at this corner"
         }
     }
-    spice::start $settings [concat [oscillator::jobs $settings $tail_band] [blocks::jobs $settings] \
-                                   [list model_overlap [overlap_deck $settings]]]
+    spice::start $settings [block_jobs $settings $tail_band]
     set fit [oscillator::tank_fit $settings]
     set figures [blocks::loop_figures $settings]
     set tail_min [oscillator::tail_threshold $settings $tail_band]
     return [parameters $fit $figures $tail_min [dict get $settings vdd]]
+}
+
+# The decks of the model's block figures at tail code band, as name and text
+# pairs for spice::start: tank fit and tail search, pumps, filter and gain,
+# and the PFD overlap.
+proc model::block_jobs {settings band} {
+    return [concat [oscillator::jobs $settings $band] [blocks::jobs $settings] \
+                   [list model_overlap [overlap_deck $settings]]]
 }
 
 # ==============================================================================

@@ -34,8 +34,7 @@ proc residue::deck {settings name vz cases} {
     variable frequency
     variable control_c
     lassign $window early late
-    set lines [list "* varactor charge residue" ".include \"[dict get $settings header]\"" \
-                   ".include \"[dict get $settings netlist]\"" ".options method=trap" "
+    set lines [list [spice::preamble $settings "varactor charge residue"] "
 vsup     vdd      0  {vdd}
 vtank_p  tank_p   0  sin($tank_cm $tank_peak $frequency)
 vtank_n  tank_n   0  sin($tank_cm [expr {-$tank_peak}] $frequency)
