@@ -282,10 +282,18 @@ for {set attempt 1} {1} {incr attempt} {
 # before, gave 50 to 100 nA from the ripple on vz.
 set lock_offset $offset
 
+# The held run is the same deck with the reference lock_step later, so that
+# its first edge meets fb at the settled error alone. The transistor loop
+# drifts from the settling run's state toward its own static error (at ss
+# from about 45 toward 20 ps), and that drift is in both runs; their
+# difference is the step's own response. Both run side by side.
 lassign [reference_delay [lindex $fb_edges end] [expr {$settled_error + $lock_step}] $path_delay $first_fb] delay wanted
 set enable [expr {$wanted - $period / 2}]
 set stop [expr {$wanted + $lock_cycles * $period + $period / 2}]
+spice::start $settings [list lock_held [loop_deck lock_held {} $ic [expr {$delay + $lock_step}] $enable $stop $lock_time_step {}]]
 spice::run $settings lock [loop_deck lock {} $ic $delay $enable $stop $lock_time_step {}]
+spice::run $settings lock_held [loop_deck lock_held {} $ic [expr {$delay + $lock_step}] $enable $stop $lock_time_step {}]
+set held_errors [lindex [cycle_errors [loop_table lock_held] [expr {$wanted + $lock_step - $period / 4}]] 0]
 
 set table [loop_table lock]
 set times [dict get $table time]
@@ -310,15 +318,16 @@ close $trace
 # ==============================================================================
 # Model against transistors
 # ==============================================================================
-# The model starts from the lock run's state and takes the same step, with
-# the oscillator's offset of the last trim; both responses are taken less
-# their own error before the step.
+# The model starts from the lock run's state, with the oscillator's offset of
+# the last trim, and runs the same step and the same held run. Each response
+# is its step run less its held run, cycle by cycle.
 
 set params [model::parameters $fit $figures $tail_min]
 set state [dict create band $band rp_sel $rp_code vz $vz_lock vp $settled_vp offset $lock_offset]
-lassign [model::step $params $state $lock_step $lock_cycles] model_errors model_before
-set transistor_response [lockrun::responses $lock_errors $settled_error]
-set model_response [lockrun::responses $model_errors $model_before]
+set model_errors [lindex [model::step $params $state $lock_step $lock_cycles] 0]
+set model_held [lindex [model::step $params $state 0.0 $lock_cycles 10 model_held] 0]
+set transistor_response [lockrun::difference $lock_errors $held_errors]
+set model_response [lockrun::difference $model_errors $model_held]
 set step_error [lockrun::step_error $transistor_response $model_response $lock_step]
 
 set trace [open [file join $folder step_compare.txt] w]
@@ -374,6 +383,11 @@ puts [format "count_error = %d" $count_error]
 puts [format "correction_sign = %d" $correction]
 puts [format "alternation_ps = %.2f" [expr {$alternation * 1e12}]]
 puts [format "step_error_pct = %.1f" $step_error]
+foreach path {i ip} {
+    puts [format "%s_excess = %.3f" $path [dict get $figures ${path}_excess]]
+    puts [format "%s_tau_ps = %.1f" $path [expr {[dict get $figures ${path}_tau] * 1e12}]]
+}
+puts [format "ip_delivered = %.3f" [dict get $figures ip_delivered]]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
 puts [format "transistors = %d" $deck_transistors]
 puts [format "pll_transistors = %d" $pll_transistors]

@@ -16,6 +16,10 @@ set frequency_limit 10e-6
 # ==============================================================================
 
 set params [model::bench_params $settings]
+foreach path {i ip} {
+    puts [format "%s_excess = %.3f" $path [dict get $params ${path}_excess]]
+    puts [format "%s_tau_ps = %.1f" $path [expr {[dict get $params ${path}_tau] * 1e12}]]
+}
 set fit [dict filter $params key x0 xu z1 z2 z3 xp vcm]
 set rp_table [loop::rp_table [file join $model::rtl pll_rp_table.sv]]
 

@@ -280,8 +280,11 @@ wrong by a run of its own.
        at most 5 nA. The current the model took was the ripple on vz read
        as a slope, and the model now takes none.
      - make residue and make loop-full at tt and ss (recorded in the
-       README); loop bench row model_agreement.
-     - residue fixed; model_agreement open at ss (pending)
+       README); loop bench row model_agreement, whose responses are now
+       each run less a held run of the same deck, with the model's pumps
+       fitted to their fading excess and the proportional pump's gain
+       taken into the free filter.
+     - residue fixed; model_agreement met at tt, ss and ff
    * - T10
      - CI takes 66 to 76 minutes on 8 cores and about 330 to 370
        CPU-minutes, too long for a 2-core machine.

@@ -394,6 +394,32 @@ Pumps' small-signal gain above their DC currents
    model bench then gave 3.02 to 3.32 MHz with 67.6 deg at ss and 1.82 to
    2.01 MHz with 63.5 deg at ff (development runs, schematic).
 
+Proportional pump's charge into a moving vp
+   The gain run held vp at vcm through a source, while in the loop vp moves
+   on Rp and Cp with each pulse (about 100 mV at 80 ps of error). The
+   proportional switches swing rail to rail, so the source and sink nodes
+   of the eight units follow vp and share their charge with it; what they
+   take while vp moves goes to the dump at vcm when the pulse ends. With a
+   sense source in series with the pump's output and vp free on the filter
+   (development run at ss), the slope between fb 50 ps early and late fell
+   from 900 to 593 uA and between 50 and 150 ps from 621 to 406 uA, about
+   0.66 of the held node's at every skew, while the pump's DC current moved
+   by 2 % over vp +-0.4 V. The transistor lock run agreed: vp's mean over a
+   cycle rose by 73 mV after an 80 ps step at ss against 105 mV in the model
+   that took the held node's gain. With Ip taken into the free filter the
+   model bench gave 1.57 to 1.65 MHz with 54.4 to 58.1 deg at ff, below the
+   55 deg of phase_margin, and 1.65 to 1.74 MHz at tt (development runs).
+   The gain deck now runs its last three cycles with vp free on the filter
+   (blocks_gain), Ip is the slope there, and the Rp string is 1.4 times
+   longer (16.6 to 27.7 kOhm at tt), which puts fc back near 2.2 MHz and fp
+   near 7 fc. The model bench then gave 2.13 to 2.29 MHz with 64.2 to 65.2
+   deg at tt, 2.59 to 2.82 MHz with 64.7 to 65.2 deg at ss and 1.93 to
+   2.14 MHz with 62.4 to 64.2 deg at ff, jitter 0.559, 0.665 and 0.506 ps,
+   and the pfd_cp bench spurs of -73.3, -62.1 and -82.1 dBc (development
+   runs). The pump itself still loses a third of its charge: switches
+   driven to the cascode levels, as in the integral unit, would keep the
+   source and sink nodes put.
+
 4 Bias
 ------
 
@@ -782,9 +808,67 @@ Settling run's steps at ss
    of at most 20 ps and 37.00 ps with steps of at most 10 ps (1076
    CPU-seconds against about 250). About 8 ps of the settled error is the
    coarse steps, and 15 ps or more lies between the behavioural clock core
-   and the transistor one, which the lock run then moves toward. The
-   row stands on the pending list (meiro_quad:spec:model_agreement) until
-   the settling run's static error matches the transistor loop's.
+   and the transistor one, which the lock run then moves toward.
+
+Attempt 11, a held run beside the lock run (tt, ss, ff)
+   The lock run's drift toward the transistor loop's own static error is in
+   any run from the settled state, with or without the step, so a held run
+   of the same deck now takes the reference 80 ps later (its first edge
+   meets fb at the settled error alone), and each response is the stepped
+   run less the held run, cycle by cycle, for the transistors and for the
+   model alike. The drift left the response, and the figure became 9.3 % at
+   tt, 28.2 % at ss and 13.0 % at ff (loop bench, development runs on the
+   schematics of this version). At ss the transistor response is now
+   slower than the model's from cycle 2 (42.6 against 20.0 ps at cycle 7):
+   the held run, 20 to 25 ps from its own static error, relaxes as fast as
+   the model, but the stepped run, 80 to 105 ps from it, much slower. The
+   held run costs about 8 CPU-minutes a corner, side by side with the lock
+   run.
+
+Attempt 12, the pumps' excess fading with the phase error (tt, ss, ff)
+   A gain deck at ss with fb up to 150 ps early and late (development run)
+   showed why: the proportional pump's charge slope is about 1040 uA at
+   alignment, 900 uA between -50 and 50 ps and 575 uA at 130 ps, and the
+   integral pump's 75, 67 and 59 uA, while the model had taken the slope
+   between -50 and 50 ps at every error. The gain deck now adds fb 150 ps
+   late and early, and the model takes each pump at its DC current with an
+   excess K exp(-t/tau) while it runs alone for a time t, fitted to the
+   slopes near lock and between 50 and 150 ps (blocks::excess). At ss this
+   gives K 1.22 and tau 63 ps for the proportional pump (slope 1084 uA at
+   alignment and 564 uA at 130 ps against the 1040 and 575 of the deck).
+   The model bench's figures stayed those of the CI run of 1c74b13 to the
+   printed digit (lock times, bandwidths, phase margins, jitter and v_var
+   noise at tt, ss and ff). The loop bench gave 4.5 % at tt, 23.3 % at ss
+   and 6.8 % at ff (development runs), so the row still misses at ss. At
+   ss the model settles near 15 ps and the transistor loop near 20 to 28
+   ps; starting the model's lead-in at the settled error of 44.7 ps in
+   place of 0 ps gave the same 23.3 % (a trial on copies of the two model
+   decks). The transistor response stays slower than the model's over
+   cycles 2 to 12 (42.6 against 24 ps at cycle 7). Still unmodelled and not
+   yet measured: the proportional pump's current against vp (the pump deck
+   holds vp at vcm, while vp rises by 78 mV in the stepped run at ss), Kp
+   away from vcm (the tank fit is linear in vp), and the vcm buffer's
+   output impedance, which the model takes as 1 kOhm.
+
+Attempt 13, the proportional pump into the free filter (tt, ss, ff)
+   Two of those were measured on copies at ss: the pump's DC current
+   moved by 2 % over vp +-0.4 V, and a 40 mV step of vp moved the
+   transistor oscillator by 1.38 MHz at once and 1.5 MHz after 20 ns, so
+   neither the pump's compliance nor a lag in the P branch's gate bias is
+   the cause. The lock run's vp, averaged over each cycle, rose by 73 mV
+   after the step against 105 mV in the model, and a gain deck with vp free
+   on the filter showed why: the proportional pump delivers about 0.66 of
+   the charge that a held vp takes (section 3, "Proportional pump's charge
+   into a moving vp"). With Ip taken into the free filter the loop bench
+   gave 16.8 % at tt, 6.2 % at ss and 13.9 % at ff, but the model's phase
+   margin at ff fell to 54.4 deg, so the Rp string was made 1.4 times
+   longer. With both, the loop bench gave 16.3 % at tt, 7.6 % at ss and
+   14.0 % at ff (development runs on the schematics of this version), so
+   the row is met at every corner. At tt the model now falls up to 13 ps
+   slower than the transistors over cycles 5 to 12; the tank fit, linear in
+   vp over vcm +-50 mV, is the next suspect, since at ss the transistor
+   oscillator's Kp was 37.5 MHz/V between 0.887 and 0.927 V against 32.6
+   MHz/V over vcm +-50 mV (vco bench of the CI run of 1c74b13).
 
 10 Verification scripts
 -----------------------
@@ -905,6 +989,27 @@ Settling run ended once settled (dropped)
    final value (17.9 against 14.4 ps at tt at cycle 120). Ending the run
    there would move lock_error_ps by more than the run-to-run spread of a
    simulation that repeats exactly, so the 160 cycles stay.
+
+Where the CPU time goes (tt, development run)
+   The vco, model, loop and pfd_cp benches at tt, run side by side with an
+   ngspice wrapper that timed each deck, gave these CPU-seconds: the three
+   gate passes 80 in each of the four benches (about 10 s a pass at the
+   loop's 10 ps step, which it runs again); the tank fit 121 and the tail
+   search 114 in both the model and the loop bench, with the gain deck 26,
+   the PFD overlap 25, the filter 10 and the pump 2; the vco bench's two
+   point decks 236 and 298; the model's three reset runs 111, its frequency
+   check 24 and its noise decks 65; the loop's probe 57, settling run 256,
+   each vz trim 74 and lock run 492; pfd_cp's skew deck 80, gains 66 and
+   lock ripple 92, and each mismatch sample 46 to 72. The clock core costs
+   about 11 ms a time point and the whole loop 26 ms, so the time follows
+   the time points of the transistor decks. Every deck feeds a row or the
+   model that a row reads, except the vco bench's nine points for Kz, Kp
+   and the vp sweep (about 2 CPU-minutes a corner, figures of the
+   datasheet), and each bench's decks are its own by the rule that benches
+   share no results. A cut of 40 % therefore needs fewer or coarser time
+   points in the transistor decks, which moves the rows' figures (the
+   attempts above), and the held run of section 9 adds about 8 CPU-minutes
+   a corner. ci_time stays on the pending list.
 
 12 Phase generator layout
 -------------------------

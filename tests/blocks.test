@@ -180,30 +180,52 @@ proc write_table {path names rows} {
 # Three 8 ns cycles with fb at 0, skew early and skew late, and in cycles 1
 # and 2 a 1 ns pulse of each current whose charge is gain times the offset
 # plus a common part that the slope must drop.
+# A pump's charge a cycle at offset phi: a gain alone gives gain * phi, a
+# triple {I K tau} the fading excess I (phi + K tau (1 - exp(-|phi| / tau))),
+# signed as phi.
+proc pump_charge {spec phi} {
+    if {[llength $spec] == 1} {
+        return [expr {$spec * $phi}]
+    }
+    lassign $spec current excess tau
+    set sign [expr {$phi < 0 ? -1.0 : 1.0}]
+    return [expr {$current * ($phi + $sign * $excess * $tau * (1.0 - exp(-abs($phi) / $tau)))}]
+}
+
+# Cycles after the fifth run with vp free, where the proportional pump
+# delivers free_fraction of its charge.
+set free_fraction 1.0
+
 proc write_gain_run {path skews gains} {
+    global free_fraction
     set rows {}
-    for {set step 0} {$step <= 2800} {incr step} {
+    set cycles [llength $skews]
+    set last [expr {int(($cycles + 1.5) * 800)}]
+    for {set step 0} {$step <= $last} {incr step} {
         set time [expr {$step * 10e-12}]
-        set cycle [expr {min(int(($time - 2e-9) / 8e-9), 2)}]
+        set cycle [expr {min(int(($time - 2e-9) / 8e-9), $cycles)}]
         set offset [expr {$cycle == 0 ? 0.0 : [lindex $skews $cycle-1]}]
         set in_cycle [expr {$time - $cycle * 8e-9}]
         set ref [expr {$in_cycle >= 4e-9 && $in_cycle < 8e-9 ? 1.8 : 0.0}]
         set fb [expr {$in_cycle >= 4e-9 + $offset && $in_cycle < 8e-9 + $offset ? 1.8 : 0.0}]
         set pulse [expr {$cycle > 0 && $in_cycle >= 4.5e-9 && $in_cycle <= 5.5e-9 ? 1.0 / 1.0e-9 : 0.0}]
-        set integral [expr {$pulse * ([lindex $gains 0] * $offset + 0.4e-15)}]
-        set proportional [expr {$pulse * ([lindex $gains 1] * $offset - 1.1e-15)}]
+        set integral [expr {$pulse * ([pump_charge [lindex $gains 0] $offset] + 0.4e-15)}]
+        set share [expr {$cycle > 5 ? $free_fraction : 1.0}]
+        set proportional [expr {$pulse * $share * ([pump_charge [lindex $gains 1] $offset] - 1.1e-15)}]
         lappend rows [list $time $ref $fb $integral $proportional]
     }
     write_table $path {time v(ref_buf) v(fb) i(vvz) i(vip)} $rows
 }
+
+set gain_specs [list [expr {1.4 * 51e-6}] [expr {2.0 * 408e-6 * (1 + 0.1 * (0.89 - 0.85))}]]
 
 rename spice::run spice::real_run
 proc spice::run {settings name text} {
     global resistances leave_out
     set folder [dict get $settings dir]
     if {[string match *_gain $name]} {
-        write_gain_run [file join $folder $name.txt] {-50e-12 50e-12} \
-            [list [expr {1.4 * 51e-6}] [expr {2.0 * 408e-6 * (1 + 0.1 * (0.89 - 0.85))}]]
+        global gain_specs
+        write_gain_run [file join $folder $name.txt] {-50e-12 50e-12 150e-12 -150e-12 0 -50e-12 50e-12} $gain_specs
     } elseif {[string match *_pump $name]} {
         foreach state {up down} sign {1 -1} current {50e-6 52e-6} {
             write_table [file join $folder ${name}_$state.txt] {v-sweep i(vvz) i(vip)} \
@@ -233,7 +255,60 @@ proc spice::run {settings name text} {
 
 test figures-keys {exactly the keys of the loop model} -body {
     lsort [dict keys [blocks::loop_figures $settings]]
-} -result {cp cz i_dn i_scale i_up ip_dn ip_scale ip_up rp vcm vz_th_high vz_th_low}
+} -result {cp cz i_dn i_excess i_ratio i_scale i_tau i_up ip_delivered ip_dn ip_excess ip_ratio ip_scale ip_tau ip_up rp vcm vz_th_high vz_th_low}
+
+test figures-free-share {the proportional gain is the one into the free filter} -body {
+    set free_fraction 0.66
+    set figures [blocks::loop_figures $settings]
+    list [relative [dict get $figures ip_delivered] 0.66 0.01] [relative [dict get $figures ip_scale] [expr {2.0 * 0.66}] 0.01] \
+         [relative [dict get $figures i_scale] 1.4 0.01] [dict get $figures ip_ratio]
+} -cleanup {
+    set free_fraction 1.0
+} -result {1 1 1 1.0}
+
+test figures-no-excess {pumps whose slope holds out to the outer skews carry no excess} -body {
+    set figures [blocks::loop_figures $settings]
+    lmap key {i_excess i_ratio ip_excess ip_ratio} {dict get $figures $key}
+} -result {0.0 1.0 0.0 1.0}
+
+test figures-excess {a fading excess is found from the gain run} -body {
+    # DC currents at vcm as the pump tables give them: 51 uA integral and
+    # 408 uA times 1.004 proportional
+    set proportional_dc [expr {408e-6 * (1 + 0.1 * (0.89 - 0.85))}]
+    set gain_specs [list {51e-6 0.8 40e-12} [list $proportional_dc 1.5 70e-12]]
+    set figures [blocks::loop_figures $settings]
+    list [relative [dict get $figures i_excess] 0.8 0.02] [relative [dict get $figures i_tau] 40e-12 0.02] \
+         [relative [dict get $figures ip_excess] 1.5 0.02] [relative [dict get $figures ip_tau] 70e-12 0.02] \
+         [relative [expr {[dict get $figures ip_ratio] * [dict get $figures ip_scale]}] 1.0 1e-9]
+} -cleanup {
+    set gain_specs [list [expr {1.4 * 51e-6}] [expr {2.0 * 408e-6 * (1 + 0.1 * (0.89 - 0.85))}]]
+} -result {1 1 1 1 1}
+
+test excess-known {the closed form gives back K and tau} -body {
+    # I = 50 uA, K = 1, tau = 60 ps, a = 50 ps
+    set x [expr {exp(-50.0 / 60.0)}]
+    set inner [expr {50e-6 * (1 + 60.0 * (1 - $x) / 50.0)}]
+    set outer [expr {50e-6 * (1 + 60.0 * $x * (1 - $x * $x) / 100.0)}]
+    lassign [blocks::excess 50e-6 $inner $outer 50e-12] excess tau
+    list [format %.4f $excess] [format %.2f [expr {$tau * 1e12}]]
+} -result {1.0000 60.00}
+
+test excess-swapped {outer slopes above the inner one give no excess} -body {
+    blocks::excess 50e-6 60.6e-6 83.9e-6 50e-12
+} -result {0.0 0.0}
+
+test excess-below-dc {an inner slope at or below the DC current gives no excess} -body {
+    blocks::excess 50e-6 45e-6 40e-6 50e-12
+} -result {0.0 0.0}
+
+test excess-outer-below-dc {an outer slope below the DC current holds the ratio at 0.01} -body {
+    lassign [blocks::excess 50e-6 80e-6 40e-6 50e-12] excess tau
+    expr {$tau < 13e-12 && $tau > 12e-12 && $excess > 0}
+} -result 1
+
+test excess-garbled {text fails} -body {
+    blocks::excess 50e-6 fast 40e-6 50e-12
+} -returnCodes error -match glob -result {*not a number*}
 
 test figures-values {known filter and pump values come back} -body {
     set figures [blocks::loop_figures $settings]
@@ -253,6 +328,15 @@ test figures-missing {a result file that was not written fails} -body {
 } -cleanup {
     set leave_out {}
 } -returnCodes error -match glob -result {*blocks_filter_cz.txt is missing*}
+
+test deck-gain-hold {the gain deck holds vp for five cycles, then frees it on the filter} -body {
+    set deck [blocks::gain_deck $settings blocks_gain]
+    list [regexp {(?n)^vip\s+vp_pump vp\s+0$} $deck] \
+         [regexp {(?n)^vhold_on hold_on 0 pwl\(0 1 4\.1e-08 1 4\.11e-08 0\)$} $deck] \
+         [regexp {(?n)^shold\s+vp\s+vp_hold hold_on 0 hold_switch$} $deck] \
+         [regexp {(?n)^vhold\s+vp_hold vcm 0$} $deck] \
+         [regexp {tran 10p 6\.8e-0?8 0 10p} $deck]
+} -result {1 1 1 1 1}
 
 test deck-pump {the pump runs at trim code 4 and the deck ends in its marker} -body {
     set deck [blocks::pump_deck $settings blocks_pump]

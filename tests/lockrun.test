@@ -95,9 +95,27 @@ test sign-short {too few cycles fail} -body {
 # Model against transistors
 # ==============================================================================
 
-test responses-base {responses less the error before the step} -body {
-    lmap value [lockrun::responses {30e-12 20e-12} 10e-12] {format %.1f [expr {$value * 1e12}]}
+test difference-held {a drift present in both runs leaves the response} -body {
+    # held run drifts down by 3 ps a cycle; the stepped run carries the same
+    # drift on top of a step response of 80, 50 and 20 ps
+    lmap value [lockrun::difference {125e-12 92e-12 59e-12} {45e-12 42e-12 39e-12}] {format %.1f [expr {$value * 1e12}]}
+} -result {80.0 50.0 20.0}
+
+test difference-order {the held run is subtracted, not added or swapped} -body {
+    lmap value [lockrun::difference {45e-12 42e-12} {125e-12 92e-12}] {format %.1f [expr {$value * 1e12}]}
+} -result {-80.0 -50.0}
+
+test difference-shorter {the cycles that both runs hold} -body {
+    lmap value [lockrun::difference {30e-12 20e-12 10e-12} {10e-12 10e-12}] {format %.1f [expr {$value * 1e12}]}
 } -result {20.0 10.0}
+
+test difference-too-short {a held run of one cycle fails} -body {
+    lockrun::difference {30e-12 20e-12} {10e-12}
+} -returnCodes error -match glob -result {*held run's phase errors holds 1 values*}
+
+test difference-garbled {text in the held run fails} -body {
+    lockrun::difference {30e-12 20e-12} {10e-12 x}
+} -returnCodes error -match glob -result {*not a number*}
 
 test step-error-equal {equal responses read 0} -body {
     lockrun::step_error {1e-10 5e-11 1e-11} {1e-10 5e-11 1e-11} 1e-10

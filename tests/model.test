@@ -25,7 +25,8 @@ set params {vdd 1.8 vcm 0.9 ratio 32 x0 1.308e-21 xu 4.91e-23 z1 -3.46e-22 z2 0 
             xp -2.64e-23 tail_min 5 vz_th_low 0.42 vz_th_high 1.37
             i_up {0.40 50e-6 0.85 50e-6 1.30 48e-6} i_dn {0.40 48e-6 0.85 50e-6 1.30 51e-6}
             ip_up 400e-6 ip_dn 400e-6 cz 20.6e-12 cp 0.55e-12
-            rp {23.1e3 26.6e3 30.2e3 33.7e3 38.5e3} overlap 250e-12}
+            rp {23.1e3 26.6e3 30.2e3 33.7e3 38.5e3} overlap 250e-12
+            i_excess 0.0 i_tau 0.0 i_ratio 1.0 ip_excess 0.0 ip_tau 0.0 ip_ratio 1.0}
 
 # ==============================================================================
 # Tables
@@ -249,3 +250,33 @@ test step_deck-no-leak {the step deck has no current source on vz} -body {
     set text [model::step_deck $params $step_state 80e-12 3 2 vco_phase.osdi]
     lsearch -inline -all -regexp [split $text "\n"] {^i\S*\s+(\S+\s+vz|vz\s+\S+)\s}
 } -result {}
+
+test step_deck-named {a held run writes its events and its end under its own name} -body {
+    set text [model::step_deck $params $step_state 0.0 3 2 vco_phase.osdi model_held]
+    list [regexp {> model_held_events\.vcd} $text] [regexp {echo model_held_done} $text] [regexp {model_step} $text]
+} -result {1 1 0}
+
+# ==============================================================================
+# Pumps' fading excess
+# ==============================================================================
+
+test loop-excess {a fading excess adds the alone and fade nodes and the factor} -body {
+    set text [model::loop [dict replace $params i_excess 0.8 i_tau 40e-12 i_ratio 0.7]]
+    list [regexp {(?n)^rup_integral\s+up_fade_integral 0 40$} $text] \
+         [regexp {(?n)^cdn_integral\s+dn_alone dn_fade_integral 1p$} $text] \
+         [regexp {\*0\.7\*\(v\(up\) \+ 0\.8\*v\(up_alone\)\*max\(v\(up_fade_integral\), 0\)\)} $text] \
+         [regexp {\$ip_up\*1\.0\*\(v\(up\)\)|\*1\.0\*\(v\(up\)\)} $text] [regexp {proportional} $text]
+} -result {1 1 1 1 0}
+
+test loop-no-excess {without an excess the pumps are their levels alone} -body {
+    set text [model::loop $params]
+    list [regexp {_alone} $text] [regexp {\*1\.0\*\(v\(dn\)\)} $text]
+} -result {0 1}
+
+test check_params-negative-excess {a negative excess fails} -body {
+    model::check_params [dict replace $params ip_excess -0.1]
+} -returnCodes error -match glob -result {*ip_excess must not be negative*}
+
+test check_params-excess-without-tau {an excess without its time constant fails} -body {
+    model::check_params [dict replace $params i_excess 0.5 i_tau 0]
+} -returnCodes error -match glob -result {*i_tau must be positive*}

@@ -18,6 +18,11 @@ namespace eval blocks {
     variable feed         1e6
     variable gain_period  8e-9
     variable gain_skew    50e-12
+    # The outer skews sit at three times the inner ones, for the closed form
+    # of blocks::excess.
+    variable outer_skew   150e-12
+    # gain deck cycles with vp held; the rest run with vp free
+    variable held_cycles  5
 }
 
 # ==============================================================================
@@ -288,23 +293,39 @@ iz_inj   0       vz       dc 0 ac 0
 }
 
 # The gain deck runs the transistor reference buffer, PFD, pumps and filter
-# with vz held at vcm and vp tied to vcm through a sense source, for one
-# aligned cycle and then one cycle with fb skew early and one skew late. The
-# reference and fb reach the cells through kit drivers, fb with the feedback
-# divider's output stage, as in the loop.
+# with vz held at vcm. A sense source in series with the proportional pump's
+# output reads its charge. For the first five cycles a switch ties vp to vcm:
+# one aligned cycle, then one cycle with fb skew early and one skew late,
+# then one outer skew late and one early. The switch then opens, and vp runs
+# free on Rp and Cp as in the loop for an aligned cycle and the two inner
+# skews again: the proportional pump's switches share their source and sink
+# nodes' charge with vp as it moves, so it delivers less charge into the
+# filter than into a held node (at ss about two thirds). The reference and
+# fb reach the cells through kit drivers, fb with the feedback divider's
+# output stage, as in the loop.
+
+proc blocks::gain_offsets {} {
+    variable gain_skew
+    variable outer_skew
+    return [list 0 [expr {-$gain_skew}] $gain_skew $outer_skew [expr {-$outer_skew}] \
+                 0 [expr {-$gain_skew}] $gain_skew]
+}
 
 proc blocks::gain_deck {settings name} {
     variable trim_code
     variable gain_period
-    variable gain_skew
+    variable held_cycles
     set vdd [dict get $settings vdd]
+    set release [expr {$held_cycles * $gain_period + 1e-9}]
     set points {0 0}
-    foreach cycle {0 1 2} offset [list 0 [expr {-$gain_skew}] $gain_skew] {
+    set cycle 0
+    foreach offset [gain_offsets] {
         set rise [expr {$cycle * $gain_period + 4e-9 + $offset}]
         lappend points $rise 0 [expr {$rise + 100e-12}] $vdd \
                        [expr {$rise + 4.0e-9}] $vdd [expr {$rise + 4.1e-9}] 0
+        incr cycle
     }
-    set stop [expr {3.5 * $gain_period}]
+    set stop [expr {([llength [gain_offsets]] + 0.5) * $gain_period}]
     set lines [common $settings "pump gains near lock" {} {i_tail i_cml_q i_cml_fb i_cmp_vco}]
     set control [lsearch -exact $lines .control]
     set lines [linsert $lines $control "
@@ -318,10 +339,14 @@ cw_half  ref_half 0  10f
 cw_ref   ref_buf  0  8f
 cw_fb    fb       0  30f
 xpfd     ref_buf fb ctl_hi up upb dn dnb late vdd 0 pfd
-xpump    up upb dn dnb i_cp [code_nets $trim_code 3] vz vp vcm vdd 0 charge_pump
+xpump    up upb dn dnb i_cp [code_nets $trim_code 3] vz vp_pump vcm vdd 0 charge_pump
 xfilter  vz vp vcm [code_nets 2 3] ctl_lo i_cmp_lf vz_low vz_high vdd 0 loop_filter
 vvz      vz  0    [expr {$vdd / 2.0}]
-vip      vp  vcm  0
+vip      vp_pump vp  0
+vhold_on hold_on 0 pwl(0 1 [format %.6g $release] 1 [format %.6g [expr {$release + 100e-12}]] 0)
+shold    vp  vp_hold hold_on 0 hold_switch
+vhold    vp_hold vcm 0
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 "]
     lappend lines "tran 10p $stop 0 10p" "wrdata ${name}.txt v(ref_buf) v(fb) i(vvz) i(vip)" "destroy all"
     return [join [concat $lines [closing $name]] "\n"]
@@ -351,24 +376,75 @@ proc blocks::charge_slope {offsets charges} {
     return $slope
 }
 
-# Incremental gains of the integral and proportional pumps near lock, in
-# amperes of mean current a cycle per unit of time offset.
+# Gains of the integral and proportional pumps, in amperes of mean current a
+# cycle per unit of time offset: near lock (between the inner skews), and
+# further out (between each inner skew and the outer one on its side, the two
+# sides averaged). Returns integral and proportional near lock, then
+# integral and proportional further out, all with vp held, then the
+# proportional pump's near lock with vp free on the filter.
 proc blocks::pump_gains {settings name} {
     variable gain_period
     spice::run $settings $name [gain_deck $settings $name]
     set table [edges::read_table [file join [dict get $settings dir] $name.txt]]
     set times [dict get $table time]
     set half [expr {[dict get $settings vdd] / 2.0}]
-    foreach cycle {1 2} {
+    foreach cycle {1 2 3 4 6 7} {
         set start [expr {$cycle * $gain_period + 2e-9}]
         set stop [expr {$start + $gain_period}]
         set reference [pump::edge_in $times [dict get $table v(ref_buf)] $half $start $stop]
         set feedback [pump::edge_in $times [dict get $table v(fb)] $half $start $stop]
-        lappend offsets [expr {$feedback - $reference}]
-        lappend integral [pump::charge $times [dict get $table i(vvz)] $start $stop]
-        lappend proportional [pump::charge $times [dict get $table i(vip)] $start $stop]
+        set offset($cycle) [expr {$feedback - $reference}]
+        set integral($cycle) [pump::charge $times [dict get $table i(vvz)] $start $stop]
+        set proportional($cycle) [pump::charge $times [dict get $table i(vip)] $start $stop]
     }
-    return [list [charge_slope $offsets $integral] [charge_slope $offsets $proportional]]
+    set gains {}
+    foreach pairs {{{1 2}} {{2 3} {4 1}}} {
+        foreach path {integral proportional} {
+            set slopes [lmap pair $pairs {
+                lassign $pair early late
+                charge_slope [list $offset($early) $offset($late)] [list [set ${path}($early)] [set ${path}($late)]]
+            }]
+            lappend gains [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
+        }
+    }
+    lappend gains [charge_slope [list $offset(6) $offset(7)] [list $proportional(6) $proportional(7)]]
+    return $gains
+}
+
+# A pump's charge a cycle grows with the phase error faster near lock than
+# its DC current gives, and the excess fades as the error grows (pfd_cp and
+# gain runs: at ss the proportional pump's slope falls from about 1040 uA at
+# alignment to 575 uA at 130 ps). The model takes the slope as
+#
+#     dQ/dphi = I (1 + K exp(-|phi| / tau))
+#
+# for a DC current I, so that the mean slope over the inner skews +-a and
+# over a to 3a on either side are
+#
+#     inner = I (1 + K tau (1 - x) / a)
+#     outer = I (1 + K tau x (1 - x^2) / (2 a)),    x = exp(-a / tau),
+#
+# and their excesses over I stand in the ratio r = x (1 + x) / 2. Returns K
+# and tau; K is 0 where the pump shows no excess that fades (inner at or
+# below I, or outer at or above inner), and r is held at 0.01 or more.
+
+proc blocks::excess {current inner outer skew} {
+    foreach value [list $current $inner $outer $skew] {
+        if {![string is double -strict $value]} {
+            error "pump excess: '$value' is not a number"
+        }
+    }
+    if {$current <= 0 || $skew <= 0} {
+        error "pump excess: the DC current and the skew must be positive"
+    }
+    if {$inner <= $current || $outer >= $inner} {
+        return {0.0 0.0}
+    }
+    set ratio [expr {max(($outer - $current) / ($inner - $current), 0.01)}]
+    set x [expr {(-1.0 + sqrt(1.0 + 8.0 * $ratio)) / 2.0}]
+    set tau [expr {-$skew / log($x)}]
+    set excess [expr {($inner / $current - 1.0) * $skew / ($tau * (1.0 - $x))}]
+    return [list $excess $tau]
 }
 
 # ==============================================================================
@@ -457,12 +533,28 @@ proc blocks::loop_figures {settings {name blocks}} {
     # DC currents give, because each pulse is short and never reaches its DC
     # level. The loop sees that incremental gain, so the DC tables are scaled
     # to it, by the ratio at vcm.
-    lassign [pump_gains $settings ${name}_gain] integral_gain proportional_gain
+    lassign [pump_gains $settings ${name}_gain] integral_gain proportional_gain integral_outer proportional_outer \
+        proportional_free
     set integral_dc [expr {([interpolate {*}[table_columns [dict get $figures i_up]] $middle]
                            + [interpolate {*}[table_columns [dict get $figures i_dn]] $middle]) / 2.0}]
     set proportional_dc [expr {([dict get $figures ip_up] + [dict get $figures ip_dn]) / 2.0}]
     dict set figures i_scale [expr {$integral_gain / $integral_dc}]
-    dict set figures ip_scale [expr {$proportional_gain / $proportional_dc}]
+    # The proportional pump as the filter takes its charge, vp free.
+    dict set figures ip_scale [expr {$proportional_free / $proportional_dc}]
+    dict set figures ip_delivered [expr {$proportional_free / $proportional_gain}]
+
+    # The time-domain model takes each pump at its DC current with the
+    # excess that fades, fitted with vp held, times the share that the
+    # filter takes (i_ratio and ip_ratio take the scaled tables there), or at
+    # the scaled current where the pump shows no such excess.
+    variable gain_skew
+    foreach path {i ip} dc [list $integral_dc $proportional_dc] \
+            inner [list $integral_gain $proportional_gain] outer [list $integral_outer $proportional_outer] {
+        lassign [excess $dc $inner $outer $gain_skew] excess tau
+        dict set figures ${path}_excess $excess
+        dict set figures ${path}_tau $tau
+        dict set figures ${path}_ratio [expr {$excess > 0 ? $dc / $inner : 1.0}]
+    }
     foreach key {i_up i_dn} {
         dict set figures $key [dict map {vz current} [dict get $figures $key] {
             expr {$current * [dict get $figures i_scale]}

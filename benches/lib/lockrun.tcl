@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval lockrun {
-    namespace export count_error correction_sign step_error responses alternation
+    namespace export count_error correction_sign step_error difference alternation
 }
 
 proc lockrun::check_numbers {name values {least 1}} {
@@ -78,13 +78,18 @@ proc lockrun::correction_sign {errors settled vp vp_settled {early 3}} {
 # ==============================================================================
 # Model against transistors
 # ==============================================================================
-# Both responses are phase errors at the reference edges after the same step,
-# each less its own error before the step. The figure is the largest difference
-# over the cycles that both runs hold, as a percent of the step.
+# Each response is the phase error at the reference edges of a run with the
+# step less that of the same run without it (the held run), cycle by cycle
+# over the cycles that both runs hold, so that a drift of the start state,
+# present in both, leaves the response. The figure is the largest difference
+# of the two responses over the cycles that both hold, as a percent of the
+# step.
 
-proc lockrun::responses {errors before} {
-    check_numbers "phase error list" $errors
-    return [lmap error $errors {expr {$error - $before}}]
+proc lockrun::difference {stepped held} {
+    check_numbers "stepped run's phase errors" $stepped 2
+    check_numbers "held run's phase errors" $held 2
+    set cycles [expr {min([llength $stepped], [llength $held])}]
+    return [lmap error [lrange $stepped 0 $cycles-1] base [lrange $held 0 $cycles-1] {expr {$error - $base}}]
 }
 
 proc lockrun::step_error {transistor model step} {

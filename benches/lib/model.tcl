@@ -6,7 +6,8 @@ namespace eval model {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable rtl  [file join $root rtl]
     variable keys {vdd vcm ratio x0 xu z1 z2 z3 xp tail_min vz_th_low vz_th_high
-                   i_up i_dn ip_up ip_dn cz cp rp overlap}
+                   i_up i_dn ip_up ip_dn cz cp rp overlap
+                   i_excess i_tau i_ratio ip_excess ip_tau ip_ratio}
     variable tables {i_up i_dn rp}
 
     # reset run
@@ -59,9 +60,17 @@ proc model::check_params {params} {
     foreach key {i_up i_dn} {
         check_table [dict get $params $key]
     }
-    foreach key {vdd ratio cz cp overlap} {
+    foreach key {vdd ratio cz cp overlap i_ratio ip_ratio} {
         if {[dict get $params $key] <= 0} {
             error "model parameter $key must be positive"
+        }
+    }
+    foreach path {i ip} {
+        if {[dict get $params ${path}_excess] < 0} {
+            error "model parameter ${path}_excess must not be negative"
+        }
+        if {[dict get $params ${path}_excess] > 0 && [dict get $params ${path}_tau] <= 0} {
+            error "model parameter ${path}_tau must be positive where ${path}_excess is"
         }
     }
 }
@@ -427,6 +436,7 @@ proc model::loop {params} {
     set down_current [table_expression $i_dn {v(vz)}]
     set code {(v(rp_sel0) + 2*v(rp_sel1) + 4*v(rp_sel2))}
     set resistance [rp_expression $rp $code]
+    lassign [excess_lines $params] excess_nodes up_integral down_integral up_proportional down_proportional
     return [subst -nocommands {
 * ------------------------------------------------------------------------------
 * Phase-frequency detector
@@ -457,13 +467,16 @@ alate      [late_ref_d late_fb_d]  late_d  either_gate
 
 * Each source fades within about 50 mV of its rail, as the pump's output
 * devices leave saturation, so that a large phase error can't drive a filter
-* node past the supply.
+* node past the supply. While one pump runs alone its current carries the
+* excess that fades with the time it has run alone, so that the charge's
+* slope is I (1 + K exp(-|phi| / tau)) in the phase error.
 
 apump      [up_d dn_d cp_en_d cz_preset_d]  [up dn cp_en cz_preset]  level
-bz         0  vz  i = v(cp_en)*(($up_current)*v(up)*(1 - exp(($vdd - v(vz))/-0.05))
-+                             - ($down_current)*v(dn)*(1 - exp(v(vz)/-0.05)))
-bp         0  vp  i = v(cp_en)*($ip_up*v(up)*(1 - exp(($vdd - v(vp))/-0.05))
-+                             - $ip_dn*v(dn)*(1 - exp(v(vp)/-0.05)))
+$excess_nodes
+bz         0  vz  i = v(cp_en)*(($up_current)*$i_ratio*($up_integral)*(1 - exp(($vdd - v(vz))/-0.05))
++                             - ($down_current)*$i_ratio*($down_integral)*(1 - exp(v(vz)/-0.05)))
+bp         0  vp  i = v(cp_en)*($ip_up*$ip_ratio*($up_proportional)*(1 - exp(($vdd - v(vp))/-0.05))
++                             - $ip_dn*$ip_ratio*($down_proportional)*(1 - exp(v(vp)/-0.05)))
 
 * ------------------------------------------------------------------------------
 * Filter
@@ -486,6 +499,39 @@ avz_high   [vz]  [vz_high_d]  window_high
 avz_above  [vz]  [vz_above_d] window_low
 avz_low    vz_above_d  vz_low_d  inverter
 }]
+}
+
+# Each pump's on level, with the excess that fades while it runs alone where
+# the block figures give one: the time alone is the pump's level less the
+# other's, and a high-pass of time constant tau on it gives exp(-t / tau)
+# from the moment it started alone. Returns the nodes' lines and the up and
+# down factors of the integral and the proportional pumps.
+proc model::excess_lines {params} {
+    set lines {}
+    set factors {}
+    set alone_nodes 0
+    foreach path {i ip} name {integral proportional} {
+        set excess [dict get $params ${path}_excess]
+        if {$excess <= 0} {
+            lappend factors {v(up)} {v(dn)}
+            continue
+        }
+        if {!$alone_nodes} {
+            lappend lines "bup_alone  up_alone 0  v = max(v(up) - v(dn), 0)" \
+                          "bdn_alone  dn_alone 0  v = max(v(dn) - v(up), 0)"
+            set alone_nodes 1
+        }
+        set resistance [format %.6g [expr {[dict get $params ${path}_tau] / 1e-12}]]
+        set terms {}
+        foreach side {up dn} {
+            lappend lines "c${side}_$name  ${side}_alone ${side}_fade_$name 1p" \
+                          "r${side}_$name  ${side}_fade_$name 0 $resistance"
+            lappend terms [format "v(%s) + %.6g*v(%s_alone)*max(v(%s_fade_%s), 0)" \
+                               $side $excess $side $side $name]
+        }
+        lappend factors {*}$terms
+    }
+    return [list [join $lines "\n"] {*}$factors]
 }
 
 # Behavioural clock core with the codes from the digital nets.
@@ -769,7 +815,7 @@ proc model::reference_edges {name node edges period vdd} {
     return [join $lines "\n"]
 }
 
-proc model::step_deck {params state step cycles lead_in osdi} {
+proc model::step_deck {params state step cycles lead_in osdi {run_name model_step}} {
     dict with params {}
     set fref [step_reference $params $state]
     set period [expr {1.0 / $fref}]
@@ -820,8 +866,8 @@ $ties}]
 .control
 set num_threads=1
 run
-eprvcd ref_d fb_d up_d dn_d > model_step_events.vcd
-echo model_step_done
+eprvcd ref_d fb_d up_d dn_d > ${run_name}_events.vcd
+echo ${run_name}_done
 .endc
 .end
 }]
@@ -841,7 +887,7 @@ proc model::step_reference {params state} {
                   / [dict get $params ratio]}]
 }
 
-proc model::step {params state step cycles {lead_in 10}} {
+proc model::step {params state step cycles {lead_in 10} {name model_step}} {
     variable bridge_delay
     check_params $params
     if {![string is double -strict $step]} {
@@ -850,11 +896,13 @@ proc model::step {params state step cycles {lead_in 10}} {
     if {![string is integer -strict $cycles] || $cycles < 1} {
         error "cycle count '$cycles' is not a positive integer"
     }
+    if {![regexp {^[a-z_]+$} $name]} {
+        error "run name '$name' is not a plain word"
+    }
     set folder [folder]
     set osdi [build_oscillator $folder]
-    set name model_step
-    run $name [step_deck $params $state $step $cycles $lead_in $osdi]
-    set events [read_vcd [file join $folder model_step_events.vcd]]
+    run $name [step_deck $params $state $step $cycles $lead_in $osdi $name]
+    set events [read_vcd [file join $folder ${name}_events.vcd]]
 
     set period [expr {1.0 / [step_reference $params $state]}]
     set reference [step_edges $params $state $step $cycles $lead_in]
@@ -957,7 +1005,8 @@ proc model::parameters {fit figures tail_min {vdd {}}} {
         }
         dict set params $key [dict get $fit $key]
     }
-    foreach key {vz_th_low vz_th_high i_up i_dn ip_up ip_dn cz cp rp} {
+    foreach key {vz_th_low vz_th_high i_up i_dn ip_up ip_dn cz cp rp
+                 i_excess i_tau i_ratio ip_excess ip_tau ip_ratio} {
         if {![dict exists $figures $key]} {
             error "the block figures have no $key"
         }

@@ -308,8 +308,24 @@ error near lock, measured with fb 50 ps early and 50 ps late. Each pulse
 there lasts little more than the PFD's overlap and never settles, so the
 slopes exceed the DC currents (about 51 uA for one integral unit and eight
 times that for the proportional pump): at tt the integral pump gives 1.26
-times and the proportional pump 1.97 times its DC current. The model bench
-evaluates the open-loop gain of the dual path,
+times and the proportional pump 1.97 times its DC current into a held node.
+The proportional pump's switches swing rail to rail, so their source and
+sink nodes follow vp and share their charge with it as vp moves on Cp: with
+vp free on the filter, as in the loop, the filter takes about 0.7 of that
+charge (gain deck, development runs at tt, ss and ff), and Ip is measured
+so. Rp was 1.4 times too low for the intended crossover until this was
+found (design failures, section 3). The excess fades
+as the error grows: the gain run also puts fb 150 ps early and late, and at
+ss the proportional pump's slope falls from about 1040 uA at alignment to
+575 uA at 130 ps (development run of the gain deck). The time-domain model
+takes each pump at its DC current, with an excess K exp(-t/tau) on it while
+it runs alone for a time t, so that a cycle's charge grows as
+I (1 + K exp(-|phi|/tau)) in the phase error phi; K and tau come from the
+slopes between the inner skews and between 50 and 150 ps at each corner
+(K 0.33 to 0.77 and tau 22 to 33 ps for the integral pump, K 1.22 to 1.86
+and tau 34 to 63 ps for the proportional pump, model bench at tt, ss and
+ff, development runs). The small-signal figures below take the slopes near
+lock. The model bench evaluates the open-loop gain of the dual path,
 
     G(s) = 1/(N s) [ Icp Kz / (s Cz) + Ip Kp Rp / (1 + s Rp Cp) ] exp(-s T/2)
 
@@ -322,9 +338,9 @@ the following table.
 
 | Quantity | Value | Reason |
 |---|---|---|
-| Rp (rp_sel 0 to 4) | 12.1, 14.2, 16.0, 18.1, 20.1 kOhm at tt (block figures, development run) | fc near 2.2 MHz across the bands |
+| Rp (rp_sel 0 to 4) | 16.6, 19.4, 22.0, 24.7, 27.7 kOhm at tt (block figures of the model bench, development run) | fc near 2.2 MHz across the bands with Ip into the free filter |
 | Cz | 20.7 pF (11 units of cap_mim_m3_1) | fz near fc/5 |
-| Cp | 0.45 pF plus the P branch's well | fp near 10 fc |
+| Cp | 0.45 pF plus the P branch's well | fp near 7 fc with the Rp above |
 | Z branch | 24 pfet_01v8 of 9.1/0.5 um a side, behind 5.2 pF, 10 kOhm gate bias (about 60 ns with the gate) | Kz 427 to 464 MHz/V over corners and at least 150 MHz of span over the vz window at ss (217.7 MHz, vco bench of the CI run of dba244b) |
 | P branch | 2 pfet_01v8 of 8.0/0.5 um a side, behind 0.46 pF, 50 kOhm gate bias | Kp 31.9 to 35.2 MHz/V over corners, steepest within 50 mV of vdd/2 (vco bench of the CI run of dba244b) |
 
@@ -507,7 +523,7 @@ table.
 | pfd_cp | ref_buffer, pfd, charge_pump, loop_filter and bias, fed by kit drivers; the clock core for Kz and Kp | three skews at three vz points in one transient, 10 ps steps; in the nominal run also Kz and Kp in the middle band and ten cycles in lock with vz and vp free on the filter, loaded by the varactors | phase_error_ps, p_offset_ps, overlap_ps, dump excursions, spur_dbc, spur_half_dbc |
 | model | every block, measured, then the behavioural loop with the logic in d_cosim | tank fit, tail threshold, pump, gain and filter figures, PFD overlap, then reset to lock at 121.9, 125.0 and 128.1 MHz, then the noise budget (ISF kicks and .noise at the lock point) | lock_time_us, loop_bw_mhz and phase_margin_deg for each band in use, jitter_ps with each source's share, v_var_noise_nv |
 | quadrature | phase_generator, its wire and spines, with the bias and the clock core for the swings | the divider driven at the least and the largest swing of the tail trim | quad_error_deg, duty_pct for each phase |
-| loop | every block | the same block figures, a transistor probe, the settling run, the lock run and the model's run of the same step | lock_error_ps, lock_drift_ps, count_error, correction_sign, step_error_pct, power_mw |
+| loop | every block | the same block figures, a transistor probe, the settling run, the lock run and its held run, and the model's runs of the same pair | lock_error_ps, lock_drift_ps, count_error, correction_sign, step_error_pct, power_mw |
 | logic | pll_control | Verilator lint, the self-checking bench (22 cases), the Icarus reset test | failures, cases, unknown_outputs |
 | pfd_late | pfd with kit drivers | aligned, fb 3 ns early, fb 3 ns late | late_locked, late_fb_leads, late_fb_lags |
 
@@ -526,9 +542,14 @@ The gate runs and the transistor decks of the loop bench hold Newton's
 tolerance a thousand times tighter than ngspice's default (reltol 1e-6, with
 abstol and trtol scaled so that the time steps stay the default's), because
 at the default a varactor's nonlinear charge leaks away through the residue
-(section 2, Simulator tolerance). The model runs the same step from the same
-state, including the oscillator's offset from N times the reference that the
-last vz trim left, and step_error_pct is the largest difference of the two
+(section 2, Simulator tolerance). Beside the lock run, a held run of the
+same deck takes the reference 80 ps later, so that its first edge meets fb
+at the settled error alone; the transistor loop drifts from the settling
+run's state toward its own static error (at ss from about 45 toward 20 ps)
+in both runs, and the step's response is the lock run's error less the held
+run's, cycle by cycle. The model runs the same pair from the same state,
+including the oscillator's offset from N times the reference that the last
+vz trim left, and step_error_pct is the largest difference of the two
 responses as a percent of the step.
 
 The reference enters the loop through a kit buffer (sky130_fd_sc_hd__buf_2)
