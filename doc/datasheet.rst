@@ -260,7 +260,7 @@ misses at ss, where the transistor lock run moves toward a static error about
 20 ps below that of the settling run it starts from (meiro-quad design
 failures, section 9).
 
-The figures come from the CI run of commit 1c74b13 (section 10), the
+The figures come from the CI run of commit 0e6fdba (section 10), the
 worst over the points and mismatch samples of each corner. "Schematic" is a
 transistor-level simulation of the blocks with the kit's models and the
 estimated wire loads; "model" is the behavioural loop built at the same
@@ -309,30 +309,30 @@ The rows are given in the following table.
    * - loop_bandwidth
      - loop bandwidth over the bands in use, MHz
      - 1.2 to 3.6
-     - 2.31 to 2.48
-     - 2.85 to 3.14
-     - 2.03 to 2.27
+     - 2.13 to 2.29
+     - 2.59 to 2.82
+     - 1.93 to 2.14
      - model
    * - phase_margin
      - phase margin over the bands in use, deg
      - at least 55
-     - 67.71
-     - 68.14
-     - 65.44
+     - 64.16
+     - 64.69
+     - 62.38
      - model
    * - jitter
      - integrated jitter, 100 kHz to 62.5 MHz at 2 GHz, ps rms
      - at most 1.5
-     - 0.474
-     - 0.536
-     - 0.442
+     - 0.559
+     - 0.665
+     - 0.506
      - model estimate
    * - reference_spur
      - reference spur at the oscillator, dBc
      - at most -40
-     - -73.0
-     - -61.6
-     - -82.0
+     - -73.3
+     - -62.1
+     - -82.1
      - pfd_cp, schematic
    * - static_phase_error
      - static phase error before trim, worst of three vz, ps
@@ -365,16 +365,16 @@ The rows are given in the following table.
    * - lock_typical_error, lock_corners_error
      - mean phase error over the last 20 cycles, ps
      - at most 60
-     - 14.31
-     - 44.74
-     - 5.28
+     - 14.91
+     - 44.45
+     - 5.34
      - loop, settling run, schematic
    * - lock_typical_drift, lock_corners_drift
      - drift between the last two groups of ten cycles, ps
      - at most 5
-     - 0.06
-     - 0.06
-     - 0.02
+     - 0.12
+     - 0.00
+     - 0.00
      - loop, settling run, schematic
    * - lock_corners_count
      - largest difference from 32 of tank cycles in one fb cycle
@@ -393,9 +393,9 @@ The rows are given in the following table.
    * - model_agreement
      - model against transistors on an 80 ps step, % of the step
      - at most 20
-     - 10.2
-     - 21.8 (missed)
-     - 14.9
+     - 16.3
+     - 7.6
+     - 14.0
      - loop, lock run and model
    * - power
      - supply power in lock, mW
@@ -550,9 +550,9 @@ the CI run, ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
      - 0.060
      - 0.055
    * - total
-     - 0.474
-     - 0.536
-     - 0.442
+     - 0.559
+     - 0.665
+     - 0.506
 
 7 Plots
 -------
@@ -678,7 +678,7 @@ Control
 -------
 
 Every figure of this datasheet names its source above. The sign-off figures
-come from one whole CI run (.ci/run on a clean clone of commit 1c74b13 with
+come from one whole CI run (.ci/run on a clean clone of commit 0e6fdba with
 an empty HOME, 2026-12-22), which ran signoff run on signoff/meiro_quad.toml
 and signoff/phase_generator.toml at tt, ss and ff with ten mismatch samples
 where a row asks for them. The crossings come from make crossings on the

@@ -45,7 +45,7 @@ bias in fast settle, so that the gates have settled when the loop closes.
 ## 2 Results
 
 The figures below come from one whole `.ci/run` on a clean clone of commit
-1c74b13 on 2026-12-22 (the CI run), which ran `signoff run` on
+0e6fdba on 2026-12-22 (the CI run), which ran `signoff run` on
 `signoff/meiro_quad.toml` and `signoff/phase_generator.toml` at tt, ss and
 ff with ten mismatch samples where a row asks for them. Every analog figure
 of the loop's configuration is a schematic simulation (transistor-level
@@ -54,11 +54,10 @@ model built on such simulations at the same corner. Only the phase generator
 is drawn, and its extracted netlist is judged in its own configuration
 (section 2, Layout). The datasheet is `doc/datasheet.rst`.
 
-In the CI run, `signoff run signoff/meiro_quad.toml` ended in `SIGNOFF OPEN
-meiro_quad`: 30 of its 31 rows and all three faults passed, and
-model_agreement missed at ss (21.8 % against 20), on the pending list. The
-loop's configuration still simulates the phase generator's schematic with
-its estimated wires. `signoff run signoff/phase_generator.toml` ended in
+In the CI run, `signoff run signoff/meiro_quad.toml` ended in `SIGNOFF PASS
+meiro_quad`: all its rows and all three faults passed, on the schematics.
+The loop's configuration still simulates the phase generator's schematic
+with its estimated wires. `signoff run signoff/phase_generator.toml` ended in
 `SIGNOFF OPEN phase_generator` (drawn_quadrature_error at ss, on the pending
 list). The IP is not signed off until both are met and the drawn block is
 put back into the loop.
@@ -77,23 +76,23 @@ figures, the worst over the points and samples of each corner.
 | coverage_high | cover_high_ghz (vco, schematic) | at least 4.10 GHz | 4.520 | 4.401 | 4.615 | met |
 | band_overlap | overlap_min_mhz (vco, schematic) | at least 0 MHz | 201.8 | 183.8 | 231.2 | met |
 | lock_time | lock_time_us, worst of 121.9, 125.0, 128.1 MHz (model) | at most 40 us | 32.05 | 38.21 | 30.74 | met |
-| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.31 to 2.48 | 2.85 to 3.14 | 2.03 to 2.27 | met |
-| phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 67.71 | 68.14 | 65.44 | met |
-| jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.474 | 0.536 | 0.442 | met |
+| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.13 to 2.29 | 2.59 to 2.82 | 1.93 to 2.14 | met |
+| phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 64.16 | 64.69 | 62.38 | met |
+| jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.559 | 0.665 | 0.506 | met |
 | v_var_noise | v_var_noise_nv at 1 MHz (model bench, .noise) | at most 300 nV/rtHz | 164.3 | 182.0 | 148.6 | met |
-| reference_spur, reference_spur_stretch | spur_dbc (pfd_cp, schematic) | at most -40 dBc (-45 stretch) | -73.03 | -61.59 | -81.95 | met |
-| reference_half_spur | spur_half_dbc (pfd_cp, schematic) | at most -40 dBc | -100.63 | -95.61 | -100.48 | met |
+| reference_spur, reference_spur_stretch | spur_dbc (pfd_cp, schematic) | at most -40 dBc (-45 stretch) | -73.30 | -62.10 | -82.12 | met |
+| reference_half_spur | spur_half_dbc (pfd_cp, schematic) | at most -40 dBc | -99.04 | -92.85 | -99.10 | met |
 | static_phase_error | phase_error_ps at three vz (pfd_cp, schematic) | at most 60 ps | 8.32 | 26.55 | 5.67 | met |
 | static_phase_error_mismatch | the same, ten samples (pfd_cp, schematic) | at most 60 ps | 27.75 | 40.32 | 29.45 | met |
 | quadrature_error | quad_error_deg, ten samples (quadrature, schematic) | at most 3 deg | 1.623 | 2.063 | 1.761 | met |
 | duty_cycle | duty_pct of each phase, ten samples (quadrature, schematic) | 47 to 53 % | 49.62 to 50.89 | 49.68 to 50.98 | 49.74 to 50.84 | met |
 | drawn_quadrature_error | quad_error_deg, ten samples (phase_generator configuration, extracted) | at most 3 deg | 2.982 (9 samples settled) | no value (9 of 10 unsettled) | 2.840 | missed at ss (pending) |
 | phase_generator_area | area_um2 of the drawn block (stretch, no limit) | | 33625 | | | printed |
-| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.31 | 44.74 | 5.28 | met |
-| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.06 | 0.06 | 0.02 | met |
+| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.91 | 44.45 | 5.34 | met |
+| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.12 | 0.00 | 0.00 | met |
 | lock_corners_count | count_error (loop, lock run, schematic) | at most 0 | 0 | 0 | 0 | met |
 | lock_corners_correction | correction_sign (loop, lock run, schematic) | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 10.2 | 21.8 | 14.9 | missed at ss (pending) |
+| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 16.3 | 7.6 | 14.0 | met |
 | power | power_mw (loop, lock run, schematic) | at most 36 mW | 25.63 | 26.81 | 26.00 | met at tt |
 | logic_failures, logic_cases, logic_unknown_outputs | logic bench (RTL) | 0, at least 6, 0 | 0, 22, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | route_violations, setup_slack_ns, hold_slack_ns, worst of the flow's slow and fast corners (flow) | 0, at least 0 ns, at least 0 ns | 0, 0.720 (slow), 0.105 (fast) | | | met |
@@ -105,7 +104,8 @@ later than before the threshold tracked the tank, and the whole calibration
 runs from code 0.
 
 The noise budget's shares at each corner are given in the following table
-(model bench of the CI run, ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
+(model bench of the CI run of 1c74b13, before the Rp string was lengthened;
+the totals of the CI run of 0e6fdba are in the table above), ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
 The edge jitter of the reference buffer, the PFD and the feedback divider is
 kT/C of each node on the edge's way over that edge's slope.
 
@@ -121,7 +121,8 @@ kT/C of each node on the edge's way over that edge's slope.
 
 The 140-cycle whole transistor loop (`make loop-full`, every block on
 transistors, 10 ps steps, the tight tolerance, outside sign-off, about 50
-CPU-minutes a corner) was run on the schematics of this version. At tt it gave
+CPU-minutes a corner) was run on the schematics of 1c74b13, before the Rp
+string was lengthened, and has not been run on 0e6fdba. At tt it gave
 11.33 ps of error with 1.43 ps of drift at 26.65 mW, and at ss 31.55 ps with
 0.94 ps of drift at 25.06 mW. Both lie inside the 60 ps and 5 ps that the
 settling run is held to. The last run before it, on the schematics of
@@ -465,45 +466,36 @@ The main commands are listed in the following table.
 | `make bringup` | the loop on behavioural blocks, then one block group at a time on transistors |
 | `make plots` | the PNG files in `doc/img`, made by `doc/plots.tcl` from a sign-off run's folders |
 
-The CI run of commit 1c74b13 took 64.3 minutes of wall time and 282.6
+The CI run of commit 0e6fdba took 78.3 minutes of wall time and 363.1
 CPU-minutes (user and system time of `.ci/run`), on a clean clone with an
 empty HOME on this 8-core machine with nothing else running. The CI run of
-2241c05, the version before, ran on the same machine a few hours earlier in
-the same session and took 66.4 minutes and 327.7 CPU-minutes; small decks of
-this work ran beside its second half at a lower priority, outside its
-process tree. CPU time fell by 14 % and wall time by 3 %, against the 40 %
-and the 30 minutes aimed at, so the item stays on the pending list (ci_time).
-On 2 cores the run would take at least 141 minutes (its CPU time over two
-cores), past CI's 120.
+1c74b13 took 64.3 minutes and 282.6 CPU-minutes, and that of 2241c05 66.4
+minutes and 327.7 CPU-minutes, on the same machine in the same session. The
+loop bench now runs a held run beside its lock run (section 6) and rose from
+22.6 to 28.0 CPU-minutes a corner to 40.6 to 53.1; its three corners ran
+from 26 to 61 minutes into the run, and the fault stage took 17 minutes
+more. CI aims at 30 minutes on 8 cores and at 40 % less CPU time than
+2241c05, and on 2 cores this run would take at least 182 minutes (its CPU
+time over two cores), past CI's 120, so the item stays on the pending list
+(ci_time). Every deck feeds a row or the model a row reads (design failures,
+section 11), so the cut needs fewer or coarser time points in the
+transistor decks.
 
-The figures of every row are those of 2241c05 within what the tight
-tolerance of the gate passes moves (at most 0.01 in the last printed digit of
-the vco and model figures, 0.06 ps on lock_error_ps and 0.07 ps on
-lock_drift_ps), except model_agreement, whose model takes no current on vz
-any more (section 2, Simulator tolerance). The
-following table gives each bench's CPU minutes at each corner in both runs,
-as the benches print them (the vco bench of 2241c05 and the logic and flow
-benches print none).
+The following table gives each bench's CPU minutes at each corner in the
+CI runs of 1c74b13 and 0e6fdba, as the benches print them (the logic and
+flow benches print none).
 
-| Bench | 2241c05 tt | ss | ff | 1c74b13 tt | ss | ff |
+| Bench | 1c74b13 tt | ss | ff | 0e6fdba tt | ss | ff |
 |---|---|---|---|---|---|---|
-| vco | not printed | | | 10.58 | 10.47 | 12.72 |
-| model | 15.90 | 16.63 | 19.23 | 10.88 | 11.22 | 13.90 |
-| model, fault cp_four_times | 11.17 | 12.17 | 13.82 | 9.05 | 10.66 | 12.52 |
-| pfd_cp, nominal | 8.63 | 8.69 | 7.06 | 5.33 | 5.66 | 6.63 |
-| pfd_cp, ten samples | 11.09 | 10.05 | 10.91 | 12.04 | 10.13 | 10.67 |
-| quadrature, ten samples | 5.08 | 4.75 | 5.56 | 5.63 | 5.51 | 5.38 |
-| loop | 21.50 | 21.90 | 27.20 | 22.60 | 24.10 | 28.00 |
-| phase_generator quadrature, ten samples (settled ones) | 10.41 | 1.05 | 10.69 | 5.81 | 0.58 | 6.83 |
+| vco | 10.58 | 10.47 | 12.72 | 12.26 | 12.50 | 14.05 |
+| model | 10.88 | 11.22 | 13.90 | 14.19 | 15.42 | 15.41 |
+| model, fault cp_four_times | 9.05 | 10.66 | 12.52 | 9.97 | 12.93 | 13.38 |
+| pfd_cp, nominal | 5.33 | 5.66 | 6.63 | 5.69 | 5.34 | 5.75 |
+| pfd_cp, ten samples | 12.04 | 10.13 | 10.67 | 11.07 | 10.20 | 15.21 |
+| quadrature, ten samples | 5.63 | 5.51 | 5.38 | 4.65 | 4.69 | 6.06 |
+| loop | 22.60 | 24.10 | 28.00 | 40.60 | 43.90 | 53.10 |
+| phase_generator quadrature, ten samples (settled ones) | 5.81 | 0.58 | 6.83 | 6.50 | 0.47 | 5.67 |
 
-Most of the saving came from running fewer runs at once. The model bench
-took 15.9 to 19.2 CPU-minutes in the crowded first half of the run of
-2241c05 and 10.9 to 13.9 now, for the same decks, and the pfd_cp nominal
-runs fell the same way. The loop bench, whose lock run on transistors alone
-takes about 9 CPU-minutes a corner, did not fall, and it still starts only
-after every earlier row's runs and samples are dispatched (24 minutes into
-the run, against 27 before). The spec stage took 48 minutes and the fault
-stage, which runs the model bench again at every corner, 16 more. The attempts are in the design failures (section 11).
 A trial of the pfd_cp skew deck at a 50 ps largest step in place of 10 ps
 moved the static phase error at tt from 7.75 to 15.83 ps, so the step stays.
 
