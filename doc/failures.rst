@@ -869,6 +869,7 @@ Attempt 13, the proportional pump into the free filter (tt, ss, ff)
    vp over vcm +-50 mV, is the next suspect, since at ss the transistor
    oscillator's Kp was 37.5 MHz/V between 0.887 and 0.927 V against 32.6
    MHz/V over vcm +-50 mV (vco bench of the CI run of 1c74b13).
+   The CI run of 0e6fdba gave the same 16.3, 7.6 and 14.0 %.
 
 10 Verification scripts
 -----------------------
