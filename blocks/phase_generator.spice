@@ -151,8 +151,9 @@ xrmd2  mid     vss     vss          sky130_fd_pr__res_high_po  w=0.35  l=19
 xcmd   mid     vss                  sky130_fd_pr__cap_mim_m3_1  w=14   l=14    $ 400 fF, 4 ns
 
 * loop of clk0 and clk180
-xrsa0  clk0    sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=57    $ 60 kOhm, 15 uA between the outputs
-xrsa1  clk180  sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=57
+xrsa0  clk0    sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=14.25 $ 15 kOhm: 7.5 kOhm on sum moves its pole (with about 48 fF) from near 110 to 440 MHz, past the loop's crossover
+xrsa1  clk180  sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=14.25
+xcta   vss     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=1.8   m=2 mult=2    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 120 fF of gate at trim's 0.9 to 1.0 V, beside the footers' gates, halves the integrator's unity gain; with the faster sum node the loop's damping is 0.79 or more at every corner (duty bench)
 xmota  ots_a   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=6 mult=6    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 120 uA with the 8 um pair; 40 uA with 4 um left the trim still falling from the supply after 12 ns at ss and ff_rc_high
 xmoaa  otd_a   sum_a   ots_a   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 8 um for twice the gain of a 4 um pair at the same current
 xmoba  trim_a  mid     ots_a   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -160,8 +161,9 @@ xmoca  otd_a   otd_a   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5   
 xmoda  trim_a  otd_a   vdd     vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5                 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loop of clk90 and clk270
-xrsb0  clk90   sum_b   vss          sky130_fd_pr__res_high_po  w=0.35  l=57
-xrsb1  clk270  sum_b   vss          sky130_fd_pr__res_high_po  w=0.35  l=57
+xrsb0  clk90   sum_b   vss          sky130_fd_pr__res_high_po  w=0.35  l=14.25
+xrsb1  clk270  sum_b   vss          sky130_fd_pr__res_high_po  w=0.35  l=14.25
+xctb   vss     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=1.8   m=2 mult=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmotb  ots_b   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=6 mult=6    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoab  otd_b   sum_b   ots_b   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmobb  trim_b  mid     ots_b   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58

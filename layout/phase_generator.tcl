@@ -521,8 +521,10 @@ proc coupling {} {
 # Each loop stands between the two buffers it trims and holds their summing
 # resistors, whole and side by side, so that its sum node is a few um long.
 # 20 fF more on sum made the loop ring past the bench's window. The two
-# outputs reach it by mirrored wires. The divider and its capacitor are a
-# tile of their own.
+# outputs reach it by mirrored wires. The trim capacitor is an nfet's gate
+# at the top of the tile: a MiM capacitor there needs its bottom plate on the
+# vss line at the tile's edge, which brings it within 1.2 um of the next
+# buffer's vdd line. The divider and its capacitor are a tile of their own.
 
 proc duty {name} {
     begin $name
@@ -532,7 +534,7 @@ proc duty {name} {
     set pfet sky130_fd_pr__pfet_01v8
 
     # summing resistors, side by side, clk ends at the exits
-    set device [generate sky130_fd_pr__res_high_po_0p35 l 57 guard 1 viagb 100]
+    set device [generate sky130_fd_pr__res_high_po_0p35 l 14.25 guard 1 viagb 100]
     lassign [dict get $device bounds] - bottom - top
     foreach x {-1.5 1.5} net {clk_x clk_y} {
         set shapes [dict get [place $device $x [expr {0.8 - $bottom}]] shapes]
@@ -555,6 +557,9 @@ proc duty {name} {
     set y [mos $nfet 2 0.3 6 0 [expr {$y + 1.4}] {g bias d ots s vss b vss}]
     set y [mos $pfet 4 0.5 1 0 [expr {$y + 1.5}] {g otd d otd s vdd b vdd}]
     set y [mos $pfet 4 0.5 1 0 [expr {$y + 1.8}] {g otd d trim s vdd b vdd}]
+
+    # trim capacitor, a long nfet's gate
+    set y [mos $nfet 4 1.8 2 0 [expr {$y + 1.4}] {g trim d vss s vss b vss}]
     finish {vss bias clk_x clk_y trim mid vdd} 7.0 [expr {$y + 0.6}]
 }
 
@@ -604,14 +609,16 @@ set below {
 # phase by a degree or more.
 set buses {vdd {clk0 clk180 clk90 clk270} trim_a trim_b mid tail_m tail_s i_cml_q
            shield im shield ip shield qm shield qp shield v_clk tank_p ck_p ck_n tank_n vss}
-set wide_gap {trim_a 1.2 trim_b 1.2}
+set wide_gap {trim_a 1.2 trim_b 1.2 shield 1.5}
 set matched {im ip qm qp}
 
-# More length on each latch output, 1 um wide and half at each
-# end, in um. It evens out what the tiles' own wiring leaves unequal. The
-# lengths come from nominal runs of the quadrature bench at typical. In the
-# schematic there, 1 fF more on one output delayed its own phase by 0.55 deg.
-set balance {im 7.4 ip 15 qm 11.6 qp 17.2}
+# More length on each latch output, 1 um wide and half at each end, in um,
+# about 0.25 fF an um. It evens out what the tiles' own wiring leaves
+# unequal. The lengths come from the duty bench's nominal runs of the
+# extracted block at tt, ss and ff with 0.5 fF added to one output at a time,
+# and give the least of the three corners' largest nominal errors (0.44, 0.38
+# and 0.49 deg; lengths set at typical alone had left 0.76 deg at ss).
+set balance {im 0 ip 20.3 qm 25.3 qp 23.3}
 set rails {vdd vss}
 set ports {i_cml_q v_clk tank_p tank_n vdd vss}
 set outputs {clk0 clk90 clk180 clk270}
@@ -626,8 +633,16 @@ divider
 begin phase_generator
 set pitch 1.0
 set rail_width 1.6
-set depth [expr {([llength $buses] - 3) * $pitch + [llength $rails] * ($rail_width + 0.8) + 2.0
-                  + 2 * [tcl::mathop::+ {*}[dict values $wide_gap]]}]
+# Extra space between two neighbouring buses, the wider of their own.
+proc bus_gap {group next} {
+    global wide_gap
+    return [expr {max([dict exists $wide_gap $group] ? [dict get $wide_gap $group] : 0,
+                      [dict exists $wide_gap $next] ? [dict get $wide_gap $next] : 0)}]
+}
+set depth [expr {([llength $buses] - 3) * $pitch + [llength $rails] * ($rail_width + 0.8) + 2.0}]
+foreach group [lrange $buses 0 end-1] next [lrange $buses 1 end] {
+    set depth [expr {$depth + [bus_gap $group $next]}]
+}
 set lowest 0
 foreach {name centre turn nets} $below {
     set lowest [expr {max($lowest, [lindex $outline($name) 1])}]
@@ -674,7 +689,8 @@ foreach group $buses {
         hwire m4 $y [expr {[lindex $span 0] - 0.3 - $overhang}] \
             [expr {max($anchor, [lindex $span end] + $overhang) + 0.3}] 0.4
         via m3 $anchor $y
-        set y [expr {$y - $pitch}]
+        set next [lindex $buses [expr {[lsearch -exact $buses $group] + 1}]]
+        set y [expr {$y - $pitch - [bus_gap $group $next]}]
         continue
     }
     foreach net $group {
@@ -708,9 +724,7 @@ foreach group $buses {
         set start_of($net) $start
     }
     set next [lindex $buses [expr {[lsearch -exact $buses $group] + 1}]]
-    set gap [expr {max([dict exists $wide_gap $group] ? [dict get $wide_gap $group] : 0,
-                       [dict exists $wide_gap $next] ? [dict get $wide_gap $next] : 0)}]
-    set y [expr {$y - ($rail ? $rail_width / 2.0 + 0.6 : $pitch + $gap)}]
+    set y [expr {$y - ($rail ? $rail_width / 2.0 + 0.6 : $pitch + [bus_gap $group $next])}]
 }
 
 # An exit of the upper row that reaches below one of the lower row at the
@@ -814,6 +828,8 @@ set channel [open [file join $out phase_generator.spice] w]
 puts $channel [join $netlist "\n"]
 close $channel
 
+# The tiles' outline. The latch outputs' balance stubs and their shields
+# reach past it at both ends of the channel (3.55 um at most).
 set height [expr {$channel_top + [lindex $outline(phase_buffer) 1]}]
-puts "phase_generator: [format %.1f $width] um x [format %.1f $height] um"
+puts "phase_generator: outline [format %.1f $width] um x [format %.1f $height] um"
 quit -noprompt

@@ -1,0 +1,145 @@
+# ------------------------------------------------------------------------------
+# duty.tcl    duty loops' damping and the nominal quadrature at the least swing
+# ------------------------------------------------------------------------------
+# One run of the phase generator without mismatch at the least swing that the
+# tail trim can leave. The four phases' quadrature and duty are read once the
+# loops have settled, then a short charge pulse goes into each trim net and
+# each loop's answer, less a held run's, gives its damping (ring.tcl).
+
+set here [file dirname [file normalize [info script]]]
+foreach library {spice edges clocks drive ring} {
+    source [file join $here lib $library.tcl]
+}
+
+set settings [spice::environment]
+set vdd      [dict get $settings vdd]
+set half     [expr {$vdd / 2.0}]
+set folder   [dict get $settings dir]
+set phases   {clk0 clk90 clk180 clk270}
+
+# drive, nominal window and kick. The pulse is 8 uA for 0.5 ns (4 fC), short
+# against a ringing period of 4 ns or more, and moves a trim net of about
+# 250 fF by some 16 mV.
+set drive_frequency 4.0e9
+set drive_step      2.5e-12
+set record_from     11e-9
+set measure_from    12e-9
+set kick_at         18e-9
+set kick_current    8e-6
+set kick_width      0.5e-9
+set drive_stop      32e-9
+set output_period   [expr {2.0 / $drive_frequency}]
+set mean_step       50e-12
+set floor           0.01
+
+# ==============================================================================
+# Run
+# ==============================================================================
+
+drive::setup $settings
+set swings [drive::swings $settings duty]
+set common_mode [dict get $swings common_mode]
+set low_swing   [dict get $swings low]
+
+# The kicked run and a held run of the same deck without the pulses start
+# side by side. The loops still drift slowly at the kick (about 0.05 mV/ns on
+# trim_a at tt on the extracted block), and the difference of the two runs
+# leaves the kick's answer alone.
+set pulse [format "pwl(0 0 %g 0 %g %g %g %g %g 0)" $kick_at [expr {$kick_at + 20e-12}] $kick_current \
+               [expr {$kick_at + $kick_width}] $kick_current [expr {$kick_at + $kick_width + 20e-12}]]
+set saved {v(clk0) v(clk90) v(clk180) v(clk270) v(xquad.trim_a) v(xquad.trim_b)}
+proc duty_deck {name pulse} {
+    global settings common_mode low_swing drive_frequency drive_step drive_stop record_from saved
+    set extra [join [list "ikick_a  0  xquad.trim_a  $pulse" "ikick_b  0  xquad.trim_b  $pulse"] "\n"]
+    set lines [drive::divider_lines $settings "duty: phase generator at the least swing, $name" \
+                   $common_mode $low_swing $drive_frequency $extra $saved]
+    lappend lines "tran $drive_step $drive_stop $record_from $drive_step" \
+                  "wrdata $name.txt [join $saved]" "echo ${name}_done" ".endc" ".end"
+    return [join $lines "\n"]
+}
+spice::start $settings [list duty_held [duty_deck duty_held "dc 0"]]
+spice::run $settings duty_kicked [duty_deck duty_kicked $pulse]
+spice::run $settings duty_held [duty_deck duty_held "dc 0"]
+
+proc duty_table {name} {
+    global folder saved drive_stop
+    set table [edges::read_table [file join $folder $name.txt]]
+    foreach vector [concat time $saved] {
+        if {![dict exists $table $vector]} {
+            error "vector $vector is missing from $name.txt"
+        }
+    }
+    if {[lindex [dict get $table time] end] < $drive_stop * 0.999} {
+        error "$name.txt ends at [lindex [dict get $table time] end] s"
+    }
+    return $table
+}
+set table [duty_table duty_held]
+set kicked [duty_table duty_kicked]
+set times [dict get $table time]
+
+# ==============================================================================
+# Nominal quadrature and duty, before the kick
+# ==============================================================================
+
+set rises {}
+set duties {}
+foreach phase $phases {
+    set values [dict get $table v($phase)]
+    set rise [clocks::inside [clocks::crossings $times $values $half rise] $measure_from $kick_at]
+    set fall [clocks::inside [clocks::crossings $times $values $half fall] $measure_from $kick_at]
+    set period [clocks::period $rise]
+    if {abs($period / $output_period - 1.0) > 0.01} {
+        error [format "%s has a period of %.1f ps, not %.1f ps" $phase [expr {$period * 1e12}] \
+                   [expr {$output_period * 1e12}]]
+    }
+    lappend rises $rise
+    lappend duties [clocks::farthest [clocks::duty_cycles $rise $fall] 50.0]
+}
+set errors [clocks::quadrature_errors $rises [clocks::period [lindex $rises 0]]]
+
+# ==============================================================================
+# Kick
+# ==============================================================================
+# Each trim net's mean over an output period in the kicked run, less the
+# same in the held run, from the kick on.
+
+set results {}
+foreach net {trim_a trim_b} {
+    set response {}
+    set rest [edges::time_mean $times [dict get $table v(xquad.$net)] [expr {$kick_at - 2e-9}] $kick_at]
+    set held [ring::period_means $times [dict get $table v(xquad.$net)] $kick_at $drive_stop \
+                  $output_period $mean_step]
+    set moved [ring::period_means [dict get $kicked time] [dict get $kicked v(xquad.$net)] $kick_at $drive_stop \
+                   $output_period $mean_step]
+    foreach one $held other $moved {
+        lappend response [list [lindex $one 0] [expr {[lindex $other 1] - [lindex $one 1]}]]
+    }
+    set result [ring::damping [ring::lobes $response] $floor]
+    dict set result net $net
+    dict set result rest $rest
+    lappend results $result
+}
+set least [ring::least_damped {*}$results]
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+puts [format "swing_low_v = %.4f" $low_swing]
+set index 0
+foreach departure $errors {
+    puts [format "quad_nominal_pair%d_deg = %.3f" $index $departure]
+    incr index
+}
+puts [format "quad_nominal_deg = %.3f" [expr {abs([clocks::largest $errors])}]]
+puts [format "duty_nominal_pct = %.3f" [clocks::farthest $duties 50.0]]
+foreach result $results {
+    set net [dict get $result net]
+    puts [format "%s_rest_v = %.4f" $net [dict get $result rest]]
+    puts [format "%s_damping = %.3f" $net [dict get $result damping]]
+    puts [format "%s_ringing_mhz = %.1f" $net [expr {[dict get $result ringing_hz] / 1e6}]]
+    puts [format "%s_damping_is_bound = %d" $net [dict get $result bound]]
+}
+puts [format "damping = %.3f" [dict get $least damping]]
+puts [format "cpu_minutes = %.3f" [spice::cpu_minutes]]
