@@ -9,22 +9,24 @@ BUILD    := build
 
 .PHONY: all loop vco model pfd-cp quadrature logic flow layout test unit signoff bringup loop-full settle plots clean
 
-# the whole transistor loop at typical, ending in its figures
+# the whole transistor loop at typical, ending in its figures; the benches of
+# the loop's configuration simulate the drawn phase generator, so each needs
+# the layout
 all: loop
 
-loop:
+loop: layout
 	$(SIGNOFF) sim signoff/meiro_quad.toml loop --corner $(CORNER)
 
-vco:
+vco: layout
 	$(SIGNOFF) sim signoff/meiro_quad.toml vco --corner $(CORNER)
 
-model:
+model: layout
 	$(SIGNOFF) sim signoff/meiro_quad.toml model --corner $(CORNER)
 
-pfd-cp:
+pfd-cp: layout
 	$(SIGNOFF) sim signoff/meiro_quad.toml pfd_cp --corner $(CORNER)
 
-quadrature:
+quadrature: layout
 	$(SIGNOFF) sim signoff/meiro_quad.toml quadrature --corner $(CORNER)
 
 logic:
