@@ -255,16 +255,14 @@ Every row of the specification in the table below holds at each corner. The
 corners are those of sign-off: tt (1.80 V, 27 C, typical passives, coil Q
 11), ss (1.71 V, 125 C, high resistors and capacitors, coil Q 10) and ff
 (1.89 V, -40 C, low resistors and capacitors, coil Q 12). The drawn phase
-generator's own row, which is not yet met, follows the table. model_agreement
-misses at ss, where the transistor lock run moves toward a static error about
-20 ps below that of the settling run it starts from (meiro-quad design
-failures, section 9).
+generator's own rows follow the table.
 
-The figures come from the CI run of commit 0e6fdba (section 10), the
+The figures come from the CI run of commit 48c770e (section 10), the
 worst over the points and mismatch samples of each corner. "Schematic" is a
 transistor-level simulation of the blocks with the kit's models and the
-estimated wire loads; "model" is the behavioural loop built at the same
-corner from such simulations; "extracted" is the drawn phase generator.
+estimated wire loads, with the drawn phase generator's extraction in place
+of its schematic; "model" is the behavioural loop built at the same corner
+from such simulations; "extracted" is the drawn phase generator alone.
 
 The rows are given in the following table.
 
@@ -281,23 +279,23 @@ The rows are given in the following table.
    * - coverage_low
      - lowest frequency of continuous band coverage, GHz
      - at most 3.90
-     - 3.468
-     - 3.306
-     - 3.627
+     - 3.448
+     - 3.287
+     - 3.604
      - vco, schematic
    * - coverage_high
      - highest frequency of continuous band coverage, GHz
      - at least 4.10
-     - 4.520
-     - 4.401
-     - 4.615
+     - 4.482
+     - 4.361
+     - 4.577
      - vco, schematic
    * - band_overlap
      - least overlap of adjacent bands, MHz
      - at least 0
-     - 201.8
-     - 183.8
-     - 231.2
+     - 198.2
+     - 180.5
+     - 225.5
      - vco, schematic
    * - lock_time
      - reset release to lock at 121.9, 125.0 and 128.1 MHz, worst, us
@@ -309,30 +307,30 @@ The rows are given in the following table.
    * - loop_bandwidth
      - loop bandwidth over the bands in use, MHz
      - 1.2 to 3.6
-     - 2.13 to 2.29
-     - 2.59 to 2.82
-     - 1.93 to 2.14
+     - 2.02 to 2.24
+     - 2.54 to 2.76
+     - 1.89 to 2.05
      - model
    * - phase_margin
      - phase margin over the bands in use, deg
      - at least 55
-     - 64.16
-     - 64.69
-     - 62.38
+     - 63.96
+     - 64.81
+     - 61.97
      - model
    * - jitter
      - integrated jitter, 100 kHz to 62.5 MHz at 2 GHz, ps rms
      - at most 1.5
-     - 0.559
-     - 0.665
+     - 0.560
+     - 0.653
      - 0.506
      - model estimate
    * - reference_spur
      - reference spur at the oscillator, dBc
      - at most -40
-     - -73.3
-     - -62.1
-     - -82.1
+     - -73.5
+     - -62.3
+     - -82.3
      - pfd_cp, schematic
    * - static_phase_error
      - static phase error before trim, worst of three vz, ps
@@ -351,29 +349,29 @@ The rows are given in the following table.
    * - quadrature_error
      - quadrature error over ten mismatch samples, deg
      - at most 3
-     - 1.623
-     - 2.063
-     - 1.761
-     - quadrature, schematic
+     - 2.153
+     - 2.457
+     - 2.210
+     - quadrature, drawn phase generator
    * - duty_cycle
      - duty cycle of each phase over ten mismatch samples, %
      - 47 to 53
-     - 49.62 to 50.89
-     - 49.68 to 50.98
-     - 49.74 to 50.84
-     - quadrature, schematic
+     - 50.11 to 51.34
+     - 49.82 to 51.22
+     - 50.07 to 51.30
+     - quadrature, drawn phase generator
    * - lock_typical_error, lock_corners_error
      - mean phase error over the last 20 cycles, ps
      - at most 60
-     - 14.91
-     - 44.45
-     - 5.34
+     - 14.55
+     - 44.17
+     - 5.43
      - loop, settling run, schematic
    * - lock_typical_drift, lock_corners_drift
      - drift between the last two groups of ten cycles, ps
      - at most 5
-     - 0.12
-     - 0.00
+     - 0.06
+     - 0.01
      - 0.00
      - loop, settling run, schematic
    * - lock_corners_count
@@ -394,15 +392,15 @@ The rows are given in the following table.
      - model against transistors on an 80 ps step, % of the step
      - at most 20
      - 16.3
-     - 7.6
-     - 14.0
+     - 8.4
+     - 13.2
      - loop, lock run and model
    * - power
      - supply power in lock, mW
      - at most 36 (tt)
-     - 25.63
-     - 26.81
-     - 26.00
+     - 26.80
+     - 27.72
+     - 27.56
      - loop, lock run, schematic
    * - logic_failures, logic_cases, logic_unknown_outputs
      - logic bench and reset test
@@ -451,9 +449,9 @@ in the following table.
    * - reference_half_spur
      - spur at fref/2 from the ref_half divider's ripple, dBc
      - at most -40
-     - -100.6
-     - -95.6
-     - -100.5
+     - -99.2
+     - -93.0
+     - -99.3
    * - v_var_noise
      - noise density of v_var at 1 MHz, nV/rtHz
      - at most 300
@@ -467,14 +465,11 @@ in the following table.
      - 0, 1, 1
      - 0, 1, 1
 
-The drawn phase generator is judged on its own extracted netlist with the
-same bench and load. Its quadrature error over ten samples is 2.982 deg at
-tt (nine samples), 2.840 deg at ff and has no figure at ss, where nine of ten
-samples had not settled within the bench's wait; that row (drawn quadrature
-error, at most 3 deg) is open. With the outputs given 24 ns in place of 12 to
-settle, a development run at ss settled every sample but gave 3.038 deg at
-worst, two samples of ten above the limit. The loop's figures above are on the
-schematic, whose estimated wires are lighter than the drawn ones.
+The drawn phase generator is also judged alone on its extracted netlist with
+the same bench and load. Its quadrature error over ten samples is 2.153, 2.457 and 2.210 deg at tt, ss and ff,
+with duty 49.82 to 51.34 %, and the duty loops' damping after a 4 fC kick into each
+trim net is 0.83 (no second lobe above 1 % of the first, so at least that), 0.72 and 0.83 (tt, ss and ff, at least 0.6 asked by the project's row
+duty_loop_damping). Without mismatch its largest pair error is 0.298, 0.478 and 0.454 deg.
 
 Each block bench was also run once at the crossings of the supply,
 temperature and passives ranges (schematic, no mismatch, outside sign-off):
@@ -526,39 +521,43 @@ the CI run, ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
      - ss
      - ff
    * - pumps
-     - 0.413
-     - 0.469
-     - 0.376
+     - 0.504
+     - 0.591
+     - 0.446
    * - oscillator
-     - 0.089
-     - 0.107
-     - 0.090
+     - 0.100
+     - 0.120
+     - 0.093
    * - filter: Rp and vcm
-     - 0.110
-     - 0.131
-     - 0.095
-   * - v_var and the varactor gates
-     - 0.136
-     - 0.123
-     - 0.142
-   * - reference, at a floor of -150 dBc/Hz
-     - 0.121
-     - 0.140
      - 0.118
+     - 0.154
+     - 0.100
+   * - v_var and the varactor gates
+     - 0.145
+     - 0.140
+     - 0.147
+   * - reference, at a floor of -150 dBc/Hz
+     - 0.118
+     - 0.128
+     - 0.117
    * - edges: reference buffer, PFD and feedback divider
-     - 0.035
-     - 0.060
+     - 0.034
      - 0.055
+     - 0.054
    * - total
-     - 0.559
-     - 0.665
+     - 0.560
+     - 0.653
      - 0.506
 
 7 Plots
 -------
 
-Each plot below names the run that made it and whether it comes from the
-model, the schematic or the extracted layout.
+Each plot below names the bench that made it and whether it comes from the
+model, the schematic or the extracted layout. The plots of the benches were
+drawn by doc/plots.tcl from the typical runs of the CI run of 48c770e, in
+which the drawn phase generator's extraction stands in every deck that
+holds the clock core; the layout was drawn by layout/picture.py from make
+layout of the same commit.
 
 .. figure:: img/tuning_tt.png
 
@@ -585,7 +584,7 @@ model, the schematic or the extracted layout.
 
 .. figure:: img/phase_generator_layout.png
 
-   Layout of the phase generator, 139.2 by 214.7 um (make layout).
+   Layout of the phase generator, 146.3 by 228.5 um (make layout).
 
 8 Area
 ------
@@ -594,7 +593,7 @@ Only the phase generator is drawn. The areas of the other blocks are
 estimates from their device sizes: the MIM capacitors at 1.3 times their
 plate area, and the transistors and resistors at five times their drawn
 area, from guard rings, wells and wiring (the drawn phase generator holds
-about 4,000 um2 of devices in 33,625 um2, a denser block of capacitors packs
+about 4,000 um2 of devices in 33,424 um2, a denser block of capacitors packs
 better). The logic's area is the die of its flow run. The figures are given
 in the following table.
 
@@ -605,7 +604,7 @@ in the following table.
      - Area, um2
      - Source
    * - phase_generator
-     - 33,625 (139.2 by 214.7 um)
+     - 33,424 (146.3 by 228.5 um)
      - drawn (make layout)
    * - vco (core, bank, varactors, detector)
      - about 53,000
@@ -678,7 +677,7 @@ Control
 -------
 
 Every figure of this datasheet names its source above. The sign-off figures
-come from one whole CI run (.ci/run on a clean clone of commit 0e6fdba with
+come from one whole CI run (.ci/run on a clean clone of commit 48c770e with
 an empty HOME, 2026-12-22), which ran signoff run on signoff/meiro_quad.toml
 and signoff/phase_generator.toml at tt, ss and ff with ten mismatch samples
 where a row asks for them. The crossings come from make crossings on the

@@ -292,6 +292,76 @@ wrong by a run of its own.
      - Fewer runs side by side than cores, runs of one bench side by side
        where they are independent, and the tight tolerance only on the
        decks that hold charge.
-     - The CI run's wall and CPU minutes against those of 2241c05 on the same
-       machine, in the README.
-     - open (pending as ci_time)
+     - The CI run's wall and CPU minutes against those of 2241c05 and
+       ae3d019, run one after the other on the same idle machine, in the
+       README (section 5): 29.0 minutes and 136.8 CPU-minutes for 48c770e
+       against 21.4 and 106.2 for 2241c05.
+     - wall time met on that machine; CPU time open (pending as ci_time)
+
+5 Cases of the review of the drawn phase generator
+---------------------------------------------------
+
+The drawn phase generator and its waveforms were read at ss and tt. Each
+case below was confirmed by a run of its own before it was mended: the duty
+bench (benches/duty.tcl, a kicked run less a held run of the block without
+mismatch at the least swing) on the schematic and on the extraction of the
+drawn block before the change, development runs at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - The duty loops were under-damped at every corner: a 4 fC kick into
+       trim_a at ss rang at 244 MHz with a damping of 0.31 in the schematic
+       and at 196 MHz with 0.29 extracted. The integrator's unity gain (near
+       315 MHz) met the sum node's pole (two 60 kOhm resistors and about
+       48 fF, near 110 MHz) and half a period of sampling delay. At ss nine
+       of ten extracted samples had not settled when the quadrature bench
+       measured.
+     - serious
+     - Summing resistors of 15 kOhm (7.5 kOhm on sum, its pole near
+       440 MHz) and 120 fF of nfet gate on each trim net. The damping is
+       0.72 or more extracted (0.72 at ss, above 0.83 at tt and ff, where no
+       second lobe reaches 1 % of the first) and above 0.83 in the
+       schematic at tt, ss and ff; every extracted mismatch sample settles
+       within 0.09 % of duty (development runs).
+     - phase_generator configuration: row duty_loop_damping (at least 0.6,
+       duty bench at tt, ss and ff) and the quadrature bench's settling
+       check in every sample.
+     - fixed
+   * - T2
+     - Each latch output carried about 60 fF of drawn wiring against 5 fF in
+       the schematic's estimate, 36 fF of it to the vss shields beside its
+       bus, so the latch's slope at the crossing fell and the mismatch
+       samples' quadrature error rose toward the limit.
+     - serious
+     - The gaps between each latch output's bus and its shields grew from
+       0.6 to 2.1 um, which takes im's coupling to vss from 36 to 27 fF and
+       each output to about 51 fF. With the same stubs the worst of ten
+       samples at ss fell from 3.62 to 2.78 deg, and with the stubs set
+       again (T3) the worst of thirty was 2.46 deg (development runs,
+       extracted). Buffers placed beside the latch outputs that they read,
+       for 20 fF or less, are not drawn yet.
+     - phase_generator configuration: row drawn_quadrature_error (ten
+       samples at tt, ss and ff).
+     - open (pending as phase_generator_layout)
+   * - T3
+     - The balance stubs were set from tt runs and did not hold at ss: the
+       drawn block gave pair errors of -0.72, 0.17, 0.91 and -0.32 deg at ss
+       without mismatch, against about 0.6 deg in the schematic.
+     - moderate
+     - The stubs are now set from the duty bench's nominal runs at tt, ss
+       and ff with 0.5 fF added to one latch output at a time, for the
+       least of the three corners' largest errors: 0.30, 0.48 and 0.45 deg.
+       Output routes made alike by mirroring, in place of trimmed
+       capacitance, are not drawn yet.
+     - duty bench figures quad_nominal_deg and quad_nominal_pair0_deg to
+       quad_nominal_pair3_deg at tt, ss and ff.
+     - mended; mirroring open

@@ -1012,6 +1012,24 @@ Where the CPU time goes (tt, development run)
    attempts above), and the held run of section 9 adds about 8 CPU-minutes
    a corner. ci_time stays on the pending list.
 
+The machine, measured side by side
+   On 2026-12-22 the CI runs of 2241c05 and of ae3d019 (the code of 0e6fdba
+   with notes added) ran one after the other on a clean clone with an
+   empty HOME, on an 8-core machine of the same kind with nothing else
+   running. 2241c05 took 21.4 minutes and 106.2 CPU-minutes, ae3d019 25.6
+   minutes and 118.5, where the same code of 0e6fdba had taken 78.3 minutes
+   and 363.1 CPU-minutes on another day: every deck ran about three times
+   faster, so the machine, not the benches, set most of the earlier figures.
+   On this machine CI keeps within its 30 minutes on 8 cores, and on 2
+   cores it would need about an hour. The CPU time of ae3d019 is 12 % above
+   2241c05, against the 40 % less that is asked; the loop bench (10.1 to
+   12.8 CPU-minutes a corner), the model bench with its fault run (5.0 to
+   6.0 each) and the pfd_cp samples (4.1 to 4.4 a corner) take two thirds of
+   it. The CI run of 48c770e, the third of the sitting, with the drawn phase
+   generator's extraction in every bench, took 29.0 minutes and 136.8
+   CPU-minutes (29 % above 2241c05), so ci_time stays on the pending list.
+
+
 12 Phase generator layout
 -------------------------
 
@@ -1045,15 +1063,69 @@ Latch outputs out of balance
    and extra length on the lighter ones, set from nominal runs against the
    0.55 deg that 1 fF on one output gives, and the error is 0.46 deg at tt.
 
-Output wiring and the duty loop at ss (open)
+Output wiring and the duty loop at ss
    About 24 fF of wiring on each output slowed the falling edges and the duty
    loop rang for longer than the bench waits: at ss nine samples of ten still
    moved by 0.54 to 2.14 % of duty between 12 and 18 ns, against the bench's
    0.5 %. In one ss sample, taking that wiring out of the netlist cut the
    movement from 1.04 to 0.37 %. Moving the output stages next to the exits
    cut the wiring to 19 fF, which was not enough, and 50 fF more on the trim
-   node helped only partly (0.32 to 0.66 %). The row stays pending, and the
-   drawn block is not yet put back into the loop.
+   node helped only partly (0.32 to 0.66 %).
+
+Duty loop under-damped (fixed)
+   The cause was the loop itself, in the schematic as well as drawn: a 4 fC
+   kick into trim_a at ss (duty bench, no mismatch, least swing) rang at
+   244 MHz with a damping of 0.31 in the schematic and at 196 MHz with 0.29
+   extracted. The sum node's pole (two 60 kOhm resistors with about 48 fF,
+   near 110 MHz) sat below the integrator's unity gain (near 315 MHz), with
+   half a period of sampling delay on top. Summing resistors of 15 kOhm
+   moved that pole to about 440 MHz, and 120 fF more on each trim net halved
+   the unity gain. The damping is now 0.72 at ss and above 0.83 at tt and ff
+   extracted, every sample settles within 0.09 % of duty, and the block
+   draws 7.1 to 7.8 mA over the samples and corners (development runs).
+
+Trim capacitor as a MiM capacitor (dropped)
+   The first drawing put a 120 fF MiM capacitor at the top of each duty
+   tile. Its bottom plate must reach the vss line at the tile's edge, which
+   brought it within 0.6 um of the next buffer's vdd line (capm.2b_a asks
+   1.2 um, capm.11 1.34 um), and a wider one had shorted vdd to vss. Each
+   trim capacitor is now an nfet's gate (8 by 1.8 um, about 120 fF at the
+   trim's 0.9 to 1.0 V).
+
+Latch outputs against their shields
+   Each latch output carried about 60 fF, 36 fF of it to vss, most of that
+   to the shields 0.6 um from its bus. With 2.1 um gaps each output carries
+   about 51 fF, and with the same stubs the worst of ten samples at ss fell
+   from 3.62 to 2.78 deg (development runs). Placing the buffers beside the
+   latch outputs, for 20 fF or less, is the next step and is not drawn yet.
+
+Balance stubs set at typical
+   The stubs had been set from nominal runs at tt, and at ss the block gave
+   pair errors of -0.72, 0.17, 0.91 and -0.32 deg without mismatch. They are
+   now set from the duty bench's nominal runs at tt, ss and ff with 0.5 fF
+   added to one latch output at a time (a linear fit of the twelve runs),
+   for the least of the corners' largest errors: 0.30, 0.48 and 0.45 deg.
+   A first fit, made before the gaps were widened, gave 0.44, 0.38 and 0.49
+   deg. The longest stub reaches 3.55 um past the tiles' outline at each end
+   of the channel. The worst of thirty mismatch samples is 2.46 deg at ss
+   (development run, extracted), so drawn_quadrature_error is met.
+
+Mismatch draws follow the device list
+   Adding the two trim capacitors changed every later device's mismatch
+   draw, so the ten samples before and after the change are not the same
+   ten dice: the worst sample at ss moved from 2.81 to 3.62 deg with the
+   same nominal errors. Margin against the limit, not one sample set, is
+   what the rework aims at.
+
+Drawn block cold at ss (open)
+   The quadrature bench on the drawn block at ss, 1.71 V and -40 C (signoff
+   sim with --at temp=-40, no mismatch, development runs) fails: at both
+   drive swings the four outputs swing only from about 0.1 to 1.3 V into
+   their spines, and too few rising edges cross mid-rail to form a period.
+   The drawn block before the duty loop's rework fails the same way, so the
+   rework did not cause it; the schematic, with its light wire estimates,
+   had divided and met its rows there without mismatch. It stays on the
+   pending list (crossing_quadrature_cold_mismatch) until it is traced.
 
 Rules met on the way
    capm.11 keeps other met3 1.34 um from the MIM layer, nwell.2a needed wider

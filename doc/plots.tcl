@@ -2,7 +2,8 @@
 # plots.tcl    datasheet plots from sign-off run folders
 # ------------------------------------------------------------------------------
 # Usage: tclsh doc/plots.tcl BUILD OUTPUT
-# Reads the typical-corner runs of the vco, loop and model benches under
+# Reads the typical-corner runs of the vco, loop and model benches (its noise
+# budget's plot table too) under
 # BUILD/signoff/meiro_quad/spec and writes PNG files through gnuplot. The PNG
 # files in doc/img are made by this script and committed with it.
 
@@ -96,4 +97,24 @@ set ylabel 'vz (V)'
 set xlabel 'time from reset release (us)'
 plot '$calibration' using (\$1*1e6):3 skip 1 with lines lw 2 lc rgb '#1f4e9c' title 'vz'
 unset multiplot"
+# ==============================================================================
+# noise_budget_plot.txt: frequency, then L(f) at the 2 GHz output in dBc/Hz,
+# total and by share, as model/noise_budget.py writes it in the model bench.
+
+set noise [require [file join $runs model tt noise_budget_plot.txt]]
+gnuplot "$style
+set output '[file join $output phase_noise_tt.png]'
+set title 'Phase noise at the 2 GHz output by source, typical (model bench, estimate)'
+set logscale x
+set xlabel 'offset (Hz)'
+set ylabel 'L(f) (dBc/Hz)'
+set key outside right
+plot '$noise' using 1:2 with lines lw 3 lc rgb '#000000' title 'total', \
+     '$noise' using 1:3 with lines lw 2 title 'pumps', \
+     '$noise' using 1:4 with lines lw 2 title 'oscillator', \
+     '$noise' using 1:5 with lines lw 2 title 'filter', \
+     '$noise' using 1:6 with lines lw 2 title 'v_var and gates', \
+     '$noise' using 1:7 with lines lw 2 title 'reference', \
+     '$noise' using 1:8 with lines lw 2 title 'edges'"
+
 puts "plots written to $output"

@@ -45,22 +45,22 @@ bias in fast settle, so that the gates have settled when the loop closes.
 ## 2 Results
 
 The figures below come from one whole `.ci/run` on a clean clone of commit
-0e6fdba on 2026-12-22 (the CI run), which ran `signoff run` on
+48c770e on 2026-12-22 (the CI run), which ran `signoff run` on
 `signoff/meiro_quad.toml` and `signoff/phase_generator.toml` at tt, ss and
 ff with ten mismatch samples where a row asks for them. Every analog figure
-of the loop's configuration is a schematic simulation (transistor-level
-SPICE of the blocks with the kit's models and estimated wire loads) or the
-model built on such simulations at the same corner. Only the phase generator
-is drawn, and its extracted netlist is judged in its own configuration
-(section 2, Layout). The datasheet is `doc/datasheet.rst`.
+of the loop's configuration is a transistor-level simulation with the kit's
+models, in which the phase generator is its drawn block's extraction and
+every other block its schematic with estimated wire loads, or the model
+built on such simulations at the same corner. The phase generator is also
+judged alone in its own configuration (section 2, Layout). The datasheet is
+`doc/datasheet.rst`.
 
 In the CI run, `signoff run signoff/meiro_quad.toml` ended in `SIGNOFF PASS
-meiro_quad`: all its rows and all three faults passed, on the schematics.
-The loop's configuration still simulates the phase generator's schematic
-with its estimated wires. `signoff run signoff/phase_generator.toml` ended in
-`SIGNOFF OPEN phase_generator` (drawn_quadrature_error at ss, on the pending
-list). The IP is not signed off until both are met and the drawn block is
-put back into the loop.
+meiro_quad` (every row and all three faults) and `signoff run
+signoff/phase_generator.toml` in `SIGNOFF PASS phase_generator` (DRC, LVS,
+extraction, its rows and its fault). Both configurations are signed off;
+the items that stay open are design work listed in `signoff/pending`, which
+holds no row of the specification.
 
 The jitter is an estimate from simulated sensitivities and device noise
 (the oscillator's impulse sensitivity from charge kicks in one transient, and
@@ -68,35 +68,44 @@ The jitter is an estimate from simulated sensitivities and device noise
 analysis and its devices are silent in transient.
 
 The specification's rows and the project's own rows gave the following
-figures, the worst over the points and samples of each corner.
+figures, the worst over the points and samples of each corner. "Drawn PG"
+marks a figure whose deck holds the phase generator's extraction.
 
 | Row | Figure (bench, source) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| coverage_low | cover_low_ghz (vco, schematic) | at most 3.90 GHz | 3.468 | 3.306 | 3.627 | met |
-| coverage_high | cover_high_ghz (vco, schematic) | at least 4.10 GHz | 4.520 | 4.401 | 4.615 | met |
-| band_overlap | overlap_min_mhz (vco, schematic) | at least 0 MHz | 201.8 | 183.8 | 231.2 | met |
+| coverage_low | cover_low_ghz (vco, schematic, drawn PG) | at most 3.90 GHz | 3.448 | 3.287 | 3.604 | met |
+| coverage_high | cover_high_ghz (vco, schematic, drawn PG) | at least 4.10 GHz | 4.482 | 4.361 | 4.577 | met |
+| band_overlap | overlap_min_mhz (vco, schematic, drawn PG) | at least 0 MHz | 198.2 | 180.5 | 225.5 | met |
 | lock_time | lock_time_us, worst of 121.9, 125.0, 128.1 MHz (model) | at most 40 us | 32.05 | 38.21 | 30.74 | met |
-| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.13 to 2.29 | 2.59 to 2.82 | 1.93 to 2.14 | met |
-| phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 64.16 | 64.69 | 62.38 | met |
-| jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.559 | 0.665 | 0.506 | met |
+| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.02 to 2.24 | 2.54 to 2.76 | 1.89 to 2.05 | met |
+| phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 63.96 | 64.81 | 61.97 | met |
+| jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.560 | 0.653 | 0.506 | met |
 | v_var_noise | v_var_noise_nv at 1 MHz (model bench, .noise) | at most 300 nV/rtHz | 164.3 | 182.0 | 148.6 | met |
-| reference_spur, reference_spur_stretch | spur_dbc (pfd_cp, schematic) | at most -40 dBc (-45 stretch) | -73.30 | -62.10 | -82.12 | met |
-| reference_half_spur | spur_half_dbc (pfd_cp, schematic) | at most -40 dBc | -99.04 | -92.85 | -99.10 | met |
+| reference_spur, reference_spur_stretch | spur_dbc (pfd_cp, schematic, drawn PG for Kz and Kp) | at most -40 dBc (-45 stretch) | -73.51 | -62.27 | -82.30 | met |
+| reference_half_spur | spur_half_dbc (pfd_cp, schematic) | at most -40 dBc | -99.23 | -93.02 | -99.29 | met |
 | static_phase_error | phase_error_ps at three vz (pfd_cp, schematic) | at most 60 ps | 8.32 | 26.55 | 5.67 | met |
 | static_phase_error_mismatch | the same, ten samples (pfd_cp, schematic) | at most 60 ps | 27.75 | 40.32 | 29.45 | met |
-| quadrature_error | quad_error_deg, ten samples (quadrature, schematic) | at most 3 deg | 1.623 | 2.063 | 1.761 | met |
-| duty_cycle | duty_pct of each phase, ten samples (quadrature, schematic) | 47 to 53 % | 49.62 to 50.89 | 49.68 to 50.98 | 49.74 to 50.84 | met |
-| drawn_quadrature_error | quad_error_deg, ten samples (phase_generator configuration, extracted) | at most 3 deg | 2.982 (9 samples settled) | no value (9 of 10 unsettled) | 2.840 | missed at ss (pending) |
-| phase_generator_area | area_um2 of the drawn block (stretch, no limit) | | 33625 | | | printed |
-| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.91 | 44.45 | 5.34 | met |
-| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.12 | 0.00 | 0.00 | met |
-| lock_corners_count | count_error (loop, lock run, schematic) | at most 0 | 0 | 0 | 0 | met |
-| lock_corners_correction | correction_sign (loop, lock run, schematic) | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 16.3 | 7.6 | 14.0 | met |
-| power | power_mw (loop, lock run, schematic) | at most 36 mW | 25.63 | 26.81 | 26.00 | met at tt |
+| quadrature_error | quad_error_deg, ten samples (quadrature, drawn PG) | at most 3 deg | 2.153 | 2.457 | 2.210 | met |
+| duty_cycle | duty_pct of each phase, ten samples (quadrature, drawn PG) | 47 to 53 % | 50.11 to 51.34 | 49.82 to 51.22 | 50.07 to 51.30 | met |
+| drawn_quadrature_error | quad_error_deg, ten samples (phase_generator configuration, extracted) | at most 3 deg | 2.153 | 2.457 | 2.210 | met |
+| duty_loop_damping | damping, least of the two duty loops (duty, phase_generator configuration, extracted) | at least 0.6 | 0.83 (bound) | 0.72 | 0.83 (bound) | met |
+| phase_generator_area | area_um2 of the drawn block (stretch, no limit) | | 33424 | | | printed |
+| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.55 | 44.17 | 5.43 | met |
+| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.06 | 0.01 | 0.00 | met |
+| lock_corners_count | count_error (loop, lock run, schematic, drawn PG) | at most 0 | 0 | 0 | 0 | met |
+| lock_corners_correction | correction_sign (loop, lock run, schematic, drawn PG) | at least 1 | 1 | 1 | 1 | met |
+| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 16.3 | 8.4 | 13.2 | met |
+| power | power_mw (loop, lock run, schematic, drawn PG) | at most 36 mW (tt) | 26.80 | 27.72 | 27.56 | met |
 | logic_failures, logic_cases, logic_unknown_outputs | logic bench (RTL) | 0, at least 6, 0 | 0, 22, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | route_violations, setup_slack_ns, hold_slack_ns, worst of the flow's slow and fast corners (flow) | 0, at least 0 ns, at least 0 ns | 0, 0.720 (slow), 0.105 (fast) | | | met |
 | late_quiet_in_lock, late_flags_fb_leading, late_flags_fb_lagging | pfd_late (schematic) | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | met |
+
+duty_loop_damping reads 0.83 where no second lobe of the kick's answer
+reaches 1 % of the first: the damping is then at least that bound. The
+quadrature and duty figures moved from the schematic's (1.623, 2.063 and
+1.761 deg in the CI run of 0e6fdba) to the drawn block's, whose latch
+outputs carry about ten times the estimated wiring; the loop's power rose
+by 1.2 mW and its bands moved down by 20 to 40 MHz with the drawn block.
 
 The lock time at ss (38.21 us at 121.9 MHz) has the least margin of the
 model's rows. The tail trim there now ends at code 11, four steps of 256 ns
@@ -104,25 +113,26 @@ later than before the threshold tracked the tank, and the whole calibration
 runs from code 0.
 
 The noise budget's shares at each corner are given in the following table
-(model bench of the CI run of 1c74b13, before the Rp string was lengthened;
-the totals of the CI run of 0e6fdba are in the table above), ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
-The edge jitter of the reference buffer, the PFD and the feedback divider is
-kT/C of each node on the edge's way over that edge's slope.
+(model bench of the CI run, ps rms at the 2 GHz output, 100 kHz to
+62.5 MHz). The edge jitter of the reference buffer, the PFD and the feedback
+divider is kT/C of each node on the edge's way over that edge's slope.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| pumps | 0.413 | 0.469 | 0.376 |
-| oscillator | 0.089 | 0.107 | 0.090 |
-| filter: Rp and vcm | 0.110 | 0.131 | 0.095 |
-| v_var and the varactor gates | 0.136 | 0.123 | 0.142 |
-| reference, at an assumed -150 dBc/Hz floor | 0.121 | 0.140 | 0.118 |
-| edges: reference buffer, PFD and feedback divider | 0.035 | 0.060 | 0.055 |
-| total | 0.474 | 0.536 | 0.442 |
+| pumps | 0.504 | 0.591 | 0.446 |
+| oscillator | 0.100 | 0.120 | 0.093 |
+| filter: Rp and vcm | 0.118 | 0.154 | 0.100 |
+| v_var and the varactor gates | 0.145 | 0.140 | 0.147 |
+| reference, at an assumed -150 dBc/Hz floor | 0.118 | 0.128 | 0.117 |
+| edges: reference buffer, PFD and feedback divider | 0.034 | 0.055 | 0.054 |
+| total | 0.560 | 0.653 | 0.506 |
 
 The 140-cycle whole transistor loop (`make loop-full`, every block on
 transistors, 10 ps steps, the tight tolerance, outside sign-off, about 50
-CPU-minutes a corner) was run on the schematics of 1c74b13, before the Rp
-string was lengthened, and has not been run on 0e6fdba. At tt it gave
+CPU-minutes a corner on the slower machine of that run) was run on the
+schematics of 1c74b13, before the Rp string was lengthened, and has not been
+run since; like the other runs outside sign-off it takes every block,
+the phase generator included, from its schematic. At tt it gave
 11.33 ps of error with 1.43 ps of drift at 26.65 mW, and at ss 31.55 ps with
 0.94 ps of drift at 25.06 mW. Both lie inside the 60 ps and 5 ps that the
 settling run is held to. The last run before it, on the schematics of
@@ -198,8 +208,12 @@ low-passives crossings the fixed swing threshold let the trim stop at 0.079
 and 0.139 V into the divider, below its floor of about 0.15 V. The tracking
 threshold and the buffer rework (design failures, sections 1 and 2) mended
 both. Ten mismatch samples at ss and -40 C, beyond the crossings' plan, gave
-4.58 deg at worst against 3; that case stands on the pending list
-(crossing_quadrature_cold_mismatch). The P branch's steepest slope sits 65 to
+4.58 deg at worst against 3. These crossings ran on the schematics. The
+drawn phase generator, now in the loop's configuration, fails the
+quadrature bench at ss and -40 C even without mismatch: its outputs swing
+only from about 0.1 to 1.3 V into the spines (development runs on 48c770e;
+the drawn block before the duty loop's rework fails the same way). That
+case stands on the pending list (crossing_quadrature_cold_mismatch). The P branch's steepest slope sits 65 to
 115 mV from vdd/2 at the crossings, against the design review's 50 mV at the
 sign-off corners, but kp stays between 27.8 and 37.7 MHz/V, inside the
 range the filter was sized for.
@@ -241,59 +255,73 @@ that showed it caught.
 The phase generator is drawn in Magic by `layout/phase_generator.tcl`, which
 places the kit's own device generators and wires them with paint. `make
 layout` writes `build/layout/phase_generator.gds` and the netlist that the
-benches simulate. The block is 139.2 by 214.7 um (33,625 um2). Two rows of
-tiles face a channel of met4 buses. In the upper row each duty loop stands
-between the two buffers that it trims, the buffers of clk0 and clk180 over
-the master latch and those of clk90 and clk270 over the slave. The lower
-row, turned over, holds the mid-rail divider, the two latches and the clock
-coupling between them. The four buffers are one tile, two of them mirrored.
-The latch pairs, the clock pairs and the tails are stacked ABBA, and each
-latch tile holds half of both tails. Every device has its own guard ring. The layout passes the kit's KLayout DRC
-deck, Magic's full rules and LVS (84 devices, 10 ports). Schematic sizes
-that the kit draws as fingers or strips are merged for the match: the load
-resistors are three res_high_po_1p41 strips in parallel, and the long
-self-bias and divider resistors are two segments in series.
+benches simulate. Its tiles' outline is 139.2 by 228.5 um; the latch
+outputs' balance stubs and their shields reach 3.55 um past it at each end
+of the channel, so the drawn shapes span 146.3 by 228.5 um (33,424 um2, the
+area that sign-off prints). Two rows of tiles face a channel of met4 buses.
+In the upper row each duty loop stands between the two buffers that it
+trims, the buffers of clk0 and clk180 over the master latch and those of
+clk90 and clk270 over the slave. The lower row, turned over, holds the
+mid-rail divider, the two latches and the clock coupling between them. The
+four buffers are one tile, two of them mirrored. The latch pairs, the clock
+pairs and the tails are stacked ABBA, and each latch tile holds half of both
+tails. Every device has its own guard ring. The layout passes the kit's
+KLayout DRC deck, Magic's full rules and LVS (86 devices, 10 ports).
+Schematic sizes that the kit draws as fingers or strips are merged for the
+match: the load resistors are three res_high_po_1p41 strips in parallel, and
+the long self-bias and divider resistors are two segments in series.
 
 The benches simulate Magic's extraction of the block with the fingers of
 each transistor merged into one instance whose mult equals its finger
 count, as in the schematic. Finger by finger, a quadrature run took 2.8
-CPU-minutes in place of 0.7. The latch outputs carry about 60 fF of wiring
-each (5 fF in the schematic's estimate), so their buses lie between vss
-shields and each carries extra length, set from nominal runs, to even
-out the skew that 1 fF on one output gives (0.55 deg).
+CPU-minutes in place of 0.7. The latch outputs carry about 51 fF of wiring
+each (5 fF in the schematic's estimate). Their buses lie between vss
+shields 2.1 um away, and each carries extra length, set from nominal runs at
+tt, ss and ff with 0.5 fF added to one output at a time, to even out what
+the tiles' own wiring leaves unequal.
 
-The quadrature bench on the extracted block alone
-(`signoff/phase_generator.toml`, ten samples at each corner, about 22
-CPU-minutes for the 30 runs) gave the figures of the following table, in the
-CI run as in the development runs before it. The
-duty loop settles more slowly than in the schematic, and at ss nine of ten
-samples, at tt one, still moved by more than the bench's 0.5 % when it
-measured, so that row is open (pending). With the outputs given 24 ns in place of 12
-to settle (development run at ss), every sample settled within 0.11 % of
-duty, but the worst quadrature error was 3.038 deg, two samples of ten above
-the limit, so the drawn block needs more than a longer wait. The planted fault
+Each duty loop sums its two outputs through 15 kOhm resistors and
+integrates the sum against mid-rail on its trim net, which carries 120 fF of
+nfet gate. A 4 fC kick into each trim net, read as a kicked run less a held
+run (duty bench, `benches/duty.tcl`), gives the loop's damping, and the
+project's row duty_loop_damping asks 0.6 or more (a phase margin near 60
+deg). The loops before this change rang at about 200 MHz with a damping of
+0.29 extracted at ss, and most ss samples had not settled when the
+quadrature bench measured (design review, section 5, case T1).
+
+The quadrature bench and the duty bench on the extracted block alone
+(`signoff/phase_generator.toml`, ten samples at each corner for the
+quadrature rows, about 10 CPU-minutes in all) gave the figures of the
+following table in the CI run (section 2). The planted fault
 slave_clock_swapped (the slave's clock pair drawn on the master's phase) is
 caught by LVS.
 
-| Figure | Corner | Extracted, nominal | Extracted, worst of ten | Schematic, worst of ten |
+| Figure | Corner | Extracted, nominal (duty bench) | Extracted, worst of ten | Schematic, worst of ten |
 |---|---|---|---|---|
-| quad_error_deg | tt | 0.464 | 2.982 (9 samples) | 1.623 |
-| quad_error_deg | ss | | 1.270 (1 sample) | 2.063 |
-| quad_error_deg | ff | | 2.840 | 1.761 |
-| duty_pct | tt | 50.81 to 50.85 | 49.90 to 51.28 (9 samples) | 49.62 to 50.89 |
-| duty_pct | ff | | 49.88 to 51.31 | 49.74 to 50.84 |
+| quad_error_deg | tt | 0.298 | 2.153 | 1.623 |
+| quad_error_deg | ss | 0.478 | 2.457 | 2.063 |
+| quad_error_deg | ff | 0.454 | 2.210 | 1.761 |
+| duty_pct | tt | 50.84 | 50.11 to 51.34 | 49.62 to 50.89 |
+| duty_pct | ss | 50.66 | 49.82 to 51.22 | 49.68 to 50.98 |
+| duty_pct | ff | 50.81 | 50.07 to 51.30 | 49.74 to 50.84 |
+| damping | tt, ss, ff | 0.83 (bound), 0.72, 0.83 (bound) | | |
 
-The schematic gives 0.302 deg and 50.44 to 50.48 % at tt without mismatch,
-at 6.65 mA against 7.27 mA for the extracted block.
+The schematic's figures are those of the CI run of 0e6fdba, before the duty
+loop's rework, with the schematic in the loop's configuration. In the CI
+run every sample settled within 0.081 % of duty (the bench allows 0.5), and
+the block drew 7.06 to 7.96 mA over the samples and corners.
 
-The drawn block is not yet put back into the loop's configuration
-(`signoff/meiro_quad.toml`): until it meets its own quadrature row at ss, the
-vco, model, pfd_cp, quadrature and loop benches simulate the schematic with
-its estimated wire capacitors, which are lighter than the drawn wires (about
-3 fF on each tank node against about 30 fF drawn, and 5 fF on each latch
-output against about 60 fF). LVS compares the layout with the schematic less
-those estimates, a copy that `make layout` writes into `build/layout`. The
-item stands on the pending list (phase_generator_layout).
+The loop's configuration (`signoff/meiro_quad.toml`) names the drawn block
+as a cell with its layout and extraction, so the vco, model, pfd_cp,
+quadrature and loop benches simulate the extraction in place of the
+schematic, whose estimated wire capacitors (about 3 fF on each tank node
+against about 30 fF drawn, and 5 fF on each latch output against about 51
+fF) stay only for the runs outside sign-off. LVS compares the layout with the
+schematic less those estimates, a copy that `make layout` writes into
+`build/layout`. Two cases of the design review stay open (section 5 of the
+design review, T2 and T3; pending as phase_generator_latch_wiring): buffers
+placed beside the latch outputs that they read, and output routes made alike
+by mirroring in place of the stubs.
 
 ![Phase generator layout, built by make layout, drawn by layout/picture.py](doc/img/phase_generator_layout.png)
 
@@ -448,7 +476,8 @@ of commit 3da8803 with an empty HOME. Its last lines were `SIGNOFF PASS
 meiro_quad: 3 passed; not applicable: logic, liberty, arcs, reference,
 rebuilt, goals` (64 minutes, the loop's configuration on the schematic) and
 `SIGNOFF FAIL phase_generator (not signed off): 5 passed; failed: spec; not
-applicable: lef, rebuilt, goals`, because drawn_quadrature_error is open.
+applicable: lef, rebuilt, goals`, because drawn_quadrature_error was open
+then. It has not been run since.
 
 The main commands are listed in the following table.
 
@@ -466,35 +495,49 @@ The main commands are listed in the following table.
 | `make bringup` | the loop on behavioural blocks, then one block group at a time on transistors |
 | `make plots` | the PNG files in `doc/img`, made by `doc/plots.tcl` from a sign-off run's folders |
 
-The CI run of commit 0e6fdba took 78.3 minutes of wall time and 363.1
-CPU-minutes (user and system time of `.ci/run`), on a clean clone with an
-empty HOME on this 8-core machine with nothing else running. The CI run of
-1c74b13 took 64.3 minutes and 282.6 CPU-minutes, and that of 2241c05 66.4
-minutes and 327.7 CPU-minutes, on the same machine in the same session. The
-loop bench now runs a held run beside its lock run (section 6) and rose from
-22.6 to 28.0 CPU-minutes a corner to 40.6 to 53.1; its three corners ran
-from 26 to 61 minutes into the run, and the fault stage took 17 minutes
-more. CI aims at 30 minutes on 8 cores and at 40 % less CPU time than
-2241c05, and on 2 cores this run would take at least 182 minutes (its CPU
-time over two cores), past CI's 120, so the item stays on the pending list
-(ci_time). Every deck feeds a row or the model a row reads (design failures,
-section 11), so the cut needs fewer or coarser time points in the
-transistor decks.
+CI time depends on the machine as much as on the benches. On 2026-12-22
+three CI runs were made one after the other on a clean clone with an empty
+HOME, on an 8-core machine with nothing else running: 2241c05 (the
+comparison point that CI's time is measured against), ae3d019 (the code of
+0e6fdba) and 48c770e (the CI run of section 2). Their wall and CPU minutes
+(user and system time of `.ci/run`) are given in the following table, with
+those of the same code measured on another day on a machine of the same
+kind, where every deck ran about three times slower.
+
+| Commit | Wall, min | CPU, min | CPU against 2241c05 | Same code on another day |
+|---|---|---|---|---|
+| 2241c05 | 21.4 | 106.2 | | 66.4 min, 327.7 CPU-min |
+| ae3d019 (code of 0e6fdba) | 25.6 | 118.5 | +12 % | 78.3 min, 363.1 CPU-min |
+| 48c770e, drawn phase generator in every bench | 29.0 | 136.8 | +29 % | |
+
+CI therefore keeps within its 30 minutes on 8 cores on this machine, and on
+2 cores would need about 70 minutes (its CPU time over two cores, before any
+wait), within CI's 120; on the slower machine it would not. The CPU time is
+29 % above 2241c05, against the 40 % less that CI aims at, so ci_time stays
+on the pending list. The held run of the loop bench (for model_agreement)
+and the drawn phase generator added the time: every deck that holds the
+clock core now simulates its extraction (5.7 CPU-minutes more for the loop
+bench over its three corners), and the block's own configuration takes 6.5
+more, because its ss samples now settle and run to the end and the duty
+bench is new. Every deck feeds a row or the model a row reads (design failures,
+section 11), so a cut of 40 % needs fewer or coarser time points in the
+transistor decks, which moves the rows.
 
 The following table gives each bench's CPU minutes at each corner in the
-CI runs of 1c74b13 and 0e6fdba, as the benches print them (the logic and
+CI runs of ae3d019 and 48c770e, as the benches print them (the logic and
 flow benches print none).
 
-| Bench | 1c74b13 tt | ss | ff | 0e6fdba tt | ss | ff |
+| Bench | ae3d019 tt | ss | ff | 48c770e tt | ss | ff |
 |---|---|---|---|---|---|---|
-| vco | 10.58 | 10.47 | 12.72 | 12.26 | 12.50 | 14.05 |
-| model | 10.88 | 11.22 | 13.90 | 14.19 | 15.42 | 15.41 |
-| model, fault cp_four_times | 9.05 | 10.66 | 12.52 | 9.97 | 12.93 | 13.38 |
-| pfd_cp, nominal | 5.33 | 5.66 | 6.63 | 5.69 | 5.34 | 5.75 |
-| pfd_cp, ten samples | 12.04 | 10.13 | 10.67 | 11.07 | 10.20 | 15.21 |
-| quadrature, ten samples | 5.63 | 5.51 | 5.38 | 4.65 | 4.69 | 6.06 |
-| loop | 22.60 | 24.10 | 28.00 | 40.60 | 43.90 | 53.10 |
-| phase_generator quadrature, ten samples (settled ones) | 5.81 | 0.58 | 6.83 | 6.50 | 0.47 | 5.67 |
+| vco | 3.66 | 3.73 | 4.35 | 4.62 | 4.34 | 4.67 |
+| model | 5.02 | 5.31 | 5.98 | 6.18 | 6.21 | 6.11 |
+| model, fault cp_four_times | 5.58 | 5.50 | 5.98 | 5.82 | 5.48 | 7.14 |
+| pfd_cp, nominal | 1.81 | 1.78 | 1.94 | 1.99 | 1.95 | 2.20 |
+| pfd_cp, ten samples | 4.08 | 4.05 | 4.35 | 4.55 | 4.58 | 4.98 |
+| quadrature, ten samples | 2.22 | 2.19 | 2.12 | 2.83 | 2.67 | 2.70 |
+| loop | 10.10 | 10.80 | 12.80 | 12.50 | 13.00 | 13.90 |
+| phase_generator quadrature, ten samples (settled ones) | 2.30 (nine) | 0.24 (one) | 2.51 | 2.86 | 2.57 | 2.80 |
+| phase_generator duty | | | | 0.48 | 0.42 | 0.42 |
 
 A trial of the pfd_cp skew deck at a 50 ps largest step in place of 10 ps
 moved the static phase error at tt from 7.75 to 15.83 ps, so the step stays.
@@ -503,7 +546,8 @@ moved the static phase error at tt from 7.75 to 15.83 ps, so the step stays.
 
 Every analog bench is a command bench in Tcl that sign-off runs once per
 corner (tt, ss and ff of the locked limits), and once per mismatch sample
-where a row asks for samples. Each writes its own decks into its run folder,
+where a row asks for samples. In both configurations the phase generator is
+the drawn block's extraction; every other block is its schematic. Each writes its own decks into its run folder,
 includes the corner's models and cells, and fails when a simulation fails or
 a figure can't be formed. The shared procedures are in `benches/lib`, and
 their tests in `tests/` (`make unit`). The benches are listed in the following
@@ -515,6 +559,7 @@ table.
 | pfd_cp | ref_buffer, pfd, charge_pump, loop_filter and bias, fed by kit drivers; the clock core for Kz and Kp | three skews at three vz points in one transient, 10 ps steps; in the nominal run also Kz and Kp in the middle band and ten cycles in lock with vz and vp free on the filter, loaded by the varactors | phase_error_ps, p_offset_ps, overlap_ps, dump excursions, spur_dbc, spur_half_dbc |
 | model | every block, measured, then the behavioural loop with the logic in d_cosim | tank fit, tail threshold, pump, gain and filter figures, PFD overlap, then reset to lock at 121.9, 125.0 and 128.1 MHz, then the noise budget (ISF kicks and .noise at the lock point) | lock_time_us, loop_bw_mhz and phase_margin_deg for each band in use, jitter_ps with each source's share, v_var_noise_nv |
 | quadrature | phase_generator, its wire and spines, with the bias and the clock core for the swings | the divider driven at the least and the largest swing of the tail trim | quad_error_deg, duty_pct for each phase |
+| duty (phase_generator configuration) | the same as quadrature, without mismatch | the divider at the least swing, 32 ns, with 4 fC into each trim net at 18 ns, beside a held run without it | damping and ringing of each duty loop, quad_nominal_deg and each pair's error, duty_nominal_pct |
 | loop | every block | the same block figures, a transistor probe, the settling run, the lock run and its held run, and the model's runs of the same pair | lock_error_ps, lock_drift_ps, count_error, correction_sign, step_error_pct, power_mw |
 | logic | pll_control | Verilator lint, the self-checking bench (22 cases), the Icarus reset test | failures, cases, unknown_outputs |
 | pfd_late | pfd with kit drivers | aligned, fb 3 ns early, fb 3 ns late | late_locked, late_fb_leads, late_fb_lags |
