@@ -17,13 +17,13 @@ set half     [expr {$vdd / 2.0}]
 set folder   [dict get $settings dir]
 set phases   {clk0 clk90 clk180 clk270}
 
-# drive, nominal window and kick. The pulse is 8 uA for 0.5 ns (4 fC), short
-# against a ringing period of 4 ns or more, and moves a trim net of about
-# 250 fF by some 16 mV.
-set drive_frequency 4.0e9
-set drive_step      2.5e-12
-set record_from     11e-9
-set measure_from    12e-9
+# drive (drive.tcl), nominal window and kick. The pulse is 8 uA for 0.5 ns
+# (4 fC), short against a ringing period of 4 ns or more, and moves a trim
+# net of about 250 fF by some 16 mV.
+set drive_frequency $drive::frequency
+set drive_step      $drive::step
+set record_from     $drive::record_from
+set measure_from    $drive::measure_from
 set kick_at         18e-9
 set kick_current    8e-6
 set kick_width      0.5e-9

@@ -14,12 +14,12 @@ set half     [expr {$vdd / 2.0}]
 set folder   [dict get $settings dir]
 set phases   {clk0 clk90 clk180 clk270}
 
-# drive and measurement window
-set drive_frequency 4.0e9
+# drive (drive.tcl) and measurement window
+set drive_frequency $drive::frequency
 set drive_stop      18e-9
-set drive_step      2.5e-12
-set measure_from    12e-9
-set record_from     11e-9
+set drive_step      $drive::step
+set measure_from    $drive::measure_from
+set record_from     $drive::record_from
 set settled_duty    0.5
 set settled_quad    1.0
 

@@ -10,6 +10,13 @@ namespace eval drive {
     # coil quality factor at each corner of the loop's configuration
     variable coil_q_at {tt 11 ss 10 ff 12}
 
+    # drive of the divider runs: tank frequency, fixed step, the time from
+    # which the waveforms are written and the time from which edges count
+    variable frequency    4.0e9
+    variable step         2.5e-12
+    variable record_from  11e-9
+    variable measure_from 12e-9
+
     # clock-core run for the top swing
     variable top_band     0
     variable top_code     15

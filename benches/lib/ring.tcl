@@ -12,34 +12,10 @@
 # A lobe below floor times the first is taken as none: the loop is then at
 # least as damped as that floor allows, and the figure is that bound.
 
+source [file join [file dirname [file normalize [info script]]] clocks.tcl]
+
 namespace eval ring {
     namespace export period_means lobes damping least_damped
-}
-
-proc ring::number {value} {
-    if {![string is double -strict $value]} {
-        return 0
-    }
-    return [expr {![catch {expr {abs($value) < 1e300}} finite] && $finite}]
-}
-
-proc ring::check_wave {times values} {
-    if {[llength $times] != [llength $values]} {
-        error "[llength $times] times against [llength $values] values"
-    }
-    if {[llength $times] < 2} {
-        error "a waveform needs two points or more"
-    }
-    set previous {}
-    foreach time $times value $values {
-        if {![number $time] || ![number $value]} {
-            error "waveform point '$time $value' is not a pair of numbers"
-        }
-        if {$previous ne {} && $time <= $previous} {
-            error "waveform times do not rise at $time"
-        }
-        set previous $time
-    }
 }
 
 # ==============================================================================
@@ -51,9 +27,9 @@ proc ring::check_wave {times values} {
 # by interpolation.
 
 proc ring::period_means {times values start stop period step} {
-    check_wave $times $values
+    clocks::check_wave $times $values
     foreach {name value} [list start $start stop $stop period $period step $step] {
-        if {![number $value]} {
+        if {![clocks::number $value]} {
             error "$name '$value' is not a number"
         }
     }
@@ -119,7 +95,7 @@ proc ring::lobes {points} {
             error "response point '$point' is not {time value}"
         }
         lassign $point time value
-        if {![number $time] || ![number $value]} {
+        if {![clocks::number $time] || ![clocks::number $value]} {
             error "response point '$point' is not a pair of numbers"
         }
         set here [expr {$value > 0 ? 1 : ($value < 0 ? -1 : 0)}]
@@ -153,7 +129,7 @@ proc ring::lobes {points} {
 # bound and not a reading).
 
 proc ring::damping {lobes floor} {
-    if {![number $floor] || $floor <= 0 || $floor >= 1} {
+    if {![clocks::number $floor] || $floor <= 0 || $floor >= 1} {
         error "floor '$floor' must lie between 0 and 1"
     }
     if {[llength $lobes] < 1} {
@@ -183,7 +159,7 @@ proc ring::damping {lobes floor} {
 # The less damped of two loops' results.
 proc ring::least_damped {first second} {
     foreach result [list $first $second] {
-        if {![dict exists $result damping] || ![number [dict get $result damping]]} {
+        if {![dict exists $result damping] || ![clocks::number [dict get $result damping]]} {
             error "result '$result' holds no damping"
         }
     }
