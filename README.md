@@ -58,7 +58,10 @@ judged alone in its own configuration (section 2, Layout). The datasheet is
 In the CI run, `signoff run signoff/meiro_quad.toml` ended in `SIGNOFF PASS
 meiro_quad` (every row and all three faults) and `signoff run
 signoff/phase_generator.toml` in `SIGNOFF PASS phase_generator` (DRC, LVS,
-extraction, its rows and its fault). Both configurations are signed off;
+extraction, its rows and its fault). A last CI run on a clean clone of
+3c1c82c, whose changes after 48c770e are documents and the plot script,
+gave the same figures and the same two verdicts. Both configurations are
+signed off;
 the items that stay open are design work listed in `signoff/pending`, which
 holds no row of the specification.
 
@@ -509,6 +512,7 @@ kind, where every deck ran about three times slower.
 | 2241c05 | 21.4 | 106.2 | | 66.4 min, 327.7 CPU-min |
 | ae3d019 (code of 0e6fdba) | 25.6 | 118.5 | +12 % | 78.3 min, 363.1 CPU-min |
 | 48c770e, drawn phase generator in every bench | 29.0 | 136.8 | +29 % | |
+| 3c1c82c (documents and the plot script after 48c770e) | 29.2 | 134.6 | +27 % | |
 
 CI therefore keeps within its 30 minutes on 8 cores on this machine, and on
 2 cores would need about 70 minutes (its CPU time over two cores, before any
