@@ -296,7 +296,7 @@ wrong by a run of its own.
        ae3d019, run one after the other on the same idle machine, in the
        README (section 5): 29.0 minutes and 136.8 CPU-minutes for 48c770e
        against 21.4 and 106.2 for 2241c05.
-     - wall time met on that machine; CPU time open (pending as ci_time)
+     - wall time at the 30-minute mark on that machine (29.0 to 30.3 minutes); CPU time open (pending as ci_time)
 
 5 Cases of the review of the drawn phase generator
 ---------------------------------------------------
@@ -328,8 +328,8 @@ drawn block before the change, development runs at ss.
      - serious
      - Summing resistors of 15 kOhm (7.5 kOhm on sum, its pole near
        440 MHz) and 120 fF of nfet gate on each trim net. The damping is
-       0.72 or more extracted (0.72 at ss, above 0.83 at tt and ff, where no
-       second lobe reaches 1 % of the first) and above 0.83 in the
+       0.72 or more extracted (0.72 at ss, at least 0.83 at tt and ff, where no
+       second lobe reaches 1 % of the first) and at least 0.83 in the
        schematic at tt, ss and ff; every extracted mismatch sample settles
        within 0.09 % of duty (development runs).
      - phase_generator configuration: row duty_loop_damping (at least 0.6,

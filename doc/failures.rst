@@ -1028,6 +1028,9 @@ The machine, measured side by side
    it. The CI run of 48c770e, the third of the sitting, with the drawn phase
    generator's extraction in every bench, took 29.0 minutes and 136.8
    CPU-minutes (29 % above 2241c05), so ci_time stays on the pending list.
+   The last CI run, of 5906c4e with the same decks, took 30.3 minutes and
+   146.4 CPU-minutes, 5 to 25 % more in nearly every bench, so the
+   machine's speed also varied within the sitting.
 
 
 12 Phase generator layout
@@ -1080,7 +1083,7 @@ Duty loop under-damped (fixed)
    near 110 MHz) sat below the integrator's unity gain (near 315 MHz), with
    half a period of sampling delay on top. Summing resistors of 15 kOhm
    moved that pole to about 440 MHz, and 120 fF more on each trim net halved
-   the unity gain. The damping is now 0.72 at ss and above 0.83 at tt and ff
+   the unity gain. The damping is now 0.72 at ss and at least 0.83 at tt and ff
    extracted, every sample settles within 0.09 % of duty, and the block
    draws 7.1 to 7.8 mA over the samples and corners (development runs).
 
@@ -1126,6 +1129,17 @@ Drawn block cold at ss (open)
    rework did not cause it; the schematic, with its light wire estimates,
    had divided and met its rows there without mismatch. It stays on the
    pending list (crossing_quadrature_cold_mismatch) until it is traced.
+
+Extraction's card order (open)
+   The CI runs of 3c1c82c and 5906c4e ran the same decks on clean clones,
+   yet at tt the loop bench gave lock_error 14.55 and 14.52 ps and
+   model_agreement 16.3 and 16.8 %. The first deck that differed was the
+   first gate pass: the extracted netlists held the same capacitors in
+   another order, because Magic's ext2spice writes them in an order that
+   changes from one make layout to the next, and the long transistor runs
+   follow the order of the simulator's sums. Every other figure of both
+   configurations was equal. The layout script is to write the cards in a
+   fixed order (pending as extraction_card_order).
 
 Rules met on the way
    capm.11 keeps other met3 1.34 um from the MIM layer, nwell.2a needed wider
