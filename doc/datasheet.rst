@@ -264,6 +264,11 @@ estimated wire loads, with the drawn phase generator's extraction in place
 of its schematic; "model" is the behavioural loop built at the same corner
 from such simulations; "extracted" is the drawn phase generator alone.
 
+A later CI run with the same decks (commit 5906c4e) gave the same figures
+but three at tt: lock_error 14.52 ps, lock_drift 0.03 ps and model_agreement
+16.8 %, because the order of the extracted phase generator's parasitic
+capacitors changes from one layout build to the next.
+
 The rows are given in the following table.
 
 .. list-table::
