@@ -57,9 +57,10 @@ proc duty_deck {name pulse} {
                   "wrdata $name.txt [join $saved]" "echo ${name}_done" ".endc" ".end"
     return [join $lines "\n"]
 }
-spice::start $settings [list duty_held [duty_deck duty_held "dc 0"]]
+set held_deck [duty_deck duty_held "dc 0"]
+spice::start $settings [list duty_held $held_deck]
 spice::run $settings duty_kicked [duty_deck duty_kicked $pulse]
-spice::run $settings duty_held [duty_deck duty_held "dc 0"]
+spice::run $settings duty_held $held_deck
 
 proc duty_table {name} {
     global folder saved drive_stop
@@ -85,14 +86,8 @@ set times [dict get $table time]
 set rises {}
 set duties {}
 foreach phase $phases {
-    set values [dict get $table v($phase)]
-    set rise [clocks::inside [clocks::crossings $times $values $half rise] $measure_from $kick_at]
-    set fall [clocks::inside [clocks::crossings $times $values $half fall] $measure_from $kick_at]
-    set period [clocks::period $rise]
-    if {abs($period / $output_period - 1.0) > 0.01} {
-        error [format "%s has a period of %.1f ps, not %.1f ps" $phase [expr {$period * 1e12}] \
-                   [expr {$output_period * 1e12}]]
-    }
+    lassign [clocks::window_edges $times [dict get $table v($phase)] $half $measure_from $kick_at \
+                 $output_period $phase] rise fall
     lappend rises $rise
     lappend duties [clocks::farthest [clocks::duty_cycles $rise $fall] 50.0]
 }

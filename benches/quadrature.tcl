@@ -80,14 +80,8 @@ dict for {name swing} $swings {
     set rises {}
     set duties {}
     foreach phase $phases {
-        set values [dict get $table v($phase)]
-        set rise [clocks::inside [clocks::crossings $times $values $half rise] $measure_from $drive_stop]
-        set fall [clocks::inside [clocks::crossings $times $values $half fall] $measure_from $drive_stop]
-        set period [clocks::period $rise]
-        if {abs($period / $expected_period - 1.0) > 0.01} {
-            error [format "%s at the %s swing has a period of %.1f ps, not %.1f ps" \
-                       $phase $name [expr {$period * 1e12}] [expr {$expected_period * 1e12}]]
-        }
+        lassign [clocks::window_edges $times [dict get $table v($phase)] $half $measure_from $drive_stop \
+                     $expected_period "$phase at the $name swing"] rise fall
         lappend rises $rise
         set cycles [clocks::duty_cycles $rise $fall]
         lappend duties [clocks::farthest $cycles 50.0]

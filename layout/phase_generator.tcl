@@ -613,11 +613,12 @@ set wide_gap {trim_a 1.2 trim_b 1.2 shield 1.5}
 set matched {im ip qm qp}
 
 # More length on each latch output, 1 um wide and half at each end, in um,
-# about 0.25 fF an um. It evens out what the tiles' own wiring leaves
-# unequal. The lengths come from the duty bench's nominal runs of the
-# extracted block at tt, ss and ff with 0.5 fF added to one output at a time,
-# and give the least of the three corners' largest nominal errors (0.44, 0.38
-# and 0.49 deg; lengths set at typical alone had left 0.76 deg at ss).
+# about 0.12 to 0.17 fF an um between shields 2.1 um away. It evens out what
+# the tiles' own wiring leaves unequal. The lengths come from the duty
+# bench's nominal runs of the extracted block at tt, ss and ff with 0.5 fF
+# added to one output at a time, and give the least of the three corners'
+# largest nominal errors (0.30, 0.48 and 0.45 deg; lengths set at typical
+# alone had left 0.76 deg at ss).
 set balance {im 0 ip 20.3 qm 25.3 qp 23.3}
 set rails {vdd vss}
 set ports {i_cml_q v_clk tank_p tank_n vdd vss}
@@ -681,7 +682,7 @@ set span [lsort -real [concat {*}[lmap one $matched {lmap tap $taps($one) {linde
 set anchor [tcl::mathfunc::max {*}[lmap tap $taps(vss) {
     expr {[lindex $tap 1] == $channel_top ? [lindex $tap 0] : -1e9}}]]
 set y [expr {$channel_top - 1.0}]
-foreach group $buses {
+foreach group $buses next [concat [lrange $buses 1 end] {{}}] {
     set rail [expr {$group in $rails}]
     if {$rail} {set y [expr {$y - $rail_width / 2.0 - 0.2}]}
     if {$group eq "shield"} {
@@ -689,7 +690,6 @@ foreach group $buses {
         hwire m4 $y [expr {[lindex $span 0] - 0.3 - $overhang}] \
             [expr {max($anchor, [lindex $span end] + $overhang) + 0.3}] 0.4
         via m3 $anchor $y
-        set next [lindex $buses [expr {[lsearch -exact $buses $group] + 1}]]
         set y [expr {$y - $pitch - [bus_gap $group $next]}]
         continue
     }
@@ -723,7 +723,6 @@ foreach group $buses {
         set level($net) $y
         set start_of($net) $start
     }
-    set next [lindex $buses [expr {[lsearch -exact $buses $group] + 1}]]
     set y [expr {$y - ($rail ? $rail_width / 2.0 + 0.6 : $pitch + [bus_gap $group $next])}]
 }
 

@@ -122,6 +122,27 @@ test period-short {too few edges fail} -body {
     clocks::period {0 500e-12 1000e-12}
 } -returnCodes error -result {3 rising edges, at least 5 needed}
 
+test window-known {a 2 GHz square's edges inside the window and its period} -body {
+    lassign [square 100e-12 250e-12 5e-9] times values
+    lassign [clocks::window_edges $times $values 0.5 0.5e-9 3.2e-9 500e-12 clk0] rises falls
+    list [all_near $rises {0.6e-9 1.1e-9 1.6e-9 2.1e-9 2.6e-9 3.1e-9} 1e-15] \
+         [all_near $falls {0.85e-9 1.35e-9 1.85e-9 2.35e-9 2.85e-9} 1e-15]
+} -result {1 1}
+
+test window-halved {an output at half the expected rate fails and is named} -body {
+    lassign [square 100e-12 250e-12 5e-9] times values
+    clocks::window_edges $times $values 0.5 0.5e-9 3.2e-9 250e-12 "clk90 at the low swing"
+} -returnCodes error -result {clk90 at the low swing has a period of 500.0 ps, not 250.0 ps}
+
+test window-doubled {an output at twice the expected rate fails} -body {
+    lassign [square 100e-12 250e-12 5e-9] times values
+    clocks::window_edges $times $values 0.5 0.5e-9 3.2e-9 1000e-12 clk0
+} -returnCodes error -match glob -result {clk0 has a period of 500.0 ps, not 1000.0 ps}
+
+test window-garbled {a garbled value fails} -body {
+    clocks::window_edges {0 1e-10 2e-10} {0 x 1} 0.5 0 2e-10 500e-12 clk0
+} -returnCodes error -match glob -result {*not a pair of numbers*}
+
 test duty-sine {sines offset for 50, 40 and 66.7 % give them} -body {
     set result {}
     foreach duty {50 40 66.7} {

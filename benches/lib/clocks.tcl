@@ -77,6 +77,20 @@ proc clocks::inside {edges start stop} {
     return [lmap edge $edges {expr {$edge >= $start && $edge <= $stop ? $edge : [continue]}}]
 }
 
+# Rising and falling edges of one output inside a window, as {rises falls}.
+# Their period must lie within 1 % of the expected one, or the divider is not
+# dividing; what names the output in that error.
+proc clocks::window_edges {times values threshold start stop expected what} {
+    set rises [inside [crossings $times $values $threshold rise] $start $stop]
+    set falls [inside [crossings $times $values $threshold fall] $start $stop]
+    set period [period $rises]
+    if {abs($period / $expected - 1.0) > 0.01} {
+        error [format "%s has a period of %.1f ps, not %.1f ps" $what [expr {$period * 1e12}] \
+                   [expr {$expected * 1e12}]]
+    }
+    return [list $rises $falls]
+}
+
 # ==============================================================================
 # Period
 # ==============================================================================

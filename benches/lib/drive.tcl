@@ -6,6 +6,8 @@
 # the top swing of tail code 15 in band 0. Both swings come from runs of the
 # clock core and of the swing detector, as in the loop.
 
+source [file join [file dirname [file normalize [info script]]] oscillator.tcl]
+
 namespace eval drive {
     # coil quality factor at each corner of the loop's configuration
     variable coil_q_at {tt 11 ss 10 ff 12}
@@ -131,13 +133,7 @@ proc drive::swings {settings prefix} {
     set half [expr {$vdd / 2.0}]
     set bracket_high [expr {$vdd - $bracket_high_below_vdd}]
 
-    set deck [join [list [head $settings "$prefix: clock core at the top tail code"] "
-vsup     vdd     0  {vdd}
-vdrv     vdrv    0  {vdd}
-vhi      hi_src  0  {vdd}
-vlo      lo_src  0  0
-xdrv_hi  hi_src  0 0 vdrv vdrv ctl_hi sky130_fd_sc_hd__buf_2
-xdrv_lo  lo_src  0 0 vdrv vdrv ctl_lo sky130_fd_sc_hd__buf_2
+    set deck [join [list [head $settings "$prefix: clock core at the top tail code"] "[oscillator::supplies]
 [bias_lines {i_cp i_cmp_lf}]
 xcore    mid mid [join [lmap bit {0 1 2 3} {expr {($top_band >> $bit) & 1 ? "ctl_hi" : "ctl_lo"}}]]
 +        [join [lmap bit {0 1 2 3} {expr {($top_code >> $bit) & 1 ? "ctl_hi" : "ctl_lo"}}]] ctl_lo ctl_lo
