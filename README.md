@@ -68,7 +68,10 @@ model_agreement 16.8 % (16.3). Magic writes the extraction's parasitic
 capacitors in an order that changes from one `make layout` to the next,
 and the loop bench's long transistor runs at tt follow the order of the
 simulator's sums that far; this run-to-run spread is on the pending list
-(extraction_card_order). Both configurations are signed off;
+(extraction_card_order). The last CI run, on a clean clone of 045889f
+(procedures shared between the benches, the same decks and the same drawn
+shapes), gave the same verdicts and every figure of the 48c770e run in 28.1
+minutes and 132.5 CPU-minutes. Both configurations are signed off;
 the items that stay open are design work listed in `signoff/pending`, which
 holds no row of the specification.
 
@@ -521,6 +524,7 @@ kind, where every deck ran about three times slower.
 | 48c770e, drawn phase generator in every bench | 29.0 | 136.8 | +29 % | |
 | 3c1c82c (documents and the plot script after 48c770e) | 29.2 | 134.6 | +27 % | |
 | 5906c4e (helper procedures shared, decks unchanged) | 30.3 | 146.4 | +38 % | |
+| 045889f (procedures shared, decks and drawn shapes unchanged) | 28.1 | 132.5 | +25 % | |
 
 The last run took 5 to 25 % more CPU time in nearly every bench for the same
 decks, so the machine's speed still varied within the sitting. CI therefore
