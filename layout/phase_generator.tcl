@@ -769,6 +769,10 @@ gds write [file join $out phase_generator.gds]
 # Magic's own merging kept one finger's areas, an end finger's in some tiles
 # and an inner one's in their mirror images, and the mirrored buffers' phases
 # lagged by 5 deg.
+# Magic writes the coupling capacitors in an order, and with node pairs,
+# that change from one run to the next, and the simulator's sums and the
+# kit's mismatch draws follow the card order. Every card is therefore
+# written sorted and numbered afresh, so that one drawing gives one netlist.
 flatten phase_generator_flat
 load phase_generator_flat
 foreach net [concat {*}$buses] {
@@ -790,6 +794,8 @@ close $channel
 
 set netlist {}
 set fingers [dict create]
+set passives {}
+set wiring {}
 foreach card [split [string map {"\n+" ""} $text] "\n"] {
     regsub {^\.subckt phase_generator_flat } $card {.subckt phase_generator } card
     if {[regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet\S*) (.*)$} $card -> one gate two body model sizes]} {
@@ -810,9 +816,26 @@ foreach card [split [string map {"\n+" ""} $text] "\n"] {
             [expr {$edge_2 + [dict get $size $p2]}]]
         continue
     }
+    if {[regexp {^X\S+ (.*)$} $card -> body]} {
+        lappend passives $body
+        continue
+    }
+    if {[regexp {^C\S+ (\S+) (\S+) (\S+)$} $card -> one two value]} {
+        lappend wiring [list {*}[lsort [list $one $two]] $value]
+        continue
+    }
     if {[regexp {^\.ends} $card]} {
         set index 0
-        dict for {key sums} $fingers {
+        foreach body [lsort $passives] {
+            lappend netlist "X[incr index] $body"
+        }
+        set index 0
+        foreach capacitor [lsort $wiring] {
+            lappend netlist "C[incr index] [join $capacitor]"
+        }
+        set index 0
+        foreach key [lsort [dict keys $fingers]] {
+            set sums [dict get $fingers $key]
             lassign $key model first gate second body w l
             lassign $sums count area_1 edge_1 area_2 edge_2
             lappend netlist [format "Xm%d %s %s %s %s %s ad=%.4g pd=%.4g as=%.4g ps=%.4g w=%s l=%s m=%d mult=%d" \
