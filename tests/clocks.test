@@ -246,3 +246,91 @@ test largest-garbled {a garbled value fails} -body {
     clocks::largest {1.0 nan 2.0}
 } -returnCodes error -result {value 'nan' is not a number}
 
+
+# ==============================================================================
+# Settling
+# ==============================================================================
+# A 0 to 1 square wave with 20 ps ramps, one cycle of the period for each high
+# time in highs, rising first at 100 ps, with one more rise to close the last
+# cycle. Its rises and per-cycle duty are given as {rises duties}.
+
+proc stepped {highs} {
+    global period
+    set times {}
+    set values {}
+    set edge 100e-12
+    foreach high [concat $highs [lindex $highs end]] {
+        set fall [expr {$edge + $high}]
+        lappend times [expr {$edge - 10e-12}] [expr {$edge + 10e-12}] \
+                      [expr {$fall - 10e-12}] [expr {$fall + 10e-12}]
+        lappend values 0.0 1.0 1.0 0.0
+        set edge [expr {$edge + $period}]
+    }
+    set wave [list $times $values]
+    set rises [rises $wave 0.5]
+    return [list $rises [clocks::duty_cycles $rises [falls $wave 0.5]]]
+}
+
+test settle-step {duty stepping from 55 to 50 % after cycle 10 settles at the end of that cycle} -body {
+    lassign [stepped [concat [lrepeat 10 275e-12] [lrepeat 20 250e-12]]] rises duties
+    list [llength $duties] [near [clocks::settle_time $rises $duties 13e-9 0.25] 5.1e-9 1e-15]
+} -result {30 1}
+
+test settle-already {duty settled from the start gives the first cycle} -body {
+    lassign [stepped [lrepeat 30 250e-12]] rises duties
+    near [clocks::settle_time $rises $duties 13e-9 0.25] 100e-12 1e-15
+} -result 1
+
+test settle-within {a step smaller than the tolerance is settled} -body {
+    lassign [stepped [concat [lrepeat 10 251e-12] [lrepeat 20 250e-12]]] rises duties
+    near [clocks::settle_time $rises $duties 13e-9 0.25] 100e-12 1e-15
+} -result 1
+
+test settle-never {duty that still falls at the end gives the end of the last cycle} -body {
+    set highs {}
+    for {set cycle 0} {$cycle < 30} {incr cycle} {
+        lappend highs [expr {275e-12 - $cycle * 1e-12}]
+    }
+    lassign [stepped $highs] rises duties
+    near [clocks::settle_time $rises $duties 13e-9 0.25] [lindex $rises end] 1e-15
+} -result 1
+
+test settle-lags {lags of 95 degrees for five cycles, then 90, settle at 2.5 ns} -body {
+    set edges {}
+    for {set cycle 0} {$cycle <= 20} {incr cycle} {
+        lappend edges [expr {$cycle * 500e-12}]
+    }
+    near [clocks::settle_time $edges [concat [lrepeat 5 95.0] [lrepeat 15 90.0]] 8e-9 0.5] 2.5e-9 1e-15
+} -result 1
+
+test settle-count {values without one more edge than cycles fail} -body {
+    clocks::settle_time {0 1e-9 2e-9} {50.0 50.0 50.0} 0 0.25
+} -returnCodes error -match glob -result {*one more edge than cycles*}
+
+test settle-garbled {a garbled duty fails} -body {
+    clocks::settle_time {0 1e-9 2e-9} {50.0 abc} 0 0.25
+} -returnCodes error -result {value 'abc' is not a number}
+
+test settle-edge {a garbled edge fails} -body {
+    clocks::settle_time {0 nan 2e-9} {50.0 50.0} 0 0.25
+} -returnCodes error -match glob -result {*'nan' is not a number}
+
+test settle-order {edges out of time order fail} -body {
+    clocks::settle_time {0 2e-9 1e-9} {50.0 50.0} 0 0.25
+} -returnCodes error -match glob -result {*not in time order*}
+
+test settle-window {no cycle in the settled window fails} -body {
+    clocks::settle_time {0 1e-9 2e-9} {50.0 50.0} 1.5e-9 0.25
+} -returnCodes error -match glob -result {no whole cycle starts*}
+
+test settle-empty {no cycles fail} -body {
+    clocks::settle_time {} {} 0 0.25
+} -returnCodes error -result {no values to judge}
+
+test settle-tolerance {a tolerance that is not positive fails} -body {
+    clocks::settle_time {0 1e-9 2e-9} {50.0 50.0} 0 0
+} -returnCodes error -match glob -result {tolerance*not positive}
+
+test settle-integers {whole-number values give the same time as decimals} -body {
+    near [clocks::settle_time {0 1e-9 2e-9 3e-9} {53 50 51} 1e-9 0.6] 1e-9 1e-15
+} -result 1

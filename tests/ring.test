@@ -13,38 +13,74 @@ proc near {actual expected tolerance} {
 }
 
 # A second-order loop's free response, exp(-s t) sin(w t), of damping zeta
-# and ringing frequency f, sampled every 10 ps for 30 ns, as {time value}.
-proc free_response {zeta frequency {amplitude 1e-2}} {
+# and ringing frequency f, under the kick's own decay, kick exp(-t / tau),
+# sampled every 10 ps for 30 ns, as {time value}. A negative zeta grows.
+proc kicked_response {zeta frequency {amplitude 1e-3} {kick 5e-3} {tau 0.3e-9}} {
     set pi [expr {acos(-1.0)}]
     set w [expr {2.0 * $pi * $frequency}]
     set s [expr {$zeta * $w / sqrt(1.0 - $zeta * $zeta)}]
     set points {}
     for {set index 1} {$index <= 3000} {incr index} {
         set t [expr {$index * 10e-12}]
-        lappend points [list $t [expr {$amplitude * exp(-$s * $t) * sin($w * $t)}]]
+        lappend points [list $t [expr {$kick * exp(-$t / $tau) + $amplitude * exp(-$s * $t) * sin($w * $t)}]]
     }
     return $points
+}
+
+proc zeta_of {decrement} {
+    expr {$decrement / sqrt(acos(-1) ** 2 + $decrement ** 2)}
 }
 
 # ==============================================================================
 # Damping
 # ==============================================================================
 
-test damping-known {damping 0.3 at 200 MHz reads as such} -body {
-    set result [ring::damping [ring::lobes [free_response 0.3 200e6]] 0.03]
-    list [near [dict get $result damping] 0.3 0.005] [near [dict get $result ringing_hz] 200e6 2e6] \
+test damping-known {damping 0.3 at 270 MHz under a kick five times larger} -body {
+    set result [ring::damping [ring::lobes [kicked_response 0.3 270e6]] 1e-4]
+    list [near [dict get $result damping] 0.3 0.01] [near [dict get $result ringing_hz] 270e6 5.4e6] \
          [dict get $result bound]
 } -result {1 1 0}
 
 test damping-higher {damping 0.6 at 100 MHz reads as such, not half or twice} -body {
-    set result [ring::damping [ring::lobes [free_response 0.6 100e6]] 0.03]
-    list [near [dict get $result damping] 0.6 0.005] [near [dict get $result ringing_hz] 100e6 1e6]
-} -result {1 1}
+    set result [ring::damping [ring::lobes [kicked_response 0.6 100e6]] 1e-4]
+    list [near [dict get $result damping] 0.6 0.01] [near [dict get $result ringing_hz] 100e6 2e6] \
+         [dict get $result bound]
+} -result {1 1 0}
 
 test damping-sign {a response that starts downward reads the same} -body {
-    set result [ring::damping [ring::lobes [free_response 0.3 200e6 -1e-2]] 0.03]
-    near [dict get $result damping] 0.3 0.005
-} -result 1
+    set result [ring::damping [ring::lobes [kicked_response 0.3 270e6 -1e-3 -5e-3]] 1e-4]
+    list [near [dict get $result damping] 0.3 0.01] [near [dict get $result ringing_hz] 270e6 5.4e6]
+} -result {1 1}
+
+test damping-lobes {lobes 2 and 3 of a kick's answer give the damping, not lobes 1 and 2} -body {
+    set result [ring::damping {{18.65e-9 12.15e-3} {21.10e-9 -0.465e-3} {22.95e-9 0.173e-3} {25.6e-9 -0.027e-3}} 0.01]
+    list [near [dict get $result damping] [zeta_of [expr {log(0.465 / 0.173)}]] 1e-9] \
+         [near [dict get $result damping] 0.30 0.01] [near [dict get $result ringing_hz] 270e6 1e6] \
+         [dict get $result bound]
+} -result {1 1 1 0}
+
+test damping-mean {the decrement is the mean over the ringing lobes above the floor} -body {
+    set result [ring::damping {{1e-9 1.0} {3e-9 -0.4} {5e-9 0.2} {7e-9 -0.05} {9e-9 0.001}} 0.01]
+    list [near [dict get $result damping] [zeta_of [expr {log(8.0) / 2}]] 1e-9] \
+         [near [dict get $result ringing_hz] 250e6 1e-3] [dict get $result bound]
+} -result {1 1 0}
+
+test damping-growing-sine {a growing sine under a kick is an error} -body {
+    ring::damping [ring::lobes [kicked_response -0.05 270e6]] 1e-4
+} -returnCodes error -match glob -result {*does not settle*}
+
+test damping-growing-lobes {a growing answer of alternating lobes is an error} -body {
+    ring::damping {{18.6e-9 -3.0e-3} {20.6e-9 4.9e-3} {22.6e-9 -3.7e-3} {24.6e-9 5.7e-3}
+                   {26.6e-9 -3.9e-3} {28.6e-9 6.2e-3} {30.6e-9 -4.7e-3}} 0.01
+} -returnCodes error -match glob -result {*does not settle*}
+
+test damping-growing {a second lobe larger than the first is an error} -body {
+    ring::damping {{1e-9 0.5} {3e-9 -0.8}} 0.03
+} -returnCodes error -match glob -result {*does not settle*}
+
+test damping-again {a lobe above the floor after one below it is an error} -body {
+    ring::damping {{1e-9 1.0} {3e-9 -0.1} {5e-9 0.005} {7e-9 -0.02}} 0.01
+} -returnCodes error -match glob -result {*above the floor*again*}
 
 test damping-overdamped {a decay with no second lobe gives the floor's bound} -body {
     set points {}
@@ -53,22 +89,36 @@ test damping-overdamped {a decay with no second lobe gives the floor's bound} -b
         lappend points [list $t [expr {1e-2 * (exp(-$t / 2e-9) - exp(-$t / 0.5e-9))}]]
     }
     set result [ring::damping [ring::lobes $points] 0.03]
-    set bound [expr {log(1 / 0.03)}]
-    list [near [dict get $result damping] [expr {$bound / sqrt(acos(-1) ** 2 + $bound ** 2)}] 1e-9] \
+    list [near [dict get $result damping] [zeta_of [expr {log(1 / 0.03)}]] 1e-9] \
          [dict get $result ringing_hz] [dict get $result bound]
 } -result {1 0.0 1}
 
 test damping-small-lobe {a second lobe under the floor is taken as none} -body {
-    dict get [ring::damping {{1e-9 1.0} {3e-9 -0.02}} 0.03] bound
-} -result 1
+    set result [ring::damping {{18.65e-9 12e-3} {21e-9 -6e-6}} 0.01]
+    list [format %.3f [dict get $result damping]] [dict get $result bound]
+} -result {0.826 1}
 
-test damping-growing {a second lobe larger than the first is an error} -body {
-    ring::damping {{1e-9 0.5} {3e-9 -0.8}} 0.03
-} -returnCodes error -match glob -result {*does not settle*}
+test damping-one-lobe {a second lobe above the floor and no third gives the bound from it} -body {
+    set result [ring::damping {{1e-9 1.0} {3e-9 -0.05} {5e-9 0.004}} 0.01]
+    list [near [dict get $result damping] [zeta_of [expr {log(5.0)}]] 1e-9] \
+         [near [dict get $result damping] 0.456 0.001] [dict get $result ringing_hz] [dict get $result bound]
+} -result {1 1 0.0 1}
 
 test damping-order {lobes out of time order are an error} -body {
     ring::damping {{3e-9 0.5} {1e-9 -0.2}} 0.03
 } -returnCodes error -match glob -result {*not in time order*}
+
+test damping-same-sign {lobes that do not alternate in sign are an error} -body {
+    ring::damping {{1e-9 0.5} {3e-9 0.2} {5e-9 -0.1}} 0.03
+} -returnCodes error -match glob -result {*do not alternate*}
+
+test damping-garbled {a lobe that is not a number is an error} -body {
+    ring::damping {{1e-9 0.5} {3e-9 abc} {5e-9 0.1}} 0.03
+} -returnCodes error -match glob -result {*not {time value}*}
+
+test damping-empty {no lobes is an error} -body {
+    ring::damping {} 0.03
+} -returnCodes error -match glob -result {*no lobe*}
 
 test damping-floor {a floor outside 0 to 1 is an error} -body {
     ring::damping {{1e-9 0.5} {3e-9 -0.2}} 1.5

@@ -4,7 +4,7 @@
 
 namespace eval clocks {
     namespace export crossings period duty_cycles phase_lags quadrature_errors
-    namespace export farthest largest spread
+    namespace export farthest largest spread settle_time
     variable least_cycles 4
 }
 
@@ -225,4 +225,53 @@ proc clocks::largest {values} {
 proc clocks::spread {values} {
     check_numbers $values
     return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+# ==============================================================================
+# Settling
+# ==============================================================================
+# Each value belongs to a whole cycle, from one edge to the next, so edges
+# holds one more entry than values. The settled value is the mean over the
+# cycles that start at or after settled_from. The settling time is the end of
+# the last cycle that lies more than tolerance from it, or the start of the
+# first cycle when none does. A figure that still moves in that last stretch
+# gives the end of the last cycle, which the caller must read as not settled.
+
+proc clocks::settle_time {edges values settled_from tolerance} {
+    check_edges $edges cycle
+    check_numbers $values
+    if {[llength $edges] != [llength $values] + 1} {
+        error "[llength $edges] edges for [llength $values] cycles, one more edge than cycles needed"
+    }
+    foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
+        if {$second <= $first} {
+            error "cycle edges are not in time order at $second"
+        }
+    }
+    if {![number $settled_from]} {
+        error "settled_from '$settled_from' is not a number"
+    }
+    if {![number $tolerance] || $tolerance <= 0} {
+        error "tolerance '$tolerance' is not positive"
+    }
+
+    # settled value
+    set settled {}
+    foreach start [lrange $edges 0 end-1] value $values {
+        if {$start >= $settled_from} {
+            lappend settled $value
+        }
+    }
+    if {$settled eq {}} {
+        error "no whole cycle starts at or after [format %.4g $settled_from] s"
+    }
+    set mean [expr {double([tcl::mathop::+ {*}$settled]) / [llength $settled]}]
+
+    # last cycle away from it
+    for {set index [expr {[llength $values] - 1}]} {$index >= 0} {incr index -1} {
+        if {abs([lindex $values $index] - $mean) > $tolerance} {
+            return [lindex $edges $index+1]
+        }
+    }
+    return [lindex $edges 0]
 }

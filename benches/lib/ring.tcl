@@ -2,15 +2,19 @@
 # ring.tcl    damping of a loop from its response to a charge kick
 # ------------------------------------------------------------------------------
 # A short charge pulse into a loop's integrating node moves the node, and the
-# loop brings it back. A second-order loop answers with A exp(-s t) sin(w t +
-# p), whose extrema are half a ringing period apart and fall by exp(-s pi / w)
-# from one to the next, so the ratio of the first two lobes of opposite sign
-# gives the damping:
+# loop brings it back. The first lobe of the answer is mostly the pulse's own
+# fast decay. The loop's ringing follows as lobes of alternating sign, half a
+# ringing period apart, each exp(-s pi / w) times the one before, and the
+# damping is read from ringing lobes 2 to n that stand above floor times the
+# first:
 #
-#     d = ln(a1 / |a2|),   zeta = d / sqrt(pi^2 + d^2),   f = 1 / (2 (t2 - t1))
+#     d = ln(|a2| / |an|) / (n - 2),   zeta = d / sqrt(pi^2 + d^2),
+#     f = (n - 2) / (2 (tn - t2))
 #
-# A lobe below floor times the first is taken as none: the loop is then at
-# least as damped as that floor allows, and the figure is that bound.
+# A lobe no smaller than the one before it means the loop does not settle,
+# and is an error. With no second lobe above the floor the damping is at least
+# that of d = ln(1 / floor), and with a second but no third at least that of
+# d = ln(|a2| / (floor |a1|)). Either figure is flagged as a bound.
 
 source [file join [file dirname [file normalize [info script]]] clocks.tcl]
 
@@ -124,9 +128,9 @@ proc ring::lobes {points} {
 # ==============================================================================
 # Damping
 # ==============================================================================
-# From the first two lobes, as a dict of damping, ringing_hz (0 when no second
-# lobe stands above the floor) and bound (1 when the damping is the floor's
-# bound and not a reading).
+# The result is a dict of damping, ringing_hz (0 when fewer than two lobes of
+# the ringing stand above the floor) and bound (1 when the damping is a bound
+# and not a reading).
 
 proc ring::damping {lobes floor} {
     if {![clocks::number $floor] || $floor <= 0 || $floor >= 1} {
@@ -135,25 +139,75 @@ proc ring::damping {lobes floor} {
     if {[llength $lobes] < 1} {
         error "no lobe to read"
     }
-    set pi [expr {acos(-1.0)}]
+    set previous {}
+    foreach lobe $lobes {
+        if {[llength $lobe] != 2 || ![clocks::number [lindex $lobe 0]] || ![clocks::number [lindex $lobe 1]]} {
+            error "lobe '$lobe' is not {time value}"
+        }
+        if {$previous ne {}} {
+            if {[lindex $lobe 0] <= [lindex $previous 0]} {
+                error "lobes are not in time order"
+            }
+            if {[lindex $lobe 1] * [lindex $previous 1] >= 0} {
+                error "lobes at [format %.4g [lindex $previous 0]] and [format %.4g [lindex $lobe 0]] s do not alternate in sign"
+            }
+        }
+        set previous $lobe
+    }
     lassign [lindex $lobes 0] t1 a1
     if {$a1 == 0} {
         error "the first lobe is zero"
     }
-    set bound [expr {log(1.0 / $floor)}]
-    if {[llength $lobes] < 2 || abs([lindex $lobes 1 1]) < $floor * abs($a1)} {
-        return [dict create damping [expr {$bound / sqrt($pi * $pi + $bound * $bound)}] ringing_hz 0.0 bound 1]
+    set level [expr {$floor * abs($a1)}]
+
+    # ringing above the floor
+    set ringing {}
+    set index 1
+    while {$index < [llength $lobes] && abs([lindex $lobes $index 1]) >= $level} {
+        lappend ringing [lindex $lobes $index]
+        incr index
     }
-    lassign [lindex $lobes 1] t2 a2
-    if {$t2 <= $t1} {
-        error "lobes are not in time order"
+    foreach lobe [lrange $lobes $index end] {
+        if {abs([lindex $lobe 1]) >= $level} {
+            error [format "the lobe at %.4g s (%.3g) stands above the floor (%.3g) again: the loop does not settle" \
+                       {*}$lobe $level]
+        }
     }
-    set decrement [expr {log(abs($a1) / abs($a2))}]
-    if {$decrement <= 0} {
-        error [format "the second lobe (%.3g) is no smaller than the first (%.3g): the loop does not settle" $a2 $a1]
+
+    # every lobe smaller than the one before
+    set before $a1
+    foreach lobe $ringing {
+        lassign $lobe time value
+        if {abs($value) >= abs($before)} {
+            error [format "the lobe at %.4g s (%.3g) is no smaller than the one before (%.3g): the loop does not settle" \
+                       $time $value $before]
+        }
+        set before $value
     }
+
+    switch [llength $ringing] {
+        0 {
+            set decrement [expr {log(1.0 / $floor)}]
+            set frequency 0.0
+            set bound 1
+        }
+        1 {
+            set decrement [expr {log(abs([lindex $ringing 0 1]) / $level)}]
+            set frequency 0.0
+            set bound 1
+        }
+        default {
+            lassign [lindex $ringing 0] t2 a2
+            lassign [lindex $ringing end] tn an
+            set pairs [expr {[llength $ringing] - 1}]
+            set decrement [expr {log(abs($a2) / abs($an)) / $pairs}]
+            set frequency [expr {$pairs / (2.0 * ($tn - $t2))}]
+            set bound 0
+        }
+    }
+    set pi [expr {acos(-1.0)}]
     return [dict create damping [expr {$decrement / sqrt($pi * $pi + $decrement * $decrement)}] \
-                ringing_hz [expr {1.0 / (2.0 * ($t2 - $t1))}] bound 0]
+                ringing_hz $frequency bound $bound]
 }
 
 # The less damped of two loops' results.

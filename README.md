@@ -577,7 +577,7 @@ table.
 | pfd_cp | ref_buffer, pfd, charge_pump, loop_filter and bias, fed by kit drivers; the clock core for Kz and Kp | three skews at three vz points in one transient, 10 ps steps; in the nominal run also Kz and Kp in the middle band and ten cycles in lock with vz and vp free on the filter, loaded by the varactors | phase_error_ps, p_offset_ps, overlap_ps, dump excursions, spur_dbc, spur_half_dbc |
 | model | every block, measured, then the behavioural loop with the logic in d_cosim | tank fit, tail threshold, pump, gain and filter figures, PFD overlap, then reset to lock at 121.9, 125.0 and 128.1 MHz, then the noise budget (ISF kicks and .noise at the lock point) | lock_time_us, loop_bw_mhz and phase_margin_deg for each band in use, jitter_ps with each source's share, v_var_noise_nv |
 | quadrature | phase_generator, its wire and spines, with the bias and the clock core for the swings | the divider driven at the least and the largest swing of the tail trim | quad_error_deg, duty_pct for each phase |
-| duty (phase_generator configuration) | the same as quadrature, without mismatch | the divider at the least swing, 32 ns, with 4 fC into each trim net at 18 ns, beside a held run without it | damping and ringing of each duty loop, quad_nominal_deg and each pair's error, duty_nominal_pct |
+| duty (phase_generator configuration) | the same as quadrature, without mismatch | the divider at the least swing, 32 ns, with 4 fC into each trim net at 18 ns, beside a held run without it | damping and ringing of each duty loop from its second lobe on, quad_nominal_deg and each pair's error, duty_nominal_pct, settle_ns (held run, must not exceed 12 ns), duty_drift_pct, quad_drift_deg |
 | loop | every block | the same block figures, a transistor probe, the settling run, the lock run and its held run, and the model's runs of the same pair | lock_error_ps, lock_drift_ps, count_error, correction_sign, step_error_pct, power_mw |
 | logic | pll_control | Verilator lint, the self-checking bench (22 cases), the Icarus reset test | failures, cases, unknown_outputs |
 | pfd_late | pfd with kit drivers | aligned, fb 3 ns early, fb 3 ns late | late_locked, late_fb_leads, late_fb_lags |
