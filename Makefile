@@ -69,27 +69,35 @@ unit:
 	tclsh tests/all.tcl
 	python3 -m unittest tests/test_noise_budget.py
 
-# The configurations run side by side, so that one fills the cores that the
-# other's last long runs leave idle; each log is printed whole once all end.
-# The drawn block's configuration, whose runs are short, takes two cores at a
-# lower priority, and the loop's three fewer than the machine has (two on a
-# small machine), because its benches start runs of their own beside each
-# other. Runs beyond the cores only slow each other: the CI run of 2241c05,
-# with both configurations at every core, spent its first 25 minutes at a
-# load of 15 to 18 on 8 cores.
+# On a machine of more than four cores the configurations run side by side,
+# so that one fills the cores that the other's last long runs leave idle; each
+# log is printed whole once all end. The drawn block's configuration, whose
+# runs are short, takes two cores at a lower priority, and the loop's three
+# fewer than the machine has, because its benches start runs of their own
+# beside each other. On four cores or fewer they run one after the other, each
+# with two jobs: beside the loop's benches the drawn block's runs at nice 10
+# got too little of two cores and passed their benches' time-outs, which are
+# set for a run that has a core to itself.
 SIDE_CONFIG   := signoff/phase_generator.toml
 SIDE_CORES    := 2
-SIGNOFF_CORES ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n - 3 : 2 )))
+CORE_COUNT    := $(shell nproc)
+SIGNOFF_CORES ?= $(shell n=$(CORE_COUNT); echo $$(( n > 4 ? n - 3 : 2 )))
+SIDE_BY_SIDE  := $(shell test $(CORE_COUNT) -gt 4 && echo yes)
 
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p $(BUILD)/runs && rm -f $(BUILD)/runs/*.status $(BUILD)/runs/*.log
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    if [ $$config = $(SIDE_CONFIG) ]; then run="nice -n 10 $(SIGNOFF) run -j $(SIDE_CORES)"; \
+	    if [ $$config = $(SIDE_CONFIG) ]; then run="$(if $(SIDE_BY_SIDE),nice -n 10 )$(SIGNOFF) run -j $(SIDE_CORES)"; \
 	    else run="$(SIGNOFF) run -j $(SIGNOFF_CORES)"; fi; \
-	    { $$run $$config > $(BUILD)/runs/$$name.log 2>&1; \
-	      echo $$? > $(BUILD)/runs/$$name.status; } & \
+	    if [ -n "$(SIDE_BY_SIDE)" ]; then \
+	        { $$run $$config > $(BUILD)/runs/$$name.log 2>&1; \
+	          echo $$? > $(BUILD)/runs/$$name.status; } & \
+	    else \
+	        $$run $$config > $(BUILD)/runs/$$name.log 2>&1; \
+	        echo $$? > $(BUILD)/runs/$$name.status; \
+	    fi; \
 	done; wait
 	@failed=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

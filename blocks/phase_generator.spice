@@ -96,7 +96,7 @@ xrs0   bj0     bs0     vss          sky130_fd_pr__res_high_po  w=0.35 l=29    $ 
 xmn20  bs0     bj0     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18    $ 0.2 um long for a 3.2 mV offset per finger
 xmp20  bs0     bj0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78    $ twice the NMOS, 0.18 um long as in the first stage
 xmn30  clk0    bs0     ft0     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 100 fF spine at 2 GHz, in series with the footer
-xmf30  ft0     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=10 mult=10  ad=1.16 as=1.16 pd=8.58 ps=8.58    $ trim settles at 0.90 to 1.02 V over the corners and crossings
+xmf30  ft0     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 24 um, weak enough that its drop still moves the edge with the trim up to the supply; the trim settles near 1.1 V
 xmp30  clk0    bs0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98    $ ratio leaves the trim mid-range at every corner
 
 * clk90 from qm
@@ -109,7 +109,7 @@ xrs1   bj1     bs1     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
 xmn21  bs1     bj1     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
 xmp21  bs1     bj1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78
 xmn31  clk90   bs1     ft1     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmf31  ft1     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=10 mult=10  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf31  ft1     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp31  clk90   bs1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * clk180 from ip
@@ -122,7 +122,7 @@ xrs2   bj2     bs2     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
 xmn22  bs2     bj2     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
 xmp22  bs2     bj2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78
 xmn32  clk180  bs2     ft2     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmf32  ft2     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=10 mult=10  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf32  ft2     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp32  clk180  bs2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * clk270 from qp
@@ -135,7 +135,7 @@ xrs3   bj3     bs3     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
 xmn23  bs3     bj3     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
 xmp23  bs3     bj3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78
 xmn33  clk270  bs3     ft3     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmf33  ft3     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=10 mult=10  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf33  ft3     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp33  clk270  bs3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * ==============================================================================
@@ -153,7 +153,7 @@ xcmd   mid     vss                  sky130_fd_pr__cap_mim_m3_1  w=14   l=14    $
 * loop of clk0 and clk180
 xrsa0  clk0    sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=14.25 $ 15 kOhm: 7.5 kOhm on sum moves its pole (with about 48 fF) from near 110 to 440 MHz, past the loop's crossover
 xrsa1  clk180  sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=14.25
-xcta   vss     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=1.8   m=2 mult=2    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 120 fF of gate at trim's 0.9 to 1.0 V, beside the footers' gates, halves the integrator's unity gain; with the faster sum node the loop's damping is 0.72 or more drawn and 0.83 or more in this schematic at every corner (duty bench)
+xcta   vss     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=1.8   m=2 mult=2    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 120 fF of gate beside the footers' 50 fF keeps the integrator's unity gain low; with it no second lobe of a kick's answer reaches 1 % of the first, drawn at tt, ss and ff and in this schematic at ss from -40 to 125 C (duty bench)
 xmota  ots_a   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=6 mult=6    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 120 uA with the 8 um pair; 40 uA with 4 um left the trim still falling from the supply after 12 ns at ss and ff_rc_high
 xmoaa  otd_a   sum_a   ots_a   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 8 um for twice the gain of a 4 um pair at the same current
 xmoba  trim_a  mid     ots_a   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58

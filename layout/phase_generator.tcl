@@ -415,7 +415,7 @@ proc phase_buffer {} {
 
     # output stage, nearest the exits
     set x -3.5
-    set y [mos $nfet 4   0.15 10 $x [expr {$y + 1.8}] {g trim d ft s vss b vss}]
+    set y [mos $nfet 4   0.15 6  $x [expr {$y + 1.8}] {g trim d ft s vss b vss}]
     set y [mos $nfet 4   0.15 5  $x [expr {$y + 1.0}] {g bs d clk s ft b vss}]
     set y [mos $pfet 4.7 0.15 4  $x [expr {$y + 1.5}] {g bs d clk s vdd b vdd}]
 
