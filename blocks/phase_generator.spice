@@ -153,7 +153,7 @@ xcmd   mid     vss                  sky130_fd_pr__cap_mim_m3_1  w=14   l=14    $
 * loop of clk0 and clk180
 xrsa0  clk0    sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=14.25 $ 15 kOhm: 7.5 kOhm on sum moves its pole (with about 48 fF) from near 110 to 440 MHz, past the loop's crossover
 xrsa1  clk180  sum_a   vss          sky130_fd_pr__res_high_po  w=0.35  l=14.25
-xcta   vss     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=1.8   m=2 mult=2    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 120 fF of gate beside the footers' 50 fF keeps the integrator's unity gain low; with it no second lobe of a kick's answer reaches 1 % of the first, drawn at tt, ss and ff and in this schematic at ss from -40 to 125 C (duty bench)
+xcta   vss     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=1.8   m=2 mult=2    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 120 fF of gate beside the footers' 60 fF keeps the integrator's unity gain low; with it no second lobe of a kick's answer reaches 1 % of the first, drawn at tt, ss and ff and in this schematic at ss from -40 to 125 C (duty bench)
 xmota  ots_a   i_cml_q vss     vss  sky130_fd_pr__nfet_01v8     w=2     l=0.3   m=6 mult=6    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 120 uA with the 8 um pair; 40 uA with 4 um left the trim still falling from the supply after 12 ns at ss and ff_rc_high
 xmoaa  otd_a   sum_a   ots_a   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 8 um for twice the gain of a 4 um pair at the same current
 xmoba  trim_a  mid     ots_a   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5                 ad=2.32 as=2.32 pd=16.58 ps=16.58
