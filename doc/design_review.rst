@@ -365,3 +365,66 @@ drawn block before the change, development runs at ss.
      - duty bench figures quad_nominal_deg and quad_nominal_pair0_deg to
        quad_nominal_pair3_deg at tt, ss and ff.
      - mended; mirroring open
+
+6 Cases of the review of the duty loops
+---------------------------------------
+
+The duty loops were read again at ss, tt and ff and at -40, 27 and 125 C,
+without mismatch. Each case below was confirmed by a run of its own before
+it was mended: the duty bench on the schematic and on the extraction of the
+drawn block, and held runs of both recorded from the start of the drive
+(development runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T15
+     - At ss, 1.71 V and -40 C the schematic's trim starts at the supply
+       (1.71 V at the DC point) and was still falling at 18 ns (1.034 V),
+       so the duty moved from 50.36 to 51.12 % between 12 and 18 ns
+       and the settling check failed. With footers of 40 um the trim has no
+       hold on the falling edge above about 1.15 V, where the duty stays
+       near 49.5 %, so the loop crawls through that range on a small error.
+       The DC point cannot be brought near the working point, because at
+       -40 C the second stage rests at 0.72 V, where the output stage's
+       NMOS is barely on whatever the footer does.
+     - moderate
+     - Footers of 24 um (six fingers in place of ten), whose drop still
+       moves the falling edge with the trim up to the supply. The loop
+       pulls in from the rail and the schematic settles at 10.7, 7.3 and
+       9.1 ns at -40, 27 and 125 C at ss. The working trim rises to about
+       1.1 V (1.16 V at ss and -40 C).
+     - duty bench: settle_ns, printed, and the bench fails past its 12 ns
+       wait or when the window before the kick still moves by 0.5 % of
+       duty or 1 deg; rows duty_loop_damping (tt, ss, ff) and
+       duty_loop_damping_low_temp (ss at -40 and 27 C).
+     - mended in the schematic; the drawn block at ss below 125 C waits
+       for the buffers' redraw (pending)
+   * - T16
+     - The duty bench took the damping from the first two lobes of the
+       kicked run less the held run, but the first lobe is mostly the
+       kick's own fast decay. At ss and 125 C on the drawn block the lobes
+       were 12.15, -0.465, +0.173 and -0.027 mV, the bench printed 0.72 at
+       204 MHz, and the ringing's own lobes give 0.30 at 270 MHz. At ss and
+       27 C the answer grew (-3.0, +4.9, -3.7, +5.7 mV) and the bench
+       printed 0.40, from a window that had not settled.
+     - serious
+     - The damping is read from the lobes after the first that stand above
+       1 % of it, a lobe no smaller than the one before is an error, and
+       the bench checks that the outputs settled. With the footers of T15
+       the drawn block's answer shows no second lobe above 1 % of the first
+       at tt, ss and ff (bound 0.826), where it read 0.28 at ss before.
+       An amplifier of lvt inputs with a tail of three fingers in place of
+       six also stopped the ringing, but left the cold pull-in at 20 ns.
+     - ring.test: a damped sine under a fast decay read within 0.01, a
+       growing sine and the 27 C lobes refused, an answer without ringing
+       and one with a single ringing lobe read as bounds; clocks.test for
+       the settling time; rows as for T15.
+     - fixed

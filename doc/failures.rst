@@ -245,8 +245,54 @@ Buffers without edges at slow and cold
    but put the trim at its ceiling with 52.2 % duty at ss and gave 3.14 deg
    under mismatch (kit matching 10.9 against 5.86 mV um), and a doubled duty
    amplifier gain made the loop ring cold; both were dropped (development
-   runs). Ten mismatch samples at the cold crossing still give 4.58 deg
-   (pending list, crossing_quadrature_cold_mismatch).
+   runs). Ten mismatch samples at the cold crossing gave 4.58 deg then
+   (make crossings).
+
+Duty loops rang where the bench read them as damped
+   The duty bench read the damping from the first two lobes of a kick's
+   answer, and the first lobe is mostly the kick's own decay. Read from the
+   lobes after it, the drawn block's loops had a damping of 0.28 to 0.30 at
+   270 MHz at ss and 125 C (the bench had printed 0.72), and at ss and 27 C
+   they grew into a cycle of about 3.6 ns. The ringing is small against the
+   first lobe (4 % of it at ss) and rises with the loop's gain. The trials
+   below ran on copies of the extraction at ss and 125 C and of the schematic
+   at ss and -40 C, with the held run recorded from the start of the drive
+   (development runs). Each is given by the second and third lobes of the
+   drawn block's answer at 125 C and by the schematic's duty at 12 and 18 ns
+   at -40 C.
+
+   - lvt inputs in the duty amplifier, tail of six fingers: -0.71 and
+     +0.17 mV (damping 0.41), duty 51.23 and 51.35 %.
+   - lvt inputs, tail of three fingers: no second lobe above 0.1 %, but the
+     trim crawled from the rail and the duty read 49.60 and 50.38 %.
+   - lvt inputs, tails of four and five fingers: -0.10 and +0.06 mV, and
+     -0.40 and +0.11 mV; the cold duty still moved by 1.1 and 0.5 %.
+   - lvt inputs, tail of six, summing resistors of 10 kOhm: -0.34 and
+     +0.13 mV (0.30), duty 51.25 and 51.39 %.
+   - lvt inputs, tail of three, output nfet of seven fingers in place of
+     five: -1.05 and +0.17 mV, duty 48.69 and 50.88 %.
+   - Footers of six fingers (24 um) in place of ten, with the amplifier
+     unchanged: no second lobe above 0.1 % of the first drawn at tt, ss and
+     ff, duty 51.17 and 51.30 %, and in the duty bench the schematic at ss
+     settles at 10.7, 7.3 and 9.1 ns at -40, 27 and 125 C. This one was
+     kept.
+
+   A weaker footer keeps a hold on the falling edge up to the supply, where
+   the strong one lost it above about 1.15 V and left the loop a small
+   error to crawl on, and its gate adds less charge per volt of trim, so
+   the loop's gain near its working point falls. The trim now settles near
+   1.1 V (1.16 V at ss and -40 C, 1.09 V drawn at ff), well under the
+   amplifier's ceiling.
+
+Duty loops started from the rail when cold
+   At ss, 1.71 V and -40 C the trim's DC point is at the supply, because
+   the second stage rests at 0.72 V and holds the output stage high however
+   strong the footer is. With the footers of 24 um the trim's DC point is
+   0.92 V at ff, 1.46 V at tt and 1.56 to 1.71 V at ss from 125 to -40 C
+   (operating points of the schematic), so no sizing of the output stage puts it near the working
+   point at every corner, and a preset needs a start signal that the block
+   does not have. The weaker footer of the case above lets the loop pull in
+   from the rail within the wait instead.
 
 3 Reference buffer, PFD, pumps and filter
 -----------------------------------------
@@ -1033,6 +1079,15 @@ The machine, measured side by side
    machine's speed also varied within the sitting.
 
 
+Drawn block's runs starved on two cores
+   A clean clone of 310756e run by .ci/run pinned to two cores took 72.7
+   minutes and 141 CPU-minutes and failed: the drawn block's configuration,
+   at nice 10 beside the loop's on both cores, had seven of its thirty
+   quadrature runs pass their 5 minutes, though each needs about 0.7
+   CPU-minutes. A bench's minutes are a time-out set for a run that has a
+   core to itself. On four cores or fewer the configurations now run one
+   after the other, each with two jobs.
+
 12 Phase generator layout
 -------------------------
 
@@ -1153,6 +1208,15 @@ Magic in batch
    generated cell that was never saved could not be loaded again, which
    writeall force avoids. Magic exits with 0 when the script fails, so the
    Makefile checks the log and the GDS.
+
+Netlist card order
+   Magic's ext2spice wrote the parasitic capacitors in an order, and with
+   node pairs, that changed from one make layout to the next, and the
+   simulator's sums and the kit's mismatch draws follow the card order. The
+   CI runs of 3c1c82c and 5906c4e, with the same decks, gave lock_error 14.55
+   and 14.52 ps and model_agreement 16.3 and 16.8 % at tt. The layout script
+   now writes every card sorted and numbered afresh, and a test draws the
+   block twice and compares the netlists.
 
 13 Logic flow
 -------------

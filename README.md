@@ -225,8 +225,10 @@ both. Ten mismatch samples at ss and -40 C, beyond the crossings' plan, gave
 drawn phase generator, now in the loop's configuration, fails the
 quadrature bench at ss and -40 C even without mismatch: its outputs swing
 only from about 0.1 to 1.3 V into the spines (development runs on 48c770e;
-the drawn block before the duty loop's rework fails the same way). That
-case stands on the pending list (crossing_quadrature_cold_mismatch). The P branch's steepest slope sits 65 to
+the drawn block before the duty loop's rework fails the same way). The
+phase generator's configuration now judges ss at -40 and 27 C in rows of
+its own (section 2, Layout), which stay on the pending list until the
+buffers are redrawn. The P branch's steepest slope sits 65 to
 115 mV from vdd/2 at the crossings, against the design review's 50 mV at the
 sign-off corners, but kp stays between 27.8 and 37.7 MHz/V, inside the
 range the filter was sized for.
@@ -295,12 +297,17 @@ the tiles' own wiring leaves unequal.
 
 Each duty loop sums its two outputs through 15 kOhm resistors and
 integrates the sum against mid-rail on its trim net, which carries 120 fF of
-nfet gate. A 4 fC kick into each trim net, read as a kicked run less a held
-run (duty bench, `benches/duty.tcl`), gives the loop's damping, and the
-project's row duty_loop_damping asks 0.6 or more (a phase margin near 60
-deg). The loops before this change rang at about 200 MHz with a damping of
-0.29 extracted at ss, and most ss samples had not settled when the
-quadrature bench measured (design review, section 5, case T1).
+nfet gate and the gates of two footers of 24 um. A 4 fC kick into each trim
+net, read as a kicked run less a held run (duty bench, `benches/duty.tcl`),
+gives the loop's damping from the lobes of its ringing after the kick's own
+decay, and the project's row duty_loop_damping asks 0.6 or more (a phase
+margin near 60 deg). The same bench records its held run from the start of
+the drive, prints the time at which the four duties and the phase lags have
+settled (settle_ns), and fails when that is past the quadrature bench's wait
+of 12 ns. The loops with footers of 40 um rang at 270 MHz with a damping of
+0.28 extracted at ss, which the bench's earlier reading of the first two
+lobes had given as 0.72, and crawled from the supply when cold (design
+review, section 6, cases T15 and T16).
 
 The quadrature bench and the duty bench on the extracted block alone
 (`signoff/phase_generator.toml`, ten samples at each corner for the
@@ -496,7 +503,7 @@ The main commands are listed in the following table.
 
 | Command | What it runs |
 |---|---|
-| `make test` | the measurement scripts' tests (tcltest and the noise budget's unittest), then `make layout` and `signoff run` on each configuration in `signoff/`, side by side; `.ci/run` calls it |
+| `make test` | the measurement scripts' tests (tcltest and the noise budget's unittest), then `make layout` and `signoff run` on each configuration in `signoff/`, side by side on more than four cores and one after the other on four or fewer; `.ci/run` calls it |
 | `make layout` | the phase generator drawn by Magic from `layout/phase_generator.tcl` into `build/layout` |
 | `make loop`, `make model`, `make vco`, `make pfd-cp`, `make quadrature`, `make logic` | one bench at one corner (`CORNER=tt` by default) |
 | `make loop-full` | the whole transistor loop for 140 reference cycles at tt and ss, outside sign-off |
