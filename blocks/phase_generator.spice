@@ -85,11 +85,19 @@ cw_qm  qm  vss  5f
 * The second stage has its own coupling capacitor so that its output rests
 * near mid-rail at the DC point. Driven directly, it rested near a rail, the
 * trim started at the supply and took 12 ns to settle at ss.
+* The first stage is not sized up for matching. At ss and -40 C its own
+* mismatch holds about a sixth of the quadrature error's variance, and the
+* latches' data and latch pairs the largest share. A first stage twice as
+* wide, with its capacitor doubled, loads the latch outputs and raised the
+* worst of ten samples there from 4.40 to 5.21 deg. A larger input capacitor
+* alone lowers the error but slows the self-bias. With 485 fF the worst was
+* 2.91 deg, but at ss and 125 C two samples of ten had not settled within the
+* quadrature bench's window and the duty bench settled at 12.02 ns.
 
 * clk0 from im
-xcb0   im      bi0                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7   $ 120 fF, 1.3x the first stage's input
+xcb0   im      bi0                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7   $ 120 fF, 1.3x the first stage's input; 320 fF gave 3.26 deg at ss -40 C but 0.42 % of duty drift at ss 125 C against 0.12 (signoff sim --schematic, ten samples)
 xrf0   bi0     bf0     vss          sky130_fd_pr__res_high_po  w=0.35 l=29    $ 30 kOhm self-bias
-xmn10  bf0     bi0     vss     vss  sky130_fd_pr__nfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 1.9 mV offset
+xmn10  bf0     bi0     vss     vss  sky130_fd_pr__nfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 1.9 mV offset; with its mismatch taken off the worst was still 3.31 deg (signoff sim --schematic, ten samples at ss -40 C)
 xmp10  bf0     bi0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=36    l=0.18                ad=10.44 as=10.44 pd=72.58 ps=72.58    $ 3x the NMOS for a trip point near mid-rail at ss -40 C; 2.3 mV offset
 xcs0   bf0     bj0                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7   $ 120 fF, 2x the second stage's input
 xrs0   bj0     bs0     vss          sky130_fd_pr__res_high_po  w=0.35 l=29    $ 30 kOhm self-bias
