@@ -294,6 +294,40 @@ Duty loops started from the rail when cold
    does not have. The weaker footer of the case above lets the loop pull in
    from the rail within the wait instead.
 
+Quadrature under mismatch at ss and -40 C
+   The schematic's ten samples at ss, 1.71 V and -40 C give 0.70 to 4.40
+   deg (three runs of twenty above 3 deg, with 27 C) and 0.50 to 1.87 deg
+   at 27 C. A large mult on one group of devices at a time takes its
+   mismatch off with the same draws for the rest. The worst of ten then
+   reads 3.49 deg without the first stage's mismatch (3.31 with only its
+   nfet ideal), 4.57 without the second stage's, 3.29 with every buffer
+   transistor ideal, 3.31 without the latches' data and latch pairs, 4.35
+   without the clock pairs', 4.09 without the tails' and 3.78 without the
+   load resistors'. The data and latch pairs hold about 40 % of the
+   variance and the first stage about a sixth. The attempts below ran on
+   the schematic at ss and -40 C, ten samples each, with every buffer
+   alike (development runs).
+
+   - First stage twice as wide (24 and 72 um) with its coupling capacitor
+     widened to match: 5.21 deg, because it loads the latch outputs. Four
+     times as wide: no figure (irregular cycles).
+   - First-stage nfet of 24 um, or 0.5 or 0.18 um long, or a pfet of 48 um,
+     each with the capacitor resized: 4.14, 4.82, 4.17 and 4.84 deg.
+   - Stages of 0.5, 0.7, 0.85 and 1.25 times the size: 6.34, 5.05, 4.60 and
+     4.36 deg.
+   - Larger coupling capacitors with the same stage, from 8.6 to 15.4 um a
+     side: 4.00 down to 2.92 deg, while the self-bias slows. With 8.2 by
+     28.9 um (485 fF) the worst was 2.91 deg at -40 C, but at ss and 125 C
+     two samples of ten had not settled in the window and the duty bench
+     settled at 12.02 ns; with 320 fF it was 3.26 deg.
+
+   The swing at the first stage's input, not its offset, is the lever, and
+   the latches hold the largest share, so the sizes stay and the latches
+   are to be sized for matching with the buffers' redraw. A 40 ns run of the
+   worst sample settles at 4.75 deg where the bench's window from 12 to 18
+   ns reads 4.38, so the window is short for the slowest samples (pending
+   list, quadrature_window_short).
+
 3 Reference buffer, PFD, pumps and filter
 -----------------------------------------
 
