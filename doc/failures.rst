@@ -296,8 +296,8 @@ Duty loops started from the rail when cold
 
 Quadrature under mismatch at ss and -40 C
    The schematic's ten samples at ss, 1.71 V and -40 C give 0.70 to 4.40
-   deg (three runs of twenty above 3 deg, with 27 C) and 0.50 to 1.87 deg
-   at 27 C. A large mult on one group of devices at a time takes its
+   deg and 0.50 to 1.87 deg at 27 C, so three of the twenty runs exceed 3 deg.
+   A large mult on one group of devices at a time takes its
    mismatch off with the same draws for the rest. The worst of ten then
    reads 3.49 deg without the first stage's mismatch (3.31 with only its
    nfet ideal), 4.57 without the second stage's, 3.29 with every buffer
