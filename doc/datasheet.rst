@@ -257,17 +257,17 @@ corners are those of sign-off: tt (1.80 V, 27 C, typical passives, coil Q
 (1.89 V, -40 C, low resistors and capacitors, coil Q 12). The drawn phase
 generator's own rows follow the table.
 
-The figures come from the CI run of commit 48c770e (section 10), the
+The figures come from the CI run of commit a887311 (section 10), the
 worst over the points and mismatch samples of each corner. "Schematic" is a
 transistor-level simulation of the blocks with the kit's models and the
 estimated wire loads, with the drawn phase generator's extraction in place
 of its schematic; "model" is the behavioural loop built at the same corner
 from such simulations; "extracted" is the drawn phase generator alone.
 
-A later CI run with the same decks (commit 5906c4e) gave the same figures
-but three at tt: lock_error 14.52 ps, lock_drift 0.03 ps and model_agreement
-16.8 %, because the order of the extracted phase generator's parasitic
-capacitors changes from one layout build to the next.
+The extracted phase generator's netlist is written in a fixed card order, so
+that two layout builds give the same netlist and the same figures. Two runs
+of the same commit pinned to two cores gave every figure to the printed
+digit.
 
 The rows are given in the following table.
 
@@ -354,28 +354,28 @@ The rows are given in the following table.
    * - quadrature_error
      - quadrature error over ten mismatch samples, deg
      - at most 3
-     - 2.153
-     - 2.457
-     - 2.210
+     - 1.809
+     - 1.539
+     - 2.204
      - quadrature, drawn phase generator
    * - duty_cycle
      - duty cycle of each phase over ten mismatch samples, %
      - 47 to 53
-     - 50.11 to 51.34
-     - 49.82 to 51.22
-     - 50.07 to 51.30
+     - 50.56 to 51.85
+     - 50.32 to 51.85
+     - 50.48 to 51.76
      - quadrature, drawn phase generator
    * - lock_typical_error, lock_corners_error
      - mean phase error over the last 20 cycles, ps
      - at most 60
-     - 14.55
+     - 14.64
      - 44.17
      - 5.43
      - loop, settling run, schematic
    * - lock_typical_drift, lock_corners_drift
      - drift between the last two groups of ten cycles, ps
      - at most 5
-     - 0.06
+     - 0.31
      - 0.01
      - 0.00
      - loop, settling run, schematic
@@ -396,8 +396,8 @@ The rows are given in the following table.
    * - model_agreement
      - model against transistors on an 80 ps step, % of the step
      - at most 20
-     - 16.3
-     - 8.4
+     - 15.5
+     - 7.1
      - 13.2
      - loop, lock run and model
    * - power
@@ -471,10 +471,15 @@ in the following table.
      - 0, 1, 1
 
 The drawn phase generator is also judged alone on its extracted netlist with
-the same bench and load. Its quadrature error over ten samples is 2.153, 2.457 and 2.210 deg at tt, ss and ff,
-with duty 49.82 to 51.34 %, and the duty loops' damping after a 4 fC kick into each
-trim net is 0.83 (no second lobe above 1 % of the first, so at least that), 0.72 and 0.83 (tt, ss and ff, at least 0.6 asked by the project's row
-duty_loop_damping). Without mismatch its largest pair error is 0.298, 0.478 and 0.454 deg.
+the same bench and load. Its quadrature error over ten samples is 1.809,
+1.539 and 2.204 deg at tt, ss and ff, with duty 50.32 to 51.85 %, and the
+duty loops' damping after a 4 fC kick into each trim net is at least 0.826
+at each corner (no lobe of the ringing after the kick's own decay above 1 %
+of the first, at least 0.6 asked by the project's row duty_loop_damping).
+Without mismatch its largest pair error is 0.297, 0.475 and 0.453 deg, and
+its outputs settle 7.58, 10.50 and 6.66 ns after the drive starts. At ss,
+1.71 V, -40 and 27 C the drawn block gives no figure yet (its buffers lose
+their edges cold), and its three rows there are open.
 
 Each block bench was also run once at the crossings of the supply,
 temperature and passives ranges (schematic, no mismatch, outside sign-off):
@@ -559,7 +564,7 @@ the CI run, ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
 
 Each plot below names the bench that made it and whether it comes from the
 model, the schematic or the extracted layout. The plots of the benches were
-drawn by doc/plots.tcl from the typical runs of the CI run of 48c770e, in
+drawn by doc/plots.tcl from the typical runs of the CI run of a887311, in
 which the drawn phase generator's extraction stands in every deck that
 holds the clock core; the layout was drawn by layout/picture.py from make
 layout of the same commit.
@@ -682,13 +687,15 @@ Control
 -------
 
 Every figure of this datasheet names its source above. The sign-off figures
-come from one whole CI run (.ci/run on a clean clone of commit 48c770e with
-an empty HOME, 2026-12-22), which ran signoff run on signoff/meiro_quad.toml
+come from one whole CI run (.ci/run on a clean clone of commit a887311 with
+an empty HOME, 2026-12-23), which ran signoff run on signoff/meiro_quad.toml
 and signoff/phase_generator.toml at tt, ss and ff with ten mismatch samples
-where a row asks for them. The crossings come from make crossings on the
+where a row asks for them, and at ss with -40 and 27 C for the drawn block's
+cold rows. The crossings come from make crossings on the
 blocks of commits dba244b and 2de0806, whose figures at the sign-off corners
 are those of this run, and the flow's figures from its bench in the same CI
 run. The drawn block's quadrature figures come from its own configuration in
 that run and from development runs of the same bench. Only SIGNOFF PASS, the
-last line of signoff run, signs the IP off; both configurations end in
-SIGNOFF OPEN, with every open item on the project's pending list.
+last line of signoff run, signs the IP off. The loop's configuration ends in
+SIGNOFF PASS and the drawn block's in SIGNOFF OPEN, with its three cold rows
+on the project's pending list.

@@ -45,9 +45,10 @@ bias in fast settle, so that the gates have settled when the loop closes.
 ## 2 Results
 
 The figures below come from one whole `.ci/run` on a clean clone of commit
-48c770e on 2026-12-22 (the CI run), which ran `signoff run` on
+a887311 on 2026-12-23 (the CI run), which ran `signoff run` on
 `signoff/meiro_quad.toml` and `signoff/phase_generator.toml` at tt, ss and
-ff with ten mismatch samples where a row asks for them. Every analog figure
+ff with ten mismatch samples where a row asks for them, and at ss with
+-40 and 27 C for the phase generator's cold rows. Every analog figure
 of the loop's configuration is a transistor-level simulation with the kit's
 models, in which the phase generator is its drawn block's extraction and
 every other block its schematic with estimated wire loads, or the model
@@ -57,23 +58,16 @@ judged alone in its own configuration (section 2, Layout). The datasheet is
 
 In the CI run, `signoff run signoff/meiro_quad.toml` ended in `SIGNOFF PASS
 meiro_quad` (every row and all three faults) and `signoff run
-signoff/phase_generator.toml` in `SIGNOFF PASS phase_generator` (DRC, LVS,
-extraction, its rows and its fault). A last CI run on a clean clone of
-3c1c82c, whose changes after 48c770e are documents and the plot script,
-gave the same figures and the same two verdicts. The CI run of 5906c4e,
-the last commit's code (helper procedures shared between benches, decks
-unchanged), gave the same two verdicts and the same figures but three at
-tt: lock_error 14.52 ps (14.55 above), lock_drift 0.03 ps (0.06) and
-model_agreement 16.8 % (16.3). Magic writes the extraction's parasitic
-capacitors in an order that changes from one `make layout` to the next,
-and the loop bench's long transistor runs at tt follow the order of the
-simulator's sums that far; this run-to-run spread is on the pending list
-(extraction_card_order). The last CI run, on a clean clone of 045889f
-(procedures shared between the benches, the same decks and the same drawn
-shapes), gave the same verdicts and every figure of the 48c770e run in 28.1
-minutes and 132.5 CPU-minutes. Both configurations are signed off;
-the items that stay open are design work listed in `signoff/pending`, which
-holds no row of the specification.
+signoff/phase_generator.toml` in `SIGNOFF OPEN phase_generator` (DRC, LVS,
+extraction, its rows at tt, ss and ff and its fault passed; the three rows
+at ss, -40 and 27 C are open and on the pending list). Two runs of the same
+commit pinned to two cores gave the same verdicts and every figure to the
+printed digit (section 5). The drawn block's netlist is now written in a
+fixed card order, so two `make layout` runs give the same netlist and the
+same figures; the sorted order drew other mismatch values than Magic's own
+order had, and with the duty loops' new footers the loop's figures at tt
+moved from those of the 48c770e run (lock_error 14.55 to 14.64 ps,
+lock_drift 0.06 to 0.31 ps, model_agreement 16.3 to 15.5 %).
 
 The jitter is an estimate from simulated sensitivities and device noise
 (the oscillator's impulse sensitivity from charge kicks in one transient, and
@@ -98,27 +92,38 @@ marks a figure whose deck holds the phase generator's extraction.
 | reference_half_spur | spur_half_dbc (pfd_cp, schematic) | at most -40 dBc | -99.23 | -93.02 | -99.29 | met |
 | static_phase_error | phase_error_ps at three vz (pfd_cp, schematic) | at most 60 ps | 8.32 | 26.55 | 5.67 | met |
 | static_phase_error_mismatch | the same, ten samples (pfd_cp, schematic) | at most 60 ps | 27.75 | 40.32 | 29.45 | met |
-| quadrature_error | quad_error_deg, ten samples (quadrature, drawn PG) | at most 3 deg | 2.153 | 2.457 | 2.210 | met |
-| duty_cycle | duty_pct of each phase, ten samples (quadrature, drawn PG) | 47 to 53 % | 50.11 to 51.34 | 49.82 to 51.22 | 50.07 to 51.30 | met |
-| drawn_quadrature_error | quad_error_deg, ten samples (phase_generator configuration, extracted) | at most 3 deg | 2.153 | 2.457 | 2.210 | met |
-| duty_loop_damping | damping, least of the two duty loops (duty, phase_generator configuration, extracted) | at least 0.6 | 0.83 (bound) | 0.72 | 0.83 (bound) | met |
+| quadrature_error | quad_error_deg, ten samples (quadrature, drawn PG) | at most 3 deg | 1.809 | 1.539 | 2.204 | met |
+| duty_cycle | duty_pct of each phase, ten samples (quadrature, drawn PG) | 47 to 53 % | 50.56 to 51.85 | 50.32 to 51.85 | 50.48 to 51.76 | met |
+| drawn_quadrature_error | quad_error_deg, ten samples (phase_generator configuration, extracted) | at most 3 deg | 1.809 | 1.539 | 2.204 | met |
+| drawn_quadrature_error_low_temp | the same at ss, 1.71 V, -40 and 27 C (extracted) | at most 3 deg | | no figure | | open |
+| duty_loop_damping | damping, least of the two duty loops (duty, phase_generator configuration, extracted) | at least 0.6 | 0.826 (bound) | 0.826 (bound) | 0.826 (bound) | met |
+| duty_loop_damping_low_temp | the same at ss, 1.71 V, -40 and 27 C (extracted) | at least 0.6 | | no figure | | open |
+| drawn_duty_cycle_low_temp | duty_pct, ten samples at ss, 1.71 V, -40 and 27 C (quadrature, extracted) | 47 to 53 % | | no figure | | open |
 | phase_generator_area | area_um2 of the drawn block (stretch, no limit) | | 33424 | | | printed |
-| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.55 | 44.17 | 5.43 | met |
-| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.06 | 0.01 | 0.00 | met |
+| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.64 | 44.17 | 5.43 | met |
+| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.31 | 0.01 | 0.00 | met |
 | lock_corners_count | count_error (loop, lock run, schematic, drawn PG) | at most 0 | 0 | 0 | 0 | met |
 | lock_corners_correction | correction_sign (loop, lock run, schematic, drawn PG) | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 16.3 | 8.4 | 13.2 | met |
+| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 15.5 | 7.1 | 13.2 | met |
 | power | power_mw (loop, lock run, schematic, drawn PG) | at most 36 mW (tt) | 26.80 | 27.72 | 27.56 | met |
 | logic_failures, logic_cases, logic_unknown_outputs | logic bench (RTL) | 0, at least 6, 0 | 0, 22, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | route_violations, setup_slack_ns, hold_slack_ns, worst of the flow's slow and fast corners (flow) | 0, at least 0 ns, at least 0 ns | 0, 0.720 (slow), 0.105 (fast) | | | met |
 | late_quiet_in_lock, late_flags_fb_leading, late_flags_fb_lagging | pfd_late (schematic) | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | met |
 
-duty_loop_damping reads 0.83 where no second lobe of the kick's answer
+duty_loop_damping reads 0.826 where no second lobe of the kick's answer
 reaches 1 % of the first: the damping is then at least that bound. The
-quadrature and duty figures moved from the schematic's (1.623, 2.063 and
-1.761 deg in the CI run of 0e6fdba) to the drawn block's, whose latch
-outputs carry about ten times the estimated wiring; the loop's power rose
-by 1.2 mW and its bands moved down by 20 to 40 MHz with the drawn block.
+three open rows give no figure because the drawn block at ss, 1.71 V and
+-40 C loses its edges (four rising edges of the five that the benches need),
+and at 27 C its duty loops grow after a kick and its outputs have not
+settled in the window. The schematic meets the duty rows there (damping
+0.826 at -40, 27 and 125 C, settled at 10.7, 7.3 and 9.1 ns, duty 49.78 to
+52.04 % over twenty samples) and misses the quadrature row with 4.40 deg at
+-40 C (development runs of `signoff sim --schematic`, design failures,
+section 2). The quadrature and duty figures moved from the schematic's
+(1.623, 2.063 and 1.761 deg in the CI run of 0e6fdba) to the drawn block's,
+whose latch outputs carry about ten times the estimated wiring. The loop's
+power rose by 1.2 mW and its bands moved down by 20 to 40 MHz with the
+drawn block.
 
 The lock time at ss (38.21 us at 121.9 MHz) has the least margin of the
 model's rows. The tail trim there now ends at code 11, four steps of 256 ns
@@ -318,18 +323,22 @@ caught by LVS.
 
 | Figure | Corner | Extracted, nominal (duty bench) | Extracted, worst of ten | Schematic, worst of ten |
 |---|---|---|---|---|
-| quad_error_deg | tt | 0.298 | 2.153 | 1.623 |
-| quad_error_deg | ss | 0.478 | 2.457 | 2.063 |
-| quad_error_deg | ff | 0.454 | 2.210 | 1.761 |
-| duty_pct | tt | 50.84 | 50.11 to 51.34 | 49.62 to 50.89 |
-| duty_pct | ss | 50.66 | 49.82 to 51.22 | 49.68 to 50.98 |
-| duty_pct | ff | 50.81 | 50.07 to 51.30 | 49.74 to 50.84 |
-| damping | tt, ss, ff | 0.83 (bound), 0.72, 0.83 (bound) | | |
+| quad_error_deg | tt | 0.297 | 1.809 | 1.623 |
+| quad_error_deg | ss | 0.475 | 1.539 | 2.063 |
+| quad_error_deg | ff | 0.453 | 2.204 | 1.761 |
+| duty_pct | tt | 51.03 | 50.56 to 51.85 | 49.62 to 50.89 |
+| duty_pct | ss | 50.93 | 50.32 to 51.85 | 49.68 to 50.98 |
+| duty_pct | ff | 50.95 | 50.48 to 51.76 | 49.74 to 50.84 |
+| damping | tt, ss, ff | 0.826 (bound) at each | | |
+| settle_ns | tt, ss, ff | 7.58, 10.50, 6.66 | | |
 
 The schematic's figures are those of the CI run of 0e6fdba, before the duty
-loop's rework, with the schematic in the loop's configuration. In the CI
-run every sample settled within 0.081 % of duty (the bench allows 0.5), and
-the block drew 7.06 to 7.96 mA over the samples and corners.
+loops' rework, with the schematic in the loop's configuration. In the CI
+run every sample settled within 0.111 % of duty (the bench allows 0.5), and
+the block drew 7.15 to 7.93 mA over the samples and corners. The drawn
+block with footers of 40 um gave the same settling times at tt and ss (duty
+bench, development runs), so they are set by the settling of the phases'
+lags rather than by the duty loops.
 
 The loop's configuration (`signoff/meiro_quad.toml`) names the drawn block
 as a cell with its layout and extraction, so the vco, model, pfd_cp,
@@ -515,14 +524,35 @@ The main commands are listed in the following table.
 | `make bringup` | the loop on behavioural blocks, then one block group at a time on transistors |
 | `make plots` | the PNG files in `doc/img`, made by `doc/plots.tcl` from a sign-off run's folders |
 
-CI time depends on the machine as much as on the benches. On 2026-12-22
-three CI runs were made one after the other on a clean clone with an empty
-HOME, on an 8-core machine with nothing else running: 2241c05 (the
-comparison point that CI's time is measured against), ae3d019 (the code of
-0e6fdba) and 48c770e (the CI run of section 2). Their wall and CPU minutes
-(user and system time of `.ci/run`) are given in the following table, with
-those of the same code measured on another day on a machine of the same
-kind, where every deck ran about three times slower.
+CI time depends on the machine as much as on the benches. On more than four
+cores `make test` runs the two configurations side by side, and on four or
+fewer one after the other with two jobs each, because beside the loop's
+benches the drawn block's short runs got too little of two cores. A clean
+clone of 310756e pinned to two cores took 72.7 minutes and 141 CPU-minutes
+and failed that way (seven of its thirty drawn quadrature runs passed their
+5 minutes). Each bench's minutes are a time-out against a hung run, set from
+the CPU time that one run needs and the crowding of two jobs on two cores
+(signoff/meiro_quad.toml and signoff/phase_generator.toml say how). The CI
+runs of this change were made on a clean clone with an empty HOME on this
+8-core machine, the two-core ones pinned with `taskset -c 0,1`, and their
+wall and CPU minutes (user and system time of `.ci/run`) are given in the
+following table.
+
+| Commit | Cores | Wall, min | CPU, min | Verdicts | Beside it |
+|---|---|---|---|---|---|
+| 2e95a99 | 2 | 85.1 | 164.5 | meiro_quad PASS, phase_generator OPEN | simulations of a study on four of the other cores |
+| a887311 (the CI run's code) | 2 | 87.4 | 166.4 | meiro_quad PASS, phase_generator OPEN | nothing |
+| a887311 (the CI run) | 8 | 37.1 | 192.1 | meiro_quad PASS, phase_generator OPEN | nothing |
+
+On two cores the loop's configuration takes 76 minutes (its rows 64, its
+faults 11) and the drawn block's 14, and CI's 120 minutes leave about 30
+minutes of margin on this machine. The CPU time on two cores is about a
+quarter above the same code's on eight, because the crowded runs share the
+caches. The drawn block's rows at ss, -40 and 27 C added 20 quadrature runs
+and 2 duty runs to its configuration. The earlier runs of the following
+table were made on 2026-12-22 on the same machine with nothing else
+running, with those of the same code on another day on a machine of the
+same kind, where every deck ran about three times slower.
 
 | Commit | Wall, min | CPU, min | CPU against 2241c05 | Same code on another day |
 |---|---|---|---|---|
@@ -533,20 +563,16 @@ kind, where every deck ran about three times slower.
 | 5906c4e (helper procedures shared, decks unchanged) | 30.3 | 146.4 | +38 % | |
 | 045889f (procedures shared, decks and drawn shapes unchanged) | 28.1 | 132.5 | +25 % | |
 
-The last run took 5 to 25 % more CPU time in nearly every bench for the same
-decks, so the machine's speed still varied within the sitting. CI therefore
-keeps within about 30 minutes on 8 cores on this machine, and on
-2 cores would need about 70 minutes (its CPU time over two cores, before any
-wait), within CI's 120; on the slower machine it would not. The CPU time is
-29 % above 2241c05, against the 40 % less that CI aims at, so ci_time stays
-on the pending list. The held run of the loop bench (for model_agreement)
-and the drawn phase generator added the time: every deck that holds the
-clock core now simulates its extraction (5.7 CPU-minutes more for the loop
-bench over its three corners), and the block's own configuration takes 6.5
-more, because its ss samples now settle and run to the end and the duty
-bench is new. Every deck feeds a row or the model a row reads (design failures,
-section 11), so a cut of 40 % needs fewer or coarser time points in the
-transistor decks, which moves the rows.
+The run on eight cores took more CPU time than those on two, and each of
+its benches took 30 to 70 % more than in the 48c770e run for nearly the same
+decks (vco 7.04 against 4.62 CPU-minutes at tt, pfd_cp 3.36 against 1.99,
+loop 15.8 against 12.5), so the machine ran slower in this sitting, the
+more so with every core busy. The held run of the loop bench (for model_agreement)
+and the drawn phase generator's extraction in every deck that holds the
+clock core added most of the time since 2241c05. Every deck feeds a row or
+the model a row reads (design failures, section 11), so the 40 % cut that
+CI aims at needs fewer or coarser time points in the transistor decks,
+which moves the rows, and ci_time stays on the pending list.
 
 The following table gives each bench's CPU minutes at each corner in the
 CI runs of ae3d019 and 48c770e, as the benches print them (the logic and
