@@ -91,13 +91,9 @@ signoff: layout
 	    name=$$(basename $$config .toml); \
 	    if [ $$config = $(SIDE_CONFIG) ]; then run="$(if $(SIDE_BY_SIDE),nice -n 10 )$(SIGNOFF) run -j $(SIDE_CORES)"; \
 	    else run="$(SIGNOFF) run -j $(SIGNOFF_CORES)"; fi; \
-	    if [ -n "$(SIDE_BY_SIDE)" ]; then \
-	        { $$run $$config > $(BUILD)/runs/$$name.log 2>&1; \
-	          echo $$? > $(BUILD)/runs/$$name.status; } & \
-	    else \
-	        $$run $$config > $(BUILD)/runs/$$name.log 2>&1; \
-	        echo $$? > $(BUILD)/runs/$$name.status; \
-	    fi; \
+	    { $$run $$config > $(BUILD)/runs/$$name.log 2>&1; \
+	      echo $$? > $(BUILD)/runs/$$name.status; } & \
+	    $(if $(SIDE_BY_SIDE),,wait;) \
 	done; wait
 	@failed=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
