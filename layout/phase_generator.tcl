@@ -392,45 +392,45 @@ proc finish {exits half height} {
 # Phase buffer
 # ==============================================================================
 # One CML-to-CMOS buffer, drawn once and placed four times, two of them
-# mirrored, so that the four phases see the same wires. Bands from the
-# bottom: input and second-stage coupling capacitors, the output stage, the
-# two self-bias resistors, then the first two stages, one transistor a band.
-# clk passes between the two capacitors to the channel, where its port is,
-# so that the output's wire to its duty resistor stays short. With the output
-# stage at the top and the port at the upper edge, 24 fF of wiring on each
-# output slowed the falling edges, and the duty loop rang longer at ss.
+# mirrored, so that the four phases see the same wires. The stages follow
+# the signal up from the exits: input capacitor, first stage and its
+# self-bias resistor, coupling capacitor, second stage and its resistor,
+# output stage. Each inner net then runs only between two neighbouring
+# bands. Drawn with the two capacitors at the bottom and the stages above,
+# each inner net spanned the tile and carried 21 to 28 fF, and at ss, 1.71 V
+# and -40 C the buffers lost their edges. clk and trim pass to the right of
+# the capacitors, which keep other met3 1.34 um from their MiM layer.
 
 proc phase_buffer {} {
     begin phase_buffer
-    lines {vss -12.6 0.6  bi -9.5 0.38  in -4.0 0.38  clk -0.4 0.38  bf 2.5 0.38  bj 3.5 0.38
-           bs 4.5 0.38  ft 5.5 0.38  trim 12.0 0.38  vdd 13.0 0.6}
+    lines {vss -9.6 0.6  in -5.0 0.38  ft -5.0 0.38  bi -4.0 0.38  bj -4.0 0.38  bf -2.0 0.38
+           bs 1.0 0.38  clk 5.9 0.38  trim 8.4 0.38  vdd 9.6 0.6}
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
     set resistor sky130_fd_pr__res_high_po_0p35
 
-    # coupling capacitors
-    set y 2.6
-    capacitor 7.7 -6.3 $y in bi down
-    set y [capacitor 7.7 6.3 $y bf bj up]
+    # input capacitor and first stage
+    set y [capacitor 7.7 -3.0 2.4 in bi down]
+    set base [expr {$y + 1.2}]
+    set top [mos $nfet 6 0.25 2 -6.5 $base {g bi d bf s vss b vss}]
+    set y [expr {max($top, [mos $pfet 6 0.18 6 -1.5 $base {g bi d bf s vdd b vdd}])}]
+    set y [resistor $resistor 9.67 3 -2.2 [expr {$y + 1.0}] 2.6 bi bf]
 
-    # output stage, nearest the exits
-    set x -3.5
-    set y [mos $nfet 4   0.15 6  $x [expr {$y + 1.8}] {g trim d ft s vss b vss}]
-    set y [mos $nfet 4   0.15 5  $x [expr {$y + 1.0}] {g bs d clk s ft b vss}]
-    set y [mos $pfet 4.7 0.15 4  $x [expr {$y + 1.5}] {g bs d clk s vdd b vdd}]
+    # coupling capacitor and second stage
+    set y [capacitor 7.7 -3.0 [expr {$y + 2.2}] bf bj down]
+    set base [expr {$y + 1.4}]
+    set top [mos $nfet 5.3 0.2 2 -6.5 $base {g bj d bs s vss b vss}]
+    set y [expr {max($top, [mos $pfet 5.3 0.18 4 -1.5 $base {g bj d bs s vdd b vdd}])}]
+    set y [resistor $resistor 9.67 3 -2.2 [expr {$y + 1.0}] 2.6 bj bs]
 
-    # self-bias resistors
-    set y [resistor $resistor 14.5 2 0 [expr {$y + 1.5}] 2.6 bi bf]
-    set y [resistor $resistor 14.5 2 0 [expr {$y + 1.0}] 2.6 bj bs]
-
-    # first and second stages
-    set y [mos $nfet 6   0.25 2  $x [expr {$y + 1.0}] {g bi d bf s vss b vss}]
-    set y [mos $pfet 6   0.18 6  $x [expr {$y + 1.5}] {g bi d bf s vdd b vdd}]
-    set y [mos $nfet 5.3 0.2  2  $x [expr {$y + 1.5}] {g bj d bs s vss b vss}]
-    set y [mos $pfet 5.3 0.18 4  $x [expr {$y + 1.5}] {g bj d bs s vdd b vdd}]
+    # footer, then the output stage
+    set y [mos $nfet 4 0.15 6 -3.5 [expr {$y + 1.4}] {g trim d ft s vss b vss}]
+    set base [expr {$y + 1.4}]
+    set top [mos $nfet 4 0.15 5 -3.5 $base {g bs d clk s ft b vss}]
+    set y [expr {max($top, [mos $pfet 4.7 0.15 4 4.5 $base {g bs d clk s vdd b vdd}])}]
     set y [expr {$y + 0.6}]
 
-    finish {in clk trim vss vdd} 13.4 $y
+    finish {in clk trim vss vdd} 10.0 $y
 }
 
 # ==============================================================================
@@ -468,7 +468,7 @@ proc resistor_strips {kind length count x base left_net right_net} {
 
 proc latch {name load_m load_p} {
     begin $name
-    lines {vss -14.6 0.6  bias -12.0 0.38  tail_own -10.8 0.38  tail_other -9.8 0.38  tr -6.0 0.38
+    lines {vss -14.6 0.6  bias -13.6 0.38  tail_own -12.6 0.38  tail_other -11.6 0.38  tr -6.0 0.38
            out_m -3.0 0.38  in_m -1.5 0.38  in_p 1.5 0.38  out_p 3.0 0.38  lt 6.0 0.38  ck_a 9.0 0.38
            ck_b 10.2 0.38  vdd 14.6 0.6}
     set tail sky130_fd_pr__nfet_01v8
@@ -577,49 +577,43 @@ proc divider {} {
 # Block
 # ==============================================================================
 # Two rows of tiles face a channel of met4 buses, one a net, and each tile's
-# exits drop on met3 to their bus. In the upper row the buffers of clk0 and
-# clk180 are a mirrored pair about their duty loop, over the master latch,
-# and those of clk90 and clk270 stand over the slave. The lower row, turned
-# over, holds the mid-rail divider, the latches and the clock coupling
-# between them. Each tile is listed with its centre, its turn (0, mirrored h,
-# upside down v, or both 180) and its nets.
+# exits drop on met3 to their bus. The lower row, turned over, holds the two
+# latches side by side, the slave mirrored, with the clock coupling and the
+# mid-rail divider at the ends. The buffers stand over the latches, those of
+# clk0 and clk180 over the master, each with its input at the side nearer
+# the latch outputs, and their duty loops at the ends. The right half of the
+# upper row mirrors the left. Each tile is listed with its centre, its turn
+# (0, mirrored h, upside down v, or both 180) and its nets.
 
 set above {
-    phase_buffer    13.4  0   {vss vss vdd vdd in im clk clk0 trim trim_a}
-    phase_duty      34.6  0   {vss vss vdd vdd bias i_cml_q clk_x clk0 clk_y clk180 trim trim_a mid mid}
-    phase_buffer    55.8  h   {vss vss vdd vdd in ip clk clk180 trim trim_a}
-    phase_buffer    83.4  0   {vss vss vdd vdd in qm clk clk90 trim trim_b}
-    phase_duty      104.6 0   {vss vss vdd vdd bias i_cml_q clk_x clk90 clk_y clk270 trim trim_b mid mid}
-    phase_buffer    125.8 h   {vss vss vdd vdd in qp clk clk270 trim trim_b}
+    phase_duty      21.4  0   {vss vss vdd vdd bias i_cml_q clk_x clk0 clk_y clk180 trim trim_a mid mid}
+    phase_buffer    38.9  h   {vss vss vdd vdd in im clk clk0 trim trim_a}
+    phase_buffer    59.3  0   {vss vss vdd vdd in ip clk clk180 trim trim_a}
+    phase_buffer    80.7  h   {vss vss vdd vdd in qp clk clk270 trim trim_b}
+    phase_buffer    101.1 0   {vss vss vdd vdd in qm clk clk90 trim trim_b}
+    phase_duty      118.6 h   {vss vss vdd vdd bias i_cml_q clk_x clk90 clk_y clk270 trim trim_b mid mid}
 }
 set below {
-    phase_divider   10.5  v   {vss vss vdd vdd mid mid}
-    phase_master    34.6  v   {vss vss vdd vdd bias i_cml_q tail_own tail_m tail_other tail_s ck_a ck_p
+    phase_coupling  26.5  v   {vss vss bias i_cml_q v_clk v_clk ck_p ck_p ck_n ck_n tank_p tank_p tank_n tank_n}
+    phase_master    54.5  v   {vss vss vdd vdd bias i_cml_q tail_own tail_m tail_other tail_s ck_a ck_p
                                ck_b ck_n out_m im out_p ip in_m qm in_p qp}
-    phase_coupling  71.4  v   {vss vss bias i_cml_q v_clk v_clk ck_p ck_p ck_n ck_n tank_p tank_p tank_n tank_n}
-    phase_slave     104.6 180 {vss vss vdd vdd bias i_cml_q tail_own tail_s tail_other tail_m ck_a ck_n
+    phase_slave     85.5  180 {vss vss vdd vdd bias i_cml_q tail_own tail_s tail_other tail_m ck_a ck_n
                                ck_b ck_p out_m qm out_p qp in_m ip in_p im}
+    phase_divider   110.5 v   {vss vss vdd vdd mid mid}
 }
 
 # Buses from the upper row down, between the two rails. Nets in one braced
 # group share a track. Ports run to the left edge. The four outputs reach
-# their duty loops on the first track, in mirrored pairs, and trim keeps a
-# wide gap from them. The four latch outputs span the same length, each
-# between two vss shields, because a few fF more on one of them skews its
-# phase by a degree or more.
-set buses {vdd {clk0 clk180 clk90 clk270} trim_a trim_b mid tail_m tail_s i_cml_q
-           shield im shield ip shield qm shield qp shield v_clk tank_p ck_p ck_n tank_n vss}
+# their duty loops on the first track and trim keeps a wide gap from them.
+# The four latch outputs lie nearest the latches, each between two vss
+# shields, and span the same length, because a few fF more on one of them
+# skews its phase by a degree or more. The two outputs of a duty loop span
+# the same length too, the nearer one carried on past its loop's exit.
+set buses {vdd vss {clk0 clk90} {clk180 clk270} tail_m tail_s trim_a trim_b mid i_cml_q
+           v_clk tank_p ck_p ck_n tank_n shield im shield ip shield qm shield qp shield vss vdd}
 set wide_gap {trim_a 1.2 trim_b 1.2 shield 1.5}
 set matched {im ip qm qp}
-
-# More length on each latch output, 1 um wide and half at each end, in um,
-# about 0.12 to 0.17 fF an um between shields 2.1 um away. It evens out what
-# the tiles' own wiring leaves unequal. The lengths come from the duty
-# bench's nominal runs of the extracted block at tt, ss and ff with 0.5 fF
-# added to one output at a time, and give the least of the three corners'
-# largest nominal errors (0.30, 0.48 and 0.45 deg; lengths set at typical
-# alone had left 0.76 deg at ss).
-set balance {im 0 ip 20.3 qm 25.3 qp 23.3}
+set paired {clk0 clk180 clk90 clk270}
 set rails {vdd vss}
 set ports {i_cml_q v_clk tank_p tank_n vdd vss}
 set outputs {clk0 clk90 clk180 clk270}
@@ -640,7 +634,8 @@ proc bus_gap {group next} {
     return [expr {max([dict exists $wide_gap $group] ? [dict get $wide_gap $group] : 0,
                       [dict exists $wide_gap $next] ? [dict get $wide_gap $next] : 0)}]
 }
-set depth [expr {([llength $buses] - 3) * $pitch + [llength $rails] * ($rail_width + 0.8) + 2.0}]
+set rail_count [llength [lmap group $buses {expr {$group in $rails ? 1 : [continue]}}]]
+set depth [expr {([llength $buses] - $rail_count - 1) * $pitch + $rail_count * ($rail_width + 0.8) + 2.0}]
 foreach group [lrange $buses 0 end-1] next [lrange $buses 1 end] {
     set depth [expr {$depth + [bus_gap $group $next]}]
 }
@@ -654,8 +649,8 @@ set channel_top [expr {$lowest + $depth}]
 # tiles
 array set taps {}
 set buffers_x {}
-set left 0
-set right 0
+set left 1e9
+set right -1e9
 set placements [concat {*}[lmap {a b c d} $above {list $a $b $c $d 1}] \
                         {*}[lmap {a b c d} $below {list $a $b $c $d 0}]]
 foreach {name centre turn nets upper} $placements {
@@ -676,43 +671,75 @@ foreach {name centre turn nets upper} $placements {
     set right [expr {max($right, $centre + $half)}]
 }
 
-# buses and rails, the shields tied to the last vss exit of the upper row,
-# which crosses them on its way to the rail
+# buses and rails
+# Each rail runs twice, at the top of the channel for the upper row and at
+# the bottom for the lower, so that no supply exit crosses the channel. The
+# two runs of a rail are joined past both ends of the rows, and the shields
+# are tied to the lower vss run at their left end.
 set span [lsort -real [concat {*}[lmap one $matched {lmap tap $taps($one) {lindex $tap 0}}]]]
-set anchor [tcl::mathfunc::max {*}[lmap tap $taps(vss) {
-    expr {[lindex $tap 1] == $channel_top ? [lindex $tap 0] : -1e9}}]]
+set longest [tcl::mathfunc::max {*}[lmap one $paired {
+    set xs [lmap tap $taps($one) {lindex $tap 0}]
+    expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}}]]
+set shield_x [expr {[lindex $span 0] - 1.3}]
+set exits_x [lmap net [array names taps] {
+    if {$net in $rails} continue
+    lmap tap $taps($net) {lindex $tap 0}
+}]
+while {[llength [lmap x [concat {*}$exits_x] {expr {abs($x - $shield_x) < 0.9 ? 1 : [continue]}}]]} {
+    set shield_x [expr {$shield_x - 0.1}]
+}
+set shields {}
+array set runs {}
 set y [expr {$channel_top - 1.0}]
 foreach group $buses next [concat [lrange $buses 1 end] {{}}] {
     set rail [expr {$group in $rails}]
     if {$rail} {set y [expr {$y - $rail_width / 2.0 - 0.2}]}
     if {$group eq "shield"} {
-        set overhang [expr {[tcl::mathfunc::max {*}[dict values $balance]] / 2.0}]
-        hwire m4 $y [expr {[lindex $span 0] - 0.3 - $overhang}] \
-            [expr {max($anchor, [lindex $span end] + $overhang) + 0.3}] 0.4
-        via m3 $anchor $y
+        hwire m4 $y [expr {$shield_x - 0.3}] [expr {[lindex $span end] + 0.3}] 0.4
+        via m3 $shield_x $y
+        lappend shields $y
         set y [expr {$y - $pitch - [bus_gap $group $next]}]
         continue
     }
     foreach net $group {
-        set xs [lsort -real [lmap tap $taps($net) {lindex $tap 0}]]
-        set extra 0
+        set row_taps $taps($net)
+        if {$rail} {
+            set edge [expr {[info exists runs($net)] ? $channel_bottom : $channel_top}]
+            set row_taps [lmap tap $row_taps {expr {[lindex $tap 1] == $edge ? $tap : [continue]}}]
+            lappend runs($net) $y
+        }
+        set xs [lsort -real [lmap tap $row_taps {lindex $tap 0}]]
         if {$net in $matched} {
             set xs $span
-            set extra [expr {[dict get $balance $net] / 2.0}]
+        }
+        if {$net in $paired} {
+            set first [lindex $xs 0]
+            set last [lindex $xs end]
+            if {$first in $buffers_x} {
+                set xs [list [expr {$last - $longest}] $last]
+            } else {
+                set xs [list $first [expr {$first + $longest}]]
+            }
+        }
+        if {$rail} {
+            set xs [list [expr {$left - 2.7}] [expr {$right + 2.7}]]
         }
         set start [expr {$net in $ports ? $left : [lindex $xs 0] - 0.3}]
+        if {$rail} {set start [lindex $xs 0]}
         hwire m4 $y $start [expr {[lindex $xs end] + 0.3}] [expr {$rail ? $rail_width : 0.4}]
-        if {$extra > 0} {
-            hwire m4 $y [expr {$start - $extra}] $start 1.0
-            hwire m4 $y [expr {[lindex $xs end] + 0.3}] [expr {[lindex $xs end] + 0.3 + $extra}] 1.0
-        }
-        foreach tap $taps($net) {
+        foreach tap $row_taps {
             lassign $tap x edge
             vwire m3 $x $y $edge 0.38
             via m3 $x $y
+            if {$edge == $channel_top} {
+                set upper_level($net) $y
+            } else {
+                set lower_level($net) $y
+            }
         }
-        if {$net in $ports} {
+        if {$net in $ports && ![info exists pinned($net)]} {
             pin $net m4 [expr {$left + 0.3}] $y
+            set pinned($net) 1
         }
         if {$net in $outputs} {
             set x [lindex [lsort -real -index 0 [lmap tap $taps($net) {
@@ -726,6 +753,18 @@ foreach group $buses next [concat [lrange $buses 1 end] {{}}] {
     set y [expr {$y - ($rail ? $rail_width / 2.0 + 0.6 : $pitch + [bus_gap $group $next])}]
 }
 
+# rail joins and the shields' tie
+foreach net $rails offset {1.0 2.2} {
+    lassign $runs($net) top bottom
+    foreach x [list [expr {$left - $offset}] [expr {$right + $offset}]] {
+        vwire m3 $x $bottom $top [expr {$rail_width / 2.0}]
+        via m3 $x $top
+        via m3 $x $bottom
+    }
+}
+vwire m3 $shield_x [lindex $runs(vss) end] [tcl::mathfunc::max {*}$shields] 0.38
+via m3 $shield_x [lindex $runs(vss) end]
+
 # An exit of the upper row that reaches below one of the lower row at the
 # same place would short them. The tiles' centres are chosen so that none do.
 set meetings {}
@@ -736,12 +775,12 @@ foreach net [array names taps] {
         foreach other [array names taps] {
             foreach far $taps($other) {
                 lassign $far x2 edge2
-                if {$other ne $net && $edge2 == $channel_bottom && abs($x2 - $x) < 0.8
-                    && $level($net) < $level($other) + 0.8} {
+                if {$edge2 != $channel_bottom
+                    || $upper_level($net) >= $lower_level($other) + 0.8} continue
+                if {$other ne $net && abs($x2 - $x) < 0.8} {
                     lappend meetings "$net and $other at x = $x"
                 }
-                if {$other eq $net && $edge2 == $channel_bottom && abs($x2 - $x) > 0.01
-                    && abs($x2 - $x) < 0.7} {
+                if {$other eq $net && abs($x2 - $x) > 0.01 && abs($x2 - $x) < 0.7} {
                     lappend meetings "$net twice at x = $x"
                 }
             }
