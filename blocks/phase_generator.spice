@@ -95,53 +95,53 @@ cw_qm  qm  vss  5f
 * quadrature bench's window and the duty bench settled at 12.02 ns.
 
 * clk0 from im
-xcb0   im      bi0                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7   $ 120 fF, 1.3x the first stage's input; 320 fF gave 3.26 deg at ss -40 C but 0.42 % of duty drift at ss 125 C against 0.12 (signoff sim --schematic, ten samples)
+xcb0   im      bi0                  sky130_fd_pr__cap_mim_m3_1  w=9.43 l=9.43   $ 120 fF, 1.3x the first stage's input; 320 fF gave 3.26 deg at ss -40 C but 0.42 % of duty drift at ss 125 C against 0.12 (signoff sim --schematic, ten samples)
 xrf0   bi0     bf0     vss          sky130_fd_pr__res_high_po  w=0.35 l=29    $ 30 kOhm self-bias
-xmn10  bf0     bi0     vss     vss  sky130_fd_pr__nfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 1.9 mV offset; with its mismatch taken off the worst was still 3.31 deg (signoff sim --schematic, ten samples at ss -40 C)
+xmn10  bf0     bi0     vss     vss  sky130_fd_pr__nfet_01v8_lvt     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 1.9 mV offset; with its mismatch taken off the worst was still 3.31 deg (signoff sim --schematic, ten samples at ss -40 C)
 xmp10  bf0     bi0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=36    l=0.18                ad=10.44 as=10.44 pd=72.58 ps=72.58    $ 3x the NMOS for a trip point near mid-rail at ss -40 C; 2.3 mV offset
-xcs0   bf0     bj0                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7   $ 120 fF, 2x the second stage's input
+xcs0   bf0     bj0                  sky130_fd_pr__cap_mim_m3_1  w=9.43 l=9.43   $ 120 fF, 2x the second stage's input
 xrs0   bj0     bs0     vss          sky130_fd_pr__res_high_po  w=0.35 l=29    $ 30 kOhm self-bias
-xmn20  bs0     bj0     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18    $ 0.2 um long for a 3.2 mV offset per finger
-xmp20  bs0     bj0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78    $ twice the NMOS, 0.18 um long as in the first stage
+xmn20  bs0     bj0     vss     vss  sky130_fd_pr__nfet_01v8_lvt     w=5.3   l=0.2   m=3 mult=3    ad=1.54 as=1.54 pd=11.18 ps=11.18    $ 0.2 um long for a 3.2 mV offset per finger
+xmp20  bs0     bj0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=3 mult=3    ad=3.074 as=3.074 pd=21.78 ps=21.78    $ twice the NMOS, 0.18 um long as in the first stage
 xmn30  clk0    bs0     ft0     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 100 fF spine at 2 GHz, in series with the footer
 xmf30  ft0     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 24 um, weak enough that its drop still moves the edge with the trim up to the supply; the trim settles near 1.1 V
 xmp30  clk0    bs0     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98    $ ratio leaves the trim mid-range at every corner
 
 * clk90 from qm
-xcb1   qm      bi1                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xcb1   qm      bi1                  sky130_fd_pr__cap_mim_m3_1  w=9.43 l=9.43
 xrf1   bi1     bf1     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
-xmn11  bf1     bi1     vss     vss  sky130_fd_pr__nfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn11  bf1     bi1     vss     vss  sky130_fd_pr__nfet_01v8_lvt     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp11  bf1     bi1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=36    l=0.18                ad=10.44 as=10.44 pd=72.58 ps=72.58
-xcs1   bf1     bj1                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xcs1   bf1     bj1                  sky130_fd_pr__cap_mim_m3_1  w=9.43 l=9.43
 xrs1   bj1     bs1     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
-xmn21  bs1     bj1     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
-xmp21  bs1     bj1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78
+xmn21  bs1     bj1     vss     vss  sky130_fd_pr__nfet_01v8_lvt     w=5.3   l=0.2   m=3 mult=3    ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmp21  bs1     bj1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=3 mult=3    ad=3.074 as=3.074 pd=21.78 ps=21.78
 xmn31  clk90   bs1     ft1     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmf31  ft1     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp31  clk90   bs1     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * clk180 from ip
-xcb2   ip      bi2                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xcb2   ip      bi2                  sky130_fd_pr__cap_mim_m3_1  w=9.43 l=9.43
 xrf2   bi2     bf2     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
-xmn12  bf2     bi2     vss     vss  sky130_fd_pr__nfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn12  bf2     bi2     vss     vss  sky130_fd_pr__nfet_01v8_lvt     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp12  bf2     bi2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=36    l=0.18                ad=10.44 as=10.44 pd=72.58 ps=72.58
-xcs2   bf2     bj2                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xcs2   bf2     bj2                  sky130_fd_pr__cap_mim_m3_1  w=9.43 l=9.43
 xrs2   bj2     bs2     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
-xmn22  bs2     bj2     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
-xmp22  bs2     bj2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78
+xmn22  bs2     bj2     vss     vss  sky130_fd_pr__nfet_01v8_lvt     w=5.3   l=0.2   m=3 mult=3    ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmp22  bs2     bj2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=3 mult=3    ad=3.074 as=3.074 pd=21.78 ps=21.78
 xmn32  clk180  bs2     ft2     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmf32  ft2     trim_a  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp32  clk180  bs2     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * clk270 from qp
-xcb3   qp      bi3                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xcb3   qp      bi3                  sky130_fd_pr__cap_mim_m3_1  w=9.43 l=9.43
 xrf3   bi3     bf3     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
-xmn13  bf3     bi3     vss     vss  sky130_fd_pr__nfet_01v8     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn13  bf3     bi3     vss     vss  sky130_fd_pr__nfet_01v8_lvt     w=12    l=0.25                ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp13  bf3     bi3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=36    l=0.18                ad=10.44 as=10.44 pd=72.58 ps=72.58
-xcs3   bf3     bj3                  sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
+xcs3   bf3     bj3                  sky130_fd_pr__cap_mim_m3_1  w=9.43 l=9.43
 xrs3   bj3     bs3     vss          sky130_fd_pr__res_high_po  w=0.35 l=29
-xmn23  bs3     bj3     vss     vss  sky130_fd_pr__nfet_01v8     w=5.3   l=0.2   m=2 mult=2    ad=1.54 as=1.54 pd=11.18 ps=11.18
-xmp23  bs3     bj3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=2 mult=2    ad=3.074 as=3.074 pd=21.78 ps=21.78
+xmn23  bs3     bj3     vss     vss  sky130_fd_pr__nfet_01v8_lvt     w=5.3   l=0.2   m=3 mult=3    ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmp23  bs3     bj3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.6  l=0.18  m=3 mult=3    ad=3.074 as=3.074 pd=21.78 ps=21.78
 xmn33  clk270  bs3     ft3     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=5 mult=5    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmf33  ft3     trim_b  vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15  m=6 mult=6    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp33  clk270  bs3     vdd     vdd  sky130_fd_pr__pfet_01v8     w=4.7   l=0.15  m=4 mult=4    ad=1.363 as=1.363 pd=9.98 ps=9.98

@@ -406,21 +406,22 @@ proc phase_buffer {} {
     lines {vss -9.6 0.6  in -5.0 0.38  ft -5.0 0.38  bi -4.0 0.38  bj -4.0 0.38  bf -2.0 0.38
            bs 1.0 0.38  clk 5.9 0.38  trim 8.4 0.38  vdd 9.6 0.6}
     set nfet sky130_fd_pr__nfet_01v8
+    set lvt sky130_fd_pr__nfet_01v8_lvt
     set pfet sky130_fd_pr__pfet_01v8
     set resistor sky130_fd_pr__res_high_po_0p35
 
     # input capacitor and first stage
-    set y [capacitor 7.7 -3.0 2.4 in bi down]
+    set y [capacitor 9.43 -2.2 2.4 in bi down]
     set base [expr {$y + 1.2}]
-    set top [mos $nfet 6 0.25 2 -6.5 $base {g bi d bf s vss b vss}]
+    set top [mos $lvt 6 0.25 2 -6.5 $base {g bi d bf s vss b vss}]
     set y [expr {max($top, [mos $pfet 6 0.18 6 -1.5 $base {g bi d bf s vdd b vdd}])}]
     set y [resistor $resistor 9.67 3 -2.2 [expr {$y + 1.0}] 2.6 bi bf]
 
     # coupling capacitor and second stage
-    set y [capacitor 7.7 -3.0 [expr {$y + 2.2}] bf bj down]
+    set y [capacitor 9.43 -2.2 [expr {$y + 2.2}] bf bj down]
     set base [expr {$y + 1.4}]
-    set top [mos $nfet 5.3 0.2 2 -6.5 $base {g bj d bs s vss b vss}]
-    set y [expr {max($top, [mos $pfet 5.3 0.18 4 -1.5 $base {g bj d bs s vdd b vdd}])}]
+    set top [mos $lvt 5.3 0.2 3 -6.5 $base {g bj d bs s vss b vss}]
+    set y [expr {max($top, [mos $pfet 5.3 0.18 6 -1.0 $base {g bj d bs s vdd b vdd}])}]
     set y [resistor $resistor 9.67 3 -2.2 [expr {$y + 1.0}] 2.6 bj bs]
 
     # footer, then the output stage
@@ -466,27 +467,29 @@ proc resistor_strips {kind length count x base left_net right_net} {
     return [expr {$base + $right - $left}]
 }
 
-proc latch {name load_m load_p} {
+proc latch {name load_m load_p {inputs {-1.5 1.5}}} {
     begin $name
-    lines {vss -14.6 0.6  bias -13.6 0.38  tail_own -12.6 0.38  tail_other -11.6 0.38  tr -6.0 0.38
-           out_m -3.0 0.38  in_m -1.5 0.38  in_p 1.5 0.38  out_p 3.0 0.38  lt 6.0 0.38  ck_a 9.0 0.38
-           ck_b 10.2 0.38  vdd 14.6 0.6}
+    lassign $inputs in_m in_p
+    lines [list vss -14.6 0.6  bias -13.6 0.38  tail_own -12.6 0.38  tail_other -11.6 0.38  tr -6.0 0.38 \
+               out_m -3.0 0.38  in_m $in_m 0.38  in_p $in_p 0.38  out_p 3.0 0.38  lt 6.0 0.38  ck_a 9.0 0.38 \
+               ck_b 10.2 0.38  vdd 14.6 0.6]
     set tail sky130_fd_pr__nfet_01v8
     set lvt sky130_fd_pr__nfet_01v8_lvt
 
-    # loads, nearest the exits
-    set resistor sky130_fd_pr__res_high_po_1p41
-    set y [resistor_strips $resistor $load_m 3 0 0.8 vdd out_m]
-    set y [resistor_strips $resistor $load_p 3 0 [expr {$y + 1.0}] vdd out_p]
-
-    # latch and data pairs, ABBA
+    # latch and data pairs nearest the exits, ABBA
+    set y -0.6
     foreach device {{d out_m g out_p s lt} {d out_m g in_m s tr} {d out_p g in_p s tr} {d out_p g out_m s lt}} {
-        set y [mos $lvt 5 0.15 2 0 [expr {$y + 1.4}] [list {*}$device b vss]]
+        set y [mos $lvt 2.5 0.15 4 0 [expr {$y + 1.4}] [list {*}$device b vss]]
     }
+
+    # loads
+    set resistor sky130_fd_pr__res_high_po_1p41
+    set y [resistor_strips $resistor $load_m 3 0 [expr {$y + 1.0}] vdd out_m]
+    set y [resistor_strips $resistor $load_p 3 0 [expr {$y + 1.0}] vdd out_p]
 
     # clock pair, ABBA
     foreach device {{g ck_a d tr} {g ck_b d lt} {g ck_b d lt} {g ck_a d tr}} {
-        set y [mos $lvt 8 0.15 4 0 [expr {$y + 1.4}] [list {*}$device s tail_own b vss]]
+        set y [mos $lvt 4 0.15 8 0 [expr {$y + 1.4}] [list {*}$device s tail_own b vss]]
     }
 
     # tails
@@ -498,21 +501,25 @@ proc latch {name load_m load_p} {
 # ==============================================================================
 # Clock coupling and bias diode
 # ==============================================================================
-# The two coupling capacitors are stacked and offset, so that the upper one's
-# lines pass beside the lower one. Their top plates take the tank.
+# The two coupling capacitors stand side by side, their top plates on the
+# tank. Stacked, the upper one's lines passed beside the lower one, and ck_p
+# carried 3.7 fF more than ck_n.
 
 proc coupling {} {
     begin phase_coupling
-    lines {vss -11.6 0.6  bias -8.0 0.38  v_clk -7.0 0.38  tank_n -4.0 0.38  ck_n -2.0 0.38
-           tank_p 5.0 0.38  ck_p 6.0 0.38}
+    lines {vss -16.5 0.6  tank_n -11.0 0.38  ck_n -4.5 0.38  bias -1.0 0.38  v_clk 1.0 0.38  ck_p 4.5 0.38
+           tank_p 11.0 0.38}
     set resistor sky130_fd_pr__res_high_po_0p35
 
     set y [mos sky130_fd_pr__nfet_01v8 4 0.6 1 -4 0.8 {g bias d bias s vss b vss}]
     set y [resistor $resistor 9.5 2 -1 [expr {$y + 1.2}] 2.6 v_clk ck_p]
     set y [resistor $resistor 9.5 2 -1 [expr {$y + 1.0}] 2.6 v_clk ck_n]
-    set y [capacitor 12.1 -3.0 [expr {$y + 2.2}] tank_n ck_n down]
-    set y [capacitor 12.1 3.0 [expr {$y + 3.2}] tank_p ck_p down]
-    finish {vss bias v_clk ck_p ck_n tank_p tank_n} 12.0 [expr {$y + 0.6}]
+
+    # coupling capacitors side by side, each the other's mirror image
+    set base [expr {$y + 2.2}]
+    set top [capacitor 12.1 -7.04 $base tank_n ck_n down]
+    set y [expr {max($top, [capacitor 12.1 8.5 $base tank_p ck_p down])}]
+    finish {vss bias v_clk ck_p ck_n tank_p tank_n} 17.0 [expr {$y + 0.6}]
 }
 
 # ==============================================================================
@@ -594,7 +601,7 @@ set above {
     phase_duty      118.6 h   {vss vss vdd vdd bias i_cml_q clk_x clk90 clk_y clk270 trim trim_b mid mid}
 }
 set below {
-    phase_coupling  26.5  v   {vss vss bias i_cml_q v_clk v_clk ck_p ck_p ck_n ck_n tank_p tank_p tank_n tank_n}
+    phase_coupling  21.5  v   {vss vss bias i_cml_q v_clk v_clk ck_p ck_p ck_n ck_n tank_p tank_p tank_n tank_n}
     phase_master    54.5  v   {vss vss vdd vdd bias i_cml_q tail_own tail_m tail_other tail_s ck_a ck_p
                                ck_b ck_n out_m im out_p ip in_m qm in_p qp}
     phase_slave     85.5  180 {vss vss vdd vdd bias i_cml_q tail_own tail_s tail_other tail_m ck_a ck_n
@@ -610,9 +617,10 @@ set below {
 # skews its phase by a degree or more. The two outputs of a duty loop span
 # the same length too, the nearer one carried on past its loop's exit.
 set buses {vdd vss {clk0 clk90} {clk180 clk270} tail_m tail_s trim_a trim_b mid i_cml_q
-           v_clk tank_p ck_p ck_n tank_n shield im shield ip shield qm shield qp shield vss vdd}
-set wide_gap {trim_a 1.2 trim_b 1.2 shield 1.5}
+           v_clk tank_p ck_p ck_n tank_n shield qm shield im shield ip shield qp shield vss vdd}
+set wide_gap {trim_a 1.2 trim_b 1.2 shield 0.6}
 set matched {im ip qm qp}
+set alike {{ck_p ck_n} {tank_p tank_n}}
 set paired {clk0 clk180 clk90 clk270}
 set rails {vdd vss}
 set ports {i_cml_q v_clk tank_p tank_n vdd vss}
@@ -620,7 +628,7 @@ set outputs {clk0 clk90 clk180 clk270}
 
 phase_buffer
 latch phase_master 9.1 8.9
-latch phase_slave 8.9 8.9
+latch phase_slave 8.9 8.9 {1.5 -1.5}
 coupling
 duty phase_duty
 divider
@@ -677,6 +685,10 @@ foreach {name centre turn nets upper} $placements {
 # two runs of a rail are joined past both ends of the rows, and the shields
 # are tied to the lower vss run at their left end.
 set span [lsort -real [concat {*}[lmap one $matched {lmap tap $taps($one) {lindex $tap 0}}]]]
+foreach group $alike {
+    set group_span [lsort -real [concat {*}[lmap one $group {lmap tap $taps($one) {lindex $tap 0}}]]]
+    foreach one $group {set span_of($one) $group_span}
+}
 set longest [tcl::mathfunc::max {*}[lmap one $paired {
     set xs [lmap tap $taps($one) {lindex $tap 0}]
     expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}}]]
@@ -711,6 +723,9 @@ foreach group $buses next [concat [lrange $buses 1 end] {{}}] {
         set xs [lsort -real [lmap tap $row_taps {lindex $tap 0}]]
         if {$net in $matched} {
             set xs $span
+        }
+        if {[info exists span_of($net)]} {
+            set xs $span_of($net)
         }
         if {$net in $paired} {
             set first [lindex $xs 0]
