@@ -415,14 +415,14 @@ proc phase_buffer {} {
     set base [expr {$y + 1.2}]
     set top [mos $lvt 6 0.25 2 -6.5 $base {g bi d bf s vss b vss}]
     set y [expr {max($top, [mos $pfet 6 0.18 6 -1.5 $base {g bi d bf s vdd b vdd}])}]
-    set y [resistor $resistor 9.67 3 -2.2 [expr {$y + 1.0}] 2.6 bi bf]
+    set y [resistor $resistor 9.5 1 -2.2 [expr {$y + 1.0}] 2.6 bi bf]
 
     # coupling capacitor and second stage
     set y [capacitor 9.43 -2.2 [expr {$y + 2.2}] bf bj down]
     set base [expr {$y + 1.4}]
     set top [mos $lvt 5.3 0.2 3 -6.5 $base {g bj d bs s vss b vss}]
     set y [expr {max($top, [mos $pfet 5.3 0.18 6 -1.0 $base {g bj d bs s vdd b vdd}])}]
-    set y [resistor $resistor 9.67 3 -2.2 [expr {$y + 1.0}] 2.6 bj bs]
+    set y [resistor $resistor 9.5 1 -2.2 [expr {$y + 1.0}] 2.6 bj bs]
 
     # footer, then the output stage
     set y [mos $nfet 4 0.15 6 -3.5 [expr {$y + 1.4}] {g trim d ft s vss b vss}]
@@ -561,12 +561,12 @@ proc duty {name} {
     # amplifier
     set y [mos $nfet 8 0.5 1 0 [expr {$y + 1.4}] {g sum d otd s ots b vss}]
     set y [mos $nfet 8 0.5 1 0 [expr {$y + 1.4}] {g mid d trim s ots b vss}]
-    set y [mos $nfet 2 0.3 6 0 [expr {$y + 1.4}] {g bias d ots s vss b vss}]
+    set y [mos $nfet 2 0.3 12 0 [expr {$y + 1.4}] {g bias d ots s vss b vss}]
     set y [mos $pfet 4 0.5 1 0 [expr {$y + 1.5}] {g otd d otd s vdd b vdd}]
     set y [mos $pfet 4 0.5 1 0 [expr {$y + 1.8}] {g otd d trim s vdd b vdd}]
 
     # trim capacitor, a long nfet's gate
-    set y [mos $nfet 4 1.8 2 0 [expr {$y + 1.4}] {g trim d vss s vss b vss}]
+    set y [mos $nfet 4 1.8 1 0 [expr {$y + 1.4}] {g trim d vss s vss b vss}]
     finish {vss bias clk_x clk_y trim mid vdd} 7.0 [expr {$y + 0.6}]
 }
 
@@ -616,7 +616,7 @@ set below {
 # shields, and span the same length, because a few fF more on one of them
 # skews its phase by a degree or more. The two outputs of a duty loop span
 # the same length too, the nearer one carried on past its loop's exit.
-set buses {vdd vss {clk0 clk90} {clk180 clk270} tail_m tail_s trim_a trim_b mid i_cml_q
+set buses {vdd {clk0 clk90} {clk180 clk270} vss tail_m tail_s trim_a trim_b mid i_cml_q
            v_clk tank_p ck_p ck_n tank_n shield qm shield im shield ip shield qp shield vss vdd}
 set wide_gap {trim_a 1.2 trim_b 1.2 shield 0.6}
 set matched {im ip qm qp}
@@ -627,8 +627,8 @@ set ports {i_cml_q v_clk tank_p tank_n vdd vss}
 set outputs {clk0 clk90 clk180 clk270}
 
 phase_buffer
-latch phase_master 9.1 8.9
-latch phase_slave 8.9 8.9 {1.5 -1.5}
+latch phase_master 8.92 8.9
+latch phase_slave 8.9 8.9
 coupling
 duty phase_duty
 divider
@@ -904,8 +904,12 @@ set channel [open [file join $out phase_generator.spice] w]
 puts $channel [join $netlist "\n"]
 close $channel
 
-# The tiles' outline. The latch outputs' balance stubs and their shields
-# reach past it at both ends of the channel (3.55 um at most).
+# The tiles' outline, and the drawn block's bounding box, which holds the
+# rails' joins past both ends of the rows.
 set height [expr {$channel_top + [lindex $outline(phase_buffer) 1]}]
 puts "phase_generator: outline [format %.1f $width] um x [format %.1f $height] um"
+load phase_generator
+select top cell
+lassign [lmap value [box values] {expr {$value * 0.005}}] x1 y1 x2 y2
+puts "phase_generator: bounding box [format %.1f [expr {$x2 - $x1}]] um x [format %.1f [expr {$y2 - $y1}]] um"
 quit -noprompt
