@@ -187,7 +187,7 @@ cw_clk270  clk270  vss  25f
 * integrated on the footer gates. clk90 and clk270 have a loop of their own.
 
 * mid-rail reference
-xrmd1  vdd     mid     vss          sky130_fd_pr__res_high_po  w=0.35  l=19    $ 20 kOhm, stiff against the kicks of both amplifiers' inputs
+xrmd1  vdd     mid     vss          sky130_fd_pr__res_high_po  w=0.35  l=20    $ 20 kOhm, stiff against the kicks of both amplifiers' inputs; 5 % longer than the lower leg, so that the duty measured at mid-rail is near 50.5 % in place of 51.5
 xrmd2  mid     vss     vss          sky130_fd_pr__res_high_po  w=0.35  l=19
 xcmd   mid     vss                  sky130_fd_pr__cap_mim_m3_1  w=14   l=14    $ 400 fF, 4 ns
 cw_mid    mid     vss  61f

@@ -347,11 +347,14 @@ drawn block before the change, development runs at ss.
        each output to about 51 fF. With the same stubs the worst of ten
        samples at ss fell from 3.62 to 2.78 deg, and with the stubs set
        again (T3) the worst of thirty was 2.46 deg (development runs,
-       extracted). Buffers placed beside the latch outputs that they read,
-       for 20 fF or less, are not drawn yet.
+       extracted). In the redraw the two latches stand side by side with
+       the buffers over them, each buffer's input at the side nearer its
+       latch output, and the pairs lie nearest the channel, which leaves
+       43 to 44 fF on each output, 8.6 fF of it the input capacitor's
+       fringe. The aim of 20 fF is not reached.
      - phase_generator configuration: row drawn_quadrature_error (ten
        samples at tt, ss and ff).
-     - open (pending as phase_generator_layout)
+     - open (pending as phase_generator_latch_wiring)
    * - T3
      - The balance stubs were set from tt runs and did not hold at ss: the
        drawn block gave pair errors of -0.72, 0.17, 0.91 and -0.32 deg at ss
@@ -360,11 +363,15 @@ drawn block before the change, development runs at ss.
      - The stubs are now set from the duty bench's nominal runs at tt, ss
        and ff with 0.5 fF added to one latch output at a time, for the
        least of the three corners' largest errors: 0.30, 0.48 and 0.45 deg.
-       Output routes made alike by mirroring, in place of trimmed
-       capacitance, are not drawn yet.
+       The redraw has no stubs. Its right half mirrors its left, the four
+       latch outputs span one length, the two outputs of each duty loop
+       one length, ck_p and ck_n one length, and the coupling capacitors
+       stand side by side. The nominal errors are 0.56, 0.71 and 0.54 deg
+       at tt, ss and ff, and 0.63 and 1.11 deg at ss at 27 and -40 C (duty
+       bench, development runs).
      - duty bench figures quad_nominal_deg and quad_nominal_pair0_deg to
-       quad_nominal_pair3_deg at tt, ss and ff.
-     - mended; mirroring open
+       quad_nominal_pair3_deg at tt, ss and ff and at ss at -40 and 27 C.
+     - fixed
 
 6 Cases of the review of the duty loops
 ---------------------------------------
@@ -428,3 +435,53 @@ drawn block, and held runs of both recorded from the start of the drive
        and one with a single ringing lobe read as bounds; clocks.test for
        the settling time; rows as for T15.
      - fixed
+
+7 Cases of the review of the drawn block over temperature
+---------------------------------------------------------
+
+The drawn phase generator was read at ss, tt and ff and at -40, 27 and
+125 C, with its buffers' inner nodes saved, on the extraction of main
+310756e. The case below was confirmed by runs of its own before it was
+mended: the duty bench on the extraction of the drawn block, on copies of
+that extraction with chosen wire capacitors taken out, and on the schematic
+with the extraction's wire capacitors added (development runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T14
+     - At ss, 1.71 V and -40 C the drawn buffers lost their edges: the
+       quadrature bench found 4 rising edges of 5, the outputs swung 0.01
+       to 1.39 V with edges of 1.5 mV/ps, and each stage gave a gain of
+       about 1.25 at 2 GHz (bf 0.47 to 0.98 V against 0.08 to 1.33 V in
+       the schematic). At 27 C the duty loops grew after a kick. The
+       buffers' inner nets carried 21 to 28 fF of wiring each, 7 fF of it
+       across the second stage. Drawn compact with the old sizes, the inner
+       nets still carried 15 to 21 fF, much of it the MiM capacitors'
+       bottom plates and the stripes of the fingers, and the edges were
+       still lost; the schematic with those capacitors added failed the
+       same way.
+     - serious
+     - Each buffer is drawn as one column in the order of its signal, so
+       that an inner net runs only between neighbouring bands (bi 9, bf
+       12, bj 9 and bs 15 fF to the rails). The first two stages' NMOS are
+       lvt, the second stage has three fingers in place of two, both
+       coupling capacitors are 180 fF and the self-bias resistors 10 kOhm.
+       The duty loops' amplifiers carry 240 uA in place of 120 and each
+       trim net 60 fF of gate in place of 120, so that the loops pull the
+       stronger buffers in from the supply within the wait. The drawn
+       block keeps its edges at -40 C, its loops show no ringing lobe above
+       1 % at any corner or temperature and settle within 9.5 ns (duty
+       bench, development runs).
+     - rows drawn_quadrature_error_low_temp (locked),
+       duty_loop_damping_low_temp and drawn_duty_cycle_low_temp (ss at
+       -40 and 27 C); the duty bench's settling check at every corner.
+     - mended; the quadrature error under mismatch at ss and -40 C stays
+       open (pending)

@@ -1252,6 +1252,86 @@ Netlist card order
    now writes every card sorted and numbered afresh, and a test draws the
    block twice and compares the netlists.
 
+Buffers losing their edges when cold
+   At ss, 1.71 V and -40 C the drawn buffers of main 310756e lost their
+   edges (design review, section 7, case T14). Four attempts, each a duty
+   bench at ss, -40 and 27 C (development runs):
+
+   1. The buffer drawn compact as one column in signal order, with the old
+      sizes, and the latches side by side. Its inner nets fell from 21 to
+      28 fF to 15 to 21 fF, but the MiM capacitors' bottom plates and the
+      fingers' stripes stay, and the outputs still lost their edges at -40 C
+      while the loops grew at 27 C.
+   2. The schematic with that drawing's wire capacitors added failed the
+      same way, so the sizing was studied on it. A fourth inverter, a second
+      coupling capacitor of 80 fF, first and second stages and capacitors
+      1.5 times larger with standard devices, and PMOS of 0.15 um all failed
+      at -40 C. lvt NMOS in the first two stages alone settled at 13.9 ns.
+   3. lvt NMOS in the first two stages, the second stage 1.5 times wider and
+      both coupling capacitors of 180 fF kept the edges in the schematic
+      (settled at 9.25, 8.97 and 11.57 ns at -40, 27 and 125 C) and drawn
+      (11.14, 10.98 and 12.70 ns), but drawn at 125 C it settled past the
+      12 ns wait. Self-bias resistors of 20 and 10 kOhm, footers of four
+      fingers and an amplifier a third stronger each left one temperature
+      past the wait (12.6 to 14.4 ns). With 10 kOhm the phases
+      settled within 6 ns and the duty crept for another 10 ns while the
+      trim drifted down from the supply.
+   4. The third attempt with 10 kOhm, amplifiers of 240 uA and 60 fF of gate
+      on each trim net settles at 6.7, 9.5 and 6.6 ns at ss at 125, -40 and
+      27 C and within 6.5 ns at tt and ff, with no ringing lobe above 1 %.
+
+Latch outputs of 20 fF
+   The buffers over the latches, each input at the side nearer its latch
+   output, and the latch tile with its pairs nearest the channel and its
+   pairs and clock pairs drawn with more, shorter fingers, took each latch
+   output from 51 to 43 to 44 fF, 8.6 fF of it the input capacitor's fringe
+   to bi. The rest is the latch tiles' own lines (the out line crosses the
+   pairs and the loads), the channel's span of 52 um between shields and the
+   drops across the channel. The aim of 20 fF would need the loads beside
+   the pairs and the buffers' inputs inside the latch tiles, and stays on
+   the pending list.
+
+Mirrored slave tile
+   With the slave drawn as a mirror of the master and its two data inputs
+   swapped, each latch output's route was the mirror image of another's, but
+   in both tiles im ran beside qm and ip beside qp. im then carried 3.9 fF to
+   qm and 1.6 fF to qp, and the coupling between quadrature outputs turned
+   the phases by about 2 deg (clk0 1.5 to 2.2 deg late at ss, duty bench).
+   With every coupling between signal nets moved to vss in a copy of the
+   extraction the error fell to 0.7 deg. The slave keeps the master's input
+   order, so each output runs beside one of each quadrature partner (2.4
+   against 2.7 fF), and the four buses span one length.
+
+Tails beside the outputs
+   With tail_m and tail_s on the tracks next to clk180 and clk270, each of
+   those outputs carried 1.9 fF to tail_m, whose 4 GHz ripple pulled clk180
+   and clk270 against clk0 and clk90 by up to 2 deg at ff (duty bench,
+   development run; moving only the couplings of the outputs to vss in a copy
+   of the extraction took it to 0.7 deg). The output tracks now lie between
+   the upper vdd and vss rails.
+
+Master load 2.2 % longer
+   The master's im load was drawn 9.1 um long against 8.9 um, so that the
+   divider leaves its balanced DC state. Its 18 mV of offset made clk0 late
+   by 2.2 deg at ss and 3.6 deg at ff once the balance stubs were gone (duty
+   bench, development runs). 8.92 um (0.2 %) still starts the divide at once
+   and leaves about 0.2 deg.
+
+Coupling capacitors stacked
+   The clock coupling tile held its two capacitors one above the other, so
+   ck_p's line passed beside the lower one and carried 3.7 fF more than
+   ck_n. The capacitors now stand side by side and the two buses span one
+   length (76.5 and 75.8 fF).
+
+Cold quadrature under mismatch, after the redraw
+   With the redraw the drawn block gives figures at ss and -40 C, but its ten
+   samples give 1.19 to 5.39 deg there (1.08 to 2.71 at 27 C, development
+   run), the low and top swings alike. On the schematic with the drawing's
+   wire added, data and latch pairs of 20 by 0.15 um left nine samples of ten
+   unsettled at 12 ns, and standard-threshold pairs gave 1.17 to 4.91 deg
+   with one unsettled (development runs). The row stays unmet on the pending
+   list with its best figure.
+
 13 Logic flow
 -------------
 

@@ -574,7 +574,7 @@ proc divider {} {
     begin phase_divider
     lines {vss -8.6 0.6  mid -3.0 0.38  vdd 8.6 0.6}
     set resistor sky130_fd_pr__res_high_po_0p35
-    set y [resistor $resistor 9.5 2 0 0.8 2.6 vdd mid]
+    set y [resistor $resistor 10.0 2 0 0.8 2.6 vdd mid]
     set y [resistor $resistor 9.5 2 0 [expr {$y + 1.0}] 2.6 mid vss]
     set y [capacitor 14 -1.0 [expr {$y + 2.2}] mid vss down]
     finish {vss mid vdd} 9.0 [expr {$y + 0.6}]

@@ -275,82 +275,74 @@ that showed it caught.
 The phase generator is drawn in Magic by `layout/phase_generator.tcl`, which
 places the kit's own device generators and wires them with paint. `make
 layout` writes `build/layout/phase_generator.gds` and the netlist that the
-benches simulate. Its tiles' outline is 139.2 by 228.5 um; the latch
-outputs' balance stubs and their shields reach 3.55 um past it at each end
-of the channel, so the drawn shapes span 146.3 by 228.5 um (33,424 um2, the
-area that sign-off prints). Two rows of tiles face a channel of met4 buses.
-In the upper row each duty loop stands between the two buffers that it
-trims, the buffers of clk0 and clk180 over the master latch and those of
-clk90 and clk270 over the slave. The lower row, turned over, holds the
-mid-rail divider, the two latches and the clock coupling between them. The
-four buffers are one tile, two of them mirrored. The latch pairs, the clock
-pairs and the tails are stacked ABBA, and each latch tile holds half of both
-tails. Every device has its own guard ring. The layout passes the kit's
-KLayout DRC deck, Magic's full rules and LVS (86 devices, 10 ports).
-Schematic sizes that the kit draws as fingers or strips are merged for the
-match: the load resistors are three res_high_po_1p41 strips in parallel, and
-the long self-bias and divider resistors are two segments in series.
+benches simulate. Its tiles' outline is 121.1 by 182.3 um, and the drawn
+shapes, with the rails' joins past both ends of the rows, span 126.8 by
+189.3 um (AREA_FIGURE um2, the area that sign-off prints). Two rows of tiles face
+a channel of met4 buses. The lower row, turned over, holds the two latches
+side by side, the slave mirrored, with the clock coupling and the mid-rail
+divider at the ends. The four buffers stand over the latches, those of clk0
+and clk180 over the master, each with its input at the side nearer the
+latch outputs, and the duty loops at the ends. The right half of the upper
+row mirrors the left. The latch pairs, the clock pairs and the tails are
+stacked ABBA, and each latch tile holds half of both tails. Every device
+has its own guard ring. The layout passes the kit's KLayout DRC deck,
+Magic's full rules and LVS (86 devices, 10 ports). Schematic sizes that the
+kit draws as fingers or strips are merged for the match: the load resistors
+are three res_high_po_1p41 strips in parallel, and the long divider and
+coupling-bias resistors are two segments in series.
+
+Each buffer is one column in the order of its signal: input capacitor,
+first stage, its self-bias resistor, coupling capacitor, second stage, its
+resistor, footer and output stage. An inner net then runs only between two
+neighbouring bands. The rails run twice in the channel, at its top for the
+upper row and at its bottom for the lower, so that no supply exit crosses
+it, and the output tracks lie between the upper rails. The four latch
+outputs span one length between vss shields, the two outputs of each duty
+loop one length, ck_p and ck_n one length, and the coupling capacitors
+stand side by side, so that the routes are alike by construction and carry
+no stubs.
+
+The following table gives the wire capacitance of the nets that set the
+buffers' gain and the quadrature, from the extraction of the drawn block
+(Magic, coupling to other nets included) against the schematic's
+estimates, which are now read from it.
+
+| Net | Drawn before the redraw (main 45811b3) | Drawn | Schematic estimate |
+|---|---|---|---|
+| bi (first stage's input) | 13 fF | 20.2 fF, 9.0 to the rails, 8.6 fringe of the input capacitor | 9 fF and 2.2 fF to bf |
+| bf (first stage's output) | 21 to 28 fF | 23.5 fF, 12.3 to the rails, 8.7 fringe of the coupling capacitor | 12 fF |
+| bj (second stage's input) | 21 to 28 fF | 20.3 fF, 9.2 to the rails | 9 fF and 2.0 fF to bs |
+| bs (second stage's output) | 21 to 28 fF | 21.0 fF, 15.3 to the rails | 15 fF |
+| latch outputs | 50.7 to 52.2 fF | 43.0 to 44.1 fF | 35 fF |
+| clk0 to clk270 | 17.5 to 18.8 fF | 25.0 to 26.1 fF | 25 fF |
+| ck_p, ck_n | 71.8, 68.3 fF | 76.5, 75.8 fF | 76 fF each |
 
 The benches simulate Magic's extraction of the block with the fingers of
 each transistor merged into one instance whose mult equals its finger
 count, as in the schematic. Finger by finger, a quadrature run took 2.8
-CPU-minutes in place of 0.7. The latch outputs carry about 51 fF of wiring
-each (5 fF in the schematic's estimate). Their buses lie between vss
-shields 2.1 um away, and each carries extra length, set from nominal runs at
-tt, ss and ff with 0.5 fF added to one output at a time, to even out what
-the tiles' own wiring leaves unequal.
+CPU-minutes in place of 0.7. The aim of 20 fF on each latch output is not
+reached (design review, section 5, case T2, pending as
+phase_generator_latch_wiring).
 
 Each duty loop sums its two outputs through 15 kOhm resistors and
-integrates the sum against mid-rail on its trim net, which carries 120 fF of
-nfet gate and the gates of two footers of 24 um. A 4 fC kick into each trim
-net, read as a kicked run less a held run (duty bench, `benches/duty.tcl`),
-gives the loop's damping from the lobes of its ringing after the kick's own
-decay, and the project's row duty_loop_damping asks 0.6 or more (a phase
-margin near 60 deg). The same bench records its held run from the start of
-the drive, prints the time at which the four duties and the phase lags have
-settled (settle_ns), and fails when that is past the quadrature bench's wait
-of 12 ns. The loops with footers of 40 um rang at 270 MHz with a damping of
-0.28 extracted at ss, which the bench's earlier reading of the first two
-lobes had given as 0.72, and crawled from the supply when cold (design
-review, section 6, cases T15 and T16).
+integrates the sum against mid-rail on its trim net, which carries 60 fF of
+nfet gate and the gates of two footers of 24 um, from an amplifier of
+240 uA. A 4 fC kick into each trim net, read as a kicked run less a held run
+(duty bench, `benches/duty.tcl`), gives the loop's damping from the lobes of
+its ringing after the kick's own decay, and the project's row
+duty_loop_damping asks 0.6 or more (a phase margin near 60 deg). The same
+bench records its held run from the start of the drive, prints the time at
+which the four duties and the phase lags have settled (settle_ns), and fails
+when that is past the quadrature bench's wait of 12 ns (design review,
+sections 6 and 7, cases T14 to T16).
 
 The quadrature bench and the duty bench on the extracted block alone
 (`signoff/phase_generator.toml`, ten samples at each corner for the
-quadrature rows, about 10 CPU-minutes in all) gave the figures of the
-following table in the CI run (section 2). The planted fault
-slave_clock_swapped (the slave's clock pair drawn on the master's phase) is
-caught by LVS.
+quadrature rows) gave the figures of the following table in the CI run
+(section 2). The planted fault slave_clock_swapped (the slave's clock pair
+drawn on the master's phase) is caught by LVS.
 
-| Figure | Corner | Extracted, nominal (duty bench) | Extracted, worst of ten | Schematic, worst of ten |
-|---|---|---|---|---|
-| quad_error_deg | tt | 0.297 | 1.809 | 1.623 |
-| quad_error_deg | ss | 0.475 | 1.539 | 2.063 |
-| quad_error_deg | ff | 0.453 | 2.204 | 1.761 |
-| duty_pct | tt | 51.03 | 50.56 to 51.85 | 49.62 to 50.89 |
-| duty_pct | ss | 50.93 | 50.32 to 51.85 | 49.68 to 50.98 |
-| duty_pct | ff | 50.95 | 50.48 to 51.76 | 49.74 to 50.84 |
-| damping | tt, ss, ff | 0.826 (bound) at each | | |
-| settle_ns | tt, ss, ff | 7.58, 10.50, 6.66 | | |
-
-The schematic's figures are those of the CI run of 0e6fdba, before the duty
-loops' rework, with the schematic in the loop's configuration. In the CI
-run every sample settled within 0.111 % of duty (the bench allows 0.5), and
-the block drew 7.15 to 7.93 mA over the samples and corners. The drawn
-block with footers of 40 um gave the same settling times at tt and ss (duty
-bench, development runs), so they are set by the settling of the phases'
-lags rather than by the duty loops.
-
-The loop's configuration (`signoff/meiro_quad.toml`) names the drawn block
-as a cell with its layout and extraction, so the vco, model, pfd_cp,
-quadrature and loop benches simulate the extraction in place of the
-schematic, whose estimated wire capacitors (about 3 fF on each tank node
-against about 30 fF drawn, and 5 fF on each latch output against about 51
-fF) stay only for the runs outside sign-off. LVS compares the layout with the
-schematic less those estimates, a copy that `make layout` writes into
-`build/layout`. Two cases of the design review stay open (section 5 of the
-design review, T2 and T3; pending as phase_generator_latch_wiring): buffers
-placed beside the latch outputs that they read, and output routes made alike
-by mirroring in place of the stubs.
+PG_TABLE
 
 ![Phase generator layout, built by make layout, drawn by layout/picture.py](doc/img/phase_generator_layout.png)
 
