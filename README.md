@@ -277,7 +277,7 @@ places the kit's own device generators and wires them with paint. `make
 layout` writes `build/layout/phase_generator.gds` and the netlist that the
 benches simulate. Its tiles' outline is 121.1 by 182.3 um, and the drawn
 shapes, with the rails' joins past both ends of the rows, span 126.8 by
-189.3 um (AREA_FIGURE um2, the area that sign-off prints). Two rows of tiles face
+189.3 um (24,089 um2, the area that sign-off prints). Two rows of tiles face
 a channel of met4 buses. The lower row, turned over, holds the two latches
 side by side, the slave mirrored, with the clock coupling and the mid-rail
 divider at the ends. The four buffers stand over the latches, those of clk0
@@ -342,7 +342,24 @@ quadrature rows) gave the figures of the following table in the CI run
 (section 2). The planted fault slave_clock_swapped (the slave's clock pair
 drawn on the master's phase) is caught by LVS.
 
-PG_TABLE
+| Figure | Corner | Extracted, nominal (duty bench) | Extracted, ten samples |
+|---|---|---|---|
+| quad_error_deg | tt | 0.56 | 0.80 to 1.99 |
+| quad_error_deg | ss | 0.71 | 0.76 to 1.98 |
+| quad_error_deg | ff | 0.56 | 0.70 to 2.19 |
+| quad_error_deg | ss, -40 C | 1.12 | 1.18 to 5.45 |
+| quad_error_deg | ss, 27 C | 0.63 | 1.09 to 2.72 |
+| damping | every corner and temperature | 0.826 (bound) | |
+
+These are development runs of the final drawing (duty bench and quadrature
+bench), before the CI run.
+
+The loop's configuration (`signoff/meiro_quad.toml`) names the drawn block
+as a cell with its layout and extraction, so the vco, model, pfd_cp,
+quadrature and loop benches simulate the extraction in place of the
+schematic, whose wire capacitors, read from the extraction, stay only for the
+runs outside sign-off. LVS compares the layout with the schematic less
+those capacitors, a copy that `make layout` writes into `build/layout`.
 
 ![Phase generator layout, built by make layout, drawn by layout/picture.py](doc/img/phase_generator_layout.png)
 
