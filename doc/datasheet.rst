@@ -139,8 +139,13 @@ is given in the following table with the measured total.
      - 14.4
      - 25.9
    * - measured in lock, analog blocks, tt
-     - 14.24
-     - 25.63
+     - 15.77
+     - 28.39
+
+The measured total lies 1.4 mA above the budget that sized the blocks. The
+redrawn phase generator's buffers, with lvt NMOS and wider second stages,
+and its duty loops' amplifiers of 240 uA added 0.9 mA of it (loop bench of
+the CI run, 26.80 mW before the redraw).
 
 4 Registers and calibration
 ---------------------------
@@ -257,7 +262,7 @@ corners are those of sign-off: tt (1.80 V, 27 C, typical passives, coil Q
 (1.89 V, -40 C, low resistors and capacitors, coil Q 12). The drawn phase
 generator's own rows follow the table.
 
-The figures come from the CI run of commit a887311 (section 10), the
+The figures come from the CI run of commit e5501a0 (section 10), the
 worst over the points and mismatch samples of each corner. "Schematic" is a
 transistor-level simulation of the blocks with the kit's models and the
 estimated wire loads, with the drawn phase generator's extraction in place
@@ -284,58 +289,58 @@ The rows are given in the following table.
    * - coverage_low
      - lowest frequency of continuous band coverage, GHz
      - at most 3.90
-     - 3.448
-     - 3.287
-     - 3.604
+     - 3.450
+     - 3.289
+     - 3.606
      - vco, schematic
    * - coverage_high
      - highest frequency of continuous band coverage, GHz
      - at least 4.10
-     - 4.482
-     - 4.361
-     - 4.577
+     - 4.486
+     - 4.366
+     - 4.582
      - vco, schematic
    * - band_overlap
      - least overlap of adjacent bands, MHz
      - at least 0
-     - 198.2
-     - 180.5
-     - 225.5
+     - 198.6
+     - 180.8
+     - 226.1
      - vco, schematic
    * - lock_time
      - reset release to lock at 121.9, 125.0 and 128.1 MHz, worst, us
      - at most 40
-     - 32.05
+     - 31.25
      - 38.21
      - 30.74
      - model
    * - loop_bandwidth
      - loop bandwidth over the bands in use, MHz
      - 1.2 to 3.6
-     - 2.02 to 2.24
-     - 2.54 to 2.76
-     - 1.89 to 2.05
+     - 2.03 to 2.25
+     - 2.54 to 2.77
+     - 1.88 to 2.05
      - model
    * - phase_margin
      - phase margin over the bands in use, deg
      - at least 55
-     - 63.96
-     - 64.81
-     - 61.97
+     - 64.05
+     - 64.79
+     - 61.90
      - model
    * - jitter
      - integrated jitter, 100 kHz to 62.5 MHz at 2 GHz, ps rms
      - at most 1.5
      - 0.560
-     - 0.653
+     - 0.652
      - 0.506
      - model estimate
    * - reference_spur
      - reference spur at the oscillator, dBc
      - at most -40
-     - -73.5
-     - -62.3
-     - -82.3
+     - -73.50
+     - -62.24
+     - -82.24
      - pfd_cp, schematic
    * - static_phase_error
      - static phase error before trim, worst of three vz, ps
@@ -354,29 +359,29 @@ The rows are given in the following table.
    * - quadrature_error
      - quadrature error over ten mismatch samples, deg
      - at most 3
-     - 1.809
-     - 1.539
-     - 2.204
+     - 2.014
+     - 1.971
+     - 2.208
      - quadrature, drawn phase generator
    * - duty_cycle
      - duty cycle of each phase over ten mismatch samples, %
      - 47 to 53
-     - 50.56 to 51.85
-     - 50.32 to 51.85
-     - 50.48 to 51.76
+     - 49.73 to 51.35
+     - 49.89 to 51.39
+     - 49.62 to 51.24
      - quadrature, drawn phase generator
    * - lock_typical_error, lock_corners_error
      - mean phase error over the last 20 cycles, ps
      - at most 60
-     - 14.64
-     - 44.17
-     - 5.43
+     - 14.67
+     - 44.14
+     - 5.41
      - loop, settling run, schematic
    * - lock_typical_drift, lock_corners_drift
      - drift between the last two groups of ten cycles, ps
      - at most 5
-     - 0.31
-     - 0.01
+     - 0.36
+     - 0.00
      - 0.00
      - loop, settling run, schematic
    * - lock_corners_count
@@ -396,16 +401,16 @@ The rows are given in the following table.
    * - model_agreement
      - model against transistors on an 80 ps step, % of the step
      - at most 20
-     - 15.5
-     - 7.1
+     - 16.8
+     - 7.2
      - 13.2
      - loop, lock run and model
    * - power
      - supply power in lock, mW
      - at most 36 (tt)
-     - 26.80
-     - 27.72
-     - 27.56
+     - 28.39
+     - 29.06
+     - 29.50
      - loop, lock run, schematic
    * - logic_failures, logic_cases, logic_unknown_outputs
      - logic bench and reset test
@@ -456,7 +461,7 @@ in the following table.
      - at most -40
      - -99.2
      - -93.0
-     - -99.3
+     - -99.2
    * - v_var_noise
      - noise density of v_var at 1 MHz, nV/rtHz
      - at most 300
@@ -471,15 +476,17 @@ in the following table.
      - 0, 1, 1
 
 The drawn phase generator is also judged alone on its extracted netlist with
-the same bench and load. Its quadrature error over ten samples is 1.809,
-1.539 and 2.204 deg at tt, ss and ff, with duty 50.32 to 51.85 %, and the
+the same bench and load. Its quadrature error over ten samples is 2.014,
+1.971 and 2.208 deg at tt, ss and ff, with duty 49.62 to 51.39 %, and the
 duty loops' damping after a 4 fC kick into each trim net is at least 0.826
-at each corner (no lobe of the ringing after the kick's own decay above 1 %
-of the first, at least 0.6 asked by the project's row duty_loop_damping).
-Without mismatch its largest pair error is 0.297, 0.475 and 0.453 deg, and
-its outputs settle 7.58, 10.50 and 6.66 ns after the drive starts. At ss,
-1.71 V, -40 and 27 C the drawn block gives no figure yet (its buffers lose
-their edges cold), and its three rows there are open.
+at each corner and at ss at -40 and 27 C (no lobe of the ringing after the
+kick's own decay above 1 % of the first, at least 0.6 asked by the
+project's row duty_loop_damping). Without mismatch its largest pair error
+is 0.569, 0.713 and 0.563 deg, and its outputs settle 6.51, 7.68 and 7.20 ns
+after the drive starts. At ss, 1.71 V and 27 C the ten samples give 1.073 to
+2.708 deg and 50.25 to 51.76 % of duty. At -40 C they give 1.178 to 5.453
+deg, past the 3 deg of the row drawn_quadrature_error_low_temp, which stays
+open, and 50.34 to 51.94 % of duty.
 
 Each block bench was also run once at the crossings of the supply,
 temperature and passives ranges (schematic, no mismatch, outside sign-off):
@@ -532,18 +539,18 @@ the CI run, ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
      - ff
    * - pumps
      - 0.504
-     - 0.591
+     - 0.590
      - 0.446
    * - oscillator
-     - 0.100
-     - 0.120
+     - 0.099
+     - 0.121
      - 0.093
    * - filter: Rp and vcm
      - 0.118
      - 0.154
      - 0.100
    * - v_var and the varactor gates
-     - 0.145
+     - 0.144
      - 0.140
      - 0.147
    * - reference, at a floor of -150 dBc/Hz
@@ -556,7 +563,7 @@ the CI run, ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
      - 0.054
    * - total
      - 0.560
-     - 0.653
+     - 0.652
      - 0.506
 
 7 Plots
@@ -564,7 +571,7 @@ the CI run, ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
 
 Each plot below names the bench that made it and whether it comes from the
 model, the schematic or the extracted layout. The plots of the benches were
-drawn by doc/plots.tcl from the typical runs of the CI run of a887311, in
+drawn by doc/plots.tcl from the typical runs of the CI run of e5501a0, in
 which the drawn phase generator's extraction stands in every deck that
 holds the clock core; the layout was drawn by layout/picture.py from make
 layout of the same commit.
@@ -594,7 +601,7 @@ layout of the same commit.
 
 .. figure:: img/phase_generator_layout.png
 
-   Layout of the phase generator, 146.3 by 228.5 um (make layout).
+   Layout of the phase generator, 126.8 by 189.3 um (make layout).
 
 8 Area
 ------
@@ -602,9 +609,9 @@ layout of the same commit.
 Only the phase generator is drawn. The areas of the other blocks are
 estimates from their device sizes: the MIM capacitors at 1.3 times their
 plate area, and the transistors and resistors at five times their drawn
-area, from guard rings, wells and wiring (the drawn phase generator holds
-about 4,000 um2 of devices in 33,424 um2, a denser block of capacitors packs
-better). The logic's area is the die of its flow run. The figures are given
+area, from guard rings, wells and wiring (the drawn phase generator spends
+most of its 24,089 um2 on guard rings and wiring, and a denser block of
+capacitors packs better). The logic's area is the die of its flow run. The figures are given
 in the following table.
 
 .. list-table::
@@ -614,7 +621,7 @@ in the following table.
      - Area, um2
      - Source
    * - phase_generator
-     - 33,424 (146.3 by 228.5 um)
+     - 24,089 (126.8 by 189.3 um)
      - drawn (make layout)
    * - vco (core, bank, varactors, detector)
      - about 53,000
@@ -687,7 +694,7 @@ Control
 -------
 
 Every figure of this datasheet names its source above. The sign-off figures
-come from one whole CI run (.ci/run on a clean clone of commit a887311 with
+come from one whole CI run (.ci/run on a clean clone of commit e5501a0 with
 an empty HOME, 2026-12-23), which ran signoff run on signoff/meiro_quad.toml
 and signoff/phase_generator.toml at tt, ss and ff with ten mismatch samples
 where a row asks for them, and at ss with -40 and 27 C for the drawn block's
@@ -697,5 +704,5 @@ are those of this run, and the flow's figures from its bench in the same CI
 run. The drawn block's quadrature figures come from its own configuration in
 that run and from development runs of the same bench. Only SIGNOFF PASS, the
 last line of signoff run, signs the IP off. The loop's configuration ends in
-SIGNOFF PASS and the drawn block's in SIGNOFF OPEN, with its three cold rows
-on the project's pending list.
+SIGNOFF PASS and the drawn block's in SIGNOFF OPEN, with its quadrature row
+at ss and -40 C on the project's pending list.

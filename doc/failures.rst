@@ -1279,6 +1279,9 @@ Buffers losing their edges when cold
    4. The third attempt with 10 kOhm, amplifiers of 240 uA and 60 fF of gate
       on each trim net settles at 6.7, 9.5 and 6.6 ns at ss at 125, -40 and
       27 C and within 6.5 ns at tt and ff, with no ringing lobe above 1 %.
+      With the mid-rail reference then set 2.6 % below half supply, for a
+      duty near 50.5 % in place of 51.5, the CI run of e5501a0 gives 7.68,
+      6.61 and 6.58 ns at ss and 6.51 and 7.20 ns at tt and ff.
 
 Latch outputs of 20 fF
    The buffers over the latches, each input at the side nearer its latch

@@ -45,7 +45,7 @@ bias in fast settle, so that the gates have settled when the loop closes.
 ## 2 Results
 
 The figures below come from one whole `.ci/run` on a clean clone of commit
-a887311 on 2026-12-23 (the CI run), which ran `signoff run` on
+e5501a0 on 2026-12-23 (the CI run), which ran `signoff run` on
 `signoff/meiro_quad.toml` and `signoff/phase_generator.toml` at tt, ss and
 ff with ten mismatch samples where a row asks for them, and at ss with
 -40 and 27 C for the phase generator's cold rows. Every analog figure
@@ -59,15 +59,15 @@ judged alone in its own configuration (section 2, Layout). The datasheet is
 In the CI run, `signoff run signoff/meiro_quad.toml` ended in `SIGNOFF PASS
 meiro_quad` (every row and all three faults) and `signoff run
 signoff/phase_generator.toml` in `SIGNOFF OPEN phase_generator` (DRC, LVS,
-extraction, its rows at tt, ss and ff and its fault passed; the three rows
-at ss, -40 and 27 C are open and on the pending list). Two runs of the same
-commit pinned to two cores gave the same verdicts and every figure to the
-printed digit (section 5). The drawn block's netlist is now written in a
-fixed card order, so two `make layout` runs give the same netlist and the
-same figures; the sorted order drew other mismatch values than Magic's own
-order had, and with the duty loops' new footers the loop's figures at tt
-moved from those of the 48c770e run (lock_error 14.55 to 14.64 ps,
-lock_drift 0.06 to 0.31 ps, model_agreement 16.3 to 15.5 %).
+extraction, five of its six rows and its fault passed; drawn_quadrature_error_low_temp
+is open and on the pending list). A run of 458a0b7, the same circuit, pinned
+to two cores gave every figure to the printed digit and the same verdict for
+the loop's configuration, but its phase generator configuration failed,
+because the planted fault's patch no longer applied to the redrawn script;
+e5501a0 mends the patch (section 5). With the redrawn phase generator the
+loop's power rose by 1.6 mW at tt, from the buffers' stronger second stages
+and lvt NMOS and the duty loops' amplifiers of twice the current, and the
+bands moved up by 2 to 5 MHz.
 
 The jitter is an estimate from simulated sensitivities and device noise
 (the oscillator's impulse sensitivity from charge kicks in one transient, and
@@ -80,50 +80,45 @@ marks a figure whose deck holds the phase generator's extraction.
 
 | Row | Figure (bench, source) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| coverage_low | cover_low_ghz (vco, schematic, drawn PG) | at most 3.90 GHz | 3.448 | 3.287 | 3.604 | met |
-| coverage_high | cover_high_ghz (vco, schematic, drawn PG) | at least 4.10 GHz | 4.482 | 4.361 | 4.577 | met |
-| band_overlap | overlap_min_mhz (vco, schematic, drawn PG) | at least 0 MHz | 198.2 | 180.5 | 225.5 | met |
-| lock_time | lock_time_us, worst of 121.9, 125.0, 128.1 MHz (model) | at most 40 us | 32.05 | 38.21 | 30.74 | met |
-| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.02 to 2.24 | 2.54 to 2.76 | 1.89 to 2.05 | met |
-| phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 63.96 | 64.81 | 61.97 | met |
-| jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.560 | 0.653 | 0.506 | met |
+| coverage_low | cover_low_ghz (vco, schematic, drawn PG) | at most 3.90 GHz | 3.450 | 3.289 | 3.606 | met |
+| coverage_high | cover_high_ghz (vco, schematic, drawn PG) | at least 4.10 GHz | 4.486 | 4.366 | 4.582 | met |
+| band_overlap | overlap_min_mhz (vco, schematic, drawn PG) | at least 0 MHz | 198.6 | 180.8 | 226.1 | met |
+| lock_time | lock_time_us, worst of 121.9, 125.0, 128.1 MHz (model) | at most 40 us | 31.25 | 38.21 | 30.74 | met |
+| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.03 to 2.25 | 2.54 to 2.77 | 1.88 to 2.05 | met |
+| phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 64.05 | 64.79 | 61.90 | met |
+| jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.560 | 0.652 | 0.506 | met |
 | v_var_noise | v_var_noise_nv at 1 MHz (model bench, .noise) | at most 300 nV/rtHz | 164.3 | 182.0 | 148.6 | met |
-| reference_spur, reference_spur_stretch | spur_dbc (pfd_cp, schematic, drawn PG for Kz and Kp) | at most -40 dBc (-45 stretch) | -73.51 | -62.27 | -82.30 | met |
-| reference_half_spur | spur_half_dbc (pfd_cp, schematic) | at most -40 dBc | -99.23 | -93.02 | -99.29 | met |
+| reference_spur, reference_spur_stretch | spur_dbc (pfd_cp, schematic, drawn PG for Kz and Kp) | at most -40 dBc (-45 stretch) | -73.50 | -62.24 | -82.24 | met |
+| reference_half_spur | spur_half_dbc (pfd_cp, schematic) | at most -40 dBc | -99.22 | -93.00 | -99.23 | met |
 | static_phase_error | phase_error_ps at three vz (pfd_cp, schematic) | at most 60 ps | 8.32 | 26.55 | 5.67 | met |
 | static_phase_error_mismatch | the same, ten samples (pfd_cp, schematic) | at most 60 ps | 27.75 | 40.32 | 29.45 | met |
-| quadrature_error | quad_error_deg, ten samples (quadrature, drawn PG) | at most 3 deg | 1.809 | 1.539 | 2.204 | met |
-| duty_cycle | duty_pct of each phase, ten samples (quadrature, drawn PG) | 47 to 53 % | 50.56 to 51.85 | 50.32 to 51.85 | 50.48 to 51.76 | met |
-| drawn_quadrature_error | quad_error_deg, ten samples (phase_generator configuration, extracted) | at most 3 deg | 1.809 | 1.539 | 2.204 | met |
-| drawn_quadrature_error_low_temp | the same at ss, 1.71 V, -40 and 27 C (extracted) | at most 3 deg | | no figure | | open |
+| quadrature_error | quad_error_deg, ten samples (quadrature, drawn PG) | at most 3 deg | 2.014 | 1.971 | 2.208 | met |
+| duty_cycle | duty_pct of each phase, ten samples (quadrature, drawn PG) | 47 to 53 % | 49.73 to 51.35 | 49.89 to 51.39 | 49.62 to 51.24 | met |
+| drawn_quadrature_error | quad_error_deg, ten samples (phase_generator configuration, extracted) | at most 3 deg | 2.014 | 1.971 | 2.208 | met |
+| drawn_quadrature_error_low_temp | the same at ss, 1.71 V, -40 and 27 C (extracted) | at most 3 deg | | 5.453 at -40 C, 2.708 at 27 C | | missed, pending |
 | duty_loop_damping | damping, least of the two duty loops (duty, phase_generator configuration, extracted) | at least 0.6 | 0.826 (bound) | 0.826 (bound) | 0.826 (bound) | met |
-| duty_loop_damping_low_temp | the same at ss, 1.71 V, -40 and 27 C (extracted) | at least 0.6 | | no figure | | open |
-| drawn_duty_cycle_low_temp | duty_pct, ten samples at ss, 1.71 V, -40 and 27 C (quadrature, extracted) | 47 to 53 % | | no figure | | open |
-| phase_generator_area | area_um2 of the drawn block (stretch, no limit) | | 33424 | | | printed |
-| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.64 | 44.17 | 5.43 | met |
-| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.31 | 0.01 | 0.00 | met |
+| duty_loop_damping_low_temp | the same at ss, 1.71 V, -40 and 27 C (extracted) | at least 0.6 | | 0.826 (bound) at each | | met |
+| drawn_duty_cycle_low_temp | duty_pct, ten samples at ss, 1.71 V, -40 and 27 C (quadrature, extracted) | 47 to 53 % | | 50.25 to 51.94 | | met |
+| phase_generator_area | area_um2 of the drawn block (stretch, no limit) | | 24089 | | | printed |
+| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.67 | 44.14 | 5.41 | met |
+| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.36 | 0.00 | 0.00 | met |
 | lock_corners_count | count_error (loop, lock run, schematic, drawn PG) | at most 0 | 0 | 0 | 0 | met |
 | lock_corners_correction | correction_sign (loop, lock run, schematic, drawn PG) | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 15.5 | 7.1 | 13.2 | met |
-| power | power_mw (loop, lock run, schematic, drawn PG) | at most 36 mW (tt) | 26.80 | 27.72 | 27.56 | met |
+| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 16.8 | 7.2 | 13.2 | met |
+| power | power_mw (loop, lock run, schematic, drawn PG) | at most 36 mW (tt) | 28.39 | 29.06 | 29.50 | met |
 | logic_failures, logic_cases, logic_unknown_outputs | logic bench (RTL) | 0, at least 6, 0 | 0, 22, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | route_violations, setup_slack_ns, hold_slack_ns, worst of the flow's slow and fast corners (flow) | 0, at least 0 ns, at least 0 ns | 0, 0.720 (slow), 0.105 (fast) | | | met |
 | late_quiet_in_lock, late_flags_fb_leading, late_flags_fb_lagging | pfd_late (schematic) | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | met |
 
 duty_loop_damping reads 0.826 where no second lobe of the kick's answer
 reaches 1 % of the first: the damping is then at least that bound. The
-three open rows give no figure because the drawn block at ss, 1.71 V and
--40 C loses its edges (four rising edges of the five that the benches need),
-and at 27 C its duty loops grow after a kick and its outputs have not
-settled in the window. The schematic meets the duty rows there (damping
-0.826 at -40, 27 and 125 C, settled at 10.7, 7.3 and 9.1 ns, duty 49.78 to
-52.04 % over twenty samples) and misses the quadrature row with 4.40 deg at
--40 C (development runs of `signoff sim --schematic`, design failures,
-section 2). The quadrature and duty figures moved from the schematic's
-(1.623, 2.063 and 1.761 deg in the CI run of 0e6fdba) to the drawn block's,
-whose latch outputs carry about ten times the estimated wiring. The loop's
-power rose by 1.2 mW and its bands moved down by 20 to 40 MHz with the
-drawn block.
+redrawn block keeps its edges at ss, 1.71 V, -40 and 27 C, where the block
+before the redraw gave no figure (design review, section 7, case T14), and
+meets its duty and damping rows there. The quadrature row misses at -40 C,
+where seven of its ten samples lie above 3 deg (1.178 to 5.453 deg, 1.136
+without mismatch), the low and top swings alike; at 27 C it gives 1.073 to
+2.708 deg. The attempts on it are in the design failures (sections 2 and
+12).
 
 The lock time at ss (38.21 us at 121.9 MHz) has the least margin of the
 model's rows. The tail trim there now ends at code 11, four steps of 256 ns
@@ -137,13 +132,13 @@ divider is kT/C of each node on the edge's way over that edge's slope.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| pumps | 0.504 | 0.591 | 0.446 |
-| oscillator | 0.100 | 0.120 | 0.093 |
+| pumps | 0.504 | 0.590 | 0.446 |
+| oscillator | 0.099 | 0.121 | 0.093 |
 | filter: Rp and vcm | 0.118 | 0.154 | 0.100 |
-| v_var and the varactor gates | 0.145 | 0.140 | 0.147 |
+| v_var and the varactor gates | 0.144 | 0.140 | 0.147 |
 | reference, at an assumed -150 dBc/Hz floor | 0.118 | 0.128 | 0.117 |
 | edges: reference buffer, PFD and feedback divider | 0.034 | 0.055 | 0.054 |
-| total | 0.560 | 0.653 | 0.506 |
+| total | 0.560 | 0.652 | 0.506 |
 
 The 140-cycle whole transistor loop (`make loop-full`, every block on
 transistors, 10 ps steps, the tight tolerance, outside sign-off, about 50
@@ -250,6 +245,15 @@ is 0.74 V for the feedback divider and 0.17 V for the phase generator, so the
 feedback divider has 117 mV of margin. The comparator decides in 51.3 ns at
 2 mV of overdrive, inside the calibration's 256 ns dwell.
 
+That run used the schematics with their light wire estimates and has not
+been repeated with the redrawn phase generator. With the redrawn block's
+wire per um (0.195 fF on latch outputs and 0.46 fF on buffer nets, its
+extracted capacitance over each net's whole routed length) on the feedback
+divider's schematic, its buffer no longer divides cold on code 12 up to
+1.8 V of swing, and the two resizings tried keep 10 % of margin only on
+the estimates themselves (development runs with trim-cold's own procedures;
+pending as wire_estimates_from_extraction).
+
 ![Phase noise by source at typical, estimate of the model bench of the CI run](doc/img/phase_noise_tt.png)
 
 ![Tuning curves at typical, vco bench of the CI run, schematic](doc/img/tuning_tt.png)
@@ -309,10 +313,10 @@ estimates, which are now read from it.
 
 | Net | Drawn before the redraw (main 45811b3) | Drawn | Schematic estimate |
 |---|---|---|---|
-| bi (first stage's input) | 13 fF | 20.2 fF, 9.0 to the rails, 8.6 fringe of the input capacitor | 9 fF and 2.2 fF to bf |
-| bf (first stage's output) | 21 to 28 fF | 23.5 fF, 12.3 to the rails, 8.7 fringe of the coupling capacitor | 12 fF |
-| bj (second stage's input) | 21 to 28 fF | 20.3 fF, 9.2 to the rails | 9 fF and 2.0 fF to bs |
-| bs (second stage's output) | 21 to 28 fF | 21.0 fF, 15.3 to the rails | 15 fF |
+| bi (first stage's input) | 21.4 fF, 5.9 fringe of the input capacitor | 20.2 fF, 9.0 to the rails, 8.6 fringe of the input capacitor | 9 fF and 2.2 fF to bf |
+| bf (first stage's output) | 27.5 fF, 9.8 fringe of the coupling capacitor | 23.5 fF, 12.3 to the rails, 8.7 fringe of the coupling capacitor | 12 fF |
+| bj (second stage's input) | 27.6 fF, 7.0 of it to bs | 20.3 fF, 9.2 to the rails | 9 fF and 2.0 fF to bs |
+| bs (second stage's output) | 28.5 fF | 21.0 fF, 15.3 to the rails | 15 fF |
 | latch outputs | 50.7 to 52.2 fF | 43.0 to 44.1 fF | 35 fF |
 | clk0 to clk270 | 17.5 to 18.8 fF | 25.0 to 26.1 fF | 25 fF |
 | ck_p, ck_n | 71.8, 68.3 fF | 76.5, 75.8 fF | 76 fF each |
@@ -342,17 +346,21 @@ quadrature rows) gave the figures of the following table in the CI run
 (section 2). The planted fault slave_clock_swapped (the slave's clock pair
 drawn on the master's phase) is caught by LVS.
 
-| Figure | Corner | Extracted, nominal (duty bench) | Extracted, ten samples |
+| Figure | Corner | Extracted, nominal (duty bench) | Extracted, ten samples (quadrature bench) |
 |---|---|---|---|
-| quad_error_deg | tt | 0.56 | 0.80 to 1.99 |
-| quad_error_deg | ss | 0.71 | 0.76 to 1.98 |
-| quad_error_deg | ff | 0.56 | 0.70 to 2.19 |
-| quad_error_deg | ss, -40 C | 1.12 | 1.18 to 5.45 |
-| quad_error_deg | ss, 27 C | 0.63 | 1.09 to 2.72 |
+| quad_error_deg | tt | 0.569 | 0.793 to 2.014 |
+| quad_error_deg | ss | 0.713 | 0.739 to 1.971 |
+| quad_error_deg | ff | 0.563 | 0.701 to 2.208 |
+| quad_error_deg | ss, -40 C | 1.136 | 1.178 to 5.453 |
+| quad_error_deg | ss, 27 C | 0.642 | 1.073 to 2.708 |
+| duty_pct | tt, ss, ff | 50.56, 50.57, 50.50 | 49.62 to 51.39 |
+| duty_pct | ss, -40 and 27 C | 51.09, 50.94 | 50.25 to 51.94 |
 | damping | every corner and temperature | 0.826 (bound) | |
+| settle_ns | tt, ss, ff | 6.51, 7.68, 7.20 | |
+| settle_ns | ss, -40 and 27 C | 6.61, 6.58 | |
 
-These are development runs of the final drawing (duty bench and quadrature
-bench), before the CI run.
+A quadrature run took 0.43 CPU-minutes on average in the CI run of 458a0b7
+on two cores (0.42 before the redraw) and a duty run 0.68.
 
 The loop's configuration (`signoff/meiro_quad.toml`) names the drawn block
 as a cell with its layout and extraction, so the vco, model, pfd_cp,
@@ -543,7 +551,7 @@ and failed that way (seven of its thirty drawn quadrature runs passed their
 the CPU time that one run needs and the crowding of two jobs on two cores
 (signoff/meiro_quad.toml and signoff/phase_generator.toml say how). The CI
 runs of this change were made on a clean clone with an empty HOME on this
-8-core machine, the two-core ones pinned with `taskset -c 0,1`, and their
+8-core machine, the two-core ones pinned with `taskset` to two cores, and their
 wall and CPU minutes (user and system time of `.ci/run`) are given in the
 following table.
 
@@ -551,7 +559,20 @@ following table.
 |---|---|---|---|---|---|
 | 2e95a99 | 2 | 85.1 | 164.5 | meiro_quad PASS, phase_generator OPEN | simulations of a study on four of the other cores |
 | a887311 (the CI run's code) | 2 | 87.4 | 166.4 | meiro_quad PASS, phase_generator OPEN | nothing |
-| a887311 (the CI run) | 8 | 37.1 | 192.1 | meiro_quad PASS, phase_generator OPEN | nothing |
+| a887311 | 8 | 37.1 | 192.1 | meiro_quad PASS, phase_generator OPEN | nothing |
+| 45811b3 (before the redraw) | 2 | 109.0 | 210.8 | meiro_quad PASS, phase_generator OPEN | the run of 458a0b7 on two other cores from its 23rd minute on, development simulations on four other cores in its first 20 minutes |
+| 458a0b7 (the redraw) | 2 | 109.0 | 209.9 | meiro_quad PASS, phase_generator FAIL (its fault's patch no longer applied; every other stage passed) | the run of 45811b3 on two other cores for its first 86 minutes |
+| e5501a0 (the CI run) | 8 | 43.5 | 224.1 | meiro_quad PASS, phase_generator OPEN | nothing |
+
+The two runs pinned to two cores on 2026-12-23 ran beside each other, each
+with `taskset` on its own two cores, so that they met the same crowding;
+both took about a quarter more CPU time than a887311 alone and 109 minutes
+of wall time, 11 minutes inside CI's 120. Against the run of 45811b3 the
+redraw took 0.9 CPU-minutes less. On eight cores the CI run of e5501a0 took
+224.1 CPU-minutes against 192.1 for a887311 on 2026-12-22; no run of the
+previous main on eight cores was made in this sitting to compare with. A first run of 45811b3 in
+the same sitting is not counted: its simulations were ended part way by a
+command that was meant for development runs.
 
 On two cores the loop's configuration takes 76 minutes (its rows 64, its
 faults 11) and the drawn block's 14, and CI's 120 minutes leave about 30
