@@ -467,12 +467,11 @@ proc resistor_strips {kind length count x base left_net right_net} {
     return [expr {$base + $right - $left}]
 }
 
-proc latch {name load_m load_p {inputs {-1.5 1.5}}} {
+proc latch {name load_m load_p} {
     begin $name
-    lassign $inputs in_m in_p
-    lines [list vss -14.6 0.6  bias -13.6 0.38  tail_own -12.6 0.38  tail_other -11.6 0.38  tr -6.0 0.38 \
-               out_m -3.0 0.38  in_m $in_m 0.38  in_p $in_p 0.38  out_p 3.0 0.38  lt 6.0 0.38  ck_a 9.0 0.38 \
-               ck_b 10.2 0.38  vdd 14.6 0.6]
+    lines {vss -14.6 0.6  bias -13.6 0.38  tail_own -12.6 0.38  tail_other -11.6 0.38  tr -6.0 0.38
+           out_m -3.0 0.38  in_m -1.5 0.38  in_p 1.5 0.38  out_p 3.0 0.38  lt 6.0 0.38  ck_a 9.0 0.38
+           ck_b 10.2 0.38  vdd 14.6 0.6}
     set tail sky130_fd_pr__nfet_01v8
     set lvt sky130_fd_pr__nfet_01v8_lvt
 
@@ -614,13 +613,13 @@ set below {
 # their duty loops on the first track and trim keeps a wide gap from them.
 # The four latch outputs lie nearest the latches, each between two vss
 # shields, and span the same length, because a few fF more on one of them
-# skews its phase by a degree or more. The two outputs of a duty loop span
-# the same length too, the nearer one carried on past its loop's exit.
+# skews its phase by a degree or more. ck_p and ck_n, and tank_p and tank_n,
+# span one length each as well. The two outputs of a duty loop span the same
+# length too, the nearer one carried on past its loop's exit.
 set buses {vdd {clk0 clk90} {clk180 clk270} vss tail_m tail_s trim_a trim_b mid i_cml_q
            v_clk tank_p ck_p ck_n tank_n shield qm shield im shield ip shield qp shield vss vdd}
 set wide_gap {trim_a 1.2 trim_b 1.2 shield 0.6}
-set matched {im ip qm qp}
-set alike {{ck_p ck_n} {tank_p tank_n}}
+set alike {{im ip qm qp} {ck_p ck_n} {tank_p tank_n}}
 set paired {clk0 clk180 clk90 clk270}
 set rails {vdd vss}
 set ports {i_cml_q v_clk tank_p tank_n vdd vss}
@@ -684,11 +683,11 @@ foreach {name centre turn nets upper} $placements {
 # the bottom for the lower, so that no supply exit crosses the channel. The
 # two runs of a rail are joined past both ends of the rows, and the shields
 # are tied to the lower vss run at their left end.
-set span [lsort -real [concat {*}[lmap one $matched {lmap tap $taps($one) {lindex $tap 0}}]]]
 foreach group $alike {
     set group_span [lsort -real [concat {*}[lmap one $group {lmap tap $taps($one) {lindex $tap 0}}]]]
     foreach one $group {set span_of($one) $group_span}
 }
+set span $span_of(im)
 set longest [tcl::mathfunc::max {*}[lmap one $paired {
     set xs [lmap tap $taps($one) {lindex $tap 0}]
     expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}}]]
@@ -721,9 +720,6 @@ foreach group $buses next [concat [lrange $buses 1 end] {{}}] {
             lappend runs($net) $y
         }
         set xs [lsort -real [lmap tap $row_taps {lindex $tap 0}]]
-        if {$net in $matched} {
-            set xs $span
-        }
         if {[info exists span_of($net)]} {
             set xs $span_of($net)
         }
