@@ -563,6 +563,7 @@ following table.
 | 45811b3 (before the redraw) | 2 | 109.0 | 210.8 | meiro_quad PASS, phase_generator OPEN | the run of 458a0b7 on two other cores from its 23rd minute on, development simulations on four other cores in its first 20 minutes |
 | 458a0b7 (the redraw) | 2 | 109.0 | 209.9 | meiro_quad PASS, phase_generator FAIL (its fault's patch no longer applied; every other stage passed) | the run of 45811b3 on two other cores for its first 86 minutes |
 | e5501a0 (the CI run) | 8 | 43.5 | 224.1 | meiro_quad PASS, phase_generator OPEN | nothing |
+| d58ab2e (main, layout script review) | 2 | 91.9 | 179.1 | meiro_quad PASS, phase_generator OPEN | development simulations of the pumps on four to six of the other cores |
 
 The two runs pinned to two cores on 2026-12-23 ran beside each other, each
 with `taskset` on its own two cores, so that they met the same crowding;
@@ -570,7 +571,11 @@ both took about a quarter more CPU time than a887311 alone and 109 minutes
 of wall time, 11 minutes inside CI's 120. Against the run of 45811b3 the
 redraw took 0.9 CPU-minutes less. On eight cores the CI run of e5501a0 took
 224.1 CPU-minutes against 192.1 for a887311 on 2026-12-22; no run of the
-previous main on eight cores was made in this sitting to compare with. A first run of 45811b3 in
+previous main on eight cores was made in this sitting to compare with. The run of d58ab2e (2026-12-23, a later sitting, its
+extracted netlist byte-identical to e5501a0's) was pinned to cores 0 and 1
+with no other CI run beside it: 91.9 minutes of wall time, 28 inside CI's
+120, and 179.1 CPU-minutes, with every figure and verdict as in the run of
+e5501a0 (tcltest 528 passed, unittest OK). A first run of 45811b3 in
 the same sitting is not counted: its simulations were ended part way by a
 command that was meant for development runs.
 
