@@ -571,11 +571,14 @@ both took about a quarter more CPU time than a887311 alone and 109 minutes
 of wall time, 11 minutes inside CI's 120. Against the run of 45811b3 the
 redraw took 0.9 CPU-minutes less. On eight cores the CI run of e5501a0 took
 224.1 CPU-minutes against 192.1 for a887311 on 2026-12-22; no run of the
-previous main on eight cores was made in this sitting to compare with. The run of d58ab2e (2026-12-23, a later sitting, its
-extracted netlist byte-identical to e5501a0's) was pinned to cores 0 and 1
-with no other CI run beside it: 91.9 minutes of wall time, 28 inside CI's
-120, and 179.1 CPU-minutes, with every figure and verdict as in the run of
-e5501a0 (tcltest 528 passed, unittest OK). A first run of 45811b3 in
+previous main on eight cores was made in this sitting to compare with.
+The run of d58ab2e (2026-12-23, a later sitting, its extracted netlist
+byte-identical to e5501a0's) was pinned to cores 0 and 1 with no other CI
+run beside it, but with development simulations on four to six of the other
+cores: 91.9 minutes of wall time, 28 inside CI's 120, and 179.1 CPU-minutes.
+Its verdicts were those of the run of e5501a0, drawn_quadrature_error_low_temp
+open with the same worst figure (5.453 deg), tcltest 528 passed and unittest
+OK; its other figures were not compared one by one. A first run of 45811b3 in
 the same sitting is not counted: its simulations were ended part way by a
 command that was meant for development runs.
 
