@@ -105,15 +105,8 @@ test zero-garbled {a garbled charge fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # ==============================================================================
-# Switch overlap
+# Conduction overlap
 # ==============================================================================
-# The up gate falls through 1.2 V at 1.25 ns and rises through it at 3.25 ns;
-# the down gate rises through 0.5 V at 2.1 ns and falls through it at 4.1 ns.
-
-set gate_times {0 1e-9 1.5e-9 3e-9 3.5e-9 5e-9}
-set up_gate    {1.8 1.8 0.6 0.6 1.8 1.8}
-set dn_times   {0 2e-9 2.2e-9 4e-9 4.2e-9 5e-9}
-set dn_gate    {0 0 1 1 0 0}
 
 proc resample {times values grid} {
     set result {}
@@ -135,32 +128,160 @@ set grid {}
 for {set step 0} {$step <= 500} {incr step} {
     lappend grid [expr {$step * 1e-11}]
 }
-set up_wave [resample $gate_times $up_gate $grid]
-set dn_wave [resample $dn_times $dn_gate $grid]
+# Two trapezoids sampled every 10 ps. The up current (negative, as a PMOS
+# drain current is reported) ramps from 1 ns to 1.2 ns to -50 uA and back from
+# 3 ns to 3.2 ns, so it passes half of its -50 uA full value at 1.1 ns and
+# 3.1 ns. The down current passes half of 50 uA at 2.05 ns and 4.05 ns.
 
-test overlap-known {both on from 2.1 ns to 3.25 ns} -body {
-    near [pump::overlap $grid $up_wave $dn_wave 1.2 0.5 0 5e-9] 1.15e-9 1e-13
+set current_up [resample {0 1e-9 1.2e-9 3e-9 3.2e-9 5e-9} {0 0 -50e-6 -50e-6 0 0} $grid]
+set current_dn [resample {0 2e-9 2.1e-9 4e-9 4.1e-9 5e-9} {0 0 50e-6 50e-6 0 0} $grid]
+
+test conduction-known {both switches above half from 2.05 ns to 3.1 ns} -body {
+    near [pump::conduction_overlap $grid $current_up $current_dn -50e-6 50e-6 0.5 0 5e-9] 1.05e-9 1e-13
 } -result 1
 
-test overlap-order {the down gate leading gives its own answer} -body {
-    set dn_early [resample {0 0.5e-9 0.7e-9 2.5e-9 2.7e-9 5e-9} {0 0 1 1 0 0} $grid]
-    near [pump::overlap $grid $up_wave $dn_early 1.2 0.5 0 5e-9] 1.35e-9 1e-13
+test conduction-fraction {a quarter of full current widens the overlap} -body {
+    near [pump::conduction_overlap $grid $current_up $current_dn -50e-6 50e-6 0.25 0 5e-9] 1.125e-9 1e-13
 } -result 1
 
-test overlap-up-off {an up gate held high gives no overlap} -body {
-    near [pump::overlap $grid [lrepeat [llength $grid] 1.8] $dn_wave 1.2 0.5 0 5e-9] 0 1e-13
+test conduction-signs-flipped {both signs flipped give the same overlap} -body {
+    set up_positive [lmap value $current_up {expr {-$value}}]
+    set dn_negative [lmap value $current_dn {expr {-$value}}]
+    near [pump::conduction_overlap $grid $up_positive $dn_negative 50e-6 -50e-6 0.5 0 5e-9] 1.05e-9 1e-13
 } -result 1
 
-test overlap-window {a window cuts the overlap} -body {
-    near [pump::overlap $grid $up_wave $dn_wave 1.2 0.5 0 3e-9] 0.9e-9 1e-13
+test conduction-swapped-sign {a current against its full value's sign fails} -body {
+    pump::conduction_overlap $grid $current_up $current_dn 50e-6 50e-6 0.5 0 5e-9
+} -returnCodes error -match glob -result {the up switch never carries*}
+
+test conduction-order {the down pulse leading gives its own answer} -body {
+    set dn_early [resample {0 0.5e-9 0.6e-9 2.5e-9 2.6e-9 5e-9} {0 0 50e-6 50e-6 0 0} $grid]
+    near [pump::conduction_overlap $grid $current_up $dn_early -50e-6 50e-6 0.5 0 5e-9] 1.45e-9 1e-13
 } -result 1
 
-test overlap-outside {a window past the waveform fails} -body {
-    pump::overlap $grid $up_wave $dn_wave 1.2 0.5 0 6e-9
+test conduction-disjoint {pulses apart give no overlap} -body {
+    set dn_late [resample {0 3.5e-9 3.6e-9 4.5e-9 4.6e-9 5e-9} {0 0 50e-6 50e-6 0 0} $grid]
+    near [pump::conduction_overlap $grid $current_up $dn_late -50e-6 50e-6 0.5 0 5e-9] 0 1e-15
+} -result 1
+
+test conduction-window {a window cuts the overlap} -body {
+    near [pump::conduction_overlap $grid $current_up $current_dn -50e-6 50e-6 0.5 0 3e-9] 0.95e-9 1e-13
+} -result 1
+
+test conduction-outside {a window past the waveform fails} -body {
+    pump::conduction_overlap $grid $current_up $current_dn -50e-6 50e-6 0.5 0 6e-9
 } -returnCodes error -result {overlap window lies outside the waveform}
 
-test overlap-garbled {a garbled gate sample fails} -body {
-    pump::overlap {0 1 2} {1.8 x 1.8} {0 1 0} 1.2 0.5 0 2
+test conduction-garbled {a garbled current sample fails} -body {
+    pump::conduction_overlap {0 1 2} {0 x 0} {0 1 0} -1 1 0.5 0 2
+} -returnCodes error -match glob -result {*not a number*}
+
+test conduction-zero-full {a full current of zero fails} -body {
+    pump::conduction_overlap $grid $current_up $current_dn 0 50e-6 0.5 0 5e-9
+} -returnCodes error -result {a full switch current of zero}
+
+test conduction-short {a current list shorter than the times fails} -body {
+    pump::conduction_overlap $grid [lrange $current_up 1 end] $current_dn -50e-6 50e-6 0.5 0 5e-9
+} -returnCodes error -result {time and current lists differ in length}
+
+# ==============================================================================
+# Peak and ratio
+# ==============================================================================
+# A -180 uA spike at 1.1 ns over a -50 uA pulse, and a 30 uA one of the other
+# sign at 3.1 ns.
+
+set peak_wave [resample {0 1e-9 1.1e-9 1.2e-9 3e-9 3.1e-9 3.2e-9 5e-9} \
+                        {0 0 -180e-6 -50e-6 -50e-6 30e-6 0 0} $grid]
+
+test peak-known {the largest magnitude in the window} -body {
+    near [pump::peak $grid $peak_wave 0 5e-9] 180e-6 1e-12
+} -result 1
+
+test peak-order {the larger of two spikes wins in either order} -body {
+    set reversed [resample {0 1e-9 1.1e-9 1.2e-9 3e-9 3.1e-9 3.2e-9 5e-9} \
+                           {0 0 30e-6 -50e-6 -50e-6 -180e-6 0 0} $grid]
+    list [near [pump::peak $grid $reversed 0 5e-9] 180e-6 1e-12] \
+         [near [pump::peak $grid [lmap value $peak_wave {expr {-$value}}] 0 5e-9] 180e-6 1e-12]
+} -result {1 1}
+
+test peak-window {a window past the spike reads the later one} -body {
+    near [pump::peak $grid $peak_wave 2e-9 5e-9] 50e-6 1e-12
+} -result 1
+
+test peak-empty {a window without samples fails} -body {
+    pump::peak $grid $peak_wave 6e-9 7e-9
+} -returnCodes error -match glob -result {no samples*}
+
+test peak-missing {a missing current fails} -body {
+    pump::peak $grid {} 0 5e-9
+} -returnCodes error -result {time and value lists differ in length}
+
+test ratio-known {down over up} -body {
+    list [format %.4f [pump::ratio 15.0e-15 12.0e-15]] [format %.4f [pump::ratio 12.0e-15 15.0e-15]]
+} -result {1.2500 0.8000}
+
+test ratio-zero {a ratio over zero fails} -body {
+    pump::ratio 15e-15 0.0
+} -returnCodes error -result {ratio over zero}
+
+test ratio-garbled {a garbled charge fails} -body {
+    pump::ratio 15e-15 {}
+} -returnCodes error -match glob -result {*not a number*}
+
+# ==============================================================================
+# Settled level
+# ==============================================================================
+# A level rising from 0.507 V toward 0.597 V by 0.7 of its distance a period,
+# and one falling from 1.120 V toward 1.025 V by 0.8.
+
+proc approach {first final factor count} {
+    lmap index [lrange {0 1 2 3 4 5 6 7} 0 [expr {$count - 1}]] {
+        expr {$final + ($first - $final) * pow($factor, $index)}
+    }
+}
+
+test value-at-known {interpolated between samples} -body {
+    near [pump::value_at {0 1e-9 2e-9} {0.5 0.7 0.6} 1.25e-9] 0.675 1e-12
+} -result 1
+
+test value-at-ends {both ends of the waveform are inside it} -body {
+    list [pump::value_at {0 1e-9 2e-9} {0.5 0.7 0.6} 0] [pump::value_at {0 1e-9 2e-9} {0.5 0.7 0.6} 2e-9]
+} -result {0.5 0.6}
+
+test value-at-outside {a time past the waveform fails} -body {
+    pump::value_at {0 1e-9 2e-9} {0.5 0.7 0.6} 3e-9
+} -returnCodes error -match glob -result {*outside the waveform}
+
+test settled-rising {a rising level is extrapolated to its final value} -body {
+    near [pump::settled_level [approach 0.507 0.597 0.7 4]] 0.597 1e-9
+} -result 1
+
+test settled-falling {a falling level is extrapolated to its final value} -body {
+    near [pump::settled_level [approach 1.120 1.025 0.8 4]] 1.025 1e-9
+} -result 1
+
+test settled-last-three {only the last three samples count} -body {
+    near [pump::settled_level [linsert [approach 0.507 0.597 0.7 3] 0 0.0]] 0.597 1e-9
+} -result 1
+
+test settled-flat {a level within the tolerance is its last sample} -body {
+    pump::settled_level {0.6 0.60002 0.60003}
+} -result 0.60003
+
+test settled-diverging {growing steps fail} -body {
+    pump::settled_level {0.50 0.51 0.53}
+} -returnCodes error -match glob -result {*does not settle geometrically}
+
+test settled-ringing {steps of changing sign fail} -body {
+    pump::settled_level {0.50 0.56 0.53}
+} -returnCodes error -match glob -result {*does not settle geometrically}
+
+test settled-short {two samples fail} -body {
+    pump::settled_level {0.50 0.56}
+} -returnCodes error -result {2 samples, at least three needed}
+
+test settled-garbled {a garbled sample fails} -body {
+    pump::settled_level {0.50 0.56 0.5x}
 } -returnCodes error -match glob -result {*not a number*}
 
 # ==============================================================================

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
-# pump.tcl    charge, lock offset and switch overlap of the pumps
+# pump.tcl    charge, lock offset, overlap and levels of the pumps
 # ------------------------------------------------------------------------------
 
 namespace eval pump {
-    namespace export charge edge_in zero_offset overlap gate_travel alternation excursion
+    namespace export charge edge_in zero_offset conduction_overlap peak ratio value_at settled_level
+    namespace export gate_travel alternation excursion
 }
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
@@ -98,18 +99,15 @@ proc pump::zero_offset {offsets charges} {
 }
 
 # ==============================================================================
-# Switch overlap
+# Intervals above a threshold
 # ==============================================================================
-# The up switch is a PMOS, on while its gate is below its threshold, and the
-# down switch an NMOS, on while its gate is above its own. Returns the time
-# within the window during which both conduct.
 
-proc pump::intervals {times values threshold start stop on_low} {
+proc pump::intervals {times values threshold start stop} {
     set intervals {}
     set opened {}
     set previous_time {}
     foreach time $times value $values {
-        set on [expr {$on_low ? $value < $threshold : $value > $threshold}]
+        set on [expr {$value > $threshold}]
         if {$previous_time ne {}} {
             if {$on != $previous_on} {
                 set crossing [expr {$previous_time + ($threshold - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
@@ -143,20 +141,44 @@ proc pump::intervals {times values threshold start stop on_low} {
     return $clipped
 }
 
-proc pump::overlap {times up_gate dn_gate up_threshold dn_threshold start stop} {
+# ==============================================================================
+# Conduction overlap
+# ==============================================================================
+# Time within the window during which both switches carry more than the given
+# fraction of their own full current. Each current is taken relative to its
+# full value, so a PMOS drain current reported negative counts as conducting
+# when its full value is negative too.
+
+proc pump::conduction_overlap {times up_current dn_current up_full dn_full fraction start stop} {
     numbers times $times
-    numbers {up gate} $up_gate
-    numbers {down gate} $dn_gate
-    if {[llength $times] != [llength $up_gate] || [llength $times] != [llength $dn_gate]} {
-        error "time and gate lists differ in length"
+    numbers {up current} $up_current
+    numbers {down current} $dn_current
+    numbers {full currents} [list $up_full $dn_full $fraction]
+    if {[llength $times] != [llength $up_current] || [llength $times] != [llength $dn_current]} {
+        error "time and current lists differ in length"
     }
     if {$stop <= $start || [lindex $times 0] > $start || [lindex $times end] < $stop} {
         error "overlap window lies outside the waveform"
     }
+    if {$up_full == 0 || $dn_full == 0} {
+        error "a full switch current of zero"
+    }
+    if {$fraction <= 0 || $fraction >= 1} {
+        error "fraction $fraction is not between 0 and 1"
+    }
+
+    set up_share [lmap value $up_current {expr {$value / $up_full}}]
+    set dn_share [lmap value $dn_current {expr {$value / $dn_full}}]
+    set up_intervals [intervals $times $up_share $fraction $start $stop]
+    set dn_intervals [intervals $times $dn_share $fraction $start $stop]
+    foreach name {up dn} {
+        if {[llength [set ${name}_intervals]] == 0} {
+            error "the $name switch never carries [format %g $fraction] of its full current in the window"
+        }
+    }
     set total 0.0
-    numbers thresholds [list $up_threshold $dn_threshold]
-    foreach up [intervals $times $up_gate $up_threshold $start $stop 1] {
-        foreach dn [intervals $times $dn_gate $dn_threshold $start $stop 0] {
+    foreach up $up_intervals {
+        foreach dn $dn_intervals {
             set low [expr {max([lindex $up 0], [lindex $dn 0])}]
             set high [expr {min([lindex $up 1], [lindex $dn 1])}]
             if {$high > $low} {
@@ -165,6 +187,86 @@ proc pump::overlap {times up_gate dn_gate up_threshold dn_threshold start stop} 
         }
     }
     return $total
+}
+
+# ==============================================================================
+# Peak magnitude and ratio
+# ==============================================================================
+
+proc pump::peak {times values start stop} {
+    numbers times $times
+    numbers values $values
+    if {[llength $times] != [llength $values]} {
+        error "time and value lists differ in length"
+    }
+    set peak {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop && ($peak eq {} || abs($value) > $peak)} {
+            set peak [expr {abs($value)}]
+        }
+    }
+    if {$peak eq {}} {
+        error "no samples between $start and $stop"
+    }
+    return $peak
+}
+
+proc pump::ratio {numerator denominator} {
+    numbers {ratio terms} [list $numerator $denominator]
+    if {$denominator == 0} {
+        error "ratio over zero"
+    }
+    return [expr {double($numerator) / $denominator}]
+}
+
+# ==============================================================================
+# Settled level
+# ==============================================================================
+# Value of a waveform at one time, interpolated between its samples.
+
+proc pump::value_at {times values time} {
+    numbers times $times
+    numbers values $values
+    numbers time [list $time]
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "time and value lists differ in length or hold one sample"
+    }
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the waveform"
+    }
+    set index [lsearch -sorted -real -bisect $times $time]
+    set index [expr {min($index, [llength $times] - 2)}]
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Final value of a node that approaches it geometrically, from its last three
+# samples one period apart (Aitken's extrapolation). Steps below the tolerance
+# count as settled. A step that grows or changes sign means the node does not
+# settle as one pole, so nothing is extrapolated and the call fails.
+
+proc pump::settled_level {samples {tolerance 1e-4}} {
+    numbers samples $samples
+    if {[llength $samples] < 3} {
+        error "[llength $samples] samples, at least three needed"
+    }
+    lassign [lrange $samples end-2 end] first second third
+    set step [expr {$second - $first}]
+    set next_step [expr {$third - $second}]
+    if {abs($next_step) < $tolerance} {
+        return $third
+    }
+    set factor [expr {$step == 0 ? 2.0 : $next_step / $step}]
+    if {$factor <= 0 || $factor >= 0.98} {
+        error "the level steps [format %.3g $step] then [format %.3g $next_step] and does not settle geometrically"
+    }
+    return [expr {$third + $next_step * $factor / (1.0 - $factor)}]
 }
 
 # ==============================================================================
