@@ -7,14 +7,21 @@ foreach library {spice pump edges oscillator} {
     source [file join $here lib $library.tcl]
 }
 
-set settings [spice::environment]
-set vdd      [dict get $settings vdd]
-set sample   [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne {}}]
-set period   8e-9
-set skew     50e-12
-set apart    1.5e-9
+set settings   [spice::environment]
+set vdd        [dict get $settings vdd]
+set sample     [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne {}}]
+set period     8e-9
+set skew       50e-12
+set apart      1.5e-9
 set up_device  @m.xcp.xintegral.xup_out.msky130_fd_pr__pfet_01v8
 set dn_device  @m.xcp.xintegral.xdn_out.msky130_fd_pr__nfet_01v8
+set up_source  @m.xcp.xintegral.xsource.msky130_fd_pr__pfet_01v8
+set dn_sink    @m.xcp.xintegral.xsink.msky130_fd_pr__nfet_01v8
+set conducting 0.5
+
+# pump levels started at their switching value
+set level_nodes  {xcp.vcasp xcp.vcasn}
+set level_cycles 3
 
 # ==============================================================================
 # Window points
@@ -132,17 +139,30 @@ xlf          vz vp vcm @RP@ 0 i_cmp_lf vz_low vz_high vdd 0 loop_filter
 }]
 }
 
-# The skew deck holds vz through a source, so its current is the integral
-# pump's charge, and ties vp to vcm through a second source. Cz stays in the
-# filter but draws no current while vz is held. The step is held to 10 ps. At
-# 20 ps the lock offset moved by up to 20 ps.
+# ==============================================================================
+# Level start
+# ==============================================================================
+# The gate charge of every switch edge moves each cascode level from its DC
+# value (vcasp 0.10 V up and vcasn 0.10 V down at ss), and each level follows
+# through its 2 pF hold over about ten periods. The skew deck therefore starts
+# the levels through .ic at their final value while switching, found from a
+# short run of the same front end with aligned edges at the first vz point.
+# Each level's final value at the start phase is extrapolated from its last
+# three cycles. That run steps up to 25 ps, which moves the levels it finds by
+# under 0.5 mV against 10 ps at less than half the CPU time. A listed level
+# node that the front end lacks fails the run.
+#
+# Between edges the settled levels leave the unit source 0.19 to 0.20 V at ss
+# and 0.11 to 0.13 V at ff, about 20 mV less at the edges, and the sink 0.21
+# to 0.22 V at ss and 0.15 to 0.16 V at ff.
 
-set deck [front_end "pfd_cp    PFD and pumps at held vz, three skews a point" [pwl $fb_points] 0]
-append deck [string map [list @VZ@ [pwl $vz_wave] @STOP@ $stop @UPDEV@ $up_device @DNDEV@ $dn_device] {
-* the oscillator's tail, the divider's CML and its comparator bias unloaded
+set level_deck [front_end "pfd_cp levels    cascode levels while switching" \
+                    "pulse(0 {vdd} 4n 100p 100p 3.9n 8n)" 0]
+set level_vectors [lmap node $level_nodes {string cat v( $node )}]
+append level_deck [string map [list @VZ@ [format %.4f $vz_low] @STOP@ [expr {$level_cycles * $period + 0.1e-9}] \
+                                    @VECTORS@ [join $level_vectors " "]] {
 vtail        i_tail   vdd      0
 vcmp_vco     i_cmp_vco 0       0
-
 vvz          vz       0        @VZ@
 vvp          vp       vcm      0
 
@@ -150,9 +170,59 @@ vvp          vp       vcm      0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref_buf) v(fb) i(vvz) i(vvp) v(xcp.up_on) v(xcp.dn_on) v(xcp.dump_z) v(xcp.vcasp) v(xcp.vcasn) @UPDEV@[id] @DNDEV@[id]
+save @VECTORS@
+tran 10p @STOP@ 0 25p
+wrdata pfd_cp_levels.txt @VECTORS@
+echo pfd_cp_levels_done
+.endc
+.end
+}]
+spice::run $settings pfd_cp_levels $level_deck
+
+set table [edges::read_table [file join [dict get $settings dir] pfd_cp_levels.txt]]
+set level_start {}
+foreach node $level_nodes vector $level_vectors {
+    if {![dict exists $table $vector]} {
+        error "level node $node is missing from the front end"
+    }
+    set samples {}
+    for {set cycle 0} {$cycle <= $level_cycles} {incr cycle} {
+        lappend samples [pump::value_at [dict get $table time] [dict get $table $vector] [expr {$cycle * $period}]]
+    }
+    dict set level_start $node [pump::settled_level $samples]
+}
+set initial [join [dict values [dict map {node value} $level_start {format "v(%s)=%.5f" $node $value}]] " "]
+
+# The skew deck holds vz through a source, so its current is the integral
+# pump's charge, and ties vp to vcm through a second source. Cz stays in the
+# filter but draws no current while vz is held. The step is held to 10 ps. At
+# 20 ps the lock offset moved by up to 20 ps.
+
+set skew_vectors [list v(ref_buf) v(fb) i(vvz) i(vvp) v(xcp.up_on) v(xcp.dn_on) v(xcp.dump_z) v(xcp.vcasp) v(xcp.vcasn) \
+                      $up_device\[id\] $dn_device\[id\] $up_source\[id\] $dn_sink\[id\] \
+                      v(xcp.xintegral.source) v(xcp.xintegral.sink)]
+foreach vector $level_vectors {
+    if {$vector ni $skew_vectors} {
+        lappend skew_vectors $vector
+    }
+}
+set deck [front_end "pfd_cp    PFD and pumps at held vz, three skews a point" [pwl $fb_points] 0]
+append deck [string map [list @VZ@ [pwl $vz_wave] @STOP@ $stop @IC@ $initial @VECTORS@ [join $skew_vectors " "]] {
+* the oscillator's tail, the divider's CML and its comparator bias unloaded
+vtail        i_tail   vdd      0
+vcmp_vco     i_cmp_vco 0       0
+
+vvz          vz       0        @VZ@
+vvp          vp       vcm      0
+
+.ic @IC@
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save @VECTORS@
 tran 10p @STOP@ 0 10p
-wrdata pfd_cp.txt v(ref_buf) v(fb) i(vvz) i(vvp) v(xcp.up_on) v(xcp.dn_on) v(xcp.dump_z) v(xcp.vcasp) v(xcp.vcasn) @UPDEV@[id] @DNDEV@[id]
+wrdata pfd_cp.txt @VECTORS@
 echo pfd_cp_done
 .endc
 .end
@@ -191,13 +261,26 @@ set table [edges::read_table [file join [dict get $settings dir] pfd_cp.txt]]
 foreach {name vector} [list time time ref_buf v(ref_buf) fb v(fb) current i(vvz) proportional i(vvp) \
                             up_gate v(xcp.up_on) dn_gate v(xcp.dn_on) dump v(xcp.dump_z) \
                             up_level v(xcp.vcasp) dn_level v(xcp.vcasn) \
-                            up_switch $up_device\[id\] dn_switch $dn_device\[id\]] {
+                            up_switch $up_device\[id\] dn_switch $dn_device\[id\] \
+                            up_full $up_source\[id\] dn_full $dn_sink\[id\] \
+                            source v(xcp.xintegral.source) sink v(xcp.xintegral.sink)] {
     if {![dict exists $table $vector]} {
         error "vector $vector is missing from the waveform file"
     }
     set wave($name) [dict get $table $vector]
 }
 set half [expr {$vdd / 2.0}]
+
+# levels at the start as set
+foreach node $level_nodes vector $level_vectors {
+    if {![dict exists $table $vector]} {
+        error "level node $node is missing from the skew deck"
+    }
+    set found [lindex [dict get $table $vector] 0]
+    if {abs($found - [dict get $level_start $node]) > 1e-3} {
+        error "level node $node starts at $found V, not at its start value [dict get $level_start $node] V"
+    }
+}
 
 # per cycle: offset of fb from ref_buf and the integral pump's net charge
 set cycle 0
@@ -240,21 +323,32 @@ foreach vz $vz_points {
     puts [format "charge_up_fc = %.3f" [expr {[edges::mean $up_charges($vz)] * 1e15}]]
     puts [format "charge_dn_fc = %.3f" [expr {[edges::mean $dn_charges($vz)] * 1e15}]]
 
+    # The ratio is taken of the two means over the three skews, as printed.
+    puts [format "charge_ratio = %.3f" [pump::ratio [edges::mean $dn_charges($vz)] [edges::mean $up_charges($vz)]]]
+
+    # switch peaks in the aligned cycle, and the unit's source and sink
+    # headroom between its edges
+    lassign [window [dict get $aligned $vz]] start stop
+    puts [format "peak_up_ua = %.1f" [expr {[pump::peak $wave(time) $wave(up_switch) $start $stop] * 1e6}]]
+    puts [format "peak_dn_ua = %.1f" [expr {[pump::peak $wave(time) $wave(dn_switch) $start $stop] * 1e6}]]
+    puts [format "source_vsd_mv = %.0f" [expr {($vdd - [pump::value_at $wave(time) $wave(source) $start]) * 1e3}]]
+    puts [format "sink_vds_mv = %.0f" [expr {[pump::value_at $wave(time) $wave(sink) $start] * 1e3}]]
+
     # The proportional pump's own balance point, against the integral one's.
     # Apart, they leave vp off vcm in lock and a slow settling tail.
     set proportional_zero [pump::zero_offset $offsets($vz) $proportional_charges($vz)]
     puts [format "p_offset_ps = %.2f" [expr {($proportional_zero - $zero) * 1e12}]]
 }
 
-# overlap at the integral switch gates, aligned edges at mid window
+# Overlap of the integral switches' conduction, aligned edges at mid window.
+# A switch conducts while it carries more than half of its unit's DC
+# current, read from the source or sink at the window's start, when every
+# switch is off and the unit's current goes to the dump.
 set cycle [dict get $aligned $vz_mid]
 lassign [window $cycle] start stop
-# Each gate's threshold is the middle of its own swing, between the rail and
-# its cascode level at the window's start.
 set first [lsearch -sorted -real -bisect $wave(time) $start]
-set up_threshold [expr {($vdd + [lindex $wave(up_level) $first]) / 2.0}]
-set dn_threshold [expr {[lindex $wave(dn_level) $first] / 2.0}]
-set overlap [pump::overlap $wave(time) $wave(up_gate) $wave(dn_gate) $up_threshold $dn_threshold $start $stop]
+set overlap [pump::conduction_overlap $wave(time) $wave(up_switch) $wave(dn_switch) \
+                 [lindex $wave(up_full) $first] [lindex $wave(dn_full) $first] $conducting $start $stop]
 puts [format "overlap_ps = %.1f" [expr {$overlap * 1e12}]]
 
 # how far each gate travels toward its on level in that cycle

@@ -272,6 +272,10 @@ test settled-diverging {growing steps fail} -body {
     pump::settled_level {0.50 0.51 0.53}
 } -returnCodes error -match glob -result {*does not settle geometrically}
 
+test settled-slow {steps that barely shrink fail} -body {
+    pump::settled_level {0.50 0.51 0.5199}
+} -returnCodes error -match glob -result {*does not settle geometrically}
+
 test settled-ringing {steps of changing sign fail} -body {
     pump::settled_level {0.50 0.56 0.53}
 } -returnCodes error -match glob -result {*does not settle geometrically}

@@ -153,7 +153,7 @@ proc pump::conduction_overlap {times up_current dn_current up_full dn_full fract
     numbers times $times
     numbers {up current} $up_current
     numbers {down current} $dn_current
-    numbers {full currents} [list $up_full $dn_full $fraction]
+    numbers {full currents and fraction} [list $up_full $dn_full $fraction]
     if {[llength $times] != [llength $up_current] || [llength $times] != [llength $dn_current]} {
         error "time and current lists differ in length"
     }
@@ -248,8 +248,9 @@ proc pump::value_at {times values time} {
 
 # Final value of a node that approaches it geometrically, from its last three
 # samples one period apart (Aitken's extrapolation). Steps below the tolerance
-# count as settled. A step that grows or changes sign means the node does not
-# settle as one pole, so nothing is extrapolated and the call fails.
+# count as settled. A step that changes sign, grows or shrinks by less than
+# 2 % means the node does not settle as one pole within reach, so nothing is
+# extrapolated and the call fails.
 
 proc pump::settled_level {samples {tolerance 1e-4}} {
     numbers samples $samples
