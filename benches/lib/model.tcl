@@ -1046,7 +1046,8 @@ proc model::block_jobs {settings band} {
 # PFD overlap
 # ==============================================================================
 # The transistor PFD with aligned edges from kit drivers, UP and DN loaded by
-# the pump switches' gates. The overlap is the time both are above mid-rail
+# the pumps' own switch drivers and the top level's wire, with the pumps'
+# outputs held at mid-rail. The overlap is the time both are above mid-rail
 # after the third reference edge.
 
 proc model::overlap {up_rise up_fall dn_rise dn_fall} {
@@ -1080,10 +1081,20 @@ vfb      fb_src   0  pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 xdrv_ref ref_src  0 0 vdrv vdrv ref_buf sky130_fd_sc_hd__buf_2
 xdrv_fb  fb_src   0 0 vdrv vdrv fb      sky130_fd_sc_hd__buf_2
 xpfd     ref_buf fb vdd up upb dn dnb late vdd 0 pfd
-cup      up   0  10f
-cupb     upb  0  10f
-cdn      dn   0  10f
-cdnb     dnb  0  10f
+cw_up    up   0  5f
+cw_upb   upb  0  5f
+cw_dn    dn   0  5f
+cw_dnb   dnb  0  5f
+xbias    i_cp i_tail i_cml_q i_cml_fb i_cmp_lf i_cmp_vco v_swing v_var v_clk vdd 0 bias
+vtail    i_tail   vdd 0
+vcml_q   i_cml_q  0   0
+vcml_fb  i_cml_fb 0   0
+vcmp_lf  i_cmp_lf 0   0
+vcmp_vco i_cmp_vco 0  0
+xcp      up upb dn dnb i_cp 0 0 vdd vz vp vcm vdd 0 charge_pump
+vvz      vz   0  {vdd/2}
+vvp      vp   0  {vdd/2}
+vvcm     vcm  0  {vdd/2}
 .tran 2p 30n
 .control
 set num_threads=1

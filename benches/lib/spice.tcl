@@ -11,7 +11,9 @@ namespace eval spice {
     # ngspice's default, because at reltol 1e-3 two Z varactors under the
     # tank's swing lose over 400 nA from a held vz (make residue). trtol and
     # abstol move with it, so that the time-step control and the steps stay
-    # the default's.
+    # the default's. That control then keeps the default's truncation error
+    # too, so every deck that holds this tolerance gives its tran an explicit
+    # largest step.
     variable tight "reltol=1e-6 abstol=1e-15 trtol=7000"
 }
 

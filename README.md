@@ -176,7 +176,11 @@ held over many cycles: the varactor gate runs, the transistor decks of the
 loop bench and `make loop-full`. In the whole loop its effect is small (vz
 within 1 uV after 30 ns of the lock deck, the pfd_cp bench's static phase
 error within 0.01 ps), because the other devices already take Newton through
-more iterations. The model took a current on vz from the lock run's trims
+more iterations. The tight tolerance tightens Newton only: the step control
+stays the default's, truncation error included (the whole loop's oscillator
+ran 19 MHz slower than at reltol 1e-5), so every deck that holds it gives
+its transient an explicit largest step (10 ps in the loop bench's transistor
+decks, 5 ps in the gate runs). The model took a current on vz from the lock run's trims
 until this version. That current was neither residue nor leakage but the
 ripple on vz read as a slope, and the model now takes none (design failures,
 sections 5 and 9).
