@@ -95,35 +95,73 @@ cw_dn_on          dn_on        vss          2f
 cw_dn_off         dn_off       vss          2f
 
 * ------------------------------------------------------------------------------
+* Proportional cascode levels
+* ------------------------------------------------------------------------------
+
+* The integral levels scaled by eight for the eight units' gate charge. About
+* half of each level's current goes to that charge, as in the integral level.
+xprop_casp_sink   vcasp_prop   i_cp         vss          vss  sky130_fd_pr__nfet_01v8      w=2      l=0.5  nf=1 m=16 ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 320 uA, eight integral levels
+xprop_casp_diode  vcasp_prop   vcasp_prop   prop_casp_top vdd  sky130_fd_pr__pfet_01v8      w=6.4    l=0.25 nf=1 m=24 ad=1.856   as=1.856   pd=13.38   ps=13.38   $ the unit switch's density
+xprop_casp_drop   vdd          prop_casp_top vss               sky130_fd_pr__res_high_po    w=5.6    l=10.7                                                $ about 0.7 kOhm, an eighth of the integral drop
+xprop_casp_hold   vdd          vcasp_prop   vdd          vdd  sky130_fd_pr__pfet_01v8      w=10     l=10   nf=1 m=19 ad=2.9     as=2.9     pd=20.58   ps=20.58   $ 16 pF MOS, about 30 mV of kick an edge
+
+xprop_casn_source vcasn_prop   bias_p       vdd          vdd  sky130_fd_pr__pfet_01v8      w=8      l=0.5  nf=1 m=24 ad=2.32    as=2.32    pd=16.58   ps=16.58   $ 150 uA, eight integral levels
+xprop_casn_diode  vcasn_prop   vcasn_prop   prop_casn_bottom vss  sky130_fd_pr__nfet_01v8      w=3.4    l=0.25 nf=1 m=8  ad=0.986   as=0.986   pd=7.38    ps=7.38    $ the unit switch's density
+xprop_casn_drop   prop_casn_bottom vss          vss               sky130_fd_pr__res_high_po    w=2.8    l=10.7                                             $ about 1.4 kOhm
+xprop_casn_hold   vss          vcasn_prop   vss          vss  sky130_fd_pr__nfet_01v8      w=10     l=10   nf=1 m=19 ad=2.9     as=2.9     pd=20.58   ps=20.58   $ 16 pF MOS
+cw_vcasp_prop     vcasp_prop   vss          3f                                                                                                             $ 20 um to the drivers
+cw_vcasn_prop     vcasn_prop   vss          3f
+
+* ------------------------------------------------------------------------------
 * Proportional switch drivers
 * ------------------------------------------------------------------------------
 
-* Each path has a small first inverter from the complementary PFD output, so
-* that up, upb, dn and dnb carry alike loads, and a second one sized for its
-* switches. The switch gates swing rail to rail here, and a slow edge shortens
-* a PMOS switch's on time and lengthens an NMOS one's, so the up drivers are
-* made stronger until the proportional pump balances where the integral one
-* does (pfd_cp figure p_offset_ps).
-xprop_up_on_pre_p prop_up_on_pre upb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58     $ the old driver's size, equal on all four
-xprop_up_on_pre_n prop_up_on_pre upb          vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
-xprop_up_on_p     prop_up_on   prop_up_on_pre vdd          vdd  sky130_fd_pr__pfet_01v8     w=14     l=0.15 nf=1      ad=4.06    as=4.06    pd=28.58   ps=28.58     $ eight 24 um PMOS switch gates and 80 um
-xprop_up_on_n     prop_up_on   prop_up_on_pre vss          vss  sky130_fd_pr__nfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  
-xprop_up_off_pre_p prop_up_off_pre up           vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  
-xprop_up_off_pre_n prop_up_off_pre up           vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
-xprop_up_off_p    prop_up_off  prop_up_off_pre vdd          vdd  sky130_fd_pr__pfet_01v8     w=14     l=0.15 nf=1      ad=4.06    as=4.06    pd=28.58   ps=28.58  
-xprop_up_off_n    prop_up_off  prop_up_off_pre vss          vss  sky130_fd_pr__nfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  
-xprop_dn_on_pre_p prop_dn_on_pre dn           vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  
-xprop_dn_on_pre_n prop_dn_on_pre dn           vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
-xprop_dn_on_p     prop_dn_on   prop_dn_on_pre vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58     $ eight 9 um NMOS switch gates and 80 um
-xprop_dn_on_n     prop_dn_on   prop_dn_on_pre vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
-xprop_dn_off_pre_p prop_dn_off_pre dnb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  
-xprop_dn_off_pre_n prop_dn_off_pre dnb          vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
-xprop_dn_off_p    prop_dn_off  prop_dn_off_pre vdd          vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58  
-xprop_dn_off_n    prop_dn_off  prop_dn_off_pre vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   
-cw_prop_up_on     prop_up_on   vss          12f                                                                                                                $ 80 um along the eight units
+* Each gate has two inverters ahead of a driver eight times the integral one.
+* The first inverters are alike on all four paths, so up, upb, dn and dnb
+* carry alike loads.
+xprop_up_on_first_p prop_up_on_first up           vdd          vdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58   $ the PFD load of before, equal on all four
+xprop_up_on_first_n prop_up_on_first up           vss          vss  sky130_fd_pr__nfet_01v8      w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
+xprop_up_on_second_p prop_up_on_second prop_up_on_first vdd          vdd  sky130_fd_pr__pfet_01v8      w=16     l=0.15 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58   $ a fanout of four into the driver
+xprop_up_on_second_n prop_up_on_second prop_up_on_first vss          vss  sky130_fd_pr__nfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_up_on_p     prop_up_on   prop_up_on_second vdd          vdd  sky130_fd_pr__pfet_01v8      w=2      l=0.15 nf=1 m=8  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ slow release
+xprop_up_on_n     prop_up_on   prop_up_on_second vcasp_prop   vss  sky130_fd_pr__nfet_01v8_lvt  w=8      l=0.15 nf=1 m=8  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ low Vt, its source sits near 0.6 V
+xprop_up_off_first_p prop_up_off_first upb          vdd          vdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_up_off_first_n prop_up_off_first upb          vss          vss  sky130_fd_pr__nfet_01v8      w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
+xprop_up_off_second_p prop_up_off_second prop_up_off_first vdd          vdd  sky130_fd_pr__pfet_01v8      w=16     l=0.15 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58
+xprop_up_off_second_n prop_up_off_second prop_up_off_first vss          vss  sky130_fd_pr__nfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_up_off_p    prop_up_off  prop_up_off_second vdd          vdd  sky130_fd_pr__pfet_01v8      w=2      l=0.15 nf=1 m=8  ad=0.58    as=0.58    pd=4.58    ps=4.58
+xprop_up_off_n    prop_up_off  prop_up_off_second vcasp_prop   vss  sky130_fd_pr__nfet_01v8_lvt  w=8      l=0.15 nf=1 m=8  ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_dn_on_first_p prop_dn_on_first dnb          vdd          vdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_dn_on_first_n prop_dn_on_first dnb          vss          vss  sky130_fd_pr__nfet_01v8      w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
+xprop_dn_on_second_p prop_dn_on_second prop_dn_on_first vdd          vdd  sky130_fd_pr__pfet_01v8      w=16     l=0.15 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58   $ the driver's long PMOS gates
+xprop_dn_on_second_n prop_dn_on_second prop_dn_on_first vss          vss  sky130_fd_pr__nfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_dn_on_p     prop_dn_on   prop_dn_on_second vcasn_prop   vcasn_prop sky130_fd_pr__pfet_01v8_lvt  w=8      l=0.35 nf=1 m=8  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ low Vt in its own well, its source sits near 1.05 V
+xprop_dn_on_n     prop_dn_on   prop_dn_on_second vss          vss  sky130_fd_pr__nfet_01v8      w=2      l=0.15 nf=1 m=4  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ slow release
+xprop_dn_off_first_p prop_dn_off_first dn           vdd          vdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_dn_off_first_n prop_dn_off_first dn           vss          vss  sky130_fd_pr__nfet_01v8      w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
+xprop_dn_off_second_p prop_dn_off_second prop_dn_off_first vdd          vdd  sky130_fd_pr__pfet_01v8      w=16     l=0.15 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58
+xprop_dn_off_second_n prop_dn_off_second prop_dn_off_first vss          vss  sky130_fd_pr__nfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_dn_off_p    prop_dn_off  prop_dn_off_second vcasn_prop   vcasn_prop sky130_fd_pr__pfet_01v8_lvt  w=8      l=0.35 nf=1 m=8  ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_dn_off_n    prop_dn_off  prop_dn_off_second vss          vss  sky130_fd_pr__nfet_01v8      w=2      l=0.15 nf=1 m=4  ad=0.58    as=0.58    pd=4.58    ps=4.58
+cw_prop_up_on     prop_up_on   vss          12f                                                                                                            $ 80 um along the eight units
 cw_prop_up_off    prop_up_off  vss          12f
 cw_prop_dn_on     prop_dn_on   vss          12f
 cw_prop_dn_off    prop_dn_off  vss          12f
+cw_prop_up_on_second prop_up_on_second vss          4f                                                                                                     $ 25 um to the driver
+cw_prop_up_off_second prop_up_off_second vss          4f
+cw_prop_dn_on_second prop_dn_on_second vss          4f
+cw_prop_dn_off_second prop_dn_off_second vss          4f
+
+* ------------------------------------------------------------------------------
+* Proportional pump dump follower
+* ------------------------------------------------------------------------------
+
+* The units dump into a copy of vp, so the source and sink nodes see the same
+* drain voltage whichever way the current is steered.
+xprop_follow      vdd          vp           dump_p       vss  sky130_fd_pr__nfet_03v3_nvt  w=10     l=0.5  nf=1 m=2  ad=2.9     as=2.9     pd=20.58   ps=20.58   $ binned native, twice the integral follower
+xprop_follow_bias dump_p       i_cp         vss          vss  sky130_fd_pr__nfet_01v8      w=2      l=0.5  nf=1 m=10 ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 200 uA
+xprop_dump_cap    dump_p       vss                            sky130_fd_pr__cap_mim_m3_1   w=22.4   l=22.4                                                 $ 1 pF holds the dump during pulses
+cw_dump_p         dump_p       vss          12f                                                                                                            $ 80 um along the eight units
 
 * ------------------------------------------------------------------------------
 * Integral pump dump follower
@@ -147,13 +185,13 @@ xintegral         up_on        up_off       dn_on        dn_off       bias_p    
 * Proportional pump
 * ------------------------------------------------------------------------------
 
-xproportional0    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional1    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional2    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional3    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional4    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional5    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional6    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
-xproportional7    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           vcm          vdd          vss          cp_unit
+xproportional0    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           dump_p       vdd          vss          cp_unit
+xproportional1    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           dump_p       vdd          vss          cp_unit
+xproportional2    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           dump_p       vdd          vss          cp_unit
+xproportional3    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           dump_p       vdd          vss          cp_unit
+xproportional4    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           dump_p       vdd          vss          cp_unit
+xproportional5    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           dump_p       vdd          vss          cp_unit
+xproportional6    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           dump_p       vdd          vss          cp_unit
+xproportional7    prop_up_on   prop_up_off  prop_dn_on   prop_dn_off  bias_p       bias_n       vp           dump_p       vdd          vss          cp_unit
 
 .ends charge_pump
