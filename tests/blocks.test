@@ -338,6 +338,14 @@ test deck-gain-hold {the gain deck holds vp for five cycles, then frees it on th
          [regexp {tran 10p 6\.8e-0?8 0 10p} $deck]
 } -result {1 1 1 1 1}
 
+test deck-gain-load {vp carries the vco cell at band 8 and tail 8 with its tank held, and the top wire} -body {
+    set deck [blocks::gain_deck $settings blocks_gain]
+    list [regexp {(?n)^xvco\s+vz vp ctl_lo ctl_lo ctl_lo ctl_hi ctl_lo ctl_lo ctl_lo ctl_hi 0 0 i_tail i_cmp_vco v_swing v_var$} $deck] \
+         [regexp -all {(?n)^v(tank_p|tank_n|coil_ct)\s+\S+\s+0 0\.7$} $deck] \
+         [regexp {(?n)^cw_vp\s+vp\s+0\s+20f$} $deck] \
+         [regexp {(?n)^xld_i_(tail|cmp_vco)\s} $deck] [regexp {(?n)^xld_i_cml_q\s} $deck]
+} -result {1 3 1 0 1}
+
 test deck-pump {the pump runs at trim code 4 and the deck ends in its marker} -body {
     set deck [blocks::pump_deck $settings blocks_pump]
     list [regexp {(?n)^xpump\s+up upb dn dnb i_cp ctl_lo ctl_lo ctl_hi vz vp vcm vdd 0 charge_pump$} $deck] \

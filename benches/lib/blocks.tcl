@@ -23,6 +23,12 @@ namespace eval blocks {
     variable outer_skew   150e-12
     # gain deck cycles with vp held; the rest run with vp free
     variable held_cycles  5
+    # The varactor load on vp is the vco cell at band 8 and tail code 8 with
+    # its tank held. The MIM capacitors block the tank's DC level from vp, so
+    # the held level need only be near the clock core's.
+    variable load_band    8
+    variable load_tail    8
+    variable tank_cm      0.7
 }
 
 # ==============================================================================
@@ -298,11 +304,11 @@ iz_inj   0       vz       dc 0 ac 0
 # one aligned cycle, then one cycle with fb skew early and one skew late,
 # then one outer skew late and one early. The switch then opens, and vp runs
 # free on Rp and Cp as in the loop for an aligned cycle and the two inner
-# skews again: the proportional pump's switches share their source and sink
-# nodes' charge with vp as it moves, so it delivers less charge into the
-# filter than into a held node (at ss about two thirds). The reference and
-# fb reach the cells through kit drivers, fb with the feedback divider's
-# output stage, as in the loop.
+# skews again. vp carries the load it has in the loop, the oscillator's P
+# varactors and the top level's wire, because the share of the pump's charge
+# that the filter takes depends on it. The reference and fb reach the cells
+# through kit drivers, fb with the feedback divider's output stage, as in the
+# loop.
 
 proc blocks::gain_offsets {} {
     variable gain_skew
@@ -315,6 +321,9 @@ proc blocks::gain_deck {settings name} {
     variable trim_code
     variable gain_period
     variable held_cycles
+    variable load_band
+    variable load_tail
+    variable tank_cm
     set vdd [dict get $settings vdd]
     set release [expr {$held_cycles * $gain_period + 1e-9}]
     set points {0 0}
@@ -326,7 +335,7 @@ proc blocks::gain_deck {settings name} {
         incr cycle
     }
     set stop [expr {([llength [gain_offsets]] + 0.5) * $gain_period}]
-    set lines [common $settings "pump gains near lock" {} {i_tail i_cml_q i_cml_fb i_cmp_vco}]
+    set lines [common $settings "pump gains near lock" {} {i_cml_q i_cml_fb}]
     set control [lsearch -exact $lines .control]
     set lines [linsert $lines $control "
 vref     ref_src  0  pulse(0 {vdd} 4n 100p 100p 3.9n $gain_period)
@@ -347,6 +356,13 @@ vhold_on hold_on 0 pwl(0 1 [format %.6g $release] 1 [format %.6g [expr {$release
 shold    vp  vp_hold hold_on 0 hold_switch
 vhold    vp_hold vcm 0
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+cw_vp    vp  0    20f
+xvco     vz vp [code_nets $load_band 4] [code_nets $load_tail 4] 0 0 i_tail i_cmp_vco v_swing v_var
++        tank_p tank_n coil_ct swing_ok vdd 0 vco
+vtank_p  tank_p  0 $tank_cm
+vtank_n  tank_n  0 $tank_cm
+vcoil_ct coil_ct 0 $tank_cm
+cw_swing swing_ok 0 5f
 "]
     lappend lines "tran 10p $stop 0 10p" "wrdata ${name}.txt v(ref_buf) v(fb) i(vvz) i(vip)" "destroy all"
     return [join [concat $lines [closing $name]] "\n"]
