@@ -133,14 +133,14 @@ xprop_up_off_p    prop_up_off  prop_up_off_second vdd          vdd  sky130_fd_pr
 xprop_up_off_n    prop_up_off  prop_up_off_second vcasp_prop   vss  sky130_fd_pr__nfet_01v8_lvt  w=8      l=0.15 nf=1 m=8  ad=2.32    as=2.32    pd=16.58   ps=16.58
 xprop_dn_on_first_p prop_dn_on_first dnb          vdd          vdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
 xprop_dn_on_first_n prop_dn_on_first dnb          vss          vss  sky130_fd_pr__nfet_01v8      w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
-xprop_dn_on_second_p prop_dn_on_second prop_dn_on_first vdd          vdd  sky130_fd_pr__pfet_01v8      w=16     l=0.15 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58   $ the driver's long PMOS gates
-xprop_dn_on_second_n prop_dn_on_second prop_dn_on_first vss          vss  sky130_fd_pr__nfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_dn_on_second_p prop_dn_on_second prop_dn_on_first vdd          vdd  sky130_fd_pr__pfet_01v8      w=32     l=0.15 nf=1      ad=9.28    as=9.28    pd=64.58   ps=64.58   $ the driver's long PMOS gates
+xprop_dn_on_second_n prop_dn_on_second prop_dn_on_first vss          vss  sky130_fd_pr__nfet_01v8      w=16     l=0.15 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58
 xprop_dn_on_p     prop_dn_on   prop_dn_on_second vcasn_prop   vcasn_prop sky130_fd_pr__pfet_01v8_lvt  w=8      l=0.35 nf=1 m=8  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ low Vt in its own well, its source sits near 1.05 V
 xprop_dn_on_n     prop_dn_on   prop_dn_on_second vss          vss  sky130_fd_pr__nfet_01v8      w=2      l=0.15 nf=1 m=4  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ slow release
 xprop_dn_off_first_p prop_dn_off_first dn           vdd          vdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
 xprop_dn_off_first_n prop_dn_off_first dn           vss          vss  sky130_fd_pr__nfet_01v8      w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
-xprop_dn_off_second_p prop_dn_off_second prop_dn_off_first vdd          vdd  sky130_fd_pr__pfet_01v8      w=16     l=0.15 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58
-xprop_dn_off_second_n prop_dn_off_second prop_dn_off_first vss          vss  sky130_fd_pr__nfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
+xprop_dn_off_second_p prop_dn_off_second prop_dn_off_first vdd          vdd  sky130_fd_pr__pfet_01v8      w=32     l=0.15 nf=1      ad=9.28    as=9.28    pd=64.58   ps=64.58
+xprop_dn_off_second_n prop_dn_off_second prop_dn_off_first vss          vss  sky130_fd_pr__nfet_01v8      w=16     l=0.15 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58
 xprop_dn_off_p    prop_dn_off  prop_dn_off_second vcasn_prop   vcasn_prop sky130_fd_pr__pfet_01v8_lvt  w=8      l=0.35 nf=1 m=8  ad=2.32    as=2.32    pd=16.58   ps=16.58
 xprop_dn_off_n    prop_dn_off  prop_dn_off_second vss          vss  sky130_fd_pr__nfet_01v8      w=2      l=0.15 nf=1 m=4  ad=0.58    as=0.58    pd=4.58    ps=4.58
 cw_prop_up_on     prop_up_on   vss          12f                                                                                                            $ 80 um along the eight units
