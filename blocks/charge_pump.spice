@@ -98,8 +98,9 @@ cw_dn_off         dn_off       vss          2f
 * Proportional cascode levels
 * ------------------------------------------------------------------------------
 
-* The integral levels scaled by eight for the eight units' gate charge. About
-* half of each level's current goes to that charge, as in the integral level.
+* The integral levels scaled by eight, for the gate charge of eight units.
+* From the operating point each level settles about 40 mV toward mid-rail
+* over the first twelve cycles with the PFD firing.
 xprop_casp_sink   vcasp_prop   i_cp         vss          vss  sky130_fd_pr__nfet_01v8      w=2      l=0.5  nf=1 m=16 ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 320 uA, eight integral levels
 xprop_casp_diode  vcasp_prop   vcasp_prop   prop_casp_top vdd  sky130_fd_pr__pfet_01v8      w=6.4    l=0.25 nf=1 m=24 ad=1.856   as=1.856   pd=13.38   ps=13.38   $ the unit switch's density
 xprop_casp_drop   vdd          prop_casp_top vss               sky130_fd_pr__res_high_po    w=5.6    l=10.7                                                $ about 0.7 kOhm, an eighth of the integral drop
