@@ -71,9 +71,10 @@ xdn_n             dn           dn_pass      vss          vss  sky130_fd_pr__nfet
 * Reset
 * ------------------------------------------------------------------------------
 
-* No delay chain is placed. The gate, the driver and the flip-flops' own
-* release hold both pumps on for about 250 ps at ss and 170 ps at ff, which is
-* long enough for both integral switch gates to reach their on levels.
+* Two inverters delay the reset, so that both integral switch gates settle at
+* their on levels before the reset edge kicks them. Both pumps are then held
+* on for about 340 ps at ss and 180 ps at ff. A longer chain adds pump charge
+* and noise without making the two switches any more alike.
 
 * reset gate
 xreset_gate_p1    reset_n      up_inner     vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
@@ -81,12 +82,18 @@ xreset_gate_p2    reset_n      dn_inner     vdd          vdd  sky130_fd_pr__pfet
 xreset_gate_n1    reset_n      up_inner     reset_mid    vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58 
 xreset_gate_n2    reset_mid    dn_inner     vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58 
 
+* reset delay
+xreset_delay1_p   reset_delay  reset_n      vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ light load on the gate
+xreset_delay1_n   reset_delay  reset_n      vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58 
+xreset_delay2_p   reset_late   reset_delay  vdd          vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   $ drives the NAND's 6 um pair
+xreset_delay2_n   reset_late   reset_delay  vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
+
 * Reset driver, a NAND with the enable. While enable is low both flip-flops
 * are held reset, so up and dn stay low and every pump switch dumps, and the
 * pump's references keep running for an enable without a start-up transient.
-xreset_p          reset        reset_n      vdd          vdd  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  $ drives both flip-flops
+xreset_p          reset        reset_late   vdd          vdd  sky130_fd_pr__pfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  $ drives both flip-flops
 xreset_enable_p   reset        enable       vdd          vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58   $ static hold only
-xreset_n          reset        reset_n      reset_low    vss  sky130_fd_pr__nfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  $ twice the inverter's, for its series partner
+xreset_n          reset        reset_late   reset_low    vss  sky130_fd_pr__nfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58  $ twice the inverter's, for its series partner
 xreset_enable_n   reset_low    enable       vss          vss  sky130_fd_pr__nfet_01v8     w=6      l=0.15 nf=1      ad=1.74    as=1.74    pd=12.58   ps=12.58 
 cw_reset          reset        vss          3f                                                                                                                 $ 20 um to both flip-flops
 
