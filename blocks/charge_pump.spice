@@ -94,7 +94,7 @@ xup_on_n          up_on        up           vcasp        vss  sky130_fd_pr__nfet
 xup_off_p         up_off       upb          vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
 xup_off_n         up_off       upb          vcasp        vss  sky130_fd_pr__nfet_01v8_lvt w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
 xdn_on_p          dn_on        dnb          vcasn        vcasn sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58  $ low Vt in its own well, its source sits near 1.05 V, wide for a short lag behind up
-xdn_on_n          dn_on        dnb          vss          vss  sky130_fd_pr__nfet_01v8     w=1.5    l=0.15 nf=1      ad=0.435   as=0.435   pd=3.58    ps=3.58   $ slow release, just fast enough that the switch does not outlast the up one at ss
+xdn_on_n          dn_on        dnb          vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58   $ slow release
 xdn_off_p         dn_off       dn           vcasn        vcasn sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58
 xdn_off_n         dn_off       dn           vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ the dump lets go sooner, so the down switch takes the current sooner
 cw_up_on          up_on        vss          2f                                                                                                                 $ 12 um to the integral unit
@@ -103,7 +103,7 @@ cw_dn_on          dn_on        vss          2f
 cw_dn_off         dn_off       vss          2f
 
 * kick cancelling
-xup_on_cancel     up_on        upb                                   sky130_fd_pr__cap_mim_m3_1  w=2      l=2                                                  $ 9.5 fF, about the kick of the 16 um down pull-up
+xup_on_cancel     up_on        upb                                   sky130_fd_pr__cap_mim_m3_1  w=2      l=2                                                  $ 9.5 fF against the down pull-up's channel charge, the same on all four
 xup_off_cancel    up_off       up                                    sky130_fd_pr__cap_mim_m3_1  w=2      l=2
 xdn_on_cancel     dn_on        dn                                    sky130_fd_pr__cap_mim_m3_1  w=2      l=2
 xdn_off_cancel    dn_off       dnb                                   sky130_fd_pr__cap_mim_m3_1  w=2      l=2
