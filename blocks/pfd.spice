@@ -83,8 +83,8 @@ xreset_gate_n1    reset_n      up_inner     reset_mid    vss  sky130_fd_pr__nfet
 xreset_gate_n2    reset_mid    dn_inner     vss          vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58 
 
 * reset delay
-xreset_delay1_p   reset_delay  reset_n      vdd          vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58   $ light load on the gate
-xreset_delay1_n   reset_delay  reset_n      vss          vss  sky130_fd_pr__nfet_01v8     w=1      l=0.15 nf=1      ad=0.29    as=0.29    pd=2.58    ps=2.58 
+xreset_delay1_p   reset_delay  reset_n      vdd          vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   $ the second stage's size, two equal delays
+xreset_delay1_n   reset_delay  reset_n      vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
 xreset_delay2_p   reset_late   reset_delay  vdd          vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58   $ drives the NAND's 6 um pair
 xreset_delay2_n   reset_late   reset_delay  vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.15 nf=1      ad=0.58    as=0.58    pd=4.58    ps=4.58 
 
