@@ -73,7 +73,7 @@ xdn_n             dn           dn_pass      vss          vss  sky130_fd_pr__nfet
 
 * Two inverters delay the reset, so that both integral switch gates settle at
 * their on levels before the reset edge kicks them. Both pumps are then held
-* on for about 350 ps at ss and 200 ps at ff. A longer chain adds pump charge
+* on for about 340 ps at ss and 190 ps at ff. A longer chain adds pump charge
 * and noise without making the two switches any more alike.
 
 * reset gate
