@@ -257,10 +257,10 @@ test figures-keys {exactly the keys of the loop model} -body {
     lsort [dict keys [blocks::loop_figures $settings]]
 } -result {cp cz i_dn i_excess i_ratio i_scale i_tau i_up ip_delivered ip_dn ip_excess ip_ratio ip_scale ip_tau ip_up rp vcm vz_th_high vz_th_low}
 
-test figures-free-share {the proportional gain is the one into the free filter} -body {
+test figures-free-share {the proportional gain is the held one, and the free share is printed apart} -body {
     set free_fraction 0.66
     set figures [blocks::loop_figures $settings]
-    list [relative [dict get $figures ip_delivered] 0.66 0.01] [relative [dict get $figures ip_scale] [expr {2.0 * 0.66}] 0.01] \
+    list [relative [dict get $figures ip_delivered] 0.66 0.01] [relative [dict get $figures ip_scale] 2.0 0.01] \
          [relative [dict get $figures i_scale] 1.4 0.01] [dict get $figures ip_ratio]
 } -cleanup {
     set free_fraction 1.0
@@ -323,11 +323,11 @@ test figures-values {known filter and pump values come back} -body {
 } -result {8.9e-01 1 1 {1 1 1 1 1} 1 1 1 1 {0.4 7e-05 0.625 7e-05 0.85 7e-05 1.075 7e-05 1.3 7e-05} {0.4 7.28e-05 0.625 7.28e-05 0.85 7.28e-05 1.075 7.28e-05 1.3 7.28e-05} 1 1}
 
 test figures-missing {a result file that was not written fails} -body {
-    set leave_out blocks_filter_cz.txt
+    set leave_out blocks_impedance_cz.txt
     blocks::loop_figures $settings
 } -cleanup {
     set leave_out {}
-} -returnCodes error -match glob -result {*blocks_filter_cz.txt is missing*}
+} -returnCodes error -match glob -result {*blocks_impedance_cz.txt is missing*}
 
 test deck-gain-hold {the gain deck holds vp for five cycles, then frees it on the filter} -body {
     set deck [blocks::gain_deck $settings blocks_gain]
@@ -352,11 +352,20 @@ test deck-pump {the pump runs at trim code 4 and the deck ends in its marker} -b
          [regexp {echo blocks_pump_done\n\.endc\n\.end$} $deck]
 } -result {1 1}
 
-test deck-filter {window sweep to vdd less 0.15 V, five Rp codes and one Cz run} -body {
+test deck-filter {window sweep to vdd less 0.15 V and no small-signal run} -body {
     set deck [blocks::filter_deck $settings blocks_filter]
     list [regexp {(?n)^dc vvz 0.15 1.650 2e-3$} $deck] [regexp -all {(?n)^ac dec } $deck] \
-         [regexp {(?n)^ip_inj\s+vcm\s+vp\s} $deck] [regexp {(?n)^iz_inj\s+0\s+vz\s} $deck]
-} -result {1 6 1 1}
+         [regexp {(?n)^xpump\s} $deck] [regexp {(?n)^xvco\s} $deck]
+} -result {1 0 0 0}
+
+test deck-impedance {five Rp codes and one Cz run with the idle pumps and the vco cell on the filter} -body {
+    set deck [blocks::impedance_deck $settings blocks_impedance]
+    list [regexp -all {(?n)^ac dec } $deck] [regexp {(?n)^dc } $deck] \
+         [regexp {(?n)^ip_inj\s+vcm\s+vp\s} $deck] [regexp {(?n)^iz_inj\s+0\s+vz\s} $deck] \
+         [regexp {(?n)^xpump\s+ctl_lo ctl_hi ctl_lo ctl_hi i_cp ctl_lo ctl_lo ctl_hi vz vp vcm vdd 0 charge_pump$} $deck] \
+         [regexp {(?n)^xvco\s+vz vp } $deck] [regexp {(?n)^cw_vp\s+vp\s+0\s+20f$} $deck] \
+         [regexp {(?n)^xld_i_cp\s} $deck]
+} -result {6 0 1 1 1 1 1 0}
 
 rename spice::run {}
 rename spice::real_run spice::run

@@ -259,27 +259,47 @@ vip      vp_feed vcm      0
 }
 
 proc blocks::filter_deck {settings name} {
-    variable rp_codes
     variable sweep_margin
     variable sweep_step
+    variable feed
+    set vdd [dict get $settings vdd]
+    set lines [common $settings "filter window" {} \
+                   {i_cp i_tail i_cml_q i_cml_fb i_cmp_vco}]
+    set control [lsearch -exact $lines .control]
+    set lines [linsert $lines $control "
+xfilter  vz vp vcm ctl_lo ctl_lo ctl_lo ctl_lo i_cmp_lf vz_low vz_high vdd 0 loop_filter
+lvz      vz      vz_feed  $feed
+vvz      vz_feed 0        [expr {$vdd / 2.0}]
+"]
+    lappend lines "dc vvz $sweep_margin [format %.3f [expr {$vdd - $sweep_margin}]] $sweep_step" \
+                  "wrdata ${name}_window.txt v(vz_low) v(vz_high)" "destroy all"
+    return [join [concat $lines [closing $name]] "\n"]
+}
+
+# The impedance deck holds the filter with what the loop hangs on its nodes:
+# the pumps with every switch dumping, whose output devices load vz and vp,
+# and the vco cell's varactor branches with the top level's wire. Cp and Cz
+# are then the capacitances that the pumps' charge meets in the loop.
+
+proc blocks::impedance_deck {settings name} {
+    variable rp_codes
+    variable trim_code
     variable ac_start
     variable ac_stop
     variable feed
     set vdd [dict get $settings vdd]
-    set lines [common $settings "filter window and impedances" {rps0 rps1 rps2} \
-                   {i_cp i_tail i_cml_q i_cml_fb i_cmp_vco}]
+    set lines [common $settings "filter impedances with the loop's load" {rps0 rps1 rps2} \
+                   {i_cml_q i_cml_fb}]
     set control [lsearch -exact $lines .control]
     set lines [linsert $lines $control "
+xpump    ctl_lo ctl_hi ctl_lo ctl_hi i_cp [code_nets $trim_code 3] vz vp vcm vdd 0 charge_pump
 xfilter  vz vp vcm rps0 rps1 rps2 ctl_lo i_cmp_lf vz_low vz_high vdd 0 loop_filter
 lvz      vz      vz_feed  $feed
 vvz      vz_feed 0        [expr {$vdd / 2.0}]
 ip_inj   vcm     vp       dc 0 ac 0
 iz_inj   0       vz       dc 0 ac 0
+[loop_load]
 "]
-
-    # window thresholds
-    lappend lines "dc vvz $sweep_margin [format %.3f [expr {$vdd - $sweep_margin}]] $sweep_step" \
-                  "wrdata ${name}_window.txt v(vz_low) v(vz_high)" "destroy all"
 
     # impedance of vp to vcm at each Rp code, then of vz
     lappend lines "alter ip_inj acmag = 1"
@@ -321,9 +341,6 @@ proc blocks::gain_deck {settings name} {
     variable trim_code
     variable gain_period
     variable held_cycles
-    variable load_band
-    variable load_tail
-    variable tank_cm
     set vdd [dict get $settings vdd]
     set release [expr {$held_cycles * $gain_period + 1e-9}]
     set points {0 0}
@@ -356,16 +373,26 @@ vhold_on hold_on 0 pwl(0 1 [format %.6g $release] 1 [format %.6g [expr {$release
 shold    vp  vp_hold hold_on 0 hold_switch
 vhold    vp_hold vcm 0
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+[loop_load]
+"]
+    lappend lines "tran 10p $stop 0 10p" "wrdata ${name}.txt v(ref_buf) v(fb) i(vvz) i(vip)" "destroy all"
+    return [join [concat $lines [closing $name]] "\n"]
+}
+
+# The loop's load on the filter nodes: the vco cell with its tank held and
+# the top level's wire.
+proc blocks::loop_load {} {
+    variable load_band
+    variable load_tail
+    variable tank_cm
+    return "cw_vz    vz  0    20f
 cw_vp    vp  0    20f
 xvco     vz vp [code_nets $load_band 4] [code_nets $load_tail 4] 0 0 i_tail i_cmp_vco v_swing v_var
 +        tank_p tank_n coil_ct swing_ok vdd 0 vco
 vtank_p  tank_p  0 $tank_cm
 vtank_n  tank_n  0 $tank_cm
 vcoil_ct coil_ct 0 $tank_cm
-cw_swing swing_ok 0 5f
-"]
-    lappend lines "tran 10p $stop 0 10p" "wrdata ${name}.txt v(ref_buf) v(fb) i(vvz) i(vip)" "destroy all"
-    return [join [concat $lines [closing $name]] "\n"]
+cw_swing swing_ok 0 5f"
 }
 
 # Charge a cycle against the offset of fb from ref_buf, as a slope through
@@ -489,6 +516,7 @@ proc blocks::nearest_point {frequencies impedances target} {
 proc blocks::jobs {settings {name blocks}} {
     return [list ${name}_pump [pump_deck $settings ${name}_pump] \
                  ${name}_filter [filter_deck $settings ${name}_filter] \
+                 ${name}_impedance [impedance_deck $settings ${name}_impedance] \
                  ${name}_gain [gain_deck $settings ${name}_gain]]
 }
 
@@ -499,7 +527,9 @@ proc blocks::loop_figures {settings {name blocks}} {
     set pump ${name}_pump
     set filter ${name}_filter
     set output [spice::run $settings $pump [pump_deck $settings $pump]]
+    set impedance ${name}_impedance
     spice::run $settings $filter [filter_deck $settings $filter]
+    spice::run $settings $impedance [impedance_deck $settings $impedance]
     set folder [dict get $settings dir]
     set vdd [dict get $settings vdd]
     set figures [dict create vcm [spice::value $output vcm_dc]]
@@ -516,14 +546,14 @@ proc blocks::loop_figures {settings {name blocks}} {
     set resistances {}
     set capacitances {}
     foreach code $rp_codes {
-        lassign [impedance_trace [file join $folder ${filter}_rp$code.txt]] frequencies impedances
+        lassign [impedance_trace [file join $folder ${impedance}_rp$code.txt]] frequencies impedances
         set resistance [parallel_resistance [lindex $impedances 0]]
         lappend resistances $resistance
         set pole [pole_frequency $frequencies $impedances]
         lappend capacitances [expr {1.0 / (2 * acos(-1) * $resistance * $pole)}]
     }
     dict set figures rp $resistances
-    lassign [impedance_trace [file join $folder ${filter}_cz.txt]] frequencies impedances
+    lassign [impedance_trace [file join $folder ${impedance}_cz.txt]] frequencies impedances
     dict set figures cz [capacitance {*}[nearest_point $frequencies $impedances $cz_frequency]]
     dict set figures cp [tcl::mathfunc::max {*}$capacitances]
 
@@ -555,14 +585,17 @@ proc blocks::loop_figures {settings {name blocks}} {
                            + [interpolate {*}[table_columns [dict get $figures i_dn]] $middle]) / 2.0}]
     set proportional_dc [expr {([dict get $figures ip_up] + [dict get $figures ip_dn]) / 2.0}]
     dict set figures i_scale [expr {$integral_gain / $integral_dc}]
-    # The proportional pump as the filter takes its charge, vp free.
-    dict set figures ip_scale [expr {$proportional_free / $proportional_dc}]
+    # Both pumps are taken at their own gain, into a held node. With vp free
+    # part of each pulse charges the pump's own output capacitance, which the
+    # impedance deck counts in Cp, so the share that passes the sense source
+    # (ip_delivered) is printed and not applied.
+    dict set figures ip_scale [expr {$proportional_gain / $proportional_dc}]
     dict set figures ip_delivered [expr {$proportional_free / $proportional_gain}]
 
     # The time-domain model takes each pump at its DC current with the
-    # excess that fades, fitted with vp held, times the share that the
-    # filter takes (i_ratio and ip_ratio take the scaled tables there), or at
-    # the scaled current where the pump shows no such excess.
+    # excess that fades, fitted with vp held (i_ratio and ip_ratio take the
+    # scaled tables there), or at the scaled current where the pump shows no
+    # such excess.
     variable gain_skew
     foreach path {i ip} dc [list $integral_dc $proportional_dc] \
             inner [list $integral_gain $proportional_gain] outer [list $integral_outer $proportional_outer] {
