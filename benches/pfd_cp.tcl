@@ -128,8 +128,13 @@ cw_ref_half  ref_half 0        10f
 cw_ref_buf   ref_buf  0        8f
 cw_fb        fb       0        30f
 
-* detector, pumps and filter
-xpfd         ref_buf fb vdd up upb dn dnb late vdd 0 pfd
+* detector, pumps and filter. The PFD is held reset until 1 ns, so that the
+* operating point never holds both flip-flops set against their own reset;
+* from such a point ngspice at ff fell back to a transient start and dropped
+* the deck's .ic.
+ven_src      en_src   0        pwl(0 0 1n 0 1.1n {vdd})
+xen_drive    en_src   0 0 vdd vdd pfd_en   sky130_fd_sc_hd__buf_2
+xpfd         ref_buf fb pfd_en up upb dn dnb late vdd 0 pfd
 cw_up        up       0        5f
 cw_upb       upb      0        5f
 cw_dn        dn       0        5f
@@ -427,6 +432,10 @@ echo pfd_cp_lock_done
 spice::run $settings pfd_cp_lock $lock_deck
 
 set table [edges::read_table [file join [dict get $settings dir] pfd_cp_lock.txt]]
+set vz_start [lindex [dict get $table v(vz)] 0]
+if {abs($vz_start - $vz_mid) > 1e-3} {
+    error "the lock deck starts vz at $vz_start V, not at its .ic of $vz_mid V"
+}
 set window_stop [expr {$lock_stop - $period / 2 + 2e-9}]
 set window_start [expr {$window_stop - 4 * $period}]
 set fref [expr {1.0 / $period}]

@@ -61,8 +61,11 @@ cw_bias_n         bias_n       vss          8f                                  
 * ------------------------------------------------------------------------------
 
 * Each level is a switch-density diode above an IR drop of res_high_po. The
-* drop follows the reference current, so it sets 0.17 V (ff) to 0.27 V (ss)
-* across the source, and 0.20 V to 0.30 V across the sink.
+* drop follows the reference current, so at the DC point it sets 0.17 V (ff)
+* to 0.27 V (ss) across the source and 0.20 V to 0.30 V across the sink.
+* While the switches toggle each level moves about 0.1 V toward mid-rail, and
+* between edges the source then keeps 0.19 to 0.20 V at ss and 0.11 to 0.13 V
+* at ff, the sink 0.21 to 0.22 V and 0.15 to 0.16 V (pfd_cp bench).
 xcasp_sink        vcasp        i_cp         vss          vss  sky130_fd_pr__nfet_01v8     w=2      l=0.5  nf=1  m=2 ad=0.58    as=0.58    pd=4.58    ps=4.58   $ 40 uA, well above the gate charge it takes a cycle
 xcasp_diode       vcasp        vcasp        casp_top     vdd  sky130_fd_pr__pfet_01v8     w=6.4    l=0.25 nf=1  m=3 ad=1.856   as=1.856   pd=13.38   ps=13.38  $ the unit switch's density
 xcasp_drop        vdd          casp_top     vss                      sky130_fd_pr__res_high_po   w=0.7    l=10.7                                               $ about 5.8 kOhm
@@ -154,14 +157,14 @@ xprop_dn_on_first_p prop_dn_on_first dnb          vdd          vdd  sky130_fd_pr
 xprop_dn_on_first_n prop_dn_on_first dnb          vss          vss  sky130_fd_pr__nfet_01v8      w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
 xprop_dn_on_second_p prop_dn_on_second prop_dn_on_first vdd          vdd  sky130_fd_pr__pfet_01v8      w=32     l=0.15 nf=1      ad=9.28    as=9.28    pd=64.58   ps=64.58   $ the driver's long PMOS gates
 xprop_dn_on_second_n prop_dn_on_second prop_dn_on_first vss          vss  sky130_fd_pr__nfet_01v8      w=16     l=0.15 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58
-xprop_dn_on_p     prop_dn_on   prop_dn_on_second vcasn_prop   vcasn_prop sky130_fd_pr__pfet_01v8_lvt  w=8      l=0.35 nf=1 m=8  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ low Vt in its own well, its source sits near 1.05 V
+xprop_dn_on_p     prop_dn_on   prop_dn_on_second vcasn_prop   vcasn_prop sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.35 nf=1 m=8  ad=4.64    as=4.64    pd=32.58   ps=32.58   $ low Vt in its own well, its source sits near 1.05 V, wide for a short lag behind up
 xprop_dn_on_n     prop_dn_on   prop_dn_on_second vss          vss  sky130_fd_pr__nfet_01v8      w=2      l=0.15 nf=1 m=4  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ slow release
 xprop_dn_off_first_p prop_dn_off_first dn           vdd          vdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15 nf=1      ad=2.32    as=2.32    pd=16.58   ps=16.58
 xprop_dn_off_first_n prop_dn_off_first dn           vss          vss  sky130_fd_pr__nfet_01v8      w=4      l=0.15 nf=1      ad=1.16    as=1.16    pd=8.58    ps=8.58
 xprop_dn_off_second_p prop_dn_off_second prop_dn_off_first vdd          vdd  sky130_fd_pr__pfet_01v8      w=32     l=0.15 nf=1      ad=9.28    as=9.28    pd=64.58   ps=64.58
 xprop_dn_off_second_n prop_dn_off_second prop_dn_off_first vss          vss  sky130_fd_pr__nfet_01v8      w=16     l=0.15 nf=1      ad=4.64    as=4.64    pd=32.58   ps=32.58
-xprop_dn_off_p    prop_dn_off  prop_dn_off_second vcasn_prop   vcasn_prop sky130_fd_pr__pfet_01v8_lvt  w=8      l=0.35 nf=1 m=8  ad=2.32    as=2.32    pd=16.58   ps=16.58
-xprop_dn_off_n    prop_dn_off  prop_dn_off_second vss          vss  sky130_fd_pr__nfet_01v8      w=2      l=0.15 nf=1 m=4  ad=0.58    as=0.58    pd=4.58    ps=4.58
+xprop_dn_off_p    prop_dn_off  prop_dn_off_second vcasn_prop   vcasn_prop sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.35 nf=1 m=8  ad=4.64    as=4.64    pd=32.58   ps=32.58
+xprop_dn_off_n    prop_dn_off  prop_dn_off_second vss          vss  sky130_fd_pr__nfet_01v8      w=2      l=0.15 nf=1 m=8  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ the dump lets go sooner, as in the integral driver
 cw_prop_up_on     prop_up_on   vss          12f                                                                                                            $ 80 um along the eight units
 cw_prop_up_off    prop_up_off  vss          12f
 cw_prop_dn_on     prop_dn_on   vss          12f
@@ -170,6 +173,15 @@ cw_prop_up_on_second prop_up_on_second vss          4f                          
 cw_prop_up_off_second prop_up_off_second vss          4f
 cw_prop_dn_on_second prop_dn_on_second vss          4f
 cw_prop_dn_off_second prop_dn_off_second vss          4f
+
+* kick cancelling, each from the second inverter of the complementary path.
+* The proportional pump's balance is set by these capacitors: eight times the
+* integral ones left it 15 ps later than the integral pump at tt, so the down
+* capacitors are larger and the up ones smaller (pfd_cp figure p_offset_ps).
+xprop_up_on_cancel  prop_up_on   prop_up_off_second                      sky130_fd_pr__cap_mim_m3_1  w=5      l=5                                                  $ 53 fF, less than eight integral ones to balance with it
+xprop_up_off_cancel prop_up_off  prop_up_on_second                       sky130_fd_pr__cap_mim_m3_1  w=5      l=5
+xprop_dn_on_cancel  prop_dn_on   prop_dn_off_second                      sky130_fd_pr__cap_mim_m3_1  w=8      l=8                                                  $ 135 fF, more than eight integral ones
+xprop_dn_off_cancel prop_dn_off  prop_dn_on_second                       sky130_fd_pr__cap_mim_m3_1  w=8      l=8
 
 * ------------------------------------------------------------------------------
 * Proportional pump dump follower

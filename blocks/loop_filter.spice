@@ -18,15 +18,15 @@ xpreset_p         vz           preset_n     vcm          vdd  sky130_fd_pr__pfet
 * Proportional resistor and capacitor
 * ------------------------------------------------------------------------------
 
-* rp_sel 0 to 4 steps by about 1.14 around 23 kOhm, the value that puts fc
+* rp_sel 0 to 4 steps by about 1.14 around 26 kOhm, the value that puts fc
 * near 2.1 MHz at tt with the measured Kp and the proportional pump's own
-* incremental gain into a held node, about 1.3 times its DC current near
+* incremental gain into a held node, about 1.15 times its DC current near
 * lock. A segment is shorted while its bit is low, so codes 5 to 7 give
 * larger values.
-xrp_base          vp           rp_a         vss                      sky130_fd_pr__res_high_po   w=0.35   l=15.75                                              $ 16.9 kOhm less the closed switches
-xrp_seg0          rp_a         rp_b         vss                      sky130_fd_pr__res_high_po   w=0.35   l=2.16                                               $ 2.55 kOhm
-xrp_seg1          rp_b         rp_c         vss                      sky130_fd_pr__res_high_po   w=0.35   l=4.88                                               $ 5.45 kOhm
-xrp_seg2          rp_c         vcm          vss                      sky130_fd_pr__res_high_po   w=0.35   l=10.94                                              $ 11.9 kOhm
+xrp_base          vp           rp_a         vss                      sky130_fd_pr__res_high_po   w=0.35   l=18.11                                              $ 19.4 kOhm less the closed switches
+xrp_seg0          rp_a         rp_b         vss                      sky130_fd_pr__res_high_po   w=0.35   l=2.48                                               $ 2.9 kOhm
+xrp_seg1          rp_b         rp_c         vss                      sky130_fd_pr__res_high_po   w=0.35   l=5.61                                               $ 6.3 kOhm
+xrp_seg2          rp_c         vcm          vss                      sky130_fd_pr__res_high_po   w=0.35   l=12.58                                              $ 13.7 kOhm
 xrp_sel0_p        rp_short0    rp_sel0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15 nf=1      ad=0.2436  as=0.2436  pd=2.26    ps=2.26
 xrp_sel0_n        rp_short0    rp_sel0      vss          vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1      ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 xrp_short0_n      rp_a         rp_short0    rp_b         vss  sky130_fd_pr__nfet_01v8     w=24     l=0.15 nf=1      ad=6.96    as=6.96    pd=48.58   ps=48.58  $ about 0.2 kOhm at mid-rail
@@ -39,7 +39,7 @@ xrp_sel2_p        rp_short2    rp_sel2      vdd          vdd  sky130_fd_pr__pfet
 xrp_sel2_n        rp_short2    rp_sel2      vss          vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15 nf=1      ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 xrp_short2_n      rp_c         rp_short2    vcm          vss  sky130_fd_pr__nfet_01v8     w=24     l=0.15 nf=1      ad=6.96    as=6.96    pd=48.58   ps=48.58
 xrp_short2_p      rp_c         rp_sel2      vcm          vdd  sky130_fd_pr__pfet_01v8     w=24     l=0.15 nf=1      ad=6.96    as=6.96    pd=48.58   ps=48.58
-xcp               vp           vcm                                   sky130_fd_pr__cap_mim_m3_1  w=14.85  l=14.85                                              $ 0.45 pF, fp about 7 fc with the varactor well
+xcp               vp           vcm                                   sky130_fd_pr__cap_mim_m3_1  w=12.4   l=12.4                                               $ 0.31 pF, 0.55 pF with the pumps' outputs and the P branch, fp about 5 fc
 cw_vp_string      rp_a         vss          3f                                                                                                                 $ 20 um across the resistor string
 
 * ------------------------------------------------------------------------------
