@@ -485,3 +485,90 @@ with the extraction's wire capacitors added (development runs).
        -40 and 27 C); the duty bench's settling check at every corner.
      - mended; the quadrature error under mismatch at ss and -40 C stays
        open (pending)
+
+8 Cases of the review of the pumps
+----------------------------------
+
+The PFD and pumps were read at tt, ss and ff on main 051451a with the
+switch gates, the cascode levels and the switch currents saved, the gain
+deck was run with vp released off vcm and with loads added on vp, and the
+loop bench's transistor runs were read cycle by cycle. Each case below was
+confirmed by a run of its own before it was mended (pfd_cp bench and
+development benches that call the model's block decks, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T5
+     - At ss, vz 0.85 V and aligned edges the integral down switch carried
+       15.07 fC and the up switch 12.94 fC. At reset the channel charge of
+       the driver that turns off threw dn_on 214 mV past vcasn (down
+       current peak 192 uA against 58 uA DC) and up_on 83 mV past vcasp
+       (90 uA). The lock offset read +24 to +27 ps at ss and -6 to -3 ps
+       at ff, a charge that the DN trim cannot track.
+     - moderate
+     - Each integral switch gate takes an equal 9.5 fF MIM capacitor from
+       the complementary PFD output, the down pull-ups are 16/0.35 lvt and
+       the dump's release 2 um, and the PFD's reset is delayed by two
+       inverters, so that every gate still reaches its level within the
+       reset. The proportional drivers carry the same measures at their
+       size, with the capacitors set for the balance of both pumps. Peaks
+       fell to 50 to 74 uA up and 93 to 126 uA down at tt, ss and ff,
+       overshoot to 5 mV up and 40 to 59 mV down, and the charge ratio at
+       mid window is 0.92 to 1.01 (0.85 to 1.05 over the window).
+     - pfd_cp bench: charge_up_fc, charge_dn_fc, charge_ratio,
+       peak_up_ua and peak_dn_ua at each vz point; rows static_phase_error
+       and static_phase_error_mismatch.
+     - mended; the integral pump's balance now moves 19 ps over the vz
+       window at tt (pending, pump_offset_over_window)
+   * - T6
+     - The pfd_cp bench started the cascode levels at their DC values, and
+       they took 8 to 10 cycles to reach their switching levels, so the
+       first vz point read 11.43 ps at ss against 10.15 ps with 12 cycles
+       settled first, and -4.06 against -9.52 ps at ff.
+     - moderate
+     - A three-cycle run of the same front end samples each level at the
+       skew deck's start phase, the settled value is extrapolated from the
+       last three samples, and the skew deck starts there through .ic. The
+       bench fails when a listed level is missing, does not start at its
+       value or does not settle geometrically. overlap_ps is read from the
+       switch currents (both above half their DC current). Every vz point
+       now lies within 0.8 ps of the settled reference at tt, ss and ff,
+       for about 4.7 CPU-seconds a run.
+     - pump.test: conduction overlap, peak, ratio and settled-level cases
+       with known answers, swapped signs, both orders and garbled input;
+       the bench's start checks.
+     - fixed
+   * - T17
+     - The proportional switches swung rail to rail, so their source and
+       sink nodes followed vp. With vp released 50 mV above vcm at tt its
+       offset decayed by 0.467 a cycle with the PFD firing against 0.549
+       idle, and the share of the held node's charge that reached the
+       filter was 0.662, 0.697 with the vco cell on vp and 0.593 into an
+       ideal dump follower. The Rp string was 1.4 times longer to offset
+       that deck's figure, and in the loop the transistor step crossed
+       zero at cycle 13.5 where the model did at cycle 18.
+     - serious
+     - The eight units are driven to cascode levels of their own (320 and
+       150 uA, 16 pF MOS holds) by drivers eight times the integral ones
+       behind two inverters, and dump into a native follower of vp
+       (200 uA, 1 pF). Firing and idle decay now match (0.606 and 0.605).
+       The gain deck carries the vco cell and the top level's wire on vp.
+       The model takes both pumps at their own gain into a held node, and
+       Cp and Cz from an impedance deck that holds the idle pumps and the
+       vco cell on the filter, since the share that passes the sense
+       source with vp free (ip_delivered 0.75 to 0.78) is the pump's own
+       output capacitance, which sits on vp in the loop. Rp is set on the
+       held gain (26.0 kOhm at code 2 at tt) and Cp drawn 0.31 pF, 0.55
+       pF with the loads.
+     - loop bench figure ip_delivered at every corner; row model_agreement
+       (3.6 to 5.9 %); a 48-cycle development run of the loop bench at tt.
+     - mended; the transistor step crosses zero at cycle 16.2 and the
+       model's at 17.5 (pending, step_crossing_apart)

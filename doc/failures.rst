@@ -500,6 +500,70 @@ Proportional pump's charge into a moving vp
    driven to the cascode levels, as in the integral unit, would keep the
    source and sink nodes put.
 
+Integral switches kicked unequally (review case T5)
+   At reset the driver that turns off throws its switch gate past the
+   cascode level through its channel charge. The down gate is the smaller
+   node, so at ss dn_on went 214 mV past vcasn and the down switch carried
+   15.07 fC against 12.94 fC up. Cancelling capacitors from the
+   complementary PFD outputs alone (2.8 and 5.6 fF) either left a 136 uA
+   down peak or left the down gate short of vcasn within the reset (98.4 %
+   of its travel, -33 ps). Wider down pull-ups alone brought more channel
+   charge (+54 ps, 199 mV of overshoot). Unequal capacitors (4.3 fF down,
+   2.8 fF up) gave -8 ps at ss but -28 and -31 ps at tt and ff, which showed
+   that the down switch also turns on 30 to 70 ps behind the up one. A
+   weaker up release moved tt by +14 ps and ss by +39 ps. The mend is four
+   equal 9.5 fF capacitors, down pull-ups of 16/0.35 um, a 2 um dump release
+   and the PFD's reset delayed by two inverters (development runs of the
+   pfd_cp bench, schematic).
+
+PFD reset left half set at the operating point
+   With the reset delayed by two inverters of 2/1 um the lock deck of the
+   pfd_cp bench at ff found no operating point: gmin and source stepping
+   failed, ngspice fell back to a transient start and dropped the .ic on
+   vz, so vz started at 0 V and the spur read -67.9 dBc without an error.
+   Inverters of 4/2 um converged in that deck but not once the
+   proportional drivers were added. The bench now holds the PFD reset
+   until 1 ns and fails when the lock deck's vz does not start at its .ic.
+
+Cascode levels read before they settle (review case T6)
+   The pfd_cp bench started vcasp and vcasn at their DC values, which move
+   about 0.1 V over 8 to 10 cycles once the switches toggle, so the first
+   vz point read up to 9 ps off. Holding the levels with sources against a
+   DC sweep of the level generator cost 30 CPU-seconds and ignored the
+   charge per edge, and 10 more cycles in every run would have cost about
+   37 CPU-minutes of CI. The levels are now found by a three-cycle run of
+   the same front end at 25 ps steps (50 ps shifted them by 2 to 3 mV) and
+   extrapolated to their settled value.
+
+Proportional switch nodes sharing charge with vp (review case T17)
+   The proportional switches swung rail to rail, so their source and sink
+   nodes followed vp and added a path to vcm while the PFD fired (decay
+   0.467 a cycle firing against 0.549 idle at tt). Driving them to cascode
+   levels of their own, with a follower of vp as the dump, matched the two
+   (0.606 and 0.605). A first netlist took the down drivers from dn in
+   place of dnb, which held the sinks on (vcm 0.48 V), and was mended before
+   any figure. The held slope of the proportional pump fell from 861 to
+   about 460 uA at tt, because most of the old pump's excess came from the
+   rail-to-rail switching, so Rp had to grow, not shrink: the string is
+   1.21 times the old one (26.0 kOhm at code 2 at tt). Its gain with vp
+   free still read 0.75 to 0.78 of the held one. Adding 200 fF on the
+   pump's side of the sense source lowered that share from 0.82 to 0.66,
+   so it is the pump's own output capacitance, which sits on vp in the
+   loop, and the model now takes the held gain with Cp measured with the
+   idle pumps and the vco cell on the filter (0.55 pF at tt with Cp drawn
+   0.31 pF). With the drawn Cp of 0.45 pF the loaded Cp read 0.69 pF and
+   the model gave 57.3 deg at ss.
+
+Proportional pump balanced 15 ps after the integral one
+   Once the integral kick was mended, the proportional drivers, sized as
+   eight integral ones of the old kind, balanced 15 to 55 ps later than
+   the integral pump (p_offset_ps at tt). Driver-only changes moved it
+   little: doubling the up second inverters -1.6 to -5.8 ps, the down ones
+   +1.8 to +3.8 ps. Cancelling capacitors at eight integral ones (76 fF)
+   left +14.7 ps at mid window, 135 fF on the down gates alone +5.7 ps,
+   207 fF +11.4 ps, 34 fF on the up gates alone +6.3 ps. 135 fF down with
+   53 fF up gives +2.2 ps at mid window at tt (pfd_cp bench of 73c14a8).
+
 4 Bias
 ------
 

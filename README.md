@@ -383,43 +383,43 @@ incremental gains. With Kp and Kz in Hz/V at the lock point of each band,
     fc = Ip Rp Kp / (2 pi N)      fz = Icp Kz / (2 pi Ip Kp Rp Cz)      fp = 1 / (2 pi Rp Cp)
 
 with N = 32. Icp and Ip are the slopes of a cycle's charge against the phase
-error near lock, measured with fb 50 ps early and 50 ps late. Each pulse
-there lasts little more than the PFD's overlap and never settles, so the
-slopes exceed the DC currents (about 51 uA for one integral unit and eight
-times that for the proportional pump): at tt the integral pump gives 1.26
-times and the proportional pump 1.97 times its DC current into a held node.
-The proportional pump's switches swing rail to rail, so their source and
-sink nodes follow vp and share their charge with it as vp moves on Cp: with
-vp free on the filter, as in the loop, the filter takes about 0.7 of that
-charge (gain deck, development runs at tt, ss and ff), and Ip is measured
-so. Rp was 1.4 times too low for the intended crossover until this was
-found (design failures, section 3). The excess fades
-as the error grows: the gain run also puts fb 150 ps early and late, and at
-ss the proportional pump's slope falls from about 1040 uA at alignment to
-575 uA at 130 ps (development run of the gain deck). The time-domain model
-takes each pump at its DC current, with an excess K exp(-t/tau) on it while
-it runs alone for a time t, so that a cycle's charge grows as
-I (1 + K exp(-|phi|/tau)) in the phase error phi; K and tau come from the
-slopes between the inner skews and between 50 and 150 ps at each corner
-(K 0.33 to 0.77 and tau 22 to 33 ps for the integral pump, K 1.22 to 1.86
-and tau 34 to 63 ps for the proportional pump, model bench at tt, ss and
-ff, development runs). The small-signal figures below take the slopes near
-lock. The model bench evaluates the open-loop gain of the dual path,
+error near lock, measured with fb 50 ps early and 50 ps late. Each pulse there
+lasts little more than the PFD's overlap and never settles, so the slopes
+exceed the DC currents (about 51 uA for one integral unit and eight times that
+for the proportional pump): at tt the integral pump gives 1.14 times and the
+proportional pump 1.15 times its DC current into a held node (58.3 and 470 uA,
+loop bench of 73c14a8, development run). Both pumps' switches are driven to
+cascode levels and dump into followers of their own outputs, so no switch node
+follows vz or vp. With vp free on the filter, 0.75 to 0.78 of the held node's
+charge passes a sense source in series with the pump (loop bench of 73c14a8 at
+tt, ss and ff, ip_delivered), and the rest charges the pump's own output
+capacitance, which sits on vp in the loop. The model therefore takes each pump
+at its held gain, and Cp and Cz from small-signal runs of the filter with the
+idle pumps and the vco cell on it (design failures, section 3). The excess
+fades as the error grows: the gain run also puts fb 150 ps early and late. The
+time-domain model takes each pump at its DC current, with an excess K
+exp(-t/tau) on it while it runs alone for a time t, so that a cycle's charge
+grows as I (1 + K exp(-|phi|/tau)) in the phase error phi; K and tau come from
+the slopes between the inner skews and between 50 and 150 ps at each corner (K
+0.51 to 0.57 and tau 13 to 17 ps for the integral pump, K 0.30 to 0.36 and tau
+25 to 31 ps for the proportional pump, loop bench of 73c14a8 at tt, ss and ff,
+development runs). The small-signal figures below take the slopes near lock.
+The model bench evaluates the open-loop gain of the dual path,
 
     G(s) = 1/(N s) [ Icp Kz / (s Cz) + Ip Kp Rp / (1 + s Rp Cp) ] exp(-s T/2)
 
 with every quantity measured at its corner (the pumps' DC currents at the
 lock vz scaled by their incremental gains, Rp, Cz and Cp from small-signal
-runs of the filter, Kz and Kp from the tank fit), for every band that the
+runs of the filter with its loads, Kz and Kp from the tank fit), for every band that the
 search can choose over 121.9 to 128.1 MHz and the default Rp table. The
 crossover is reported as the loop bandwidth. The filter values are given in
 the following table.
 
 | Quantity | Value | Reason |
 |---|---|---|
-| Rp (rp_sel 0 to 4) | 16.6, 19.4, 22.0, 24.7, 27.7 kOhm at tt (block figures of the model bench, development run) | fc near 2.2 MHz across the bands with Ip into the free filter |
+| Rp (rp_sel 0 to 4) | 19.7, 22.9, 26.0, 29.2, 33.0 kOhm at tt (impedance deck of the model bench, development run) | fc near 2.1 MHz across the bands with the proportional pump's held gain |
 | Cz | 20.7 pF (11 units of cap_mim_m3_1) | fz near fc/5 |
-| Cp | 0.45 pF plus the P branch's well | fp near 7 fc with the Rp above |
+| Cp | 0.31 pF drawn, 0.55 pF with the pumps' outputs, the P branch and the wire at tt (0.62 pF at ss) | fp near 5 fc with the Rp above |
 | Z branch | 24 pfet_01v8 of 9.1/0.5 um a side, behind 5.2 pF, 10 kOhm gate bias (about 60 ns with the gate) | Kz 427 to 464 MHz/V over corners and at least 150 MHz of span over the vz window at ss (217.7 MHz, vco bench of the CI run of dba244b) |
 | P branch | 2 pfet_01v8 of 8.0/0.5 um a side, behind 0.46 pF, 50 kOhm gate bias | Kp 31.9 to 35.2 MHz/V over corners, steepest within 50 mV of vdd/2 (vco bench of the CI run of dba244b) |
 
