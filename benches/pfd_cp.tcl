@@ -20,7 +20,7 @@ set dn_sink    @m.xcp.xintegral.xsink.msky130_fd_pr__nfet_01v8
 set conducting 0.5
 
 # pump levels started at their switching value
-set level_nodes  {xcp.vcasp xcp.vcasn}
+set level_nodes  {xcp.vcasp xcp.vcasn xcp.vcasp_prop xcp.vcasn_prop}
 set level_cycles 3
 
 # ==============================================================================

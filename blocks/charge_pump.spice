@@ -178,10 +178,10 @@ cw_prop_dn_off_second prop_dn_off_second vss          4f
 * The proportional pump's balance is set by these capacitors: eight times the
 * integral ones left it 15 ps later than the integral pump at tt, so the down
 * capacitors are larger and the up ones smaller (pfd_cp figure p_offset_ps).
-xprop_up_on_cancel  prop_up_on   prop_up_off_second                      sky130_fd_pr__cap_mim_m3_1  w=5      l=5                                                  $ 53 fF, less than eight integral ones to balance with it
-xprop_up_off_cancel prop_up_off  prop_up_on_second                       sky130_fd_pr__cap_mim_m3_1  w=5      l=5
-xprop_dn_on_cancel  prop_dn_on   prop_dn_off_second                      sky130_fd_pr__cap_mim_m3_1  w=8      l=8                                                  $ 135 fF, more than eight integral ones
-xprop_dn_off_cancel prop_dn_off  prop_dn_on_second                       sky130_fd_pr__cap_mim_m3_1  w=8      l=8
+xprop_up_on_cancel  prop_up_on   prop_up_off_second                      sky130_fd_pr__cap_mim_m3_1  w=5.5    l=5.5                                                  $ 64 fF, less than eight integral ones to balance with it
+xprop_up_off_cancel prop_up_off  prop_up_on_second                       sky130_fd_pr__cap_mim_m3_1  w=5.5    l=5.5
+xprop_dn_on_cancel  prop_dn_on   prop_dn_off_second                      sky130_fd_pr__cap_mim_m3_1  w=7      l=7                                                  $ 104 fF, more than eight integral ones
+xprop_dn_off_cancel prop_dn_off  prop_dn_on_second                       sky130_fd_pr__cap_mim_m3_1  w=7      l=7
 
 * ------------------------------------------------------------------------------
 * Proportional pump dump follower
