@@ -562,7 +562,11 @@ Proportional pump balanced 15 ps after the integral one
    +1.8 to +3.8 ps. Cancelling capacitors at eight integral ones (76 fF)
    left +14.7 ps at mid window, 135 fF on the down gates alone +5.7 ps,
    207 fF +11.4 ps, 34 fF on the up gates alone +6.3 ps. 135 fF down with
-   53 fF up gives +2.2 ps at mid window at tt (pfd_cp bench of 73c14a8).
+   53 fF up gave +2.2 ps at mid window at tt (pfd_cp bench of 73c14a8),
+   but with the proportional levels also started settled it read -3.8 ps,
+   and 104 fF down gave -3.3 ps. 104 fF down with 64 fF up gives -1.4 ps
+   at tt, -8.1 at ss and -6.0 at ff (pfd_cp bench of 2176cf1, development
+   runs).
 
 4 Bias
 ------
