@@ -139,13 +139,15 @@ is given in the following table with the measured total.
      - 14.4
      - 25.9
    * - measured in lock, analog blocks, tt
-     - 15.77
-     - 28.39
+     - 16.53
+     - 29.76
 
-The measured total lies 1.4 mA above the budget that sized the blocks. The
+The measured total lies 2.1 mA above the budget that sized the blocks. The
 redrawn phase generator's buffers, with lvt NMOS and wider second stages,
-and its duty loops' amplifiers of 240 uA added 0.9 mA of it (loop bench of
-the CI run, 26.80 mW before the redraw).
+and its duty loops' amplifiers of 240 uA added 0.9 mA of it, and the
+proportional pump's own cascode levels, dump follower and drivers about
+0.8 mA (loop bench of the CI run of 2176cf1, 28.39 mW before the pumps'
+repair and 26.80 mW before the redraw).
 
 4 Registers and calibration
 ---------------------------
@@ -262,7 +264,7 @@ corners are those of sign-off: tt (1.80 V, 27 C, typical passives, coil Q
 (1.89 V, -40 C, low resistors and capacitors, coil Q 12). The drawn phase
 generator's own rows follow the table.
 
-The figures come from the CI run of commit e5501a0 (section 10), the
+The figures come from the CI run of commit 2176cf1 (section 10), the
 worst over the points and mismatch samples of each corner. "Schematic" is a
 transistor-level simulation of the blocks with the kit's models and the
 estimated wire loads, with the drawn phase generator's extraction in place
@@ -317,44 +319,44 @@ The rows are given in the following table.
    * - loop_bandwidth
      - loop bandwidth over the bands in use, MHz
      - 1.2 to 3.6
-     - 2.03 to 2.25
-     - 2.54 to 2.77
-     - 1.88 to 2.05
+     - 1.96 to 2.17
+     - 2.67 to 2.88
+     - 1.74 to 1.89
      - model
    * - phase_margin
      - phase margin over the bands in use, deg
      - at least 55
-     - 64.05
-     - 64.79
-     - 61.90
+     - 62.81
+     - 60.83
+     - 60.83
      - model
    * - jitter
      - integrated jitter, 100 kHz to 62.5 MHz at 2 GHz, ps rms
      - at most 1.5
-     - 0.560
-     - 0.652
-     - 0.506
+     - 0.636
+     - 0.713
+     - 0.593
      - model estimate
    * - reference_spur
      - reference spur at the oscillator, dBc
      - at most -40
-     - -73.50
-     - -62.24
-     - -82.24
+     - -91.44
+     - -72.73
+     - -72.13
      - pfd_cp, schematic
    * - static_phase_error
      - static phase error before trim, worst of three vz, ps
      - at most 60
-     - 8.32
-     - 26.55
-     - 5.67
+     - 19.47
+     - 8.10
+     - 18.19
      - pfd_cp, schematic
    * - static_phase_error_mismatch
      - the same over ten mismatch samples, ps
      - at most 60
-     - 27.75
-     - 40.32
-     - 29.45
+     - 41.41
+     - 33.65
+     - 34.22
      - pfd_cp, schematic
    * - quadrature_error
      - quadrature error over ten mismatch samples, deg
@@ -373,16 +375,16 @@ The rows are given in the following table.
    * - lock_typical_error, lock_corners_error
      - mean phase error over the last 20 cycles, ps
      - at most 60
-     - 14.67
-     - 44.14
-     - 5.41
+     - 1.61
+     - 13.03
+     - 3.25
      - loop, settling run, schematic
    * - lock_typical_drift, lock_corners_drift
      - drift between the last two groups of ten cycles, ps
      - at most 5
-     - 0.36
-     - 0.00
-     - 0.00
+     - 0.17
+     - 0.44
+     - 0.23
      - loop, settling run, schematic
    * - lock_corners_count
      - largest difference from 32 of tank cycles in one fb cycle
@@ -401,16 +403,16 @@ The rows are given in the following table.
    * - model_agreement
      - model against transistors on an 80 ps step, % of the step
      - at most 20
-     - 16.8
-     - 7.2
-     - 13.2
+     - 5.9
+     - 6.4
+     - 3.3
      - loop, lock run and model
    * - power
      - supply power in lock, mW
      - at most 36 (tt)
-     - 28.39
-     - 29.06
-     - 29.50
+     - 29.76
+     - 30.49
+     - 30.88
      - loop, lock run, schematic
    * - logic_failures, logic_cases, logic_unknown_outputs
      - logic bench and reset test
@@ -459,9 +461,9 @@ in the following table.
    * - reference_half_spur
      - spur at fref/2 from the ref_half divider's ripple, dBc
      - at most -40
-     - -99.2
-     - -93.0
-     - -99.2
+     - -101.6
+     - -111.8
+     - -103.6
    * - v_var_noise
      - noise density of v_var at 1 MHz, nV/rtHz
      - at most 300
@@ -538,33 +540,33 @@ the CI run, ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
      - ss
      - ff
    * - pumps
-     - 0.504
-     - 0.590
-     - 0.446
+     - 0.595
+     - 0.673
+     - 0.546
    * - oscillator
-     - 0.099
+     - 0.103
      - 0.121
-     - 0.093
+     - 0.099
    * - filter: Rp and vcm
-     - 0.118
-     - 0.154
-     - 0.100
+     - 0.026
+     - 0.031
+     - 0.023
    * - v_var and the varactor gates
-     - 0.144
-     - 0.140
-     - 0.147
+     - 0.157
+     - 0.141
+     - 0.168
    * - reference, at a floor of -150 dBc/Hz
-     - 0.118
-     - 0.128
-     - 0.117
+     - 0.116
+     - 0.131
+     - 0.112
    * - edges: reference buffer, PFD and feedback divider
      - 0.034
-     - 0.055
-     - 0.054
+     - 0.056
+     - 0.052
    * - total
-     - 0.560
-     - 0.652
-     - 0.506
+     - 0.636
+     - 0.713
+     - 0.593
 
 7 Plots
 -------
@@ -694,7 +696,7 @@ Control
 -------
 
 Every figure of this datasheet names its source above. The sign-off figures
-come from one whole CI run (.ci/run on a clean clone of commit e5501a0 with
+come from one whole CI run (.ci/run on a clean clone of commit 2176cf1 with
 an empty HOME, 2026-12-23), which ran signoff run on signoff/meiro_quad.toml
 and signoff/phase_generator.toml at tt, ss and ff with ten mismatch samples
 where a row asks for them, and at ss with -40 and 27 C for the drawn block's
@@ -704,5 +706,8 @@ are those of this run, and the flow's figures from its bench in the same CI
 run. The drawn block's quadrature figures come from its own configuration in
 that run and from development runs of the same bench. Only SIGNOFF PASS, the
 last line of signoff run, signs the IP off. The loop's configuration ends in
-SIGNOFF PASS and the drawn block's in SIGNOFF OPEN, with its quadrature row
-at ss and -40 C on the project's pending list.
+SIGNOFF OPEN, with its planted Cp fault on the project's pending list
+(the model's loop did not lock at tt with it, so phase_margin had no value
+there), and the drawn block's in SIGNOFF OPEN, with its quadrature row at
+ss and -40 C on that list. The plots of section 7 are those of the CI run
+of e5501a0, before the pumps' repair, and were not drawn again.

@@ -520,13 +520,14 @@ development benches that call the model's block decks, schematic).
        inverters, so that every gate still reaches its level within the
        reset. The proportional drivers carry the same measures at their
        size, with the capacitors set for the balance of both pumps. Peaks
-       fell to 50 to 74 uA up and 93 to 126 uA down at tt, ss and ff,
-       overshoot to 5 mV up and 40 to 59 mV down, and the charge ratio at
-       mid window is 0.92 to 1.01 (0.85 to 1.05 over the window).
+       fell to 50 to 75 uA up and 95 to 128 uA down at tt, ss and ff
+       (pfd_cp bench of the CI run of 2176cf1), the overshoot to 5 mV up
+       and 40 to 59 mV down (development runs), and the charge ratio at
+       mid window is 0.94 to 1.02 (0.88 to 1.05 over the window).
      - pfd_cp bench: charge_up_fc, charge_dn_fc, charge_ratio,
        peak_up_ua and peak_dn_ua at each vz point; rows static_phase_error
        and static_phase_error_mismatch.
-     - mended; the integral pump's balance now moves 19 ps over the vz
+     - mended; the integral pump's balance now moves 15 ps over the vz
        window at tt (pending, pump_offset_over_window)
    * - T6
      - The pfd_cp bench started the cascode levels at their DC values, and
@@ -569,6 +570,7 @@ development benches that call the model's block decks, schematic).
        held gain (26.0 kOhm at code 2 at tt) and Cp drawn 0.31 pF, 0.55
        pF with the loads.
      - loop bench figure ip_delivered at every corner; row model_agreement
-       (3.6 to 5.9 %); a 48-cycle development run of the loop bench at tt.
+       (3.3 to 6.4 % in the CI run of 2176cf1); a 48-cycle development run
+       of the loop bench at tt.
      - mended; the transistor step crosses zero at cycle 16.2 and the
        model's at 17.5 (pending, step_crossing_apart)

@@ -45,7 +45,7 @@ bias in fast settle, so that the gates have settled when the loop closes.
 ## 2 Results
 
 The figures below come from one whole `.ci/run` on a clean clone of commit
-e5501a0 on 2026-12-23 (the CI run), which ran `signoff run` on
+2176cf1 on 2026-12-23 (the CI run), which ran `signoff run` on
 `signoff/meiro_quad.toml` and `signoff/phase_generator.toml` at tt, ss and
 ff with ten mismatch samples where a row asks for them, and at ss with
 -40 and 27 C for the phase generator's cold rows. Every analog figure
@@ -56,18 +56,19 @@ built on such simulations at the same corner. The phase generator is also
 judged alone in its own configuration (section 2, Layout). The datasheet is
 `doc/datasheet.rst`.
 
-In the CI run, `signoff run signoff/meiro_quad.toml` ended in `SIGNOFF PASS
-meiro_quad` (every row and all three faults) and `signoff run
-signoff/phase_generator.toml` in `SIGNOFF OPEN phase_generator` (DRC, LVS,
-extraction, five of its six rows and its fault passed; drawn_quadrature_error_low_temp
-is open and on the pending list). A run of 458a0b7, the same circuit, pinned
-to two cores gave every figure to the printed digit and the same verdict for
-the loop's configuration, but its phase generator configuration failed,
-because the planted fault's patch no longer applied to the redrawn script;
-e5501a0 mends the patch (section 5). With the redrawn phase generator the
-loop's power rose by 1.6 mW at tt, from the buffers' stronger second stages
-and lvt NMOS and the duty loops' amplifiers of twice the current, and the
-bands moved up by 2 to 5 MHz.
+In the CI run every one of the 31 rows of `signoff/meiro_quad.toml` was met,
+but its fault stage caught two of its three planted faults: the Cp of four
+times its size (cp_four_times) moved phase_margin to 41.8 to 50.9 deg at ss
+and ff, yet at tt the model's loop then did not lock within 60 us and the
+model bench stopped, so the row had no value there. That fault is on the
+pending list, and with it the run ends in `SIGNOFF OPEN meiro_quad`; the
+run itself ended in `SIGNOFF FAIL`, because the row was added after it
+(section 5). `signoff run signoff/phase_generator.toml` ended in `SIGNOFF
+OPEN phase_generator` (DRC, LVS, extraction, five of its six rows and its
+fault passed; drawn_quadrature_error_low_temp is open and on the pending
+list). The pumps' repair (design review, section 8) raised the loop's power
+by 1.4 mW at tt, from the proportional pump's own cascode levels, its dump
+follower and its drivers.
 
 The jitter is an estimate from simulated sensitivities and device noise
 (the oscillator's impulse sensitivity from charge kicks in one transient, and
@@ -84,14 +85,14 @@ marks a figure whose deck holds the phase generator's extraction.
 | coverage_high | cover_high_ghz (vco, schematic, drawn PG) | at least 4.10 GHz | 4.486 | 4.366 | 4.582 | met |
 | band_overlap | overlap_min_mhz (vco, schematic, drawn PG) | at least 0 MHz | 198.6 | 180.8 | 226.1 | met |
 | lock_time | lock_time_us, worst of 121.9, 125.0, 128.1 MHz (model) | at most 40 us | 31.25 | 38.21 | 30.74 | met |
-| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 2.03 to 2.25 | 2.54 to 2.77 | 1.88 to 2.05 | met |
-| phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 64.05 | 64.79 | 61.90 | met |
-| jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.560 | 0.652 | 0.506 | met |
+| loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 1.96 to 2.17 | 2.67 to 2.88 | 1.74 to 1.89 | met |
+| phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 62.81 | 60.83 | 60.83 | met |
+| jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.636 | 0.713 | 0.593 | met |
 | v_var_noise | v_var_noise_nv at 1 MHz (model bench, .noise) | at most 300 nV/rtHz | 164.3 | 182.0 | 148.6 | met |
-| reference_spur, reference_spur_stretch | spur_dbc (pfd_cp, schematic, drawn PG for Kz and Kp) | at most -40 dBc (-45 stretch) | -73.50 | -62.24 | -82.24 | met |
-| reference_half_spur | spur_half_dbc (pfd_cp, schematic) | at most -40 dBc | -99.22 | -93.00 | -99.23 | met |
-| static_phase_error | phase_error_ps at three vz (pfd_cp, schematic) | at most 60 ps | 8.32 | 26.55 | 5.67 | met |
-| static_phase_error_mismatch | the same, ten samples (pfd_cp, schematic) | at most 60 ps | 27.75 | 40.32 | 29.45 | met |
+| reference_spur, reference_spur_stretch | spur_dbc (pfd_cp, schematic, drawn PG for Kz and Kp) | at most -40 dBc (-45 stretch) | -91.44 | -72.73 | -72.13 | met |
+| reference_half_spur | spur_half_dbc (pfd_cp, schematic) | at most -40 dBc | -101.64 | -111.82 | -103.58 | met |
+| static_phase_error | phase_error_ps at three vz (pfd_cp, schematic) | at most 60 ps | 19.47 | 8.10 | 18.19 | met |
+| static_phase_error_mismatch | the same, ten samples (pfd_cp, schematic) | at most 60 ps | 41.41 | 33.65 | 34.22 | met |
 | quadrature_error | quad_error_deg, ten samples (quadrature, drawn PG) | at most 3 deg | 2.014 | 1.971 | 2.208 | met |
 | duty_cycle | duty_pct of each phase, ten samples (quadrature, drawn PG) | 47 to 53 % | 49.73 to 51.35 | 49.89 to 51.39 | 49.62 to 51.24 | met |
 | drawn_quadrature_error | quad_error_deg, ten samples (phase_generator configuration, extracted) | at most 3 deg | 2.014 | 1.971 | 2.208 | met |
@@ -100,12 +101,12 @@ marks a figure whose deck holds the phase generator's extraction.
 | duty_loop_damping_low_temp | the same at ss, 1.71 V, -40 and 27 C (extracted) | at least 0.6 | | 0.826 (bound) at each | | met |
 | drawn_duty_cycle_low_temp | duty_pct, ten samples at ss, 1.71 V, -40 and 27 C (quadrature, extracted) | 47 to 53 % | | 50.25 to 51.94 | | met |
 | phase_generator_area | area_um2 of the drawn block (stretch, no limit) | | 24089 | | | printed |
-| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 14.67 | 44.14 | 5.41 | met |
-| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.36 | 0.00 | 0.00 | met |
+| lock_typical_error, lock_corners_error | lock_error_ps (loop, settling run, schematic) | at most 60 ps | 1.61 | 13.03 | 3.25 | met |
+| lock_typical_drift, lock_corners_drift | lock_drift_ps (loop, settling run, schematic) | at most 5 ps | 0.17 | 0.44 | 0.23 | met |
 | lock_corners_count | count_error (loop, lock run, schematic, drawn PG) | at most 0 | 0 | 0 | 0 | met |
 | lock_corners_correction | correction_sign (loop, lock run, schematic, drawn PG) | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 16.8 | 7.2 | 13.2 | met |
-| power | power_mw (loop, lock run, schematic, drawn PG) | at most 36 mW (tt) | 28.39 | 29.06 | 29.50 | met |
+| model_agreement | step_error_pct (loop, lock run against the model) | at most 20 % | 5.9 | 6.4 | 3.3 | met |
+| power | power_mw (loop, lock run, schematic, drawn PG) | at most 36 mW (tt) | 29.76 | 30.49 | 30.88 | met |
 | logic_failures, logic_cases, logic_unknown_outputs | logic bench (RTL) | 0, at least 6, 0 | 0, 22, 0 | | | met |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | route_violations, setup_slack_ns, hold_slack_ns, worst of the flow's slow and fast corners (flow) | 0, at least 0 ns, at least 0 ns | 0, 0.720 (slow), 0.105 (fast) | | | met |
 | late_quiet_in_lock, late_flags_fb_leading, late_flags_fb_lagging | pfd_late (schematic) | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | met |
@@ -132,13 +133,13 @@ divider is kT/C of each node on the edge's way over that edge's slope.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| pumps | 0.504 | 0.590 | 0.446 |
-| oscillator | 0.099 | 0.121 | 0.093 |
-| filter: Rp and vcm | 0.118 | 0.154 | 0.100 |
-| v_var and the varactor gates | 0.144 | 0.140 | 0.147 |
-| reference, at an assumed -150 dBc/Hz floor | 0.118 | 0.128 | 0.117 |
-| edges: reference buffer, PFD and feedback divider | 0.034 | 0.055 | 0.054 |
-| total | 0.560 | 0.652 | 0.506 |
+| pumps | 0.595 | 0.673 | 0.546 |
+| oscillator | 0.103 | 0.121 | 0.099 |
+| filter: Rp and vcm | 0.026 | 0.031 | 0.023 |
+| v_var and the varactor gates | 0.157 | 0.141 | 0.168 |
+| reference, at an assumed -150 dBc/Hz floor | 0.116 | 0.131 | 0.112 |
+| edges: reference buffer, PFD and feedback divider | 0.034 | 0.056 | 0.052 |
+| total | 0.636 | 0.713 | 0.593 |
 
 The 140-cycle whole transistor loop (`make loop-full`, every block on
 transistors, 10 ps steps, the tight tolerance, outside sign-off, about 50
@@ -258,15 +259,15 @@ divider's schematic, its buffer no longer divides cold on code 12 up to
 the estimates themselves (development runs with trim-cold's own procedures;
 pending as wire_estimates_from_extraction).
 
-![Phase noise by source at typical, estimate of the model bench of the CI run](doc/img/phase_noise_tt.png)
+![Phase noise by source at typical, estimate of the model bench of the CI run of e5501a0](doc/img/phase_noise_tt.png)
 
-![Tuning curves at typical, vco bench of the CI run, schematic](doc/img/tuning_tt.png)
+![Tuning curves at typical, vco bench of the CI run of e5501a0, schematic](doc/img/tuning_tt.png)
 
-![Settling run at typical, loop bench of the CI run, schematic with the behavioural clock core](doc/img/lock_tt.png)
+![Settling run at typical, loop bench of the CI run of e5501a0, schematic with the behavioural clock core](doc/img/lock_tt.png)
 
-![Step response at typical, lock run on transistors against the model, loop bench of the CI run](doc/img/step_tt.png)
+![Step response at typical, lock run on transistors against the model, loop bench of the CI run of e5501a0](doc/img/step_tt.png)
 
-![Reset to lock at 125 MHz, typical, model bench of the CI run](doc/img/calibration_tt.png)
+![Reset to lock at 125 MHz, typical, model bench of the CI run of e5501a0](doc/img/calibration_tt.png)
 
 The planted faults are listed in the following table, each with the run
 that showed it caught.
@@ -568,6 +569,7 @@ following table.
 | 458a0b7 (the redraw) | 2 | 109.0 | 209.9 | meiro_quad PASS, phase_generator FAIL (its fault's patch no longer applied; every other stage passed) | the run of 45811b3 on two other cores for its first 86 minutes |
 | e5501a0 (the CI run) | 8 | 43.5 | 224.1 | meiro_quad PASS, phase_generator OPEN | nothing |
 | d58ab2e (main, layout script review) | 2 | 91.9 | 179.1 | meiro_quad PASS, phase_generator OPEN | development simulations of the pumps on four to six of the other cores |
+| 2176cf1 (the pumps' repair, the CI run) | 8 | 41.0 | 205.1 | meiro_quad FAIL (31 of 31 rows, fault cp_four_times without a value at tt, now pending), phase_generator OPEN | nothing |
 
 The two runs pinned to two cores on 2026-12-23 ran beside each other, each
 with `taskset` on its own two cores, so that they met the same crowding;
@@ -585,6 +587,26 @@ open with the same worst figure (5.453 deg), tcltest 528 passed and unittest
 OK; its other figures were not compared one by one. A first run of 45811b3 in
 the same sitting is not counted: its simulations were ended part way by a
 command that was meant for development runs.
+
+The pumps' repair was timed against the previous main (051451a) by running
+the benches it touches at tt side by side on both, six runs at once on this
+machine (2026-12-23). The CPU minutes that the benches print are given in
+the following table.
+
+| Bench at tt | 051451a | 2176cf1 |
+|---|---|---|
+| pfd_cp, nominal | 2.71 | 2.95 |
+| pfd_cp, one mismatch sample | 0.59 to 0.63 | 0.70 to 0.80 |
+| model | 6.91 | 8.50 |
+| loop | 13.9 | 15.9 |
+
+By these figures CI's three corners, the 30 mismatch samples and the Cp
+fault's three model runs take about 20 CPU-minutes more, four times the 5
+aimed at. The gain deck took 37.5 s in place of 19.7 s (13 s of it the vco
+cell that now loads vp), the PFD overlap deck 23.0 s in place of 8.6 s with
+the pumps' drivers as its load, and every deck that holds the pumps carries
+the proportional pump's levels, follower and drivers. The pending list's
+ci_time row holds this.
 
 On two cores the loop's configuration takes 76 minutes (its rows 64, its
 faults 11) and the drawn block's 14, and CI's 120 minutes leave about 30
