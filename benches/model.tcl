@@ -50,13 +50,9 @@ foreach fref $references {
     set result [model::from_reset $params $fref]
     set tag [format %.0f [expr {$fref / 1e5}]]
     model::write_trace $result [file join [dict get $settings dir] model_trace_$tag.txt]
-    if {![dict get $result locked]} {
-        lappend failures "no lock within [expr {$model::reset_limit * 1e6}] us at [expr {$fref / 1e6}] MHz"
-        continue
+    foreach line [model::lock_lines $result] {
+        puts $line
     }
-    puts [format "lock_time_us = %.3f" [expr {[dict get $result lock_time] * 1e6}]]
-    puts "band_code = [dict get $result band]"
-    puts "rp_sel = [dict get $result rp_sel]"
 }
 
 # ==============================================================================

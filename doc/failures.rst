@@ -805,6 +805,15 @@ Centre-tap kicks give no phase step
    from the tail current to the frequency is not in the budget (pending
    list, noise_terms_uncounted).
 
+Bench stopped by a loop that did not lock
+   With the planted Cp of four times its size, the model's loop at tt did
+   not lock within the reset run's 60 us at 121.9 MHz, and the model bench
+   stopped with an error, so phase_margin had no value there and the fault
+   check could not count the catch (CI run of 2176cf1). A loop that does not
+   lock is a failed row, not a failed bench: the bench now prints the run's
+   length as lock_time_us, a lower bound that fails the lock_time row, with
+   a note that says so, and goes on to the loop figures.
+
 8 Block figures for the model
 -----------------------------
 
@@ -1180,6 +1189,18 @@ The machine, measured side by side
    146.4 CPU-minutes, 5 to 25 % more in nearly every bench, so the
    machine's speed also varied within the sitting.
 
+
+Pumps' repair against its CPU aim
+   The pumps' repair of 2176cf1 added about 20 CPU-minutes over CI against
+   the 5 aimed at, from the gain deck's vco load (13 s a deck), the overlap
+   deck's pump load (14 s) and the proportional pump's levels, follower and
+   drivers in every deck. The planted Cp fault had rerun the whole model
+   bench at three corners (6.3 CPU-minutes each at tt, its reset runs and
+   noise budget included) to move phase_margin. It is now judged on a short
+   bench of the model's loop gain from the block decks alone (2.6
+   CPU-minutes), whose row loop_gain_margin is read at tt, where the fault
+   gives 48.0 to 49.9 deg against 62.8 to 63.2 clean. That saves about 16
+   CPU-minutes of the fault stage for 2.6 in the rows (README, section 5).
 
 Drawn block's runs starved on two cores
    A clean clone of 310756e run by .ci/run pinned to two cores took 72.7

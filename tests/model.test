@@ -280,3 +280,25 @@ test check_params-negative-excess {a negative excess fails} -body {
 test check_params-excess-without-tau {an excess without its time constant fails} -body {
     model::check_params [dict replace $params i_excess 0.5 i_tau 0]
 } -returnCodes error -match glob -result {*i_tau must be positive*}
+
+# ==============================================================================
+# Printed lock lines
+# ==============================================================================
+
+test lock_lines-locked {lock time in us and the codes at lock} -body {
+    model::lock_lines {fref 125e6 locked 1 lock_time 31.246e-6 band 5 rp_sel 2}
+} -result {{lock_time_us = 31.246} {band_code = 5} {rp_sel = 2}}
+
+test lock_lines-unlocked {a run that never locked gives its length and a note} -body {
+    set lines [model::lock_lines {fref 121.9e6 locked 0 lock_time {} band 7 rp_sel 1}]
+    list [llength $lines] [string match "note: no lock within 60 us at 121.9 MHz*" [lindex $lines 0]] \
+         [lindex $lines 1] [string first = [lindex $lines 0]]
+} -result {2 1 {lock_time_us = 60.000} -1}
+
+test lock_lines-locked-without-time {a locked result without its time fails} -body {
+    model::lock_lines {fref 125e6 locked 1 lock_time {} band 5 rp_sel 2}
+} -returnCodes error -match glob -result {*locked but has no lock_time*}
+
+test lock_lines-garbled {a result without its lock flag fails} -body {
+    model::lock_lines {fref 125e6 lock_time 31e-6 band 5 rp_sel 2}
+} -returnCodes error -match glob -result {*has no locked*}

@@ -747,6 +747,32 @@ proc model::reset_result {fref events table} {
     return $result
 }
 
+# The lines that the model bench prints for one reset run. A run that never
+# raised lock is not an error of the bench but a loop that failed to lock: its
+# lock time is printed as the run's length, a lower bound that fails the
+# lock_time row, with a note that says so. Codes are printed only at lock.
+proc model::lock_lines {result} {
+    variable reset_limit
+    foreach key {fref locked} {
+        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+            error "the reset result has no $key"
+        }
+    }
+    set fref [dict get $result fref]
+    if {![dict get $result locked]} {
+        set note [format "note: no lock within %.0f us at %.1f MHz, so lock_time_us gives the run's length, a lower bound" \
+                      [expr {$reset_limit * 1e6}] [expr {$fref / 1e6}]]
+        return [list $note [format "lock_time_us = %.3f" [expr {$reset_limit * 1e6}]]]
+    }
+    foreach key {lock_time band rp_sel} {
+        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+            error "the reset result at [expr {$fref / 1e6}] MHz locked but has no $key"
+        }
+    }
+    return [list [format "lock_time_us = %.3f" [expr {[dict get $result lock_time] * 1e6}]] \
+                 "band_code = [dict get $result band]" "rp_sel = [dict get $result rp_sel]"]
+}
+
 # ==============================================================================
 # Phase step
 # ==============================================================================
