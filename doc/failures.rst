@@ -1053,6 +1053,20 @@ Crossings script
    .spiceinit (ngbehavior=hsa) divided cleanly where the bench failed; with
    that file they reproduce the bench.
 
+Unknown command passed as a good run
+   A development deck with a control command that ngspice does not know
+   printed "no such command available in ngspice", and benches/lib/spice.tcl
+   read the run as good, because it looked only for lines that begin with
+   Error, Fatal and a few messages; only the missing output file stopped
+   that run. The check now takes every line that ngspice gives as an error
+   as a failure of the run: besides those, an unknown command, a vector that
+   print, let or wrdata can't find (a checkvalid warning), a model that
+   can't be found, a subcircuit with too few or too many parameters, an
+   interrupted simulation and a d_cosim message of a failed load. Tests feed
+   it such a log and a deck with each of the first two, which must fail,
+   and a clean log with remarks and warnings, which must pass. The logs of
+   the CI run of 2176cf1 hold none of these lines.
+
 11 Run time
 -----------
 

@@ -55,4 +55,47 @@ test started-broken {a started run whose deck is broken fails} -body {
     spice::run $settings broken $deck
 } -returnCodes error -match glob -result {*ngspice run broken failed*}
 
+# ==============================================================================
+# Error lines
+# ==============================================================================
+
+test unknown-command {a control command that ngspice does not know voids the run} -body {
+    set deck "* unknown command\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nfrobnicate 3\nprint v(a)\necho unknown_done\n.endc\n.end"
+    spice::run $settings unknown $deck
+} -returnCodes error -match glob -result {*ngspice run unknown failed: frobnicate: no such command available*}
+
+test missing-vector {a printed vector that does not exist voids the run} -body {
+    set deck "* missing vector\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\necho missing_done\n.endc\n.end"
+    spice::run $settings missing $deck
+} -returnCodes error -match glob -result {*ngspice run missing failed*}
+
+test error_lines-each {each kind of error line is found, in log order} -body {
+    set log [join {
+        "frobnicate: no such command available in ngspice"
+        "Warning from checkvalid: vector nothere is not available or has zero length."
+        "Error: measure  xx  when(WHEN) : out of interval"
+        "    Simulation interrupted due to error!"
+        "warning, can't find model 'nch' from line"
+        "Too few parameters for subcircuit type \"pump\" (instance: xcp)"
+        "Instance: acontrol   Message: failed to load library"
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-9"
+        "error: no such vector"
+        "Undefined parameter \[wn\]"
+    } "\n"]
+    llength [spice::error_lines $log]
+} -result 10
+
+test error_lines-clean {remarks, warnings and figures of a good run are no errors} -body {
+    set log [join {
+        "Note: No compatibility mode selected!"
+        "Instance: acontrol   Message: XSPICE time is behind vtime:"
+        "Warning: singular matrix:  check node a"
+        "phase_error_ps = 12.5"
+        "error_ps = 0.4"
+        "No. of Data Rows : 59"
+        "unknown_done"
+    } "\n"]
+    spice::error_lines $log
+} -result {}
+
 file delete -force $folder

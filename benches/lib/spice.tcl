@@ -15,6 +15,13 @@ namespace eval spice {
     # too, so every deck that holds this tolerance gives its tran an explicit
     # largest step.
     variable tight "reltol=1e-6 abstol=1e-15 trtol=7000"
+
+    variable error_patterns {
+        {^\s*(Error|ERROR|Fatal|FATAL)\M} {^\s*error:} {Timestep too small} {simulation\(s\) aborted}
+        {interrupted due to error} {no such command} {is not available or has zero length}
+        {can't find model} {Unable to open input file} {^\s*Undefined parameter}
+        {^\s*Too (few|many) parameters for subcircuit} {Message: .*(failed to|cannot open|mismatched)}
+    }
 }
 
 # ==============================================================================
@@ -101,17 +108,32 @@ proc spice::run {settings name text} {
     set output [read $channel]
     close $channel
 
-    foreach pattern {{(?m)^\s*Error\M} {(?m)^\s*ERROR\M} {Timestep too small} {simulation\(s\) aborted}
-                     {(?m)^\s*Fatal} {Unable to open input file} {(?m)^Undefined parameter}} {
-        if {[regexp -- $pattern $output match]} {
-            set line [lindex [regexp -inline -- "(?n)^.*[string map {(?m) {}} $pattern].*\$" $output] 0]
-            error "ngspice run $name failed: [string trim $line]; see $log"
-        }
+    set errors [error_lines $output]
+    if {$errors ne {}} {
+        error "ngspice run $name failed: [lindex $errors 0]; see $log"
     }
     if {[string first "${name}_done" $output] < 0} {
         error "ngspice run $name did not finish (status $status); see $log"
     }
     return $output
+}
+
+# The lines of a log that void its run. A failed measure prints an Error line
+# too. A vector that print, let or wrdata can't find is only a warning from
+# checkvalid, and an unknown control command only a remark, yet either leaves
+# a figure or a file missing, so both void the run.
+proc spice::error_lines {output} {
+    variable error_patterns
+    set found {}
+    foreach line [split $output "\n"] {
+        foreach pattern $error_patterns {
+            if {[regexp -- $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    return $found
 }
 
 proc spice::write_deck {deck text} {
