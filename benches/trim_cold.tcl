@@ -3,15 +3,8 @@
 # ------------------------------------------------------------------------------
 
 namespace eval trim_cold {
-    variable band 8
-    variable cold -40.0
-    variable drive_frequencies {3.9e9 4.1e9}
-    variable drive_stop 20e-9
-    variable drive_step 4e-12
-    variable judge_from 12e-9
     variable coarse_amplitudes {0.02 0.04 0.06 0.08 0.10 0.12 0.15 0.20 0.30 0.40 0.50}
     variable fine_step 0.005
-    variable core_stop 20e-9
     variable decision_overdrives {-0.002 0.002 0.005 0.010}
     variable decision_stop 262e-9
 }
@@ -19,54 +12,6 @@ namespace eval trim_cold {
 # ==============================================================================
 # Figures
 # ==============================================================================
-
-# True when the rising edges after from come exactly once every period, each
-# interval within tolerance (a fraction of the period). A divider that stalls,
-# skips or runs free at its own rate fails.
-proc trim_cold::divides {times values threshold from period {tolerance 0.02}} {
-    if {$period <= 0} {
-        error "the expected period must be positive"
-    }
-    set rises [lmap time [edges::rising $times $values $threshold] {
-        expr {$time >= $from ? $time : [continue]}
-    }]
-    if {[llength $rises] < 4} {
-        return 0
-    }
-    foreach earlier [lrange $rises 0 end-1] later [lrange $rises 1 end] {
-        if {abs(($later - $earlier) / $period - 1.0) > $tolerance} {
-            return 0
-        }
-    }
-    return 1
-}
-
-# Least amplitude from which every larger one divides, from {amplitude passed}
-# pairs in any order. An empty sweep, or one whose largest amplitude fails,
-# has no answer.
-proc trim_cold::least_dividing {results} {
-    if {$results eq {}} {
-        error "no divider runs to judge"
-    }
-    foreach result $results {
-        if {[llength $result] != 2 || ![string is double -strict [lindex $result 0]]
-                || [lindex $result 1] ni {0 1}} {
-            error "divider run '$result' is not {amplitude 0|1}"
-        }
-    }
-    set least {}
-    foreach result [lsort -real -decreasing -index 0 $results] {
-        lassign $result amplitude passed
-        if {!$passed} {
-            break
-        }
-        set least $amplitude
-    }
-    if {$least eq {}} {
-        error "the divider fails at the largest amplitude tried"
-    }
-    return $least
-}
 
 # Swing at which the detector margin (hold less v_swing) crosses zero, by
 # linear interpolation between the last failing and the first passing code.
@@ -144,9 +89,8 @@ if {[info exists trim_cold::procedures_only]} {
 }
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib edges.tcl]
 source [file join $here lib spice.tcl]
-source [file join $here lib oscillator.tcl]
+source [file join $here lib cold.tcl]
 
 # ==============================================================================
 # Corners
@@ -159,33 +103,14 @@ set vdd [dict get $hot vdd]
 set vcm [expr {$vdd / 2.0}]
 set window [list [expr {0.40 * $vdd / 1.8}] $vcm [expr {1.30 * $vdd / 1.8}]]
 
-proc trim_cold::cold_settings {settings temperature} {
-    set folder [file join [dict get $settings dir] cold]
-    file mkdir $folder
-    set channel [open [dict get $settings header] r]
-    set text [read $channel]
-    close $channel
-    if {[regsub -all -line {^\.temp\s.*$} $text ".temp $temperature" text] != 1} {
-        error "the header holds no single .temp line"
-    }
-    set header [file join $folder header.spice]
-    set channel [open $header w]
-    puts $channel $text
-    close $channel
-    return [dict merge $settings [dict create header $header dir $folder temp $temperature]]
-}
-set cold [trim_cold::cold_settings $hot $trim_cold::cold]
+set cold [cold::settings $hot $cold::temperature]
 
 # ==============================================================================
 # Tail trim at the corner's temperature
 # ==============================================================================
-# The calibration keeps the first code with swing_ok plus one.
 
-set threshold [oscillator::tail_threshold $hot $trim_cold::band]
-if {$threshold > 15} {
-    error "no tail code lifts swing_ok at [dict get $hot temp] C; the calibration fails"
-}
-set kept [expr {min($threshold + 1, 15)}]
+set threshold [oscillator::tail_threshold $hot $cold::band]
+set kept [cold::kept_code $threshold [dict get $hot temp]]
 
 # ==============================================================================
 # Swing at the codes about the threshold
@@ -235,7 +160,7 @@ if {$threshold == 0} {
     error "code 0 already passes, so the threshold lies below the trim's range"
 }
 set codes [lsort -integer -unique [list [expr {$threshold - 1}] $threshold $kept]]
-set tries [trim_cold::swing_tries $hot $trim_cold::band $codes]
+set tries [trim_cold::swing_tries $hot $cold::band $codes]
 set least_swing [trim_cold::crossing_swing [lmap try $tries {
     list [dict get $try code] [dict get $try swing] [dict get $try margin]
 }]]
@@ -248,114 +173,30 @@ foreach try $tries {
 # ==============================================================================
 # Divider sensitivity
 # ==============================================================================
-# Both dividers hang on ideal tank sources through the clock core's tank wires,
-# at the tank's common mode, with the bias block and the spines. The phase
-# generator divides when clk0 and clk90 cross mid-rail once every two drive
-# periods, and the feedback divider when its first TSPC stage (d1) does once
-# every four. Runs are judged from 12 ns, because the phase generator's duty
-# loop settles within 12 ns of the DC point. The sweep is coarse first, then
-# fine below the least coarse amplitude; the amplitude is each side's, so the
-# differential peak is twice it. The coarse sweep reaches 1.0 V of peak, above
-# the tank's own swing at the kept code, because the feedback divider needs
-# more than 0.6 V at 4.1 GHz and -40 C.
-
-proc trim_cold::divider_deck {settings name common frequency amplitudes} {
-    variable drive_stop
-    variable drive_step
-    set saved {v(clk0) v(clk90) v(xfbdiv.d1)}
-    set lines [list [spice::preamble $settings "dividers driven from the tank"] "
-vsup      vdd       0  {vdd}
-xbias     i_cp i_tail i_cml_q i_cml_fb i_cmp_lf i_cmp_vco v_swing v_var v_clk vdd 0 bias
-xld_cp    i_cp      i_cp      0   0   sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xld_lf    i_cmp_lf  i_cmp_lf  0   0   sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xld_vco   i_cmp_vco i_cmp_vco 0   0   sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xld_tail  i_tail    i_tail    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-rld_swing v_swing   0  100k
-cw_q      i_cml_q   0  35f
-cw_fb     i_cml_fb  0  35f
-cw_clk    v_clk     0  35f
-
-vtank_p   tank_p    0  sin($common [lindex $amplitudes 0] $frequency 0 0 0)
-vtank_n   tank_n    0  sin($common [lindex $amplitudes 0] $frequency 0 0 180)
-rw_tank_qp  tank_p    tank_q_p  1.5
-rw_tank_qn  tank_n    tank_q_n  1.5
-cw_tank_qp  tank_q_p  0         9f
-cw_tank_qn  tank_q_n  0         9f
-rw_tank_fp  tank_p    tank_f_p  2.5
-rw_tank_fn  tank_n    tank_f_n  2.5
-cw_tank_fp  tank_f_p  0         15f
-cw_tank_fn  tank_f_n  0         15f
-
-xquad     tank_q_p tank_q_n i_cml_q v_clk clk0 clk90 clk180 clk270 vdd 0 phase_generator
-xfbdiv    tank_f_p tank_f_n i_cml_fb v_clk fb tap vdd 0 feedback_divider
-xspine0   clk0    0 lane_spine
-xspine90  clk90   0 lane_spine
-xspine180 clk180  0 lane_spine
-xspine270 clk270  0 lane_spine
-cl_fb     fb      0  30f
-cl_tap    tap     0  20f
-
-.save [join $saved]
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames"]
-    set index 0
-    foreach amplitude $amplitudes {
-        foreach {side phase} {p 0 n 180} {
-            lappend lines [format "alter @vtank_%s\[sin\] = \[ %.5f %.5f %g 0 0 %d \]" \
-                               $side $common $amplitude $frequency $phase]
-        }
-        lappend lines "tran $drive_step $drive_stop 0 $drive_step" \
-                      "wrdata ${name}_$index.txt [join $saved]" \
-                      "destroy all"
-        incr index
-    }
-    lappend lines "echo ${name}_done" ".endc" ".end"
-    return [join $lines "\n"]
-}
-
-# {amplitude quadrature feedback} for each amplitude, 1 where that divider
-# divides.
-proc trim_cold::divider_runs {settings name common frequency amplitudes} {
-    variable judge_from
-    spice::run $settings $name [divider_deck $settings $name $common $frequency $amplitudes]
-    set half [expr {[dict get $settings vdd] / 2.0}]
-    set period [expr {2.0 / $frequency}]
-    set results {}
-    set index 0
-    foreach amplitude $amplitudes {
-        set table [edges::read_table [file join [dict get $settings dir] ${name}_$index.txt]]
-        set times [dict get $table time]
-        set quadrature [expr {[divides $times [dict get $table v(clk0)] $half $judge_from $period]
-                              && [divides $times [dict get $table v(clk90)] $half $judge_from $period]}]
-        set feedback [divides $times [dict get $table v(xfbdiv.d1)] $half $judge_from [expr {2.0 * $period}]]
-        lappend results [list $amplitude $quadrature $feedback]
-        incr index
-    }
-    return $results
-}
+# Both dividers run on ideal tank sources (cold::divider_deck). The sweep is
+# coarse first, then fine below the least coarse amplitude. The coarse sweep
+# reaches 1.0 V of peak, above the tank's own swing at the kept code, because
+# the feedback divider needs more than 0.6 V at 4.1 GHz and -40 C.
 
 # Least dividing differential peak of each divider, the worse of the drive
 # frequencies, as {quadrature feedback}; a divider that fails at the largest
 # amplitude has none ({}). The fine runs fill the coarse step below each
 # divider's least coarse amplitude.
 proc trim_cold::sensitivity {settings tag common} {
-    variable drive_frequencies
     variable coarse_amplitudes
     variable fine_step
     set worst {0.0 0.0}
     set count 0
-    foreach frequency $drive_frequencies {
+    foreach frequency $cold::drive_frequencies {
         set name ${tag}_div$count
-        set runs [divider_runs $settings ${name}c $common $frequency $coarse_amplitudes]
+        set runs [cold::divider_runs $settings ${name}c $common $frequency $coarse_amplitudes]
         set fine {}
         foreach column {1 2} {
             set column_runs [lmap run $runs {list [lindex $run 0] [lindex $run $column]}]
             if {![lindex [lsort -real -index 0 $column_runs] end 1]} {
                 continue
             }
-            set least [least_dividing $column_runs]
+            set least [cold::least_dividing $column_runs]
             set below 0.0
             foreach amplitude $coarse_amplitudes {
                 if {$amplitude < $least} {
@@ -369,7 +210,7 @@ proc trim_cold::sensitivity {settings tag common} {
         }
         set fine [lsort -real -unique $fine]
         if {$fine ne {}} {
-            set runs [concat $runs [divider_runs $settings ${name}f $common $frequency $fine]]
+            set runs [concat $runs [cold::divider_runs $settings ${name}f $common $frequency $fine]]
         }
         set result {}
         foreach column {1 2} previous $worst {
@@ -377,7 +218,7 @@ proc trim_cold::sensitivity {settings tag common} {
             if {$previous eq {} || ![lindex [lsort -real -index 0 $column_runs] end 1]} {
                 lappend result {}
             } else {
-                lappend result [expr {max($previous, 2.0 * [least_dividing $column_runs])}]
+                lappend result [expr {max($previous, 2.0 * [cold::least_dividing $column_runs])}]
             }
         }
         set worst $result
@@ -476,50 +317,14 @@ foreach overdrive $trim_cold::decision_overdrives {
 # ==============================================================================
 # The clock core at the cold temperature with var_settle low, as in lock, at
 # both ends and the middle of the vz window, for the threshold code and the
-# kept one, judged as the divider runs are.
-
-proc trim_cold::core_runs {settings name band code points} {
-    variable core_stop
-    variable judge_from
-    set oscillator::tail_code $code
-    set saved {v(clk0) v(clk90) v(xcore.xfbdiv.d1)}
-    set options [dict create stop $core_stop save $saved]
-    spice::run $settings $name [oscillator::deck $settings $name $points {} $options]
-    set half [expr {[dict get $settings vdd] / 2.0}]
-    set results {}
-    set index 0
-    foreach point $points {
-        set path [file join [dict get $settings dir] ${name}_$index.txt]
-        set frequency [oscillator::frequency $path]
-        set table [edges::read_table $path]
-        set times [dict get $table time]
-        set high -Inf
-        set low Inf
-        foreach time $times p [dict get $table v(tank_p)] n [dict get $table v(tank_n)] {
-            if {$time >= $judge_from} {
-                set high [expr {max($high, $p - $n)}]
-                set low [expr {min($low, $p - $n)}]
-            }
-        }
-        set period [expr {2.0 / $frequency}]
-        set quadrature [expr {[divides $times [dict get $table v(clk0)] $half $judge_from $period]
-                              && [divides $times [dict get $table v(clk90)] $half $judge_from $period]}]
-        set feedback [divides $times [dict get $table v(xcore.xfbdiv.d1)] $half $judge_from [expr {2.0 * $period}]]
-        set common [expr {([edges::time_mean $times [dict get $table v(tank_p)] $judge_from $core_stop]
-                           + [edges::time_mean $times [dict get $table v(tank_n)] $judge_from $core_stop]) / 2.0}]
-        lappend results [dict create point $point frequency $frequency swing [expr {($high - $low) / 2.0}] \
-                             common $common quadrature $quadrature feedback $feedback]
-        incr index
-    }
-    return $results
-}
+# kept one, judged as the divider runs are (cold::core_runs).
 
 set oscillator::tail_code $kept
-oscillator::settle_gates $cold [list $trim_cold::band $vcm $vcm]
-set points [lmap vz $window {list $trim_cold::band $vz $vcm}]
+oscillator::settle_gates $cold [list $cold::band $vcm $vcm]
+set points [lmap vz $window {list $cold::band $vz $vcm}]
 set cold_runs [dict create]
 foreach code [lsort -integer -unique [list $threshold $kept]] {
-    dict set cold_runs $code [trim_cold::core_runs $cold cold_code$code $trim_cold::band $code $points]
+    dict set cold_runs $code [cold::core_runs $cold cold_code$code $code $points]
 }
 set cold_common [dict get [lindex [dict get $cold_runs $kept] 1] common]
 if {[dict get $cold temp] == [dict get $hot temp]} {

@@ -6,7 +6,6 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches lib edges.tcl]
 namespace eval trim_cold {
     variable procedures_only 1
 }
@@ -15,80 +14,6 @@ source [file join $root benches trim_cold.tcl]
 proc near {actual expected tolerance} {
     expr {abs($actual - $expected) <= $tolerance}
 }
-
-# Square wave of the given period from 0 to stop, sampled every step.
-proc square {period stop {step 1e-12} {high 1.8}} {
-    set times {}
-    set values {}
-    for {set time 0.0} {$time <= $stop} {set time [expr {$time + $step}]} {
-        lappend times $time
-        lappend values [expr {fmod($time, $period) < $period / 2.0 ? $high : 0.0}]
-    }
-    return [list $times $values]
-}
-
-# ==============================================================================
-# Division
-# ==============================================================================
-
-test divides-right {a 2 GHz output of a 4 GHz drive divides} -body {
-    lassign [square 500e-12 6e-9] times values
-    trim_cold::divides $times $values 0.9 1e-9 500e-12
-} -result 1
-
-test divides-undivided {the drive's own rate is not a division} -body {
-    lassign [square 250e-12 6e-9] times values
-    trim_cold::divides $times $values 0.9 1e-9 500e-12
-} -result 0
-
-test divides-free-running {a divider running 5 % slow fails} -body {
-    lassign [square 525e-12 6e-9] times values
-    trim_cold::divides $times $values 0.9 1e-9 500e-12
-} -result 0
-
-test divides-skipped {one missing edge fails} -body {
-    lassign [square 500e-12 6e-9] times values
-    set values [lmap time $times value $values {expr {$time > 3e-9 && $time < 3.5e-9 ? 0.0 : $value}}]
-    trim_cold::divides $times $values 0.9 1e-9 500e-12
-} -result 0
-
-test divides-stalled {a flat output fails} -body {
-    lassign [square 500e-12 6e-9 1e-12 0.0] times values
-    trim_cold::divides $times $values 0.9 1e-9 500e-12
-} -result 0
-
-test divides-bad-period {a period of zero is an error} -body {
-    lassign [square 500e-12 2e-9] times values
-    trim_cold::divides $times $values 0.9 0 0
-} -returnCodes error -match glob -result {*positive*}
-
-# ==============================================================================
-# Least dividing amplitude
-# ==============================================================================
-
-test least-dividing {the least amplitude above which every run divides} -body {
-    trim_cold::least_dividing {{0.02 0} {0.04 1} {0.06 0} {0.08 1} {0.10 1}}
-} -result 0.08
-
-test least-dividing-order {the same runs in the other order} -body {
-    trim_cold::least_dividing {{0.10 1} {0.08 1} {0.06 0} {0.04 1} {0.02 0}}
-} -result 0.08
-
-test least-dividing-all {every run divides} -body {
-    trim_cold::least_dividing {{0.04 1} {0.02 1}}
-} -result 0.02
-
-test least-dividing-top-fails {the largest amplitude failing is an error} -body {
-    trim_cold::least_dividing {{0.04 1} {0.08 0}}
-} -returnCodes error -match glob -result {*largest*}
-
-test least-dividing-empty {no runs is an error} -body {
-    trim_cold::least_dividing {}
-} -returnCodes error -match glob -result {*no divider runs*}
-
-test least-dividing-garbled {a run that is not a pair is an error} -body {
-    trim_cold::least_dividing {{0.04 1} {0.08 yes}}
-} -returnCodes error -match glob -result {*is not \{amplitude*}
 
 # ==============================================================================
 # Swing at the detector threshold
