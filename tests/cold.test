@@ -7,7 +7,64 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib cold.tcl]
-set cases [file join $root tests cases]
+
+# ==============================================================================
+# Divider and tank traces
+# ==============================================================================
+# Written into a scratch folder as ngspice's wrdata writes them, 25 ps a row
+# over 20 ns: d1 of a divider on a 4 GHz tank rising once a nanosecond, the
+# same with the cycle at 16 ns lost, one running free at 1.1 ns, the good one
+# with a garbled value or a nan at 14.95 ns, and a tank of 4 GHz whose
+# differential peak falls from 1.2 to 0.8 V at 12 ns.
+
+set cases [file join [temporaryDirectory] cold_cases]
+file delete -force $cases
+file mkdir $cases
+
+proc divider_rows {period {lost {}} {replaced {}}} {
+    set pi [expr {acos(-1.0)}]
+    set rows {}
+    for {set index 0} {$index <= 800} {incr index} {
+        set time [expr {$index * 25e-12}]
+        set value [expr {0.855 + 0.8 * sin(2.0 * $pi * $time / $period)}]
+        if {$lost ne {} && $time > [lindex $lost 0] - 1e-15 && $time < [lindex $lost 1] + 1e-15} {
+            set value 0.05
+        }
+        set value [format %.10e $value]
+        if {$index == 598 && $replaced ne {}} {
+            set value $replaced
+        }
+        lappend rows [list [format %.10e $time] $value]
+    }
+    return $rows
+}
+
+proc write_rows {name names rows} {
+    global cases
+    set channel [open [file join $cases $name] w]
+    puts $channel " [format %-17s time] [join $names {  }]"
+    foreach row $rows {
+        puts $channel " [join $row {  }] "
+    }
+    close $channel
+}
+
+write_rows divider_divides.txt {v(xfbdiv.d1)} [divider_rows 1e-9]
+write_rows divider_skips.txt {v(xfbdiv.d1)} [divider_rows 1e-9 {15.525e-9 16.475e-9}]
+write_rows divider_free.txt {v(xfbdiv.d1)} [divider_rows 1.1e-9]
+write_rows divider_garbled.txt {v(xfbdiv.d1)} [divider_rows 1e-9 {} 6.1e-0.1]
+write_rows divider_nan.txt {v(xfbdiv.d1)} [divider_rows 1e-9 {} -nan]
+
+set tank_rows {}
+for {set index 0} {$index <= 800} {incr index} {
+    set time [expr {$index * 25e-12}]
+    set amplitude [expr {$time < 12e-9 - 1e-15 ? 0.6 : 0.4}]
+    set phase [expr {cos(2.0 * acos(-1.0) * 4e9 * $time)}]
+    lappend tank_rows [lmap value [list $time [expr {0.9 + $amplitude * $phase}] [expr {0.9 - $amplitude * $phase}]] {
+        format %.10e $value
+    }]
+}
+write_rows core_tank.txt {v(tank_p) v(tank_n)} $tank_rows
 
 proc near {actual expected tolerance} {
     expr {abs($actual - $expected) <= $tolerance}
@@ -313,3 +370,4 @@ test cold-header-no-temp {a header without a .temp line is an error} -setup {
 } -cleanup {
     removeDirectory cold_header
 } -returnCodes error -match glob -result {*no single .temp line*}
+file delete -force $cases
