@@ -45,7 +45,7 @@ bias in fast settle, so that the gates have settled when the loop closes.
 ## 2 Results
 
 The figures below come from one whole `.ci/run` on a clean clone of commit
-2176cf1 on 2026-12-23 (the CI run), which ran `signoff run` on
+4219afc on 2026-12-24 (the CI run), which ran `signoff run` on
 `signoff/meiro_quad.toml` and `signoff/phase_generator.toml` at tt, ss and
 ff with ten mismatch samples where a row asks for them, and at ss with
 -40 and 27 C for the phase generator's cold rows. Every analog figure
@@ -56,19 +56,16 @@ built on such simulations at the same corner. The phase generator is also
 judged alone in its own configuration (section 2, Layout). The datasheet is
 `doc/datasheet.rst`.
 
-In the CI run every one of the 31 rows of `signoff/meiro_quad.toml` was met,
-but its fault stage caught two of its three planted faults: the Cp of four
-times its size (cp_four_times) moved phase_margin to 41.8 to 50.9 deg at ss
-and ff, yet at tt the model's loop then did not lock within 60 us and the
-model bench stopped, so the row had no value there. That fault is on the
-pending list, and with it the run ends in `SIGNOFF OPEN meiro_quad`; the
-run itself ended in `SIGNOFF FAIL`, because the row was added after it
-(section 5). `signoff run signoff/phase_generator.toml` ended in `SIGNOFF
-OPEN phase_generator` (DRC, LVS, extraction, five of its six rows and its
-fault passed; drawn_quadrature_error_low_temp is open and on the pending
-list). The pumps' repair (design review, section 8) raised the loop's power
-by 1.4 mW at tt, from the proportional pump's own cascode levels, its dump
-follower and its drivers.
+In the CI run every one of the 33 rows of `signoff/meiro_quad.toml` was met
+and its fault stage caught all three planted faults, so it ended in
+`SIGNOFF PASS meiro_quad`. `signoff run signoff/phase_generator.toml` ended
+in `SIGNOFF OPEN phase_generator` (DRC, LVS, extraction, five of its six
+rows and its fault passed; drawn_quadrature_error_low_temp is open and on
+the pending list). Its figures equal those of the CI run of 2176cf1, the
+pumps' repair, except for the two rows added since (loop_gain_margin and
+feedback_divider_cold_margin). The pumps' repair (design review, section 8)
+raised the loop's power by 1.4 mW at tt, from the proportional pump's own
+cascode levels, its dump follower and its drivers.
 
 The jitter is an estimate from simulated sensitivities and device noise
 (the oscillator's impulse sensitivity from charge kicks in one transient, and
@@ -87,6 +84,8 @@ marks a figure whose deck holds the phase generator's extraction.
 | lock_time | lock_time_us, worst of 121.9, 125.0, 128.1 MHz (model) | at most 40 us | 31.25 | 38.21 | 30.74 | met |
 | loop_bandwidth | loop_bw_mhz over the bands in use (model) | 1.2 to 3.6 MHz | 1.96 to 2.17 | 2.67 to 2.88 | 1.74 to 1.89 | met |
 | phase_margin | phase_margin_deg over the bands in use (model) | at least 55 deg | 62.81 | 60.83 | 60.83 | met |
+| loop_gain_margin | phase_margin_deg over the bands in use (loop_gain, the model's loop gain from the block decks alone) | at least 55 deg | 62.81 | | | met |
+| feedback_divider_cold_margin | margin_pct (cold_margin, schematic, at ss, 1.71 V, -40 C on the code kept at 125 C) | at least 10 % | | 10.68 | | met |
 | jitter, jitter_stretch | jitter_ps, 100 kHz to 62.5 MHz at 2 GHz (model estimate) | at most 1.5 ps (1.2 ps stretch) | 0.636 | 0.713 | 0.593 | met |
 | v_var_noise | v_var_noise_nv at 1 MHz (model bench, .noise) | at most 300 nV/rtHz | 164.3 | 182.0 | 148.6 | met |
 | reference_spur, reference_spur_stretch | spur_dbc (pfd_cp, schematic, drawn PG for Kz and Kp) | at most -40 dBc (-45 stretch) | -91.44 | -72.73 | -72.13 | met |
@@ -276,7 +275,7 @@ that showed it caught.
 |---|---|---|---|
 | pfd_late_one_side | the fb-side lock flop clocked from the delayed reference | late_flags_fb_leading (0 at every corner) | fault stage of the CI run |
 | logic_loss_armed_early | loss of lock armed before the first lock | logic_failures (2) | fault stage of the CI run |
-| cp_four_times | Cp drawn with a doubled side | phase_margin (46.92 to 54.87 deg over the bands, 46.92 at ss) | fault stage of the CI run |
+| cp_four_times | Cp drawn with a doubled side | loop_gain_margin (48.01 to 49.88 deg over the bands at tt) | fault stage of the CI run |
 | slave_clock_swapped | the slave latch's clock pair drawn on the master's clock phase (layout script) | lvs of signoff/phase_generator.toml (nets im, qm, ip, qp wired differently) | fault stage of the CI run |
 
 ### Layout
@@ -567,9 +566,11 @@ following table.
 | a887311 | 8 | 37.1 | 192.1 | meiro_quad PASS, phase_generator OPEN | nothing |
 | 45811b3 (before the redraw) | 2 | 109.0 | 210.8 | meiro_quad PASS, phase_generator OPEN | the run of 458a0b7 on two other cores from its 23rd minute on, development simulations on four other cores in its first 20 minutes |
 | 458a0b7 (the redraw) | 2 | 109.0 | 209.9 | meiro_quad PASS, phase_generator FAIL (its fault's patch no longer applied; every other stage passed) | the run of 45811b3 on two other cores for its first 86 minutes |
-| e5501a0 (the CI run) | 8 | 43.5 | 224.1 | meiro_quad PASS, phase_generator OPEN | nothing |
+| e5501a0 | 8 | 43.5 | 224.1 | meiro_quad PASS, phase_generator OPEN | nothing |
 | d58ab2e (main, layout script review) | 2 | 91.9 | 179.1 | meiro_quad PASS, phase_generator OPEN | development simulations of the pumps on four to six of the other cores |
-| 2176cf1 (the pumps' repair, the CI run) | 8 | 41.0 | 205.1 | meiro_quad FAIL (31 of 31 rows, fault cp_four_times without a value at tt, now pending), phase_generator OPEN | nothing |
+| 2176cf1 (the pumps' repair) | 8 | 41.0 | 205.1 | meiro_quad FAIL (31 of 31 rows, fault cp_four_times without a value at tt), phase_generator OPEN | nothing |
+| 8c21ec0 (the Cp fault on the loop_gain bench) | 8 | 39.5 | 175.5 | meiro_quad PASS (32 rows, 3 faults), phase_generator FAIL (5 of its 30 drawn quadrature runs at tt passed their 5 minutes) | two development workers and, in its first 20 minutes, the side-by-side bench runs below (load up to 17) |
+| 4219afc (the CI run) | 8 | 27.4 | 164.9 | meiro_quad PASS (33 rows, 3 faults), phase_generator OPEN | one development worker, at most two simulations |
 
 The two runs pinned to two cores on 2026-12-23 ran beside each other, each
 with `taskset` on its own two cores, so that they met the same crowding;
@@ -589,24 +590,27 @@ the same sitting is not counted: its simulations were ended part way by a
 command that was meant for development runs.
 
 The pumps' repair was timed against the previous main (051451a) by running
-the benches it touches at tt side by side on both, six runs at once on this
-machine (2026-12-23). The CPU minutes that the benches print are given in
-the following table.
+the benches it touches at tt side by side on both, on this machine
+(2026-12-23, beside a CI run and two development workers). The CPU minutes
+that the benches print are given in the following table.
 
-| Bench at tt | 051451a | 2176cf1 |
+| Bench at tt | 051451a | 8c21ec0 |
 |---|---|---|
-| pfd_cp, nominal | 2.71 | 2.95 |
-| pfd_cp, one mismatch sample | 0.59 to 0.63 | 0.70 to 0.80 |
-| model | 6.91 | 8.50 |
-| loop | 13.9 | 15.9 |
+| pfd_cp, nominal | 2.94 | 3.21 |
+| pfd_cp, one mismatch sample | 0.61 to 0.64 | 0.75 to 0.78 |
+| model | 6.27 | 7.42 |
+| loop | 16.3 | 17.9 |
+| loop_gain (new, tt only) | | 2.64 |
 
-By these figures CI's three corners, the 30 mismatch samples and the Cp
-fault's three model runs take about 20 CPU-minutes more, four times the 5
-aimed at. The gain deck took 37.5 s in place of 19.7 s (13 s of it the vco
-cell that now loads vp), the PFD overlap deck 23.0 s in place of 8.6 s with
-the pumps' drivers as its load, and every deck that holds the pumps carries
-the proportional pump's levels, follower and drivers. The pending list's
-ci_time row holds this.
+The gain deck took 37.5 s in place of 19.7 s (13 s of it the vco cell that
+now loads vp), the PFD overlap deck 23.0 s in place of 8.6 s with the pumps'
+drivers as its load, and every deck that holds the pumps carries the
+proportional pump's levels, follower and drivers. Over CI's three corners
+and 30 mismatch samples that is about 13 CPU-minutes more. The planted Cp
+fault had rerun the model bench at three corners (about 19 CPU-minutes by
+the figure at tt) and is now judged on the loop_gain bench at tt (2.6), so
+that CI takes about the same CPU time as the previous main by these
+figures (-0.3 CPU-minutes), within the 5 aimed at.
 
 On two cores the loop's configuration takes 76 minutes (its rows 64, its
 faults 11) and the drawn block's 14, and CI's 120 minutes leave about 30
