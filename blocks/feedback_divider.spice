@@ -57,25 +57,42 @@ xmls2  qp    qm    lt_s    vss  sky130_fd_pr__nfet_01v8_lvt w=7  l=0.15  m=1  ad
 xrls1  vdd   qp    vss  sky130_fd_pr__res_high_po  w=1.41  l=2.05
 xrls2  vdd   qm    vss  sky130_fd_pr__res_high_po  w=1.41  l=2.05
 
-* latch outputs, 20 um each
-cw_ip  ip  vss  3f
-cw_im  im  vss  3f
-cw_qp  qp  vss  3f
-cw_qm  qm  vss  3f
+* Latch outputs, from the drawn phase generator's extraction of its own latch
+* outputs, each with the same kind of route to the clock pairs and a buffer.
+cw_ip  ip  vss  35f
+cw_im  im  vss  35f
+cw_qp  qp  vss  35f
+cw_qm  qm  vss  35f
 
 * ==============================================================================
 * CML-to-CMOS buffer
 * ==============================================================================
+* Two inversions, so clk2g follows ip. The first stage is AC-coupled and rests
+* at its own trip point through the feedback resistor. The output stage is
+* driven from it directly and, drawn with the same devices, rests near its
+* trip point too.
+* The NMOS of both stages are lvt. At ss, 1.71 V and -40 C a standard NMOS at
+* the trip point is barely on. With the drawn wire on its nets the standard
+* first stage gained less than 1 at 2 GHz, and the divider stopped at every
+* swing up to 1.8 V. Stages of 2 um NMOS and 6 um PMOS left clk2g between
+* 0.35 and 1.04 V at that corner, and the divider stopped too. Both stages
+* conduct at their trip points and draw about 0.3 mA at tt.
 
-xcb    ip    bi    sky130_fd_pr__cap_mim_m3_1  w=4.5  l=4.5  $ 44 fF, 4x the inverter input
-xrf    bi    bf    vss  sky130_fd_pr__res_high_po  w=0.35  l=29  $ 30 kOhm self-bias
-xmn1   bf    bi    vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmp1   bf    bi    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 m=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmn2   clk2g bf    vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 m=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmp2   clk2g bf    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 m=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xcb    ip     bi                  sky130_fd_pr__cap_mim_m3_1  w=6.3   l=6.3   $ 82 fF, about twice bi's gates and wire
+xrf    bi     bf     vss          sky130_fd_pr__res_high_po  w=0.35  l=9.5   $ 10 kOhm self-bias, 1.3 ns with the capacitor
+xmn1   bf     bi     vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15 m=2  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1.6 at 2 GHz at ss -40 C into bf's wire and the output stage, against 0.24 for a 1 um standard stage
+xmp1   bf     bi     vdd    vdd   sky130_fd_pr__pfet_01v8      w=4  l=0.15 m=4  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 4x the NMOS, trip point near 0.75 V at ss -40 C
+xmn2   clk2g  bf     vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15 m=2  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 15 fF of wire and the first TSPC stage's clock gates
+xmp2   clk2g  bf     vdd    vdd   sky130_fd_pr__pfet_01v8      w=4  l=0.15 m=4  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ same ratio as the first stage, so it rests at bf's level
 
-* buffer to the first TSPC stage, 15 um
-cw_clk2g  clk2g  vss  2f
+* Buffer nets, from the drawn phase generator's extraction of its first
+* buffer stage. The input capacitor's fringe is counted to vss, scaled from
+* that block's 8.6 fF by the plate's perimeter.
+cw_bi     bi     vss  9f
+cw_cb     bi     vss  5.7f
+cw_bf     bf     vss  12f
+cw_bibf   bi     bf   2.2f
+cw_clk2g  clk2g  vss  15f
 
 * ==============================================================================
 * TSPC ripple divide-by-16 and tap
