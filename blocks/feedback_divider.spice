@@ -78,7 +78,7 @@ cw_qm  qm  vss  35f
 * 0.35 and 1.04 V at that corner, and the divider stopped too. Both stages
 * conduct at their trip points and draw about 0.3 mA at tt.
 
-xcb    ip     bi                  sky130_fd_pr__cap_mim_m3_1  w=6.3   l=6.3   $ 82 fF, about twice bi's gates and wire
+xcb    ip     bi                  sky130_fd_pr__cap_mim_m3_1  w=6.3   l=6.3   $ 83 fF, about twice bi's gates and wire
 xrf    bi     bf     vss          sky130_fd_pr__res_high_po  w=0.35  l=9.5   $ 10 kOhm self-bias, 1.3 ns with the capacitor
 xmn1   bf     bi     vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15 m=2  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1.6 at 2 GHz at ss -40 C into bf's wire and the output stage, against 0.24 for a 1 um standard stage
 xmp1   bf     bi     vdd    vdd   sky130_fd_pr__pfet_01v8      w=4  l=0.15 m=4  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 4x the NMOS, trip point near 0.75 V at ss -40 C
