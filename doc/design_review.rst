@@ -574,3 +574,43 @@ development benches that call the model's block decks, schematic).
        of the loop bench at tt.
      - mended; the transistor step crosses zero at cycle 16.2 and the
        model's at 17.5 (pending, step_crossing_apart)
+
+9 Cases of the review of the dividers at the cold corner
+--------------------------------------------------------
+
+The feedback divider was read at ss, 1.71 V and -40 C on main 051451a with
+trim-cold's own procedures (the hot trim, the clock core cold on the kept
+code and the divider's least dividing swing at 3.9 and 4.1 GHz) on copies
+of its schematic with three wire estimates. The case below was confirmed
+by runs of its own before it was mended (the divider alone on ideal tank
+sources, development runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T20
+     - The hot trim at ss keeps code 12, and cold on that code the tank
+       swings at least 0.8485 V. The divider needed 0.74 V at 4.1 GHz on
+       its 3 fF wire estimates, and with the drawn phase generator's wire
+       for the same kind of net (35 fF on each latch output, 9 to 15 fF on
+       each buffer net) it divided at no swing up to 1.8 V, because its
+       standard-threshold first stage gained 0.24 at 2 GHz.
+     - serious
+     - The schematic carries the drawn phase generator's figures on its
+       latch outputs and buffer nets. The buffer is two lvt stages of
+       4/16 um, the first self-biased through 10 kOhm behind 83 fF. Cold
+       it divides from 0.10 and 0.12 V at 3.9 and 4.1 GHz, and from 0.12
+       and 0.18 V with every buffer net 20 % heavier, against 0.8488 V of
+       tank swing; it draws 1.93 mA at tt (budget 2.1 mA).
+     - row feedback_divider_cold_margin (cold_margin bench, at least 10 %
+       at ss); make trim-cold; the vco bench's coverage rows and the
+       loop's power.
+     - fixed
+

@@ -328,6 +328,34 @@ Quadrature under mismatch at ss and -40 C
    ns reads 4.38, so the window is short for the slowest samples (pending
    list, quadrature_window_short).
 
+Feedback divider's buffer stopped cold with a drawing's wire
+   With the wire that the drawn phase generator carries on the same kind
+   of net (35 fF on each latch output, bi 9 fF, bf 12 fF, 2.2 fF between
+   them, 15 fF on clk2g and the input capacitor's fringe), the feedback
+   divider did not divide at ss, 1.71 V and -40 C at any swing up to
+   1.8 V: bf swung only 0.71 to 0.84 V, because the standard-threshold
+   first stage gained below 1 at 2 GHz (0.24 with the wire). On its old 3
+   fF estimates it needed 0.47 and 0.74 V at 3.9 and 4.1 GHz against 0.85 V
+   of cold tank swing. The attempts below ran on the divider alone on ideal
+   tank sources, the least dividing differential peak at 3.9 and 4.1 GHz
+   (development runs).
+
+   - lvt NMOS in both stages at the old sizes, or 2/6 um stages: no
+     division, clk2g only 0.35 to 1.04 V.
+   - Three stages, the second AC-coupled, with a standard-threshold output
+     stage: no division, because that stage trips above the lvt stage's
+     rest level and clk2g sat at 0.91 to 1.55 V.
+   - Two lvt stages of 4/12 um behind 75 fF: 0.15 and 0.20 V, 0.25 and
+     0.40 V with every buffer net 20 % heavier, but clk2g rose only to 1.31
+     to 1.67 V cold; with a 2/8 um output stage the low level stayed at
+     0.35 V.
+   - Two lvt stages of 4/16 um: 0.10 and 0.15 V, 0.12 and 0.18 V heavier.
+
+   Kept: two lvt stages of 4/16 um, the first self-biased through 10 kOhm
+   behind 83 fF, the second driven directly and resting at the first's
+   level, 0.10 and 0.12 V (0.12 and 0.18 V heavier) against 0.85 V of cold
+   swing. The divider draws 1.93 mA at tt against 1.63 mA before.
+
 3 Reference buffer, PFD, pumps and filter
 -----------------------------------------
 

@@ -678,6 +678,7 @@ table.
 | pfd_cp | ref_buffer, pfd, charge_pump, loop_filter and bias, fed by kit drivers; the clock core for Kz and Kp | three skews at three vz points in one transient, 10 ps steps; in the nominal run also Kz and Kp in the middle band and ten cycles in lock with vz and vp free on the filter, loaded by the varactors | phase_error_ps, p_offset_ps, overlap_ps, dump excursions, spur_dbc, spur_half_dbc |
 | model | every block, measured, then the behavioural loop with the logic in d_cosim | tank fit, tail threshold, pump, gain and filter figures, PFD overlap, then reset to lock at 121.9, 125.0 and 128.1 MHz, then the noise budget (ISF kicks and .noise at the lock point) | lock_time_us, loop_bw_mhz and phase_margin_deg for each band in use, jitter_ps with each source's share, v_var_noise_nv |
 | loop_gain (tt only) | the same blocks as model | tank fit, pump, gain and filter figures, without the reset runs and the noise budget | loop_bw_mhz and phase_margin_deg for each band in use at 121.9 and 128.1 MHz |
+| cold_margin (ss only) | bias and the clock core; the feedback divider alone on ideal tank sources | the tail search at 125 C, the clock core at -40 C on the kept code at three vz points, the divider cold at 3.9 and 4.1 GHz by bracket and bisection | kept_code, cold_swing_v, fb_least_3900_v, fb_least_4100_v, margin_pct |
 | quadrature | phase_generator, its wire and spines, with the bias and the clock core for the swings | the divider driven at the least and the largest swing of the tail trim | quad_error_deg, duty_pct for each phase |
 | duty (phase_generator configuration) | the same as quadrature, without mismatch | the divider at the least swing, 32 ns, with 4 fC into each trim net at 18 ns, beside a held run without it | damping and ringing of each duty loop from its second lobe on, quad_nominal_deg and each pair's error, duty_nominal_pct, settle_ns (held run, must not exceed 12 ns), duty_drift_pct, quad_drift_deg |
 | loop | every block | the same block figures, a transistor probe, the settling run, the lock run and its held run, and the model's runs of the same pair | lock_error_ps, lock_drift_ps, count_error, correction_sign, step_error_pct, power_mw |
