@@ -9,7 +9,7 @@ source [file join $here lib cold.tcl]
 # The coarse bracket's amplitudes are each side's, up to 1.0 V, so up to
 # 2.0 V of differential peak.
 namespace eval cold_margin {
-    variable coarse_amplitudes {0.20 0.36 0.52 0.68 0.84 1.00}
+    variable coarse_amplitudes {0.04 0.08 0.14 0.20 0.36 0.52 0.68 0.84 1.00}
     variable resolution        0.005
 }
 
