@@ -239,24 +239,29 @@ range the filter was sized for.
 
 ### Trimmed hot, run cold
 
-`make trim-cold` (commit dba244b, schematic, 42.4 CPU-minutes) trims the tail
-at ss, 1.71 V and 125 C by the calibration's rule, which ends at code 11 with
-the kept code 12 (0.7773 V of least passing swing, differential peak), then
-runs the oscillator and both dividers at -40 C on that code. The tank then
-keeps at least 0.857 V at vz = 0.38, 0.855 and 1.235 V, both dividers divide
-at every point, and the least input swing at which each still divides cold
-is 0.74 V for the feedback divider and 0.17 V for the phase generator, so the
-feedback divider has 117 mV of margin. The comparator decides in 51.3 ns at
-2 mV of overdrive, inside the calibration's 256 ns dwell.
+`make trim-cold` (commit 321300c, schematics of every block with their
+wire estimates, 10.0 CPU-minutes) trims the tail at ss, 1.71 V and 125 C by
+the calibration's rule, which ends at code 11 with the kept code 12
+(0.7789 V of least passing swing, differential peak), then runs the
+oscillator and both dividers at -40 C on that code. The tank then keeps
+0.8488, 0.8595 and 0.9207 V at vz = 0.38, 0.855 and 1.235 V, both dividers
+divide at every point, and the least input swing at which each still
+divides cold is 0.11 V for the feedback divider and 0.12 V for the phase
+generator's schematic, so the feedback divider has 0.73 V of margin. The
+comparator decides in 50.6 ns at 2 mV of overdrive, inside the
+calibration's 256 ns dwell.
 
-That run used the schematics with their light wire estimates and has not
-been repeated with the redrawn phase generator. With the redrawn block's
-wire per um (0.195 fF on latch outputs and 0.46 fF on buffer nets, its
-extracted capacitance over each net's whole routed length) on the feedback
-divider's schematic, its buffer no longer divides cold on code 12 up to
-1.8 V of swing, and the two resizings tried keep 10 % of margin only on
-the estimates themselves (development runs with trim-cold's own procedures;
-pending as wire_estimates_from_extraction).
+The feedback divider's schematic carries the drawn phase generator's wire
+for the same kind of net (35 fF on each latch output, 9 to 15 fF on each
+buffer net), and its buffer is built as that block's is (design review,
+section 9, case T20). The cold_margin bench judges the same crossing in
+every CI run at ss: on the clock core with the drawn phase generator's
+extraction the tank keeps 0.8511 V on code 12, and the divider alone on
+ideal tank sources divides from 0.09 and 0.11 V at 3.9 and 4.1 GHz, a
+margin of 87.08 % (development run of 321300c; the CI run's figure is in
+the results table). With every buffer net 20 % heavier the divider needed
+0.12 and 0.18 V (development runs). The divider draws 1.93 mA at tt
+against 1.63 mA before and its 2.1 mA budget.
 
 ![Phase noise by source at typical, estimate of the model bench of the CI run of e5501a0](doc/img/phase_noise_tt.png)
 
