@@ -139,15 +139,17 @@ is given in the following table with the measured total.
      - 14.4
      - 25.9
    * - measured in lock, analog blocks, tt
-     - 16.53
-     - 29.76
+     - 16.83
+     - 30.30
 
-The measured total lies 2.1 mA above the budget that sized the blocks. The
+The measured total lies 2.4 mA above the budget that sized the blocks. The
 redrawn phase generator's buffers, with lvt NMOS and wider second stages,
 and its duty loops' amplifiers of 240 uA added 0.9 mA of it, and the
 proportional pump's own cascode levels, dump follower and drivers about
 0.8 mA (loop bench of the CI run of 2176cf1, 28.39 mW before the pumps'
-repair and 26.80 mW before the redraw).
+repair and 26.80 mW before the redraw). The feedback divider's buffer,
+redrawn for a drawing's wire, added 0.3 mA (1.93 mA for the divider at tt
+against its 2.1 mA budget; CI run of 321300c).
 
 4 Registers and calibration
 ---------------------------
@@ -264,7 +266,7 @@ corners are those of sign-off: tt (1.80 V, 27 C, typical passives, coil Q
 (1.89 V, -40 C, low resistors and capacitors, coil Q 12). The drawn phase
 generator's own rows follow the table.
 
-The figures come from the CI run of commit 4219afc (section 10), the
+The figures come from the CI run of commit 321300c (section 10), the
 worst over the points and mismatch samples of each corner. "Schematic" is a
 transistor-level simulation of the blocks with the kit's models and the
 estimated wire loads, with the drawn phase generator's extraction in place
@@ -305,14 +307,14 @@ The rows are given in the following table.
    * - band_overlap
      - least overlap of adjacent bands, MHz
      - at least 0
-     - 198.6
+     - 198.7
      - 180.8
      - 226.1
      - vco, schematic
    * - lock_time
      - reset release to lock at 121.9, 125.0 and 128.1 MHz, worst, us
      - at most 40
-     - 31.25
+     - 32.05
      - 38.21
      - 30.74
      - model
@@ -320,20 +322,20 @@ The rows are given in the following table.
      - loop bandwidth over the bands in use, MHz
      - 1.2 to 3.6
      - 1.96 to 2.17
-     - 2.67 to 2.88
+     - 2.66 to 2.88
      - 1.74 to 1.89
      - model
    * - phase_margin
      - phase margin over the bands in use, deg
      - at least 55
-     - 62.81
-     - 60.83
+     - 62.82
+     - 60.84
      - 60.83
      - model
    * - loop_gain_margin
      - phase margin of the model's loop gain from the block decks alone, deg
      - at least 55
-     - 62.81
+     - 62.82
      -
      -
      - loop_gain, schematic
@@ -341,14 +343,14 @@ The rows are given in the following table.
      - feedback divider's cold margin below the tank's swing at -40 C on the code kept at 125 C, %
      - at least 10
      -
-     - 10.68
+     - 87.08
      -
      - cold_margin, schematic
    * - jitter
      - integrated jitter, 100 kHz to 62.5 MHz at 2 GHz, ps rms
      - at most 1.5
      - 0.636
-     - 0.713
+     - 0.712
      - 0.593
      - model estimate
    * - reference_spur
@@ -389,16 +391,16 @@ The rows are given in the following table.
    * - lock_typical_error, lock_corners_error
      - mean phase error over the last 20 cycles, ps
      - at most 60
-     - 1.61
-     - 13.03
-     - 3.25
+     - 1.70
+     - 12.81
+     - 2.49
      - loop, settling run, schematic
    * - lock_typical_drift, lock_corners_drift
      - drift between the last two groups of ten cycles, ps
      - at most 5
-     - 0.17
-     - 0.44
-     - 0.23
+     - 0.34
+     - 0.49
+     - 0.61
      - loop, settling run, schematic
    * - lock_corners_count
      - largest difference from 32 of tank cycles in one fb cycle
@@ -417,16 +419,16 @@ The rows are given in the following table.
    * - model_agreement
      - model against transistors on an 80 ps step, % of the step
      - at most 20
-     - 5.9
-     - 6.4
+     - 5.5
+     - 6.8
      - 3.3
      - loop, lock run and model
    * - power
      - supply power in lock, mW
      - at most 36 (tt)
-     - 29.76
-     - 30.49
-     - 30.88
+     - 30.30
+     - 30.95
+     - 31.68
      - loop, lock run, schematic
    * - logic_failures, logic_cases, logic_unknown_outputs
      - logic bench and reset test
@@ -574,12 +576,12 @@ the CI run, ps rms at the 2 GHz output, 100 kHz to 62.5 MHz).
      - 0.131
      - 0.112
    * - edges: reference buffer, PFD and feedback divider
-     - 0.034
-     - 0.056
+     - 0.030
      - 0.052
+     - 0.050
    * - total
      - 0.636
-     - 0.713
+     - 0.712
      - 0.593
 
 7 Plots
@@ -710,12 +712,11 @@ Control
 -------
 
 Every figure of this datasheet names its source above. The sign-off figures
-come from one whole CI run (.ci/run on a clean clone of commit 4219afc with
+come from one whole CI run (.ci/run on a clean clone of commit 321300c with
 an empty HOME, 2026-12-24), which ran signoff run on signoff/meiro_quad.toml
 and signoff/phase_generator.toml at tt, ss and ff with ten mismatch samples
 where a row asks for them, and at ss with -40 and 27 C for the drawn block's
-cold rows. Its figures equal those of the CI run of 2176cf1 that the earlier
-editions named. The crossings come from make crossings on the
+cold rows. The crossings come from make crossings on the
 blocks of commits dba244b and 2de0806, whose figures at the sign-off corners
 are those of this run, and the flow's figures from its bench in the same CI
 run. The drawn block's quadrature figures come from its own configuration in
