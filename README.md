@@ -619,6 +619,24 @@ the figure at tt) and is now judged on the loop_gain bench at tt (2.6), so
 that CI takes about the same CPU time as the previous main by these
 figures (-0.3 CPU-minutes), within the 5 aimed at.
 
+The feedback divider's redrawn buffer and the cold_margin bench were timed
+the same way against 162479b, the main before them (2026-12-24, both at
+once, beside one development worker). The CPU minutes that the benches
+print are given in the following table.
+
+| Bench at tt | 162479b | 321300c |
+|---|---|---|
+| vco | 5.24 | 4.40 |
+| model | 9.19 | 8.75 |
+| loop | 16.9 | 16.5 |
+| pfd_cp, nominal | 3.47 | 3.29 |
+| cold_margin (new, ss only) | | 3.40 |
+
+The benches that hold the divider took no more time with the new buffer
+(the differences lie within the spread of runs side by side), so CI gains
+about the cold_margin bench's 3.4 CPU-minutes, within the 4 aimed at. The
+quadrature bench, which holds the divider too, was not timed.
+
 On two cores the loop's configuration takes 76 minutes (its rows 64, its
 faults 11) and the drawn block's 14, and CI's 120 minutes leave about 30
 minutes of margin on this machine. The CPU time on two cores is about a
