@@ -614,3 +614,93 @@ sources, development runs).
        loop's power.
      - fixed
 
+10 Cases of the review of the drawn quadrature at the cold corner
+-----------------------------------------------------------------
+
+The drawn phase generator's ten samples at ss, 1.71 V and -40 C were split
+by device group on main 051451a (mismatch on one group at a time and off
+one group at a time), and the correction's plan (a quadrature loop on the
+rising edges and the complementary outputs held 180 deg apart) was then
+reviewed once. T21's ten samples were run again on main 02bb4f1 (the
+quadrature bench of the drawn block's configuration, on the extraction and
+on the schematic, development runs) and gave the same extremes; its split
+by group was not run again. P1 to P4 are faults of
+that plan, mended in the plan before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T21
+     - At ss, 1.71 V and -40 C the extraction's ten samples give 1.179 to
+       5.453 deg (1.136 without mismatch), the schematic's 0.634 to 3.520
+       deg (0.146 without mismatch), so the drawing adds about 1 deg of
+       spacing between the complementary outputs on its own. By share of
+       variance the first buffer stage holds half, the latch pairs 18 %,
+       the tails 15.5 % (a shift of Q against I of about 1.2 deg per mV),
+       the second stage 8.5 % and the output stage 6 %. A common shift of
+       Q against I, q = (e0 - e1 + e2 - e3)/4, removed exactly leaves
+       2.87 deg at worst.
+     - serious
+     - A quadrature loop on the rising edges that holds q at zero, and
+       the complementary outputs held 180 deg apart for the spacing the
+       loop cannot see; the latch pairs sized only if those fall short.
+     - row drawn_quadrature_error_low_temp (locked); the loop's damping
+       row and the detector's offset and trim range, to come with the
+       loop.
+     - open (pending)
+   * - P1
+     - Four times the first stage's area puts about 290 fF on each latch
+       output against 120 fF, so the latch reaches about 41 % of its swing
+       a phase against 72 %, and adds about 4 mA; twice the width already
+       raised the worst of ten from 4.40 to 5.21 deg.
+     - serious
+     - Matching by area alone is dropped from the plan; the loop and the
+       complementary hold are budgeted together at the worst of ten
+       samples (q within 0.3 deg, spacing within 2.0 deg).
+     - design failures, section 2 (the sizings tried)
+     - mended in the plan
+   * - P2
+     - An XOR detector's pulses span a rising and a falling interval, and
+       the duty loops set the falling edges, so such a loop would settle
+       at q = 180 deg times the duty difference of the two duty loops,
+       about 1.3 deg at the worst of ten from their amplifiers' offsets.
+     - serious
+     - Rising edges only, compared differentially in identical cells
+       (clk0 to clk90 against clk90 to clk180, clk180 to clk270 against
+       clk270 to clk0), with an amplifier offset below 0.2 deg sigma.
+     - the detector's own offset at a known skew and the trim's range,
+       printed at every corner once the loop is built
+     - mended in the plan
+   * - P3
+     - Queued after the release, the correction would change the drawn
+       block inside the vco, pfd_cp, model, loop and power decks after
+       every later figure had been read, and a preset would need a start
+       signal that the block does not have.
+     - serious
+     - The correction comes right after the feedback divider's buffer,
+       ahead of the lock on transistors, the logic and the release; a
+       preset's release, if one is needed, is a new pll_control port with
+       its register bit in the same work.
+     - the order of work
+     - mended in the plan
+   * - P4
+     - The block's 80 quadrature and 5 duty runs cost about 24
+       CPU-minutes; detectors, an amplifier, trims and keepers add about
+       half of that, which would take CI on two cores near its 120
+       minutes.
+     - serious
+     - The correction is budgeted at about 20 CPU-minutes, won back first
+       elsewhere: the planted Cp fault is now judged on the short
+       loop_gain bench (about 16 CPU-minutes less in the fault stage), and
+       CI pinned to two cores is to stay below 100 minutes.
+     - README, section 5 (side-by-side timings); ci_time on the pending
+       list
+     - mended in the plan; the Cp fault's share done
+

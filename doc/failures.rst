@@ -328,6 +328,38 @@ Quadrature under mismatch at ss and -40 C
    ns reads 4.38, so the window is short for the slowest samples (pending
    list, quadrature_window_short).
 
+Complementary outputs held 180 deg apart (the cold quadrature's correction, first part)
+   The correction of the cold quadrature (design review, section 10, case
+   T21) starts with the complementary outputs held 180 deg apart, measured
+   on the ten samples at ss, 1.71 V and -40 C before the quadrature loop is
+   added. Without a hold the extraction gives 1.179 to 5.453 deg (1.136
+   without mismatch) and the schematic 0.634 to 3.520 deg (0.146). The
+   holds below were added to the schematic and, mapped onto the extracted
+   nets, to a copy of the extraction, each with 4 fF of wire on each held
+   net and 2 fF between the pair (quadrature bench, development runs).
+
+   - Cross-coupled inverters between the complementary second-stage
+     outputs (bs0 and bs2, bs1 and bs3), of the second stage's size, half
+     and a quarter: 8.09 deg on the schematic and 12.01, 7.94 and 6.82 deg
+     on the extraction. The latch formed there fights the edges that the
+     second stages bring and adds the hold's own mismatch.
+   - The same between the first-stage outputs (bf), 1/3 um lvt with 3/0.18
+     um PMOS: 6.47 deg on the schematic.
+   - Cross-coupled inverters on the outputs (clk0 and clk180, clk90 and
+     clk270), 2/2.35 um, 1/1.2 um and 4/4.7 um: 5.21, 5.53 and 6.07 deg on
+     the schematic (5.51 and 5.53 on the extraction). PMOS alone: 5.66 and
+     5.69 deg.
+   - Cross-coupled NMOS alone on the outputs, 2/0.15 um: 4.42 deg on the
+     schematic and 4.93 on the extraction, the best of the holds; 1, 1.5
+     and 4 um wide or 0.3 um long: 5.03, 5.00 (extraction), 4.84 and 4.67
+     deg.
+
+   On the schematic every hold left the nominal error within 0.02 deg of
+   the block's own and made the worst sample worse than its 3.52 deg; on
+   the extraction the best took the worst of ten from 5.45 to 4.93 deg,
+   still above 3. No hold is kept, and the quadrature loop on the rising
+   edges, the next part of the correction, is not built yet.
+
 Feedback divider's buffer stopped cold with a drawing's wire
    With the wire that the drawn phase generator carries on the same kind
    of net (35 fF on each latch output, bi 9 fF, bf 12 fF, 2.2 fF between
