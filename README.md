@@ -63,10 +63,11 @@ in `SIGNOFF OPEN phase_generator` (DRC, LVS, extraction, five of its six
 rows and its fault passed; drawn_quadrature_error_low_temp is open and on
 the pending list). The feedback divider's redrawn buffer (design review,
 section 9) raised the loop's power by 0.54 mW at tt and left the other
-figures within 0.8 us of lock time, 0.45 ps of lock error and 0.4 % of
-model agreement of the CI run of 4219afc before it. The pumps' repair (design review, section 8)
-raised the loop's power by 1.4 mW at tt, from the proportional pump's own
-cascode levels, its dump follower and its drivers.
+figures within 0.8 us of lock time, 0.8 ps of lock error, 0.4 ps of drift
+and 0.4 % of model agreement of the CI run of 4219afc before it. The
+pumps' repair (design review, section 8) raised the loop's power by 1.4 mW
+at tt, from the proportional pump's own cascode levels, its dump follower
+and its drivers.
 
 The jitter is an estimate from simulated sensitivities and device noise
 (the oscillator's impulse sensitivity from charge kicks in one transient, and
