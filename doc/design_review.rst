@@ -639,9 +639,10 @@ that plan, mended in the plan before any of it was built.
      - Status
    * - T21
      - At ss, 1.71 V and -40 C the extraction's ten samples give 1.179 to
-       5.453 deg (1.136 without mismatch), the schematic's 0.634 to 3.520
-       deg (0.146 without mismatch), so the drawing adds about 1 deg of
-       spacing between the complementary outputs on its own. By share of
+       5.453 deg (1.136 without mismatch) and the schematic with its wire
+       estimates 5.54 deg at worst. Without mismatch the extraction's
+       error is spacing that follows its wire: im carries 44.1 fF against
+       ip's 43.0 and clk0 26.1 against clk180's 25.0. By share of
        variance the first buffer stage holds half, the latch pairs 18 %,
        the tails 15.5 % (a shift of Q against I of about 1.2 deg per mV),
        the second stage 8.5 % and the output stage 6 %. A common shift of

@@ -333,32 +333,50 @@ Complementary outputs held 180 deg apart (the cold quadrature's correction, firs
    T21) starts with the complementary outputs held 180 deg apart, measured
    on the ten samples at ss, 1.71 V and -40 C before the quadrature loop is
    added. Without a hold the extraction gives 1.179 to 5.453 deg (1.136
-   without mismatch) and the schematic 0.634 to 3.520 deg (0.146). The
-   holds below were added to the schematic and, mapped onto the extracted
-   nets, to a copy of the extraction, each with 4 fF of wire on each held
-   net and 2 fF between the pair (quadrature bench, development runs).
+   without mismatch) and the schematic with its wire estimates 5.54 deg at
+   worst. With q = (e0 - e1 + e2 - e3)/4 taken out, the spacing left is
+   2.87 deg on the extraction and 2.27 deg on the schematic. The holds below
+   were added after every existing device, so that the samples keep their
+   draws, to the schematic and, mapped onto the extracted nets, to a copy
+   of the extraction, each with 4 fF of wire on each held net and 2 fF
+   between the pair (quadrature and duty benches, development runs; worst
+   error and spacing left on the schematic, spacing left on the
+   extraction).
 
    - Cross-coupled inverters between the complementary second-stage
-     outputs (bs0 and bs2, bs1 and bs3), of the second stage's size, half
-     and a quarter: 8.09 deg on the schematic and 12.01, 7.94 and 6.82 deg
-     on the extraction. The latch formed there fights the edges that the
-     second stages bring and adds the hold's own mismatch.
-   - The same between the first-stage outputs (bf), 1/3 um lvt with 3/0.18
-     um PMOS: 6.47 deg on the schematic.
-   - Cross-coupled inverters on the outputs (clk0 and clk180, clk90 and
-     clk270), 2/2.35 um, 1/1.2 um and 4/4.7 um: 5.21, 5.53 and 6.07 deg on
-     the schematic (5.51 and 5.53 on the extraction). PMOS alone: 5.66 and
-     5.69 deg.
-   - Cross-coupled NMOS alone on the outputs, 2/0.15 um: 4.42 deg on the
-     schematic and 4.93 on the extraction, the best of the holds; 1, 1.5
-     and 4 um wide or 0.3 um long: 5.03, 5.00 (extraction), 4.84 and 4.67
+     outputs (bs0 and bs2, bs1 and bs3), a third of the second stage: 8.09
+     deg, spacing 2.31 and 2.70 deg, 1.2 mA more; at a sixth and a twelfth,
+     spacing 2.98 and 3.12 deg on the extraction. Each bs is high about 39 %
+     of the period, so the hold fights the stage and q grows.
+   - The same between the first-stage outputs (bf): a third of the stage
+     latched and the outputs stopped; 2 and 1 um NMOS gave 9.03 and 6.47
      deg.
+   - Cross-coupled inverters on the outputs, 2/2.35 um: 5.21 deg, spacing
+     1.52 and 2.35 deg, but the duty bench read a damping of 0.075; 4/4.7
+     and 1/1.2 um: 6.07 and 5.53 deg. PMOS alone: 5.66 and 5.69 deg.
+   - Cross-coupled NMOS alone on the outputs, 2/0.15 um: 4.42 deg, spacing
+     1.22 and 2.37 deg, 0.33 mA, the best spacing, but a damping of 0.228;
+     1.5 and 4 um wide or 0.3 um long and a hold to the footer node gave
+     damping bounds of 0.03 to 0.25. With the hold the duty loop's answer
+     to a kick undershoots by 1 to 2 % of its first lobe with no third
+     lobe, and the duty bench reads that as a low bound, so the row fails.
+   - Cross-coupled NMOS of 1/0.15 um on the outputs: 5.03 deg, spacing 1.88
+     and 2.78 deg, 0.20 mA, damping 0.826 (the bound of a loop without
+     ringing) and the duty loops settling in 10.5 ns in place of 6.2 at ss
+     and -40 C; at ss and 27 C, tt and ff the worst of ten fell by 0.12 to
+     0.23 deg.
 
-   On the schematic every hold left the nominal error within 0.02 deg of
-   the block's own and made the worst sample worse than its 3.52 deg; on
-   the extraction the best took the worst of ten from 5.45 to 4.93 deg,
-   still above 3. No hold is kept, and the quadrature loop on the rising
-   edges, the next part of the correction, is not built yet.
+   Taken one device group at a time (mismatch-free copies of the kit's
+   models for the others, schematic), the spacing left after q is 2.16 deg
+   from the first stage alone, 1.86 from the latches, 1.21 from the second
+   stage and 0.76 from the output stage. A cross-coupled hold only averages
+   a pair's delays, and most of the spacing is a duty moved inside a
+   self-biased buffer, which passes through it. The best hold that keeps
+   the duty rows met leaves 2.78 deg of spacing on the extraction against
+   the plan's 2.0, so none is kept. A hold would need a duty equalizer
+   inside each pair ahead of the output stage beside it. The quadrature
+   loop on the rising edges, the next part of the correction, is not built
+   yet.
 
 Feedback divider's buffer stopped cold with a drawing's wire
    With the wire that the drawn phase generator carries on the same kind
