@@ -579,6 +579,7 @@ following table.
 | 8c21ec0 (the Cp fault on the loop_gain bench) | 8 | 39.5 | 175.5 | meiro_quad PASS (32 rows, 3 faults), phase_generator FAIL (5 of its 30 drawn quadrature runs at tt passed their 5 minutes) | two development workers and, in its first 20 minutes, the side-by-side bench runs below (load up to 17) |
 | 4219afc | 8 | 27.4 | 164.9 | meiro_quad PASS (33 rows, 3 faults), phase_generator OPEN | one development worker, at most two simulations |
 | 321300c (the feedback divider's buffer, the CI run) | 8 | 28.0 | 162.8 | meiro_quad PASS (33 rows, 3 faults), phase_generator OPEN | one development worker, at most two simulations |
+| b1a154d (documents and the pending list after 321300c) | 8 | 28.1 | 158.2 | meiro_quad PASS, phase_generator OPEN, every figure that of 321300c | one development worker, at most two simulations, for its first 25 minutes |
 
 The two runs pinned to two cores on 2026-12-23 ran beside each other, each
 with `taskset` on its own two cores, so that they met the same crowding;
