@@ -580,6 +580,7 @@ following table.
 | 4219afc | 8 | 27.4 | 164.9 | meiro_quad PASS (33 rows, 3 faults), phase_generator OPEN | one development worker, at most two simulations |
 | 321300c (the feedback divider's buffer, the CI run) | 8 | 28.0 | 162.8 | meiro_quad PASS (33 rows, 3 faults), phase_generator OPEN | one development worker, at most two simulations |
 | b1a154d (documents and the pending list after 321300c) | 8 | 28.1 | 158.2 | meiro_quad PASS, phase_generator OPEN, every figure that of 321300c | one development worker, at most two simulations, for its first 25 minutes |
+| 6ca84a6 (documents only after b1a154d) | 8 | 29.9 | 183.5 | meiro_quad PASS (33 rows, 3 faults), phase_generator OPEN, every figure that of 321300c | nothing |
 
 The two runs pinned to two cores on 2026-12-23 ran beside each other, each
 with `taskset` on its own two cores, so that they met the same crowding;
